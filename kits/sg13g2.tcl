@@ -1,0 +1,26 @@
+# Kit table, read by una::kit
+# The IHP models take w and l in metres and need the kit's .spiceinit, which
+# loads the PSP OSDI modules through $PDK_ROOT and $PDK.
+namespace eval una::kits::sg13g2 {
+    variable table {
+        name ihp-sg13g2
+        tag sg13g2
+        devices {
+            sg13_lv_nmos {model sg13_lv_nmos type nmos}
+            sg13_lv_pmos {model sg13_lv_pmos type pmos}
+        }
+        nmos sg13_lv_nmos
+        pmos sg13_lv_pmos
+        units u
+        model ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib
+        sections {tt mos_tt ss mos_ss ff mos_ff sf mos_sf fs mos_fs}
+        spiceinit ihp-sg13g2/libs.tech/ngspice/.spiceinit
+        environment {PDK ihp-sg13g2}
+        magicrc ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+        lengths {0.13 0.18 0.25 0.35 0.5}
+        fingers {1 2 5 10}
+        lmin 0.13
+        vdd 1.2
+        margin 0.2
+    }
+}

@@ -1,0 +1,187 @@
+namespace eval una::kit {
+    variable known {sky130 sky130 ihp-sg13g2 sg13g2}
+    variable state {}
+}
+
+proc una::kit {args} {
+    variable kit::known
+    variable kit::state
+
+    if {[llength $args] == 0} {
+        return [kit::get name]
+    }
+    if {[llength $args] != 1} {
+        error "wrong # args: should be \"una::kit ?name?\""
+    }
+    set name [lindex $args 0]
+    if {![dict exists $known $name]} {
+        error "unknown kit \"$name\": known kits are [join [dict keys $known] { and }]"
+    }
+    set tag [dict get $known $name]
+    set table [kit::table $tag]
+
+    # PDK files
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set: kit $name needs it to find its models and Magic set-up"
+    }
+    set pdk $::env(PDK_ROOT)
+    set kit $table
+    foreach key {model magicrc spiceinit} {
+        set file [dict get $table $key]
+        if {$file eq ""} {
+            continue
+        }
+        set file [file join $pdk $file]
+        if {![file isfile $file]} {
+            error "kit $name: $key file \"$file\" does not exist (PDK_ROOT is \"$pdk\")"
+        }
+        dict set kit $key $file
+    }
+
+    # Numbers
+    foreach key {vdd margin lmin} {
+        dict set kit $key [una::util::number [dict get $table $key] "kit $name $key"]
+    }
+    foreach key {lengths fingers} {
+        set values {}
+        foreach value [dict get $table $key] {
+            lappend values [una::util::number $value "kit $name $key"]
+        }
+        dict set kit $key $values
+    }
+
+    # Corners from the locked limits
+    set limits signoff/tgth_$tag.limits.toml
+    dict set kit limits $limits
+    dict set kit corners [kit::read_corners $name [una::util::path $limits] [dict get $table sections]]
+
+    set state $kit
+    return $name
+}
+
+proc una::kit::table {tag} {
+    set path [una::util::path kits/$tag.tcl]
+    if {![file isfile $path]} {
+        error "kit table \"[una::util::relative $path]\" does not exist"
+    }
+
+    # The layout layer at the end of the file needs Magic, so only the table
+    # part above it is evaluated here.
+    set text {}
+    foreach line [split [una::util::contents $path] \n] {
+        if {[regexp {^# Layout layer} $line]} {
+            break
+        }
+        append text $line \n
+    }
+    set child [interp create -safe]
+    try {
+        interp eval $child $text
+        set table [interp eval $child [list set ::una::kits::${tag}::table]]
+    } on error {message} {
+        error "kit table \"[una::util::relative $path]\": $message"
+    } finally {
+        interp delete $child
+    }
+    foreach key {name tag devices nmos pmos units model sections spiceinit
+            environment magicrc lengths fingers lmin vdd margin} {
+        if {![dict exists $table $key]} {
+            error "kit table \"[una::util::relative $path]\" has no \"$key\""
+        }
+    }
+    return $table
+}
+
+proc una::kit::read_corners {kit path sections} {
+    set data [una::util::toml $path]
+    set where [una::util::relative $path]
+    if {![dict exists $data kit] || [dict get $data kit] ne $kit} {
+        error "$where is not the limits file of kit $kit"
+    }
+    if {![dict exists $data corner] || [llength [dict get $data corner]] == 0} {
+        error "$where has no \[\[corner\]\] tables"
+    }
+    set corners {}
+    foreach row [dict get $data corner] {
+        foreach key {name process vdd temp} {
+            if {![dict exists $row $key]} {
+                error "$where: a corner has no \"$key\""
+            }
+        }
+        set name [dict get $row name]
+        if {[dict exists $corners $name]} {
+            error "$where: corner \"$name\" is given twice"
+        }
+        set process [dict get $row process]
+        if {![dict exists $sections $process]} {
+            error "$where: corner $name has unknown process \"$process\""
+        }
+        set corner [dict create name $name process $process \
+            vdd [una::util::number [dict get $row vdd] "$where corner $name vdd"] \
+            temp [una::util::number [dict get $row temp] "$where corner $name temp"] \
+            res nominal cap nominal]
+        foreach key {res cap} {
+            if {[dict exists $row $key]} {
+                dict set corner $key [dict get $row $key]
+            }
+        }
+        dict set corners $name $corner
+    }
+    return $corners
+}
+
+proc una::kit::current {} {
+    variable state
+    if {$state eq ""} {
+        error "no kit selected: call una::kit sky130 or una::kit ihp-sg13g2 first"
+    }
+    return $state
+}
+
+proc una::kit::get {key} {
+    set kit [current]
+    if {![dict exists $kit $key]} {
+        error "unknown kit key \"$key\": known keys are [join [lsort [dict keys $kit]] {, }]"
+    }
+    return [dict get $kit $key]
+}
+
+proc una::kit::known {} {
+    variable known
+    return [dict keys $known]
+}
+
+proc una::kit::device {type} {
+    set devices [get devices]
+    if {![dict exists $devices $type]} {
+        error "unknown device \"$type\" for kit [get name]: known devices are [join [dict keys $devices] { and }]"
+    }
+    return [dict get $devices $type model]
+}
+
+proc una::kit::section {process} {
+    set sections [get sections]
+    if {![dict exists $sections $process]} {
+        error "unknown process \"$process\" for kit [get name]: known processes are [join [dict keys $sections] {, }]"
+    }
+    return [dict get $sections $process]
+}
+
+proc una::kit::corners {} {
+    return [dict keys [get corners]]
+}
+
+proc una::kit::corner {name} {
+    set corners [get corners]
+    if {![dict exists $corners $name]} {
+        error "unknown corner \"$name\" for kit [get name]: known corners are [join [dict keys $corners] {, }]"
+    }
+    return [dict get $corners $name]
+}
+
+# Input range, referenced to the corner's rails
+proc una::kit::range {name} {
+    set vdd [dict get [corner $name] vdd]
+    set margin [get margin]
+    return [list [una::util::decimal $margin] [una::util::decimal [expr {$vdd - $margin}]]]
+}

@@ -1,0 +1,6 @@
+package ifneeded unagate 0.1 [list apply {{dir} {
+    foreach file {util kit netlist run layout signoff} {
+        source [file join $dir $file.tcl]
+    }
+    package provide unagate 0.1
+}} $dir]
