@@ -79,11 +79,23 @@ proc una::util::toml {path} {
         error "TOML file \"$path\" does not exist"
     }
     set script {
-import json, sys, tomllib
+import json, math, sys, tomllib
+
+# TOML allows nan and inf. They are passed on as text, so that the reader
+# refuses them with the name of the key.
+def clean(value):
+    if isinstance(value, float) and not math.isfinite(value):
+        return repr(value)
+    if isinstance(value, dict):
+        return {key: clean(item) for key, item in value.items()}
+    if isinstance(value, list):
+        return [clean(item) for item in value]
+    return value
+
 try:
     with open(sys.argv[1], "rb") as handle:
         data = tomllib.load(handle)
-    text = json.dumps(data, allow_nan=False, default=str)
+    text = json.dumps(clean(data), allow_nan=False, default=str)
 except Exception as problem:
     sys.stderr.write(f"{type(problem).__name__}: {problem}\n")
     sys.exit(1)
@@ -99,4 +111,122 @@ sys.stdout.write(text)
         error "cannot read TOML file \"$path\": [string trim $message]"
     }
     return [json::json2dict $text]
+}
+
+# Options of the form -name value, checked against a dict of defaults
+proc una::util::options {command arguments defaults} {
+    set options $defaults
+    while {[llength $arguments] > 0} {
+        set arguments [lassign $arguments option]
+        if {![dict exists $defaults $option]} {
+            error "$command: unknown option \"$option\": known options are [join [dict keys $defaults] {, }]"
+        }
+        if {[llength $arguments] == 0} {
+            error "$command: option $option has no value"
+        }
+        set arguments [lassign $arguments value]
+        dict set options $option $value
+    }
+    return $options
+}
+
+# Fresh folder build/runs/NAME-N holding FILES (a dict of name and text). The
+# files are written under a temporary folder name first, and a rename never
+# replaces a folder that has files in it, so two processes that pick the same
+# N cannot end up sharing a folder.
+proc una::util::folder {name files} {
+    if {![regexp {^[A-Za-z0-9_.+-]+$} $name]} {
+        error "run name \"$name\" may hold only letters, digits and _ . + -"
+    }
+    if {[dict size $files] == 0} {
+        error "a run folder needs at least one file"
+    }
+    set runs [path build/runs]
+    file mkdir $runs
+    set temporary [file join $runs .$name.[pid].[clock microseconds]]
+    file mkdir $temporary
+    try {
+        dict for {file text} $files {
+            write [file join $temporary $file] $text
+        }
+        for {set attempt 0} {$attempt < 100} {incr attempt} {
+            set last 0
+            foreach existing [glob -nocomplain -directory $runs -tails -- $name-*] {
+                if {[regexp {^(.*)-([0-9]+)$} $existing -> prefix number]
+                        && $prefix eq $name && [scan $number %d] > $last} {
+                    set last [scan $number %d]
+                }
+            }
+            set folder [file join $runs $name-[incr last]]
+            if {![catch {file rename -- $temporary $folder}]} {
+                return $folder
+            }
+        }
+        error "cannot make a run folder for \"$name\" under [relative $runs]"
+    } on error {message options} {
+        file delete -force -- $temporary
+        return -options $options $message
+    }
+}
+
+# Runs COMMAND in FOLDER with extra environment variables, its output going to
+# LOG, and returns its exit status.
+proc una::util::spawn {folder environment log command} {
+    set program [lindex $command 0]
+    if {[auto_execok $program] eq ""} {
+        error "$program is not on PATH"
+    }
+    set saved {}
+    foreach {name value} $environment {
+        if {[info exists ::env($name)]} {
+            dict set saved $name [list $::env($name)]
+        } else {
+            dict set saved $name {}
+        }
+        set ::env($name) $value
+    }
+    set here [pwd]
+    cd $folder
+    try {
+        exec {*}$command < /dev/null > $log 2>@1
+        set status 0
+    } trap CHILDSTATUS {message options} {
+        set status [lindex [dict get $options -errorcode] 2]
+    } trap CHILDKILLED {message options} {
+        error "$program was killed by [lindex [dict get $options -errorcode] 2]"
+    } finally {
+        cd $here
+        dict for {name value} $saved {
+            if {[llength $value] == 0} {
+                unset -nocomplain ::env($name)
+            } else {
+                set ::env($name) [lindex $value 0]
+            }
+        }
+    }
+    return $status
+}
+
+# Copies a file into place through a temporary name in the target folder
+proc una::util::install {source path} {
+    set path [file normalize $path]
+    set folder [file dirname $path]
+    file mkdir $folder
+    set temporary [file join $folder .[file tail $path].[pid].[clock microseconds]]
+    try {
+        file copy -- $source $temporary
+        file rename -force -- $temporary $path
+    } on error {message options} {
+        file delete -force -- $temporary
+        return -options $options $message
+    }
+    return $path
+}
+
+proc una::util::tail {path lines} {
+    if {![file isfile $path]} {
+        return "(no log)"
+    }
+    set text [string trimright [contents $path]]
+    return [join [lrange [split $text \n] end-[expr {$lines - 1}] end] \n]
 }

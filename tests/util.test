@@ -1,0 +1,91 @@
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require tcltest
+namespace import ::tcltest::*
+
+package require unagate
+
+set scratch [file join $una::root build tests util-[pid]]
+file mkdir $scratch
+
+proc put {name text} {
+    set path [file join $::scratch $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+proc hidden {} {
+    lsearch -all -inline -not -exact [glob -nocomplain -directory $::scratch -tails .?*] ..
+}
+
+# number: accepted
+foreach {name value expected} {
+    integer 1 1.0
+    negative -2.5e-3 -0.0025
+    padded { 0.5 } 0.5
+} {
+    test util-number-$name "number accepts $value" -body {
+        una::util::number $value test
+    } -result $expected
+}
+
+# number: refused
+foreach {name value} {
+    nan nan
+    inf inf
+    minus-inf -Inf
+    hex 0x10
+    empty {}
+    two-words {1 2}
+    overflow 1e999
+    word volt
+} {
+    test util-number-refuses-$name "number refuses \"$value\"" -body {
+        una::util::number $value figure
+    } -returnCodes error -result "figure: \"$value\" is not a finite number"
+}
+
+# toml
+test util-toml-good "a good TOML file is read" -body {
+    set data [una::util::toml [put good.toml "kit = \"sky130\"\n\[\[corner\]\]\nname = \"tt\"\nvdd = 1.8\n"]]
+    list [dict get $data kit] [dict get [lindex [dict get $data corner] 0] vdd]
+} -result {sky130 1.8}
+
+test util-toml-missing "a missing TOML file is refused" -body {
+    una::util::toml [file join $scratch missing.toml]
+} -returnCodes error -match glob -result {TOML file "*missing.toml" does not exist}
+
+test util-toml-garbled "a garbled TOML file is refused with the parser's message" -body {
+    una::util::toml [put garbled.toml "kit = \"sky130\nvdd = = 1\n"]
+} -returnCodes error -match glob -result {cannot read TOML file "*garbled.toml": TOMLDecodeError: *}
+
+test util-toml-nan "nan in a TOML file comes through as text, so number refuses it" -body {
+    set data [una::util::toml [put nan.toml "vdd = nan\ntemp = -inf\n"]]
+    list [dict get $data vdd] [dict get $data temp] [catch {una::util::number [dict get $data vdd] vdd}]
+} -result {nan -inf 1}
+
+# atomic write
+test util-write-replaces "write replaces a file and leaves no temporary file" -body {
+    set path [put written.txt old]
+    una::util::write $path new
+    list [una::util::contents $path] [hidden]
+} -result {new {}}
+
+test util-write-fails-clean "a write that cannot finish leaves nothing behind" -body {
+    set blocker [put blocker ""]
+    set failed [catch {una::util::write [file join $blocker inside.txt] text}]
+    list $failed [hidden] [file isfile $blocker]
+} -result {1 {} 1}
+
+# options
+test util-options-no-value "an option without a value is refused" -body {
+    una::util::options cmd {-corner} {-corner tt}
+} -returnCodes error -result {cmd: option -corner has no value}
+
+test util-options-unknown "an unknown option is refused" -body {
+    una::util::options cmd {-colour red} {-corner tt}
+} -returnCodes error -result {cmd: unknown option "-colour": known options are -corner}
+
+file delete -force -- $scratch
+cleanupTests
