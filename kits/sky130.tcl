@@ -22,3 +22,148 @@ namespace eval una::kits::sky130 {
         margin 0.1
     }
 }
+
+# Layout layer
+
+namespace eval kit {
+    # gate pad rows above the strip ends, from the generator
+    variable pad {nfet {0.16 0.39} pfet {0.205 0.435}}
+    variable strap_height 0.45
+    variable count 0
+}
+
+proc kit::um {value} {
+    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc kit::rect {layer x0 y0 x1 y1} {
+    box values [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] \
+        [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
+    paint $layer
+}
+
+proc kit::pitch {l} {
+    return [expr {$l + 0.31}]
+}
+
+# Width of a device's diffusion, fingers side by side
+proc kit::width {l nf} {
+    return [expr {$nf * [pitch $l] + 0.29}]
+}
+
+# A device of nf fingers drawn by the kit's generator and flattened into
+# the edit cell with its centre at (x, y). The generator draws around the
+# origin of a cell of its own, so it is placed as a subcell first.
+proc kit::mos {type w l nf x y} {
+    variable count
+    set parent [cellname list self]
+    set name ${parent}_dev[incr count]
+
+    load $name -silent
+    box values 0 0 0 0
+    set parameters [dict merge [sky130::sky130_fd_pr__${type}_01v8_defaults] \
+        [dict create w $w l $l nf $nf guard 0 full_metal 1 \
+            viasrc 100 viadrn 100 viagate 100 topc 1 botc 1]]
+    sky130::sky130_fd_pr__${type}_01v8_draw $parameters
+    select top cell
+    lassign [box values] llx lly
+    select clear
+
+    load $parent -silent
+    set xi [expr {[magic::u2i $x] + $llx}]
+    set yi [expr {[magic::u2i $y] + $lly}]
+    box values $xi $yi $xi $yi
+    set instance [getcell $name]
+    flatten -doinplace $instance
+    select clear
+}
+
+# x centres of the source and drain strips of a device centred at x
+proc kit::strips {l nf x} {
+    set pitch [pitch $l]
+    set first [expr {$x - $nf * $pitch / 2.0}]
+    set centres {}
+    for {set index 0} {$index <= $nf} {incr index} {
+        lappend centres [expr {$first + $index * $pitch}]
+    }
+    return $centres
+}
+
+# x centres of the gates, even fingers have their pads at the bottom
+proc kit::gates {l nf x} {
+    set pitch [pitch $l]
+    set first [expr {$x - ($nf - 1) * $pitch / 2.0}]
+    set centres {}
+    for {set index 0} {$index < $nf} {incr index} {
+        lappend centres [expr {$first + $index * $pitch}]
+    }
+    return $centres
+}
+
+# Metal1 strap over the gate pads on one side, returning its centre line.
+# Even fingers have their pads at the bottom and odd ones at the top.
+proc kit::strap {type w l nf x y side} {
+    variable pad
+    variable strap_height
+    set first [expr {$side eq "bottom" ? 0 : 1}]
+    set chosen [lrange [lmap {even odd} [concat [gates $l $nf $x] {{}}] {
+        expr {$first ? $odd : $even}
+    }] 0 end]
+    set chosen [lsearch -all -inline -not $chosen {}]
+    if {[llength $chosen] == 0} {
+        error "a device of $nf finger has no gate pad at the $side"
+    }
+
+    set low [expr {$w / 2.0 + [lindex [dict get $pad $type] 0]}]
+    set high [expr {$low + $strap_height}]
+    if {$side eq "bottom"} {
+        lassign [list [expr {-$high}] [expr {-$low}]] low high
+    }
+    rect m1 [expr {[lindex $chosen 0] - 0.145}] [expr {$y + $low}] \
+        [expr {[lindex $chosen end] + 0.145}] [expr {$y + $high}]
+    return [expr {$y + ($low + $high) / 2.0}]
+}
+
+# Via from a strip to the metal2 bus between y0 and y1
+proc kit::strip_via {x y0 y1} {
+    rect m1 [expr {$x - 0.13}] [expr {$y0 - 0.1}] [expr {$x + 0.13}] [expr {$y1 + 0.1}]
+    rect m2contact [expr {$x - 0.13}] [expr {$y0 + 0.05}] [expr {$x + 0.13}] [expr {$y1 - 0.05}]
+}
+
+# metal1 to metal3 at a point, and metal2 to metal3
+proc kit::stack13 {x y} {
+    rect m2contact [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    stack23 $x $y
+}
+
+proc kit::stack23 {x y} {
+    rect m2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect m3contact [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# Guard ring on the centre line of the box x0 y0 x1 y1, p+ in the
+# substrate or n+ in an n-well. Only its top and bottom sides get metal1,
+# because side contacts collide with them at the corners.
+proc kit::ring {kind x0 y0 x1 y1} {
+    set width [expr {$x1 - $x0}]
+    set height [expr {$y1 - $y0}]
+    if {$kind eq "p"} {
+        set types {plus_diff_type psd plus_contact_type psc sub_type psub}
+    } else {
+        set types {plus_diff_type nsd plus_contact_type nsc sub_type nwell}
+    }
+    set parameters [dict merge $sky130::ruleset $types \
+        {full_metal 1 viagt 100 viagb 100 viagl 0 viagr 0}]
+    box position [um [expr {($x0 + $x1) / 2.0}]] [um [expr {($y0 + $y1) / 2.0}]]
+    box size 0 0
+    sky130::guard_ring [expr {round($width * 200.0) / 200.0}] \
+        [expr {round($height * 200.0) / 200.0}] $parameters
+    property FIXED_BBOX {}
+}
+
+# Port label on metal; the index sets the port order
+proc kit::pin {name index layer x y} {
+    box values [um [expr {$x - 0.05}]] [um [expr {$y - 0.05}]] [um [expr {$x + 0.05}]] [um [expr {$y + 0.05}]]
+    label $name center $layer
+    port make $index
+}

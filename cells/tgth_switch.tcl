@@ -1,0 +1,134 @@
+# Transmission-gate switch of the track-and-hold, drawn from the sizing
+
+namespace eval tgth_switch {
+    # between main device and dummy, and from devices to their ring
+    variable gap 1.0
+    variable clearance 1.0
+    # m3 clock columns must clear each other
+    variable column_space 0.8
+}
+
+proc tgth_switch::draw {sizing} {
+    variable gap
+    variable clearance
+    variable column_space
+
+    set fingers [una::netlist::fingers $sizing]
+    foreach device {main_n dummy_n main_p dummy_p} {
+        dict with fingers $device {
+            set nf_$device $nf
+            set w_$device $w
+            set l_$device $l
+        }
+    }
+
+    foreach device {main_n dummy_n main_p dummy_p} {
+        if {[set nf_$device] < 2} {
+            error "tgth_switch draws $device with [set nf_$device] fingers, and it needs at least 2 for its two gate straps"
+        }
+    }
+
+    # rows, main device on the in side, dummy on the out side
+    set half_n [expr {max($w_main_n, $w_dummy_n) / 2.0 + 1.5}]
+    set half_p [expr {max($w_main_p, $w_dummy_p) / 2.0 + 1.5}]
+    set y_n 0.0
+    set y_p [expr {$half_n + 2.5 + $half_p}]
+
+    set width_mn [kit::width $l_main_n $nf_main_n]
+    set width_dn [kit::width $l_dummy_n $nf_dummy_n]
+    set width_mp [kit::width $l_main_p $nf_main_p]
+    set width_dp [kit::width $l_dummy_p $nf_dummy_p]
+    set x_mn [expr {$width_mn / 2.0}]
+    set x_dn [expr {$width_mn + $gap + $width_dn / 2.0}]
+    set x_mp [expr {$width_mp / 2.0}]
+    set x_dp [expr {$width_mp + $gap + $width_dp / 2.0}]
+
+    # phib rises past phi's jog at x_dn, and both climb the pMOS row
+    if {abs($x_dn - $x_dp) < $column_space || abs($x_mp - $x_dp) < $column_space} {
+        error "clock columns at x = $x_dn, $x_mp and $x_dp are closer than $column_space um"
+    }
+
+    # devices
+    kit::mos nfet $w_main_n $l_main_n $nf_main_n $x_mn $y_n
+    kit::mos nfet $w_dummy_n $l_dummy_n $nf_dummy_n $x_dn $y_n
+    kit::mos pfet $w_main_p $l_main_p $nf_main_p $x_mp $y_p
+    kit::mos pfet $w_dummy_p $l_dummy_p $nf_dummy_p $x_dp $y_p
+
+    # guard rings
+    set right_n [expr {$x_dn + $width_dn / 2.0 + $clearance}]
+    set right_p [expr {$x_dp + $width_dp / 2.0 + $clearance}]
+    set left [expr {-$clearance}]
+    kit::ring p $left [expr {$y_n - $half_n}] $right_n [expr {$y_n + $half_n}]
+    kit::ring n $left [expr {$y_p - $half_p}] $right_p [expr {$y_p + $half_p}]
+
+    # metal2 buses: out above each row's centre, in below it
+    set x_in [expr {$left - 1.2}]
+    set x_out [expr {max($right_n, $right_p) + 1.2}]
+    foreach row {n p} {
+        set y [set y_$row]
+        set reach [expr {min([set w_main_$row], [set w_dummy_$row]) / 2.0 - 0.1}]
+        set main_strips [kit::strips [set l_main_$row] [set nf_main_$row] [set x_m$row]]
+        set dummy_strips [kit::strips [set l_dummy_$row] [set nf_dummy_$row] [set x_d$row]]
+
+        kit::rect m2 [expr {[lindex $main_strips 0] - 0.3}] [expr {$y + 0.2}] \
+            [expr {$x_out + 0.2}] [expr {$y + $reach}]
+        kit::rect m2 [expr {$x_in - 0.2}] [expr {$y - $reach}] \
+            [expr {[lindex $main_strips end] + 0.3}] [expr {$y - 0.2}]
+
+        set index 0
+        foreach x $main_strips {
+            if {$index % 2 == 0} {
+                kit::strip_via $x [expr {$y + 0.2}] [expr {$y + $reach}]
+            } else {
+                kit::strip_via $x [expr {$y - $reach}] [expr {$y - 0.2}]
+            }
+            incr index
+        }
+        foreach x $dummy_strips {
+            kit::strip_via $x [expr {$y + 0.2}] [expr {$y + $reach}]
+        }
+    }
+    set reach_n [expr {min($w_main_n, $w_dummy_n) / 2.0 - 0.1}]
+    set reach_p [expr {min($w_main_p, $w_dummy_p) / 2.0 - 0.1}]
+    kit::rect m2 [expr {$x_in - 0.2}] [expr {$y_n - $reach_n}] [expr {$x_in + 0.2}] [expr {$y_p - 0.2}]
+    kit::rect m2 [expr {$x_out - 0.2}] [expr {$y_n + 0.2}] [expr {$x_out + 0.2}] [expr {$y_p + $reach_p}]
+
+    # gate straps
+    set mn_bottom [kit::strap nfet $w_main_n $l_main_n $nf_main_n $x_mn $y_n bottom]
+    set mn_top [kit::strap nfet $w_main_n $l_main_n $nf_main_n $x_mn $y_n top]
+    set dn_bottom [kit::strap nfet $w_dummy_n $l_dummy_n $nf_dummy_n $x_dn $y_n bottom]
+    set dn_top [kit::strap nfet $w_dummy_n $l_dummy_n $nf_dummy_n $x_dn $y_n top]
+    set mp_bottom [kit::strap pfet $w_main_p $l_main_p $nf_main_p $x_mp $y_p bottom]
+    set mp_top [kit::strap pfet $w_main_p $l_main_p $nf_main_p $x_mp $y_p top]
+    set dp_bottom [kit::strap pfet $w_dummy_p $l_dummy_p $nf_dummy_p $x_dp $y_p bottom]
+    set dp_top [kit::strap pfet $w_dummy_p $l_dummy_p $nf_dummy_p $x_dp $y_p top]
+
+    # clocks: phi to the main nMOS and the pMOS dummy, phib to the main
+    # pMOS and the nMOS dummy, each in metal3 with a metal2 jog between rows
+    set y_phi [expr {$y_n + $half_n + 0.9}]
+    set y_phib [expr {$y_n + $half_n + 1.6}]
+    foreach {x y0 y1 ties} [list \
+            $x_mn $mn_bottom $y_phi [list $mn_bottom $mn_top] \
+            $x_dp $y_phi $dp_top [list $dp_bottom $dp_top] \
+            $x_dn $dn_bottom $y_phib [list $dn_bottom $dn_top] \
+            $x_mp $y_phib $mp_top [list $mp_bottom $mp_top]] {
+        kit::rect m3 [expr {$x - 0.2}] [expr {$y0 - 0.25}] [expr {$x + 0.2}] [expr {$y1 + 0.25}]
+        foreach y $ties {
+            kit::stack13 $x $y
+        }
+    }
+    foreach {x0 x1 y} [list $x_mn $x_dp $y_phi $x_dn $x_mp $y_phib] {
+        kit::rect m2 [expr {min($x0, $x1) - 0.25}] [expr {$y - 0.2}] \
+            [expr {max($x0, $x1) + 0.25}] [expr {$y + 0.2}]
+        kit::stack23 $x0 $y
+        kit::stack23 $x1 $y
+    }
+
+    # ports
+    kit::pin in 1 m2 $x_in [expr {($y_n + $y_p) / 2.0}]
+    kit::pin out 2 m2 $x_out [expr {($y_n + $y_p) / 2.0}]
+    kit::pin phi 3 m3 $x_mn [expr {$y_phi - 0.5}]
+    kit::pin phib 4 m3 $x_dn [expr {$y_phi - 0.5}]
+    kit::pin vdd 5 m1 $x_mp [expr {$y_p + $half_p}]
+    kit::pin vss 6 m1 $x_mn [expr {$y_n - $half_n}]
+}
