@@ -115,6 +115,11 @@ Second review
 A second reading of the plan against the specification raised five more cases.
 Each was run once on the starting sizing (50/100 um at L 0.17 um, 0.45 dummies, 1 pF, 50 ohm source, 100 ps edges) with the decks in ``tests/cases/sky130/review/``, started from that folder as ``./run DECK PROCESS TEMP [name=value]``.
 The clocks and the body switches in these decks are ideal, and no well or bipolar device is modelled.
+Each kind of figure below is compared with a second simulation in ``tests/review.test``, which CI runs:
+the review's Ron deck gives 484.98 ohm at ss and 125 °C where the ``ron`` bench gives 485.18 ohm at ``ss_hot``,
+the fingered pedestal deck +50.0 mV where single wide devices give +49.8 mV (ff, −40 °C, 1.7 V),
+the transient droop +2.60 mV where the operating-point leakage gives +2.89 mV over the same 50 ns (ff, 125 °C, 1.88 V in),
+and the track-edge junction current 51 µA at 0.719 V where a DC run at that bias gives 62 µA.
 
 .. list-table::
    :header-rows: 1
