@@ -4,14 +4,11 @@ namespace eval tgth_switch {
     # between main device and dummy, and from devices to their ring
     variable gap 1.0
     variable clearance 1.0
-    # m3 clock columns must clear each other
-    variable column_space 0.8
 }
 
 proc tgth_switch::draw {sizing} {
     variable gap
     variable clearance
-    variable column_space
 
     set fingers [una::netlist::fingers $sizing]
     foreach device {main_n dummy_n main_p dummy_p} {
@@ -22,9 +19,14 @@ proc tgth_switch::draw {sizing} {
         }
     }
 
+    # Each row's in and out buses share the strips' length, and each half
+    # must hold a row of via1.
     foreach device {main_n dummy_n main_p dummy_p} {
         if {[set nf_$device] < 2} {
             error "tgth_switch draws $device with [set nf_$device] fingers, and it needs at least 2 for its two gate straps"
+        }
+        if {[set w_$device] < 1.42} {
+            error "tgth_switch draws $device in [set w_$device] um fingers, and its split buses need at least 1.42 um"
         }
     }
 
@@ -42,11 +44,6 @@ proc tgth_switch::draw {sizing} {
     set x_dn [expr {$width_mn + $gap + $width_dn / 2.0}]
     set x_mp [expr {$width_mp / 2.0}]
     set x_dp [expr {$width_mp + $gap + $width_dp / 2.0}]
-
-    # phib rises past phi's jog at x_dn, and both climb the pMOS row
-    if {abs($x_dn - $x_dp) < $column_space || abs($x_mp - $x_dp) < $column_space} {
-        error "clock columns at x = $x_dn, $x_mp and $x_dp are closer than $column_space um"
-    }
 
     # devices
     kit::mos nfet $w_main_n $l_main_n $nf_main_n $x_mn $y_n
@@ -66,7 +63,7 @@ proc tgth_switch::draw {sizing} {
     set x_out [expr {max($right_n, $right_p) + 1.2}]
     foreach row {n p} {
         set y [set y_$row]
-        set reach [expr {min([set w_main_$row], [set w_dummy_$row]) / 2.0 - 0.1}]
+        set reach [expr {min([set w_main_$row], [set w_dummy_$row]) / 2.0 - 0.15}]
         set main_strips [kit::strips [set l_main_$row] [set nf_main_$row] [set x_m$row]]
         set dummy_strips [kit::strips [set l_dummy_$row] [set nf_dummy_$row] [set x_d$row]]
 
@@ -88,8 +85,8 @@ proc tgth_switch::draw {sizing} {
             kit::strip_via $x [expr {$y + 0.2}] [expr {$y + $reach}]
         }
     }
-    set reach_n [expr {min($w_main_n, $w_dummy_n) / 2.0 - 0.1}]
-    set reach_p [expr {min($w_main_p, $w_dummy_p) / 2.0 - 0.1}]
+    set reach_n [expr {min($w_main_n, $w_dummy_n) / 2.0 - 0.15}]
+    set reach_p [expr {min($w_main_p, $w_dummy_p) / 2.0 - 0.15}]
     kit::rect m2 [expr {$x_in - 0.2}] [expr {$y_n - $reach_n}] [expr {$x_in + 0.2}] [expr {$y_p - 0.2}]
     kit::rect m2 [expr {$x_out - 0.2}] [expr {$y_n + 0.2}] [expr {$x_out + 0.2}] [expr {$y_p + $reach_p}]
 
@@ -103,32 +100,39 @@ proc tgth_switch::draw {sizing} {
     set dp_bottom [kit::strap pfet $w_dummy_p $l_dummy_p $nf_dummy_p $x_dp $y_p bottom]
     set dp_top [kit::strap pfet $w_dummy_p $l_dummy_p $nf_dummy_p $x_dp $y_p top]
 
-    # clocks: phi to the main nMOS and the pMOS dummy, phib to the main
-    # pMOS and the nMOS dummy, each in metal3 with a metal2 jog between rows
-    set y_phi [expr {$y_n + $half_n + 0.9}]
-    set y_phib [expr {$y_n + $half_n + 1.6}]
-    foreach {x y0 y1 ties} [list \
-            $x_mn $mn_bottom $y_phi [list $mn_bottom $mn_top] \
-            $x_dp $y_phi $dp_top [list $dp_bottom $dp_top] \
-            $x_dn $dn_bottom $y_phib [list $dn_bottom $dn_top] \
-            $x_mp $y_phib $mp_top [list $mp_bottom $mp_top]] {
-        kit::rect m3 [expr {$x - 0.2}] [expr {$y0 - 0.25}] [expr {$x + 0.2}] [expr {$y1 + 0.25}]
-        foreach y $ties {
-            kit::stack13 $x $y
-        }
-    }
-    foreach {x0 x1 y} [list $x_mn $x_dp $y_phi $x_dn $x_mp $y_phib] {
-        kit::rect m2 [expr {min($x0, $x1) - 0.25}] [expr {$y - 0.2}] \
-            [expr {max($x0, $x1) + 0.25}] [expr {$y + 0.2}]
-        kit::stack23 $x0 $y
-        kit::stack23 $x1 $y
-    }
+    # clocks: phi to the main nMOS and the pMOS dummy in metal3 with a
+    # metal2 jog between the rows, phib to the nMOS dummy in metal3 and on
+    # to the main pMOS in metal4. The two clocks then never share a layer
+    # where their columns could meet, whatever the device widths.
+    set y_phib [expr {$y_n + $half_n + 0.9}]
+    set y_phi [expr {$y_n + $half_n + 1.9}]
+
+    kit::rect m3 [expr {$x_mn - 0.2}] [expr {$mn_bottom - 0.25}] [expr {$x_mn + 0.2}] [expr {$y_phi + 0.25}]
+    kit::stack13 $x_mn $mn_bottom
+    kit::stack13 $x_mn $mn_top
+    kit::rect m2 [expr {min($x_mn, $x_dp) - 0.25}] [expr {$y_phi - 0.2}] \
+        [expr {max($x_mn, $x_dp) + 0.25}] [expr {$y_phi + 0.2}]
+    kit::stack23 $x_mn $y_phi
+    kit::stack23 $x_dp $y_phi
+    kit::rect m3 [expr {$x_dp - 0.2}] [expr {$y_phi - 0.25}] [expr {$x_dp + 0.2}] [expr {$dp_top + 0.25}]
+    kit::stack13 $x_dp $dp_bottom
+    kit::stack13 $x_dp $dp_top
+
+    kit::rect m3 [expr {$x_dn - 0.2}] [expr {$dn_bottom - 0.25}] [expr {$x_dn + 0.2}] [expr {$y_phib + 0.25}]
+    kit::stack13 $x_dn $dn_bottom
+    kit::stack13 $x_dn $dn_top
+    kit::stack34 $x_dn $y_phib
+    kit::rect m4 [expr {min($x_dn, $x_mp) - 0.25}] [expr {$y_phib - 0.2}] \
+        [expr {max($x_dn, $x_mp) + 0.25}] [expr {$y_phib + 0.2}]
+    kit::rect m4 [expr {$x_mp - 0.2}] [expr {$y_phib - 0.25}] [expr {$x_mp + 0.2}] [expr {$mp_top + 0.25}]
+    kit::stack14 $x_mp $mp_bottom
+    kit::stack14 $x_mp $mp_top
 
     # ports
     kit::pin in 1 m2 $x_in [expr {($y_n + $y_p) / 2.0}]
     kit::pin out 2 m2 $x_out [expr {($y_n + $y_p) / 2.0}]
-    kit::pin phi 3 m3 $x_mn [expr {$y_phi - 0.5}]
-    kit::pin phib 4 m3 $x_dn [expr {$y_phi - 0.5}]
+    kit::pin phi 3 m3 $x_mn [expr {$y_n + $half_n + 0.4}]
+    kit::pin phib 4 m3 $x_dn [expr {$y_n + $half_n + 0.4}]
     kit::pin vdd 5 m1 $x_mp [expr {$y_p + $half_p}]
     kit::pin vss 6 m1 $x_mn [expr {$y_n - $half_n}]
 }

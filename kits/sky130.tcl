@@ -101,26 +101,23 @@ proc kit::gates {l nf x} {
 }
 
 # Metal1 strap over the gate pads on one side, returning its centre line.
-# Even fingers have their pads at the bottom and odd ones at the top.
+# Even fingers have their pads at the bottom and odd ones at the top. The
+# strap runs over every gate, so a clock column may land anywhere along it.
 proc kit::strap {type w l nf x y side} {
     variable pad
     variable strap_height
-    set first [expr {$side eq "bottom" ? 0 : 1}]
-    set chosen [lrange [lmap {even odd} [concat [gates $l $nf $x] {{}}] {
-        expr {$first ? $odd : $even}
-    }] 0 end]
-    set chosen [lsearch -all -inline -not $chosen {}]
-    if {[llength $chosen] == 0} {
-        error "a device of $nf finger has no gate pad at the $side"
+    if {$side eq "top" && $nf < 2} {
+        error "a device of $nf finger has no gate pad at the top"
     }
+    set gates [gates $l $nf $x]
 
     set low [expr {$w / 2.0 + [lindex [dict get $pad $type] 0]}]
     set high [expr {$low + $strap_height}]
     if {$side eq "bottom"} {
         lassign [list [expr {-$high}] [expr {-$low}]] low high
     }
-    rect m1 [expr {[lindex $chosen 0] - 0.145}] [expr {$y + $low}] \
-        [expr {[lindex $chosen end] + 0.145}] [expr {$y + $high}]
+    rect m1 [expr {[lindex $gates 0] - 0.145}] [expr {$y + $low}] \
+        [expr {[lindex $gates end] + 0.145}] [expr {$y + $high}]
     return [expr {$y + ($low + $high) / 2.0}]
 }
 
@@ -139,6 +136,17 @@ proc kit::stack13 {x y} {
 proc kit::stack23 {x y} {
     rect m2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     rect m3contact [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# metal1 to metal4, and metal3 to metal4
+proc kit::stack14 {x y} {
+    stack13 $x $y
+    stack34 $x $y
+}
+
+proc kit::stack34 {x y} {
+    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
 # Guard ring on the centre line of the box x0 y0 x1 y1, p+ in the

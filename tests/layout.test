@@ -121,6 +121,14 @@ test layout-broken "an error in a cell is raised with Magic's message and nothin
         [outputs sky130]
 } -result {1 1 {}}
 
+test layout-bad-layer "a layer Magic does not know fails the run, though Magic raises no error" -setup {
+    scratch_project
+} -body {
+    list [catch {in_scratch {una::layout sky130 -cells $fixtures box_label bad_layer}} message] \
+        [string match {Magic: "Unrecognized layer: nolayer" (log build/runs/layout_sky130-*/magic.log)} $message] \
+        [outputs sky130]
+} -result {1 1 {}}
+
 test layout-no-layer "a kit file without a layout layer is refused" -setup {
     scratch_project 0
 } -body {

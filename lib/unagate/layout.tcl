@@ -90,6 +90,15 @@ quit -noprompt
     }
     set drawn [lrange $first 1 end]
 
+    # Magic reports a bad layer, box or argument on its console and goes on
+    # without a Tcl error, so such lines in the log fail the run.
+    set pattern {^(Unrecognized|Unknown|Usage|Error|Cannot)|error|can't|must be at least|not in the edit cell|isn't in a window|No cell use}
+    foreach line [split [una::util::contents $log] \n] {
+        if {[regexp -nocase -- $pattern $line]} {
+            error "Magic: \"[string trim $line]\" (log $logname)"
+        }
+    }
+
     # Outputs, installed only once every one of them is there
     set outputs {}
     foreach file [glob -nocomplain -directory $folder *.mag] {
