@@ -73,7 +73,7 @@ Where that test does not exist yet, the row names the key in ``signoff/pending``
        ``una::char`` extracts a finger pair of each finger style for its coupling and series resistance, feedthrough becomes a predicted row, and the sizing also ranks low-coupling fingers and the T-switch (with its clamp step counted in the pedestal).
      - The ``feedthrough`` bench on the extracted ``tgth_switch`` during design, and the sign-off row.
        The sizing in use is still the 50/100 um starting point, which misses this row.
-       ``signoff extract signoff/tgth_sky130.toml tgth_switch`` puts 30.0 fF of wiring capacitance between ``in`` and ``out`` of the drawn cell.
+       ``signoff extract signoff/tgth_sky130.toml tgth_switch`` puts 29.9 fF of wiring capacitance between ``in`` and ``out`` of the drawn cell.
        Open as ``tgth_sky130:spec:feedthrough`` and ``unagate:char:sky130``.
    * - R8, proof tolerance on a cancelled residual
      - With dummies the pedestal residual is about 1.5 mV and moves about 1 mV for each 1 % of error in the charge split, while the split itself moves 3 % between corners.
