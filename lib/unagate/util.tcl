@@ -41,26 +41,36 @@ proc una::util::path {path} {
     return [file normalize [file join $una::root $path]]
 }
 
-# Atomic write
-proc una::util::write {path text} {
+# Calls COMMAND with a fresh file name beside PATH appended, then renames that
+# file onto PATH. On an error the temporary file is removed.
+proc una::util::replace {path command} {
     set path [file normalize $path]
     set folder [file dirname $path]
     file mkdir $folder
     set temporary [file join $folder .[file tail $path].[pid].[clock microseconds]]
     try {
-        set channel [open $temporary {WRONLY CREAT EXCL}]
-        try {
-            fconfigure $channel -translation lf -encoding utf-8
-            puts -nonewline $channel $text
-        } finally {
-            close $channel
-        }
+        {*}$command $temporary
         file rename -force -- $temporary $path
     } on error {message options} {
         file delete -force -- $temporary
         return -options $options $message
     }
     return $path
+}
+
+# Atomic write
+proc una::util::write {path text} {
+    return [replace $path [list una::util::put $text]]
+}
+
+proc una::util::put {text file} {
+    set channel [open $file {WRONLY CREAT EXCL}]
+    try {
+        fconfigure $channel -translation lf -encoding utf-8
+        puts -nonewline $channel $text
+    } finally {
+        close $channel
+    }
 }
 
 proc una::util::contents {path} {
@@ -170,7 +180,7 @@ proc una::util::folder {name files} {
 }
 
 # Runs COMMAND in FOLDER with extra environment variables, its output going to
-# LOG, and returns its exit status.
+# LOG, or straight through when LOG is "-", and returns its exit status.
 proc una::util::spawn {folder environment log command} {
     set program [lindex $command 0]
     if {[auto_execok $program] eq ""} {
@@ -188,7 +198,13 @@ proc una::util::spawn {folder environment log command} {
     set here [pwd]
     cd $folder
     try {
-        exec {*}$command < /dev/null > $log 2>@1
+        if {$log eq "-"} {
+            flush stdout
+            flush stderr
+            exec {*}$command < /dev/null >@ stdout 2>@ stderr
+        } else {
+            exec {*}$command < /dev/null > $log 2>@1
+        }
         set status 0
     } trap CHILDSTATUS {message options} {
         set status [lindex [dict get $options -errorcode] 2]
@@ -209,18 +225,7 @@ proc una::util::spawn {folder environment log command} {
 
 # Copies a file into place through a temporary name in the target folder
 proc una::util::install {source path} {
-    set path [file normalize $path]
-    set folder [file dirname $path]
-    file mkdir $folder
-    set temporary [file join $folder .[file tail $path].[pid].[clock microseconds]]
-    try {
-        file copy -- $source $temporary
-        file rename -force -- $temporary $path
-    } on error {message options} {
-        file delete -force -- $temporary
-        return -options $options $message
-    }
-    return $path
+    return [replace $path [list file copy -- $source]]
 }
 
 proc una::util::tail {path lines} {
