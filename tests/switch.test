@@ -1,5 +1,6 @@
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
 package require tcltest
+package require json
 namespace import ::tcltest::*
 
 package require unagate
@@ -16,7 +17,7 @@ proc draw {changes} {
     foreach file [glob -directory [file join $::realRoot signoff] *.limits.toml] {
         file copy $file [file join $::scratch signoff]
     }
-    foreach file {kits/sky130.tcl kits/sg13g2.tcl cells/tgth_switch.tcl signoff/tgth_sky130.toml} {
+    foreach file {kits/sky130.tcl kits/sg13g2.tcl cells/tgth_switch.tcl} {
         file copy [file join $::realRoot $file] [file join $::scratch $file]
     }
     set sizing {kit sky130 topology plain ln 0.17 lp 0.17 wn 50 wp 100 finger 5 kdn 0.45 kdp 0.45}
@@ -32,42 +33,72 @@ proc draw {changes} {
     return drawn
 }
 
-# Magic's full DRC count of the drawn view
-proc drc_count {} {
-    set folder [file join $::scratch build sky130 mag]
-    set script [file join $::scratch drc.tcl]
-    una::util::write $script [join {
-        "load tgth_switch -silent"
-        "select top cell"
-        "drc style drc(full)"
-        "drc check"
-        "drc catchup"
-        "puts \"DRCCOUNT [drc list count total]\""
-        "quit -noprompt"
-    } \n]\n
-    una::kit sky130
-    set output [exec -ignorestderr sh -c "cd '$folder' && magic -dnull -noconsole -rcfile '[una::kit::get magicrc]' '$script' </dev/null 2>&1"]
-    if {![regexp {DRCCOUNT (\d+)} $output -> count]} {
-        error "Magic printed no DRC count:\n$output"
-    }
-    return $count
-}
-
-# Layout against the variant's own netlist, through signoff's extraction
-proc lvs {} {
+# Signoff's drc and lvs verdicts on tgth_switch, against the variant's own netlist
+proc judge {} {
     set una::root $::scratch
     try {
         una::netlist sky130
     } finally {
         set una::root $::realRoot
     }
-    set status [catch {
-        exec sh -c "cd '$::scratch' && signoff extract signoff/tgth_sky130.toml tgth_switch 2>&1"
-    } output]
-    if {$status == 0 && [regexp {wrote build/extracted/tgth_switch.spice} $output]} {
-        return match
+
+    # Scratch configuration
+    set text [una::util::contents [file join $::realRoot signoff tgth_sky130.toml]]
+    foreach {key path} {layout build/sky130/gds/tgth_switch.gds schematic design/sky130/tgth.spice} {
+        if {[regsub -all -line "^$key = .*" $text "$key = \"$path\"" text] != 1} {
+            error "signoff/tgth_sky130.toml has no single $key line to point at the variant"
+        }
     }
-    return $output
+    una::util::write [file join $::scratch signoff tgth_sky130.toml] $text
+
+    # Sign-off run
+    set log [file join $::scratch signoff.log]
+    set command {signoff run signoff/tgth_sky130.toml --only drc,lvs}
+    set status [una::util::spawn $::scratch {} $log $command]
+    set last [una::util::tail $log 8]
+    if {$status ni {0 1}} {
+        error "signoff exited with status $status:\n$last"
+    }
+
+    # Verdicts from the report
+    set path [file join $::scratch build signoff tgth_sky130 report.json]
+    if {![file isfile $path]} {
+        error "signoff exited with status $status and wrote no report.json:\n$last"
+    }
+    try {
+        set report [json::json2dict [una::util::contents $path]]
+        set verdicts [lmap check {drc lvs} {verdict $report $check tgth_switch}]
+    } on error {message} {
+        error "cannot judge tgth_switch from signoff's report.json: $message\n$last"
+    }
+    if {$status != 0 && "fail" ni $verdicts} {
+        error "signoff exited with status $status, yet drc and lvs of tgth_switch passed:\n$last"
+    }
+    return $verdicts
+}
+
+# The cell's pass stands only when its whole check passed, so that a failing
+# item beside it, such as lvs's port order, is not lost.
+proc verdict {report check cell} {
+    if {![dict exists $report checks $check]} {
+        error "no $check check"
+    }
+    set verdict {}
+    foreach item [dict get $report checks $check items] {
+        if {[dict get $item name] eq $cell} {
+            set verdict [dict get $item status]
+        }
+    }
+    if {$verdict eq ""} {
+        error "no $cell item in the $check check"
+    }
+    if {$verdict ni {pass fail}} {
+        error "$check of $cell has the verdict \"$verdict\""
+    }
+    if {$verdict eq "pass" && [dict get $report checks $check status] ne "pass"} {
+        error "$check of $cell passed, but the $check check did not"
+    }
+    return $verdict
 }
 
 # Port labels in the saved view, in port order
@@ -89,17 +120,17 @@ test switch-probe-sizing "the probe sizing draws, with its six ports in order" -
     ports
 } -result {in out phi phib vdd vss}
 
-test switch-quarter-pmos "a quarter-width pMOS draws clean in Magic's full rules" -body {
-    list [draw {wp 25}] [drc_count] [lvs]
-} -result {drawn 0 match}
+test switch-quarter-pmos "a quarter-width pMOS passes signoff's drc and lvs" -body {
+    list [draw {wp 25}] {*}[judge]
+} -result {drawn pass pass}
 
-test switch-two-fingers "equal rows of two fingers, the fewest that carry both straps, draw clean" -body {
-    list [draw {wn 20 wp 20 finger 10 kdn 0.75 kdp 0.75}] [drc_count] [lvs]
-} -result {drawn 0 match}
+test switch-two-fingers "equal rows of two fingers, the fewest that carry both straps, pass signoff's drc and lvs" -body {
+    list [draw {wn 20 wp 20 finger 10 kdn 0.75 kdp 0.75}] {*}[judge]
+} -result {drawn pass pass}
 
-test switch-narrowest-finger "fingers of 1.42 um, the narrowest the split buses take, draw clean" -body {
-    list [draw {wn 10 wp 20 finger 2 kdn 0.5 kdp 0.142}] [drc_count] [lvs]
-} -result {drawn 0 match}
+test switch-narrowest-finger "fingers of 1.42 um, the narrowest the split buses take, pass signoff's drc and lvs" -body {
+    list [draw {wn 10 wp 20 finger 2 kdn 0.5 kdp 0.142}] {*}[judge]
+} -result {drawn pass pass}
 
 test switch-too-narrow "fingers of 1.41 um are refused with the reason" -body {
     draw {wn 10 wp 20 finger 2 kdn 0.5 kdp 0.141}
