@@ -5,6 +5,7 @@ The plan of the first release went through a design review before any circuit wa
 This page is our own table of them.
 Each row gives the case that failed, how the plan now avoids it, and the test or run that shows the fix.
 Where that test does not exist yet, the row names the key in ``signoff/pending`` that stands for it until the test lands.
+The figures in this first table are the review's own, from its probe decks, and were not rerun here, except the extracted 29.9 fF of R7, whose command is given.
 
 .. list-table::
    :header-rows: 1
@@ -113,13 +114,15 @@ Second review
 -------------
 
 A second reading of the plan against the specification raised five more cases.
-Each was run once on the starting sizing (50/100 um at L 0.17 um, 0.45 dummies, 1 pF, 50 ohm source, 100 ps edges) with the decks in ``tests/cases/sky130/review/``, started from that folder as ``./run DECK PROCESS TEMP [name=value]``.
+Each was run on the starting sizing (50/100 um at L 0.17 um, 0.45 dummies, 1 pF, 50 ohm source, 100 ps edges) with the decks in ``tests/cases/sky130/review/``.
+They run through the project's one deck runner, from the project root, as ``tclsh bin/una run tests/cases/sky130/review/DECK -corner CORNER``.
+A corner outside the specification is given as a list, such as ``-corner "process ss vdd 1.62 temp -40"`` for slow and cold.
 The clocks and the body switches in these decks are ideal, and no well or bipolar device is modelled.
-Each kind of figure below is compared with a second simulation in ``tests/review.test``, which CI runs:
-the review's Ron deck gives 484.98 ohm at ss and 125 °C where the ``ron`` bench gives 485.18 ohm at ``ss_hot``,
-the fingered pedestal deck +50.0 mV where single wide devices give +49.8 mV (ff, −40 °C, 1.7 V),
-the transient droop +2.60 mV where the operating-point leakage gives +2.89 mV over the same 50 ns (ff, 125 °C, 1.88 V in),
-and the track-edge junction current 51 µA at 0.719 V where a DC run at that bias gives 62 µA.
+``tests/review.test``, which CI runs, holds every figure quoted below to the digits given here, and compares each kind of figure with a second simulation:
+the review's Ron deck gives 484.98 ohm at ``ss_hot`` where the ``ron`` bench gives 484.37 ohm on the schematic,
+the fingered pedestal deck +50.0 mV where single wide devices give +49.8 mV (``ff_cold``, 1.7 V),
+the transient droop +2.60 mV where the operating-point leakage gives +2.89 mV over the same 50 ns (``ff_hot``, 1.88 V in),
+and the track-edge junction current 51 µA at 0.719 V where a DC run at that bias gives 62 µA (``c1_junction_dc.sp -corner tt -params "bias 0.718954"``).
 
 .. list-table::
    :header-rows: 1
@@ -131,19 +134,19 @@ and the track-edge junction current 51 µA at 0.719 V where a DC run at that bia
      - What became of it
    * - 1
      - A bulk-switched gate ties its bodies to ``in`` at the track edge while ``out`` still holds the other end of the range, so the body junction on the ``out`` side is forward biased at every edge. The models have the diode but not the parasitic bipolars, so ``settling`` still passes.
-     - ``./run c1_bulk_track_edge.sp tt 27``: holding 0.1 V with 1.7 V in, the nMOS body reaches +0.72 V over ``out`` with 200 ohm body switches and +0.41 V with 600 ohm. The reverse step gives +0.61 V and +0.31 V on the pMOS.
+     - ``c1_bulk_track_edge.sp -corner tt``: holding 0.1 V with 1.7 V in, the nMOS body reaches +0.72 V over ``out`` with 200 ohm body switches and +0.41 V with 600 ohm. The reverse step gives +0.61 V and +0.31 V on the pMOS.
      - Not built yet. Any bulk-switched gate must keep every body junction under a small forward bias over full-range steps both ways at all corners and crossings, and must tie its bodies to ``in`` only once ``out`` is close to it. Open as ``unagate:review:bulk_body_forward_bias``.
    * - 2
      - Crossings run only the shortest bench, which cannot see a pedestal, droop or body-step miss.
-     - ``./run c2_ron.sp ss -40`` gives a 34.1 kohm peak for the plain gate and 1.20 kohm for the bulk-switched one, so at this sizing ``ron`` does catch the bulk-switched gate. ``./run c2_body_return.sp ss -40`` shows the other half: bodies returned to the rails leave +9.4 mV on ``out`` after 1 ns and +2.7 mV after 50 ns (39 ns time constant).
+     - At slow and cold, ``c2_ron.sp`` gives a 34.1 kohm peak for the plain gate and 1.20 kohm for the bulk-switched one, so at this sizing ``ron`` does catch the bulk-switched gate. ``c2_body_return.sp`` at the same corner shows the other half: bodies returned to the rails leave +9.4 mV on ``out`` after 1 ns and +2.7 mV after 50 ns (39 ns time constant).
      - Not built yet. Crossings will run the bench of every binding row, and the topology scan includes slow and cold. Open as ``unagate:review:crossings_all_benches`` and ``unagate:crossings:sky130``.
    * - 3
      - The plan stopped the input range at 1.7 V (1.0 V on SG13G2) when VDD is 10 % high, so the top 0.18 V (0.12 V) was never tested.
-     - At ``ff`` and 1.98 V, ``./run c3_pedestal.sp ff -40`` gives a plain-gate pedestal of +50.0 mV at 1.7 V and +65.1 mV at 1.88 V (+11.1 and +13.8 mV with dummies), and ``./run c3_droop.sp ff 125`` a droop of +0.055 mV with 1.7 V in and +2.60 mV with 1.88 V in, five times the 0.5 mV limit.
+     - ``c3_pedestal.sp -corner ff_cold`` gives a plain-gate pedestal of +50.0 mV at 1.7 V and +65.1 mV at 1.88 V (+11.1 and +13.8 mV with dummies), and ``c3_droop.sp -corner ff_hot`` a droop of +0.055 mV with 1.7 V in and +2.60 mV with 1.88 V in, five times the 0.5 mV limit.
      - Fixed in the ``ron`` bench, which sweeps from 0.1 V to VDD − 0.1 V at every corner, and held by the project's own row ``ron_range`` (the gap between the swept and the specified ends, at most 1 mV). ``una::kit::range`` gives the same ends to every later bench. The droop miss at the top stays open under ``tgth_sky130:spec:droop``.
    * - 4
      - A droop bench that moves the input before both gates are off lets ``out`` follow it, and then measures the small leakage of a switch with almost no voltage across it.
-     - ``./run c4_droop_order.sp ff 125 vdd=1.98 vtop=1.88``: moving the input 0.3 ns after ``clk`` falls, with the gates opening 0.8 ns after it, leaves ``out`` 1.78 V from its tracked level and reads +0.004 mV of droop. Moving it after the gates are off reads +2.60 mV. At ``ss_hot`` and ``tt`` the order changes no verdict.
+     - ``c4_droop_order.sp -corner ff_hot``, with the input stepping to 1.88 V: moving it 0.3 ns after ``clk`` falls, with the gates opening 0.8 ns after it, leaves ``out`` 1.78 V from its tracked level and reads +0.004 mV of droop. Moving it after the gates are off reads +2.60 mV. At ``ss_hot`` and ``tt`` the order changes no verdict.
      - Not built yet. The droop bench will move the input only after both gates are off, take its 50 ns window after the input settles, and fail when its first reading is more than 20 mV from the tracked level. Open as ``unagate:review:droop_input_after_gates_off``.
    * - 5
      - The plan let a row shown out of reach after three attempts stand at a release, which the requirements forbid.

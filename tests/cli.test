@@ -67,4 +67,14 @@ test cli-run-sky130 "una run takes the kit from the deck's folder and cells rela
     list $status [lrange [split $out \n] 0 2] [llength [split $out \n]] $err
 } -result {0 {{ron_peak_ohm = 500} {ron_min_ohm = 500} {ron_ratio = 1}} 5 {}}
 
+test cli-run-review "una run takes the kit from a deeper folder under tests/cases/TAG and a corner as a list" -body {
+    lassign [una run [file join $una::root tests cases sky130 review c1_junction_dc.sp] \
+        -corner "process tt vdd 1.8 temp 27" -name cli_review] status out err
+    list $status [regexp {^junction_n_out_ma_dc = [0-9.e+-]+$} $out] $err
+} -result {0 1 {}}
+
+test cli-run-unknown-parameter "una run refuses a parameter that the deck does not set" -body {
+    una run [file join $una::root tests cases sky130 review c1_junction_dc.sp] -params "nothere 1"
+} -result {1 {} {una: deck "tests/cases/sky130/review/c1_junction_dc.sp" has no parameter "nothere" in its .param lines}}
+
 cleanupTests

@@ -30,6 +30,26 @@ proc misses {figures args} {
     return $missed
 }
 
+# The error of a run that must fail, once no run folder of it is left
+proc refused {name args} {
+    set before [folders $name]
+    if {![catch {fixture $name {*}$args} message]} {
+        return "ran, with $message"
+    }
+    set left [lmap folder [folders $name] {
+        if {$folder in $before} continue
+        set folder
+    }]
+    if {[llength $left] > 0} {
+        return "left [join $left { and }] after: $message"
+    }
+    return $message
+}
+
+proc folders {name} {
+    lsort [glob -nocomplain -tails -directory [file join $una::root build runs] -- run_$name-* .run_$name.*]
+}
+
 # header and figures, SKY130
 una::kit sky130
 
@@ -40,13 +60,14 @@ test run-sky130-figures "supply, parameter and temperature reach the deck at ss_
         temp_v [expr {1 + 0.01 * (125 - 27)}] 1e-9
 } -result {}
 
-test run-sky130-header "the header follows the title line" -body {
+test run-sky130-header "the header follows the title line, and the deck's own .param is edited in place" -body {
     lines figures.sp 7
 } -result [list \
     {run fixture: the supply, a parameter, the temperature and the cells show in the figures} \
-    .param\ vdd=1.62 .param\ load=0.002 .temp\ 125 \
+    .param\ vdd=1.62 .temp\ 125 \
     ".lib \"$env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice\" ss" \
     ".include \"$cells\"" \
+    .param\ load=0.002 \
     {vsupply vdd 0 {vdd}}]
 
 test run-sky130-spiceinit "the run folder has one thread and a fixed seed" -body {
@@ -75,6 +96,23 @@ test run-require "required figures that were printed pass" -body {
     dict keys [fixture figures -params {load 1e-3} -require {supply_v temp_v}]
 } -result {supply_v load_v temp_v}
 
+test run-largest "the largest double is a figure" -body {
+    fixture largest
+} -result {largest 1e+308}
+
+test run-measures "measures give the value before the time or window they print after it" -body {
+    misses [fixture measures] peak 2 1e-9 charge 1e-9 1e-12 delay 0.5e-9 1e-12
+} -result {}
+
+test run-params "the corner's supply and the caller's values replace the deck's own, on a continued .param too" -body {
+    misses [fixture params -params {first 3}] supply_v 1.2 1e-9 third_v 5 1e-9 include_v 0.25 1e-9
+} -result {}
+
+test run-corner-values "a corner given as process, supply and temperature" -body {
+    misses [fixture figures -corner {process ss vdd 1.3 temp -40}] \
+        supply_v 1.3 1e-9 load_v 1 1e-9 temp_v [expr {1 + 0.01 * (-40 - 27)}] 1e-9
+} -result {}
+
 test run-folders "each run gets its own numbered folder" -setup {
     set una::root $scratch
 } -body {
@@ -88,38 +126,66 @@ test run-folders "each run gets its own numbered folder" -setup {
     set una::root $realRoot
 } -result {{counting-1 counting-2 counting-3} {counting-1 counting-2 counting-3}}
 
-# runs that must fail
+# runs that must fail, leaving no run folder
 test run-nonfinite "a figure of nan is refused with the deck and the line" -body {
-    fixture nonfinite
-} -returnCodes error -match glob -result {tests/cases/run/nonfinite.sp: gain: "nan" is not a finite number in line "gain = nan" (log build/runs/run_nonfinite-*/ngspice.log)}
+    refused nonfinite
+} -result {tests/cases/run/nonfinite.sp: gain: "nan" is not a finite number in line "gain = nan"}
+
+test run-overflow "a figure just past the largest double is refused" -body {
+    refused overflow
+} -result {tests/cases/run/overflow.sp: overflow: "1e309" is not a finite number in line "overflow = 1e309"}
+
+test run-empty "a figure printed without a value is refused, though another one is fine" -body {
+    refused empty
+} -result {tests/cases/run/empty.sp printed a line that is not a figure: "value ="}
 
 test run-twice "a figure printed twice is refused" -body {
-    fixture twice
-} -returnCodes error -match glob -result {tests/cases/run/twice.sp prints gain twice*}
+    refused twice
+} -result {tests/cases/run/twice.sp prints gain twice}
 
 test run-error "an unknown cell makes ngspice fail, and the error names the deck" -body {
-    fixture error
-} -returnCodes error -match glob -result {ngspice failed on tests/cases/run/error.sp: *no_such_cell*}
+    refused error
+} -match glob -result {ngspice failed on tests/cases/run/error.sp: *no_such_cell*}
+
+test run-divide "a figure that ngspice cannot evaluate fails on ngspice's error" -body {
+    refused divide
+} -match glob -result {ngspice failed on tests/cases/run/divide.sp: Error: argument out of range for divide*}
+
+test run-failed-measure "a failed measure fails the run, though another figure is fine" -body {
+    refused failedmeas
+} -match glob -result {ngspice failed on tests/cases/run/failedmeas.sp: Error: measure  late *}
+
+test run-failed-quiet-measure "a failed measure sent to /dev/null still fails the run" -body {
+    refused failedquiet
+} -match glob -result {ngspice failed on tests/cases/run/failedquiet.sp: Error: measure  late *}
 
 test run-vector "a print of a missing vector fails" -body {
-    fixture vector
-} -returnCodes error -match glob -result {ngspice failed on tests/cases/run/vector.sp: *nothere is not available*}
+    refused vector
+} -match glob -result {ngspice failed on tests/cases/run/vector.sp: *nothere is not available*}
 
 test run-silent "a run that prints no figure fails" -body {
-    fixture silent
-} -returnCodes error -match glob -result {tests/cases/run/silent.sp printed no figure*}
+    refused silent
+} -result {tests/cases/run/silent.sp printed no figure}
 
-test run-status "a non-zero exit fails even with a clean log" -body {
-    fixture status
-} -returnCodes error -match glob -result {ngspice exited with status 3 on tests/cases/run/status.sp*}
+test run-status "a non-zero exit fails even with a clean log, and shows the log's end" -body {
+    refused status
+} -match glob -result "ngspice exited with status 3 on tests/cases/run/status.sp, ending:\n*gain = 1\nngspice-45 done"
 
 test run-missing-figure "a required figure that was not printed fails" -body {
-    fixture figures -params {load 1e-3} -require {supply_v missing_v}
-} -returnCodes error -match glob -result {tests/cases/run/figures.sp did not print missing_v*}
+    refused figures -params {load 1e-3} -require {supply_v missing_v}
+} -result {tests/cases/run/figures.sp did not print missing_v}
 
-test run-missing-parameter "a parameter the deck needs but nobody gives fails" -body {
-    fixture figures
-} -returnCodes error -match glob -result {ngspice failed on tests/cases/run/figures.sp: *}
+test run-missing-parameter "a parameter the deck uses but never sets fails" -body {
+    refused undefined
+} -match glob -result {ngspice failed on tests/cases/run/undefined.sp: Undefined parameter \[load\]*}
+
+test run-unknown-parameter "a parameter that no .param line of the deck sets is refused" -body {
+    refused params -params {fourth 1}
+} -result {deck "tests/cases/run/params.sp" has no parameter "fourth" in its .param lines}
+
+test run-parameter-no-value "a parameter without a value is refused" -body {
+    refused params -params {first {}}
+} -result {parameter first: "" is not a finite number}
 
 # input refused before ngspice starts
 test run-no-deck "a missing deck is refused" -body {
@@ -133,6 +199,26 @@ test run-no-cells "a missing cells file is refused" -body {
 test run-unknown-corner "an unknown corner is refused" -body {
     fixture figures -corner ss_cold
 } -returnCodes error -match glob -result {unknown corner "ss_cold" for kit ihp-sg13g2*}
+
+test run-corner-unknown-key "a corner with a key other than process, vdd and temp is refused" -body {
+    fixture figures -corner {process ss vdd 1.3 temp -40 res high}
+} -returnCodes error -result {corner "process ss vdd 1.3 temp -40 res high": unknown key "res": a corner has process, vdd and temp}
+
+test run-corner-no-temp "a corner without a temperature is refused" -body {
+    fixture figures -corner {process ss vdd 1.3}
+} -returnCodes error -result {corner "process ss vdd 1.3" has no temp}
+
+test run-corner-process "a corner of an unknown process is refused" -body {
+    fixture figures -corner {process xx vdd 1.3 temp 27}
+} -returnCodes error -match glob -result {unknown process "xx" for kit ihp-sg13g2*}
+
+test run-corner-nan "a corner supply of nan is refused" -body {
+    fixture figures -corner {process tt vdd nan temp 27}
+} -returnCodes error -result {corner vdd: "nan" is not a finite number}
+
+test run-corner-zero "a corner supply of zero is refused" -body {
+    fixture figures -corner {process tt vdd 0 temp 27}
+} -returnCodes error -result {corner "process tt vdd 0 temp 27": vdd must be above 0}
 
 test run-no-value "an option without a value is refused" -body {
     fixture figures -params {load 1e-3} -corner

@@ -1,9 +1,11 @@
-* Runner test, a figure divided by zero, which ngspice leaves without a value
-vone a 0 1
-rone a 0 1
+run fixture: a figure divided by zero, which ngspice leaves without a value
+v1 a 0 1
+r1 a 0 1k
+
 .control
 op
 let value = 1/0
 echo "value = $&value"
 .endc
+
 .end

@@ -1,4 +1,5 @@
 run fixture: the supply, a parameter, the temperature and the cells show in the figures
+.param load=1m
 vsupply vdd 0 {vdd}
 ia 0 a {load}
 ib 0 b 1m

@@ -1,8 +1,10 @@
-* Runner test, the largest finite figure
-vone a 0 1
-rone a 0 1
+run fixture: the largest finite figure
+v1 a 0 1
+r1 a 0 1k
+
 .control
 op
 echo "largest = 1e308"
 .endc
+
 .end

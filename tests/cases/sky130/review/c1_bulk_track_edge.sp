@@ -1,6 +1,5 @@
 * Bulk-switched gate, body junction bias at the track edge after the input moved in hold
-.param vdd=1.8 nlength=0.17 plength=0.17 strip=0.29 tr=0.1n rbody=200 vhold=0.1 vfar=1.7
-.include corner.inc
+.param nlength=0.17 plength=0.17 strip=0.29 tr=0.1n rbody=200 vhold=0.1 vfar=1.7
 .include switch.inc
 
 vdd vdd 0 {vdd}
@@ -26,6 +25,7 @@ xpd out clk pbody pdummy
 chold out 0 1p
 
 .control
+* Measures in the loop go to /dev/null, since the runner takes each printed name once.
 * up holds 0.1 V and moves the input to 1.7 V, down the reverse
 foreach direction 1 2
   set name = up
@@ -50,10 +50,10 @@ foreach direction 1 2
     let n_in = v(nbody) - v(in)
     let p_out = v(out) - v(pbody)
     let p_in = v(in) - v(pbody)
-    meas tran vn_out max n_out from=29n to=40n
-    meas tran vn_in max n_in from=29n to=40n
-    meas tran vp_out max p_out from=29n to=40n
-    meas tran vp_in max p_in from=29n to=40n
+    meas tran vn_out max n_out from=29n to=40n > /dev/null
+    meas tran vn_in max n_in from=29n to=40n > /dev/null
+    meas tran vp_out max p_out from=29n to=40n > /dev/null
+    meas tran vp_in max p_in from=29n to=40n > /dev/null
 
     * junction currents, forward positive for both types (10 and 20 main fingers, 5 and 10 dummy fingers)
     let in_out = 10*@m.xn.x1.x.msky130_fd_pr__nfet_01v8[ibs] + 5*(@m.xnd.x1.x.msky130_fd_pr__nfet_01v8[ibs] + @m.xnd.x1.x.msky130_fd_pr__nfet_01v8[ibd])
@@ -65,13 +65,13 @@ foreach direction 1 2
     if length(in_out) < 100 | length(ip_out) < 100
       echo "Error: junction currents were not saved"
     end
-    meas tran in_out_pk max in_out from=29n to=40n
-    meas tran in_in_pk max in_in from=29n to=40n
-    meas tran ip_out_pk max ip_out from=29n to=40n
-    meas tran ip_in_pk max ip_in from=29n to=40n
-    meas tran qn_out integ in_out from=29n to=40n
-    meas tran qp_out integ ip_out from=29n to=40n
-    meas tran out_end find v(out) at=40n
+    meas tran in_out_pk max in_out from=29n to=40n > /dev/null
+    meas tran in_in_pk max in_in from=29n to=40n > /dev/null
+    meas tran ip_out_pk max ip_out from=29n to=40n > /dev/null
+    meas tran ip_in_pk max ip_in from=29n to=40n > /dev/null
+    meas tran qn_out integ in_out from=29n to=40n > /dev/null
+    meas tran qp_out integ ip_out from=29n to=40n > /dev/null
+    meas tran out_end find v(out) at=40n > /dev/null
 
     set case = {$name}_r{$resistance}
     echo "forward_n_out_v_$case = $&vn_out"

@@ -1,6 +1,5 @@
 * nMOS body-to-out junction current at a fixed forward bias, for the track-edge peak of the bulk-switched gate
-.param vdd=1.8 nlength=0.17 plength=0.17 strip=0.29 bias=0.72 vout=0.1
-.include corner.inc
+.param nlength=0.17 plength=0.17 strip=0.29 bias=0.72 vout=0.1
 .include switch.inc
 
 vclk clk 0 0

@@ -1,6 +1,5 @@
 * Bulk-switched gate at slow and cold, out error after the bodies return to the rails in track
-.param vdd=1.62 nlength=0.17 plength=0.17 strip=0.29 tr=0.1n rbody=200 vin=0.88
-.include corner.inc
+.param nlength=0.17 plength=0.17 strip=0.29 tr=0.1n rbody=200 vin=0.88
 .include switch.inc
 
 vdd vdd 0 {vdd}

@@ -1,6 +1,5 @@
 * Switch resistance at slow and cold, bodies at the rails and bodies on the input
-.param vdd=1.62 nlength=0.17 plength=0.17 strip=0.29
-.include corner.inc
+.param nlength=0.17 plength=0.17 strip=0.29
 .include switch.inc
 .include peak.inc
 

@@ -1,6 +1,5 @@
 * Plain gate with 0.45 dummies, droop over 50 ns with the far input at 1.7 V and at 1.88 V
-.param vdd=1.98 nlength=0.17 plength=0.17 strip=0.29 tr=0.1n vhold=0.1 vfar=1.7
-.include corner.inc
+.param nlength=0.17 plength=0.17 strip=0.29 tr=0.1n vhold=0.1 vfar=1.7
 .include switch.inc
 
 vdd vdd 0 {vdd}
@@ -16,6 +15,7 @@ xpd out clk vdd pdummy
 chold out 0 1p
 
 .control
+* Measures in the loop go to /dev/null, since the runner takes each printed name once.
 * hold 0.1 V against both far levels, then the reverse direction
 foreach pair 1 2 3 4
   if $pair = 1
@@ -38,8 +38,8 @@ foreach pair 1 2 3 4
   end
   reset
   tran 50p 71n 0 50p
-  meas tran first find v(out) at=21n
-  meas tran last find v(out) at=71n
+  meas tran first find v(out) at=21n > /dev/null
+  meas tran last find v(out) at=71n > /dev/null
   let droop = (last - first)*1000
   echo "droop_mv_$name = $&droop"
 end

@@ -1,6 +1,5 @@
 * Plain gate with 0.45 dummies in hold, leakage into a held 0.1 V as a 50 ns droop into 1 pF
-.param vdd=1.98 nlength=0.17 plength=0.17 strip=0.29 vhold=0.1 vfar=1.88
-.include corner.inc
+.param nlength=0.17 plength=0.17 strip=0.29 vhold=0.1 vfar=1.88
 .include switch.inc
 
 vdd vdd 0 {vdd}

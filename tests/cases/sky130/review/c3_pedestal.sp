@@ -1,6 +1,5 @@
 * Plain gate pedestal at the top of the range, without and with 0.45 dummies
-.param vdd=1.98 nlength=0.17 plength=0.17 strip=0.29 tr=0.1n vin=1.7
-.include corner.inc
+.param nlength=0.17 plength=0.17 strip=0.29 tr=0.1n vin=1.7
 .include switch.inc
 
 vdd vdd 0 {vdd}
@@ -22,12 +21,13 @@ xpd outdummy clk vdd pdummy
 cdummy outdummy 0 1p
 
 .control
+* Measures in the loop go to /dev/null, since the runner takes each printed name once.
 foreach level 1.7 1.88
   alterparam vin=$level
   reset
   tran 10p 15n
-  meas tran plain find v(outplain) at=14n
-  meas tran dummy find v(outdummy) at=14n
+  meas tran plain find v(outplain) at=14n > /dev/null
+  meas tran dummy find v(outdummy) at=14n > /dev/null
   let pedestal = (plain - $level)*1000
   echo "pedestal_mv_plain_at_$level = $&pedestal"
   let pedestal = (dummy - $level)*1000

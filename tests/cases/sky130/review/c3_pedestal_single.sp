@@ -1,6 +1,5 @@
 * Plain gate pedestal as single wide devices with no junction areas, driven through a source resistance
-.param vdd=1.98 wn=50 wp=100 nlength=0.17 plength=0.17 tr=0.1n vin=1.7 rs=50
-.include corner.inc
+.param wn=50 wp=100 nlength=0.17 plength=0.17 tr=0.1n vin=1.7 rs=50
 
 vdd vdd 0 {vdd}
 vin src 0 {vin}

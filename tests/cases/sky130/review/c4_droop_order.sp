@@ -1,6 +1,5 @@
 * Plain gate with 0.45 dummies, droop when the input moves before or after the gates open
-.param vdd=1.62 nlength=0.17 plength=0.17 strip=0.29 tr=0.1n vhold=0.1 vtop=1.52 tmove=20.3n
-.include corner.inc
+.param nlength=0.17 plength=0.17 strip=0.29 tr=0.1n vhold=0.1 vtop={vdd-0.1} tmove=20.3n
 .include switch.inc
 
 vdd vdd 0 {vdd}
@@ -19,6 +18,7 @@ xpd out phi vdd pdummy
 chold out 0 1p
 
 .control
+* Measures in the loop go to /dev/null, since the runner takes each printed name once.
 * A moves the input 0.3 ns after clk, B after both gates are off
 foreach version 1 2
   set name = a
@@ -29,9 +29,9 @@ foreach version 1 2
   end
   reset
   tran 20p 72n 0 20p
-  meas tran held find v(out) at=21n
-  meas tran first find v(out) at=22n
-  meas tran last find v(out) at=72n
+  meas tran held find v(out) at=21n > /dev/null
+  meas tran first find v(out) at=22n > /dev/null
+  meas tran last find v(out) at=72n > /dev/null
   let error = (held - 0.1)*1000
   let droop = (last - first)*1000
   echo "held_error_mv_$name = $&error"

@@ -1,0 +1,19 @@
+run fixture: its own supply, a .param continued on a second line, and an include beside it
+.param vdd=5
+.param first=1
++ second=2 third={first+second}
+.include params.inc
+vsupply vdd 0 {vdd}
+vthird c 0 {third}
+
+.control
+op
+let supply_v = v(vdd)
+let third_v = v(c)
+let include_v = v(d)
+print supply_v
+print third_v
+print include_v
+.endc
+
+.end

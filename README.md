@@ -47,7 +47,16 @@ tclsh bin/una netlist sky130     # design/sky130/tgth.spice from the sizing
 tclsh bin/una layout sky130      # build/sky130/gds/*.gds from cells/*.tcl
 tclsh bin/una signoff sky130     # signoff run signoff/tgth_sky130.toml
 tclsh bin/una run DECK -corner ss_hot
+tclsh bin/una run DECK -corner "process ss vdd 1.62 temp -40" -params "vhold 0.2"
 ```
+
+Every deck runs through `una::run::deck`, in a folder of its own under
+`build/runs/`. The runner puts the temperature, the kit's models and the cells
+after the title line. It sets `vdd` to the corner's supply and each value of
+`-params` where the deck's own `.param` lines assign them, and adds `vdd` to
+the header when the deck leaves it out. Any other name that no `.param` line
+assigns is refused. Relative `.include` paths are taken from the deck's
+folder. A run that fails leaves no folder behind.
 
 In Tcl, `lappend auto_path lib` and `package require unagate` give
 `una::kit`, `una::netlist`, `una::layout`, `una::signoff` and `una::run`.
