@@ -124,7 +124,7 @@ proc una::run::corner {corner} {
     if {$vdd <= 0} {
         error "corner \"$corner\": vdd must be above 0"
     }
-    return [dict create name {} process [dict get $corner process] vdd $vdd \
+    return [dict create process [dict get $corner process] vdd $vdd \
         temp [una::util::number [dict get $corner temp] "corner temp"]]
 }
 
@@ -133,15 +133,12 @@ proc una::run::corner {corner} {
 proc una::run::includes {body folder} {
     set lines {}
     foreach line [split $body \n] {
-        if {[regexp -nocase {^(\s*\.(?:include|inc)\s+)("?)([^"\s]+)("?)\s*$} $line -> command open file close]
-                || [regexp -nocase {^(\s*\.lib\s+)("?)([^"\s]+)("?)(\s+\S+\s*)$} $line -> command open file close section]} {
+        set section {}
+        if {[regexp -nocase {^(\s*\.(?:include|inc)\s+)"?([^"\s]+)"?\s*$} $line -> command file]
+                || [regexp -nocase {^(\s*\.lib\s+)"?([^"\s]+)"?(\s+\S+)\s*$} $line -> command file section]} {
             if {[file pathtype $file] eq "relative"} {
-                set line "$command\"[file normalize [file join $folder $file]]\""
-                if {[info exists section]} {
-                    append line $section
-                }
+                set line "$command\"[file normalize [file join $folder $file]]\"$section"
             }
-            unset -nocomplain section
         }
         lappend lines $line
     }
