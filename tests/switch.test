@@ -42,14 +42,8 @@ proc judge {} {
         set una::root $::realRoot
     }
 
-    # Scratch configuration
-    set text [una::util::contents [file join $::realRoot signoff tgth_sky130.toml]]
-    foreach {key path} {layout build/sky130/gds/tgth_switch.gds schematic design/sky130/tgth.spice} {
-        if {[regsub -all -line "^$key = .*" $text "$key = \"$path\"" text] != 1} {
-            error "signoff/tgth_sky130.toml has no single $key line to point at the variant"
-        }
-    }
-    una::util::write [file join $::scratch signoff tgth_sky130.toml] $text
+    # Scratch configuration, whose relative paths name the variant's views
+    file copy -force [file join $::realRoot signoff tgth_sky130.toml] [file join $::scratch signoff]
 
     # Sign-off run
     set log [file join $::scratch signoff.log]
