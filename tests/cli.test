@@ -75,6 +75,6 @@ test cli-run-review "una run takes the kit from a deeper folder under tests/case
 
 test cli-run-unknown-parameter "una run refuses a parameter that the deck does not set" -body {
     una run [file join $una::root tests cases sky130 review c1_junction_dc.sp] -params "nothere 1"
-} -result {1 {} {una: deck "tests/cases/sky130/review/c1_junction_dc.sp" has no parameter "nothere" in its .param lines}}
+} -result {1 {} {una: deck "tests/cases/sky130/review/c1_junction_dc.sp" has no parameter "nothere" in its top-level .param lines}}
 
 cleanupTests

@@ -105,7 +105,7 @@ test run-measures "measures give the value before the time or window they print 
 } -result {}
 
 test run-params "the corner's supply and the caller's values replace the deck's own, on a continued .param too" -body {
-    misses [fixture params -params {first 3}] supply_v 1.2 1e-9 third_v 5 1e-9 include_v 0.25 1e-9
+    misses [fixture params -params {first 3}] supply_v 1.2 1e-9 third_v 5 1e-9 include_v 0.25 1e-9 inner_v 0.5 1e-9
 } -result {}
 
 test run-corner-values "a corner given as process, supply and temperature" -body {
@@ -181,7 +181,11 @@ test run-missing-parameter "a parameter the deck uses but never sets fails" -bod
 
 test run-unknown-parameter "a parameter that no .param line of the deck sets is refused" -body {
     refused params -params {fourth 1}
-} -result {deck "tests/cases/run/params.sp" has no parameter "fourth" in its .param lines}
+} -result {deck "tests/cases/run/params.sp" has no parameter "fourth" in its top-level .param lines}
+
+test run-subcircuit-parameter "a parameter set only inside a subcircuit is refused" -body {
+    refused params -params {inner 1}
+} -result {deck "tests/cases/run/params.sp" has no parameter "inner" in its top-level .param lines}
 
 test run-parameter-no-value "a parameter without a value is refused" -body {
     refused params -params {first {}}

@@ -70,7 +70,7 @@ proc una::run::deck {deck args} {
     set header {}
     foreach parameter $missing {
         if {$parameter ne "vdd"} {
-            error "deck \"$where\" has no parameter \"$parameter\" in its .param lines"
+            error "deck \"$where\" has no parameter \"$parameter\" in its top-level .param lines"
         }
         append header ".param vdd=[una::util::decimal [dict get $parameters vdd]]\n"
     }
@@ -145,15 +145,22 @@ proc una::run::includes {body folder} {
     return [join $lines \n]
 }
 
-# Sets each parameter wherever the deck's .param lines assign it. Returns the
-# new body and the names that no .param line assigns.
+# Sets each parameter wherever the deck's top-level .param lines assign it.
+# A .param inside a subcircuit is local to it and is left alone. Returns the
+# new body and the names that no top-level .param line assigns.
 proc una::run::edit {body parameters} {
     set found {}
     set lines {}
+    set depth 0
     set inside 0
     foreach line [split $body \n] {
+        if {[regexp -nocase {^\s*\.subckt\s} $line]} {
+            incr depth
+        } elseif {[regexp -nocase {^\s*\.ends\M} $line]} {
+            incr depth -1
+        }
         if {[regexp -nocase {^\s*\.param\s} $line]} {
-            set inside 1
+            set inside [expr {$depth == 0}]
         } elseif {!($inside && [regexp {^\s*\+} $line])} {
             set inside 0
         }

@@ -53,9 +53,9 @@ tclsh bin/una run DECK -corner "process ss vdd 1.62 temp -40" -params "vhold 0.2
 Every deck runs through `una::run::deck`, in a folder of its own under
 `build/runs/`. The runner puts the temperature, the kit's models and the cells
 after the title line. It sets `vdd` to the corner's supply and each value of
-`-params` where the deck's own `.param` lines assign them, and adds `vdd` to
-the header when the deck leaves it out. Any other name that no `.param` line
-assigns is refused. Relative `.include` paths are taken from the deck's
+`-params` where the deck's own top-level `.param` lines assign them, and adds
+`vdd` to the header when the deck leaves it out. Any other name that no such
+line assigns is refused. Relative `.include` paths are taken from the deck's
 folder. A run that fails leaves no folder behind.
 
 In Tcl, `lappend auto_path lib` and `package require unagate` give
