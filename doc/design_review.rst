@@ -146,7 +146,7 @@ and the track-edge junction current 51 µA at 0.719 V where a DC run at that bia
      - Fixed in the ``ron`` bench, which sweeps from 0.1 V to VDD − 0.1 V at every corner, and held by the project's own row ``ron_range`` (the gap between the swept and the specified ends, at most 1 mV). ``una::kit::range`` gives the same ends to every later bench. The droop miss at the top stays open under ``tgth_sky130:spec:droop``.
    * - 4
      - A droop bench that moves the input before both gates are off lets ``out`` follow it, and then measures the small leakage of a switch with almost no voltage across it.
-     - ``c4_droop_order.sp -corner ff_hot``, with the input stepping to 1.88 V: moving it 0.3 ns after ``clk`` falls, with the gates opening 0.8 ns after it, leaves ``out`` 1.78 V from its tracked level and reads +0.004 mV of droop. Moving it after the gates are off reads +2.60 mV. At ``ss_hot`` and ``tt`` the order changes no verdict.
+     - ``c4_droop_order.sp -corner ff_hot``, with the input stepping to 1.88 V: moving it 0.3 ns after ``clk`` falls, with the gates opening 0.8 ns after it, leaves ``out`` 1.78 V from its tracked level and reads +0.004 mV of droop. Moving it after the gates are off reads +2.60 mV. At ``ss_hot`` and ``tt`` the same deck reads under 0.03 mV in both orders, so there the order changes no verdict (these two runs are not part of ``tests/review.test``).
      - Not built yet. The droop bench will move the input only after both gates are off, take its 50 ns window after the input settles, and fail when its first reading is more than 20 mV from the tracked level. Open as ``unagate:review:droop_input_after_gates_off``.
    * - 5
      - The plan let a row shown out of reach after three attempts stand at a release, which the requirements forbid.
