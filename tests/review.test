@@ -38,11 +38,12 @@ proc misses {figures args} {
 # Each kind of figure in the design review is held to a second simulation.
 
 proc bench_ron {corner} {
-    if {![info exists ::runs(ron)]} {
-        set ::runs(ron) [una::run::deck [file join $una::root tests cases sky130 ron.sp] \
+    set key [list ron.sp $corner]
+    if {![info exists ::runs($key)]} {
+        set ::runs($key) [una::run::deck [file join $una::root tests cases sky130 ron.sp] \
             -corner $corner -name review_ron]
     }
-    return $::runs(ron)
+    return $::runs($key)
 }
 
 test review-ron-second-run "review Ron at ss_hot against the ron bench" -body {

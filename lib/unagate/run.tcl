@@ -191,14 +191,13 @@ proc una::run::figures {where log status required} {
     set figures {}
     set problems {}
     set garbled {}
-    set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
     foreach line [split [una::util::contents $log] \n] {
         set line [string trim $line]
         if {[string match "Circuit: *" $line]} {
             continue
         }
         if {[regexp {^([A-Za-z_][A-Za-z0-9_.]*)\s*=(.*)$} $line -> figure rest]} {
-            if {![regexp "^\\s*(\\S+)((?:\\s+\[a-z\]+=\\s*$number)*)\\s*\$" $rest -> value]} {
+            if {![regexp "^\\s*(\\S+)((?:\\s+\[a-z\]+=\\s*$una::util::numeral)*)\\s*\$" $rest -> value]} {
                 lappend garbled "$where printed a line that is not a figure: \"$line\""
             } elseif {[dict exists $figures $figure]} {
                 lappend garbled "$where prints $figure twice"

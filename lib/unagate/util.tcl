@@ -4,13 +4,17 @@ namespace eval una {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 }
 
-namespace eval una::util {}
+namespace eval una::util {
+    # Plain decimal notation, the only form a figure or value may take
+    variable numeral {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+}
 
 # Tcl's own parsers accept nan, inf, hex and octal, so numbers are matched
 # against plain decimal notation first and checked for overflow after.
 proc una::util::number {value what} {
+    variable numeral
     set text [string trim $value]
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
+    if {![regexp "^$numeral\$" $text]} {
         error "$what: \"$value\" is not a finite number"
     }
     set number [scan $text %g]
