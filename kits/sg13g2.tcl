@@ -19,6 +19,10 @@ namespace eval una::kits::sg13g2 {
         magicrc ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
         lengths {0.13 0.18 0.25 0.35 0.5}
         fingers {1 2 5 10}
+        short {lengths {0.13} fingers {5}}
+        reference {nmos 12 pmos 12}
+        hold 1e-12
+        points 33
         lmin 0.13
         vdd 1.2
         margin 0.2

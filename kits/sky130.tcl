@@ -17,6 +17,10 @@ namespace eval una::kits::sky130 {
         magicrc sky130A/libs.tech/magic/sky130A.magicrc
         lengths {0.15 0.17 0.25 0.35 0.5}
         fingers {1 2 5 10}
+        short {lengths {0.17} fingers {5}}
+        reference {nmos 50 pmos 100}
+        hold 1e-12
+        points 33
         lmin 0.15
         vdd 1.8
         margin 0.1

@@ -49,6 +49,29 @@ proc una::kit {args} {
         }
         dict set kit $key $values
     }
+    dict set kit hold [una::util::number [dict get $table hold] "kit $name hold"]
+    set points [dict get $table points]
+    if {![string is digit -strict $points] || $points < 5} {
+        error "kit $name points: \"$points\" is not a whole number of 5 or more"
+    }
+    dict set kit points [scan $points %d]
+    foreach type {nmos pmos} {
+        dict set kit reference $type [una::util::number \
+            [dict get $table reference $type] "kit $name reference $type width"]
+    }
+
+    # The short grid is a part of the whole one
+    foreach key {lengths fingers} {
+        set values {}
+        foreach value [dict get $table short $key] {
+            set value [una::util::number $value "kit $name short $key"]
+            if {$value ni [dict get $kit $key]} {
+                error "kit $name: short $key value [una::util::decimal $value] is not in its $key [dict get $table $key]"
+            }
+            lappend values $value
+        }
+        dict set kit short $key $values
+    }
 
     # Corners from the locked limits
     set limits signoff/tgth_$tag.limits.toml
@@ -84,7 +107,8 @@ proc una::kit::table {tag} {
         interp delete $child
     }
     foreach key {name tag devices nmos pmos units model sections spiceinit
-            environment magicrc lengths fingers lmin vdd margin} {
+            environment magicrc lengths fingers short reference hold points lmin vdd
+            margin} {
         if {![dict exists $table $key]} {
             error "kit table \"[una::util::relative $path]\" has no \"$key\""
         }
