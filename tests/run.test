@@ -50,6 +50,40 @@ proc folders {name} {
     lsort [glob -nocomplain -tails -directory [file join $una::root build runs] -- run_$name-* .run_$name.*]
 }
 
+proc job {name args} {
+    list [file join $::cases $name.sp] -cells $::cells {*}$args
+}
+
+# UNA_JOBS as the file found it, put back after each test that sets it
+set callerJobs [expr {[info exists env(UNA_JOBS)] ? [list $env(UNA_JOBS)] : {}}]
+
+proc restorejobs {} {
+    if {[llength $::callerJobs] == 0} {
+        unset -nocomplain ::env(UNA_JOBS)
+    } else {
+        set ::env(UNA_JOBS) [lindex $::callerJobs 0]
+    }
+}
+
+# A batch under a root of its own, so that every run folder it leaves can be
+# listed. Returns the batch's return code, its result and the folders left.
+proc pooled {workers jobs} {
+    set una::root [file join $::scratch pool[incr ::pools]]
+    set ::env(UNA_JOBS) $workers
+    try {
+        set code [catch {una::run::batch $jobs} result]
+        set left [lmap folder [glob -nocomplain -tails -directory [file join $una::root build runs] * .*] {
+            if {$folder in {. ..}} continue
+            set folder
+        }]
+        return [list $code $result [lsort $left]]
+    } finally {
+        set una::root $::realRoot
+        restorejobs
+    }
+}
+set pools 0
+
 # header and figures, SKY130
 una::kit sky130
 
@@ -171,6 +205,10 @@ test run-status "a non-zero exit fails even with a clean log, and shows the log'
     refused status
 } -match glob -result "ngspice exited with status 3 on tests/cases/run/status.sp, ending:\n*gain = 1\nngspice-45 done"
 
+test run-killed "an ngspice killed by a signal fails the run" -body {
+    refused killed
+} -match glob -result {ngspice was killed by SIGKILL on tests/cases/run/killed.sp*}
+
 test run-missing-figure "a required figure that was not printed fails" -body {
     refused figures -params {load 1e-3} -require {supply_v missing_v}
 } -result {tests/cases/run/figures.sp did not print missing_v}
@@ -239,6 +277,180 @@ test run-parameter-pairs "parameters come in pairs" -body {
 test run-bad-name "a run name with a slash is refused" -body {
     una::run::deck [file join $cases figures.sp] -cells $cells -params {load 1e-3} -name ../escape
 } -returnCodes error -result {run name "../escape" may hold only letters, digits and _ . + -}
+
+# worker pool
+test run-workers-unset "without UNA_JOBS every processor is a worker" -setup {
+    unset -nocomplain env(UNA_JOBS)
+} -body {
+    expr {[una::run::workers] == [exec nproc]}
+} -cleanup restorejobs -result 1
+
+test run-workers-one "UNA_JOBS=1 gives one worker" -setup {
+    set env(UNA_JOBS) 1
+} -body {
+    una::run::workers
+} -cleanup restorejobs -result 1
+
+test run-workers-cap "UNA_JOBS above the processor count gives the processor count" -setup {
+    set env(UNA_JOBS) [expr {[exec nproc] + 100}]
+} -body {
+    expr {[una::run::workers] == [exec nproc]}
+} -cleanup restorejobs -result 1
+
+test run-workers-zeros "leading zeros are read as decimal" -setup {
+    set env(UNA_JOBS) 08
+} -body {
+    expr {[una::run::workers] == min(8, [exec nproc])}
+} -cleanup restorejobs -result 1
+
+test run-workers-refused "UNA_JOBS that is not a whole number of 1 or more is refused" -body {
+    lmap value {0 -1 1.5 abc {} nan 000 { 2}} {
+        set env(UNA_JOBS) $value
+        catch una::run::workers message
+        set message
+    }
+} -cleanup restorejobs -result [list \
+    {UNA_JOBS must be a whole number of 1 or more, not "0"} \
+    {UNA_JOBS must be a whole number of 1 or more, not "-1"} \
+    {UNA_JOBS must be a whole number of 1 or more, not "1.5"} \
+    {UNA_JOBS must be a whole number of 1 or more, not "abc"} \
+    {UNA_JOBS must be a whole number of 1 or more, not ""} \
+    {UNA_JOBS must be a whole number of 1 or more, not "nan"} \
+    {UNA_JOBS must be a whole number of 1 or more, not "000"} \
+    {UNA_JOBS must be a whole number of 1 or more, not " 2"}]
+
+test run-workers-cpuinfo "without nproc the processors are counted in /proc/cpuinfo" -setup {
+    unset -nocomplain env(UNA_JOBS)
+    set expected [exec grep -c ^processor /proc/cpuinfo]
+    set path $env(PATH)
+    file mkdir [file join $scratch nothing]
+    set env(PATH) [file join $scratch nothing]
+    unset -nocomplain auto_execs(nproc)
+} -body {
+    expr {[una::run::workers] == $expected}
+} -cleanup {
+    set env(PATH) $path
+    unset -nocomplain auto_execs(nproc)
+    restorejobs
+} -result 1
+
+test run-workers-batch "a bad UNA_JOBS stops a batch before any run folder is made" -body {
+    pooled abc [list [job figures -params {load 1e-3} -name batch_first]]
+} -result {1 {UNA_JOBS must be a whole number of 1 or more, not "abc"} {}}
+
+# The first job runs about a second and the others a few tens of
+# milliseconds, so with two workers the others finish first.
+test run-batch-order "a batch on two workers returns each job's figures in job order" -setup {
+    set env(UNA_JOBS) 2
+} -body {
+    set runs [una::run::batch [list \
+        [job slow -name batch_slow] \
+        [job figures -params {load 2e-3} -name batch_figures] \
+        [job measures -name batch_measures] \
+        [job largest -name batch_largest]]]
+    lassign [lmap run $runs {dict get $run figures}] slow figures measures largest
+    list [misses $slow settled 0.0068 2e-4] \
+        [misses $figures supply_v 1.2 1e-9 load_v 2 1e-9 temp_v 1 1e-9] \
+        [misses $measures peak 2 1e-9 charge 1e-9 1e-12 delay 0.5e-9 1e-12] \
+        $largest
+} -cleanup restorejobs -result {{} {} {} {largest 1e+308}}
+
+test run-batch-folders "each job runs in its own folder, numbered in job order, and leaves una::run::last alone" -setup {
+    set una::root [file join $scratch pool[incr pools]]
+    set env(UNA_JOBS) 2
+    set before $una::run::last
+} -body {
+    set runs [una::run::batch [list \
+        [job figures -params {load 1e-3} -name batch_same] \
+        [job measures -name batch_same] \
+        [job largest -name batch_same]]]
+    set folders [lmap run $runs {dict get $run folder}]
+    list [lmap folder $folders {file tail $folder}] \
+        [lmap folder $folders {lsort [glob -tails -directory $folder *]}] \
+        [expr {$una::run::last eq $before}]
+} -cleanup {
+    set una::root $realRoot
+    restorejobs
+} -result {{batch_same-1 batch_same-2 batch_same-3} {{figures.sp ngspice.log} {measures.sp ngspice.log} {largest.sp ngspice.log}} 1}
+
+test run-batch-empty "an empty batch returns an empty list" -body {
+    una::run::batch {}
+} -result {}
+
+test run-batch-caller "the caller's folder and environment are back after a batch that passes and one that fails" -setup {
+    set here [pwd]
+    set pdk [expr {[info exists env(PDK)] ? [list $env(PDK)] : {}}]
+    set env(PDK) caller
+    cd $scratch
+} -body {
+    set runs [una::run::batch [list [job device -corner ff_cold -name batch_caller]]]
+    set current [dict get [lindex $runs 0] figures on_current_ua]
+    set after [list [pwd] $env(PDK)]
+    unset env(PDK)
+    catch {una::run::batch [list [job nonfinite -name batch_caller] [job largest -name batch_caller]]}
+    list [expr {$current > 1 && $current < 10000}] $after [pwd] [info exists env(PDK)]
+} -cleanup {
+    cd $here
+    if {[llength $pdk] == 0} {
+        unset -nocomplain env(PDK)
+    } else {
+        set env(PDK) [lindex $pdk 0]
+    }
+} -result [list 1 [list $scratch caller] $scratch 0]
+
+# A failed run leaves no folder. The jobs that passed keep theirs, as a single
+# run that passes does.
+test run-batch-failure "when the second of three fails, the error names it and the other two keep their folders" -body {
+    pooled 3 [list \
+        [job figures -params {load 1e-3} -name batch_first] \
+        [job nonfinite -name batch_second] \
+        [job measures -name batch_third]]
+} -result [list 1 "[file join $cases nonfinite.sp]: gain: \"nan\" is not a finite number in line \"gain = nan\"\n(other jobs: 0 failed, 0 not started)" {batch_first-1 batch_third-1}]
+
+test run-batch-failure-serial "on one worker, the job after a failure is not started" -body {
+    pooled 1 [list \
+        [job figures -params {load 1e-3} -name batch_first] \
+        [job nonfinite -name batch_second] \
+        [job measures -name batch_third]]
+} -result [list 1 "[file join $cases nonfinite.sp]: gain: \"nan\" is not a finite number in line \"gain = nan\"\n(other jobs: 0 failed, 1 not started)" {batch_first-1}]
+
+test run-batch-failures "of two failures, the first in job order is reported" -body {
+    pooled 3 [list \
+        [job figures -params {load 1e-3} -name batch_first] \
+        [job twice -name batch_second] \
+        [job nonfinite -name batch_third]]
+} -result [list 1 "[file join $cases twice.sp] prints gain twice\n(other jobs: 1 failed, 0 not started)" {batch_first-1}]
+
+test run-batch-killed "a job killed by a signal fails the batch" -body {
+    pooled 2 [list [job largest -name batch_first] [job killed -name batch_second]]
+} -match glob -result [list 1 "ngspice was killed by SIGKILL on [file join $cases killed.sp]*(other jobs: 0 failed, 0 not started)" batch_first-1]
+
+# bad jobs, refused before any run folder is made
+test run-batch-option "a job with an unknown option starts nothing" -body {
+    pooled 2 [list \
+        [job figures -params {load 1e-3} -name batch_first] \
+        [job figures -cornr tt -name batch_second] \
+        [job measures -name batch_third]]
+} -result {1 {job 2 of 3: una::run::deck: unknown option "-cornr": known options are -corner, -cells, -params, -name, -require} {}}
+
+test run-batch-no-deck "a job with a missing deck starts nothing" -body {
+    pooled 2 [list \
+        [job figures -params {load 1e-3} -name batch_first] \
+        [job measures -name batch_second] \
+        [job nothere -name batch_third]]
+} -result [list 1 "job 3 of 3: deck \"[file join $cases nothere.sp]\" does not exist" {}]
+
+test run-batch-parameter "a job with a bad parameter starts nothing" -body {
+    pooled 2 [list [job figures -params {load 1e-3} -name batch_first] [job figures -params {load nan} -name batch_second]]
+} -result {1 {job 2 of 2: parameter load: "nan" is not a finite number} {}}
+
+test run-batch-name "a job with a bad run name starts nothing" -body {
+    pooled 2 [list [job figures -params {load 1e-3} -name batch_first] [job largest -name ../escape]]
+} -result {1 {job 2 of 2: run name "../escape" may hold only letters, digits and _ . + -} {}}
+
+test run-batch-blank "a job without a deck starts nothing" -body {
+    pooled 2 [list [job largest -name batch_first] {}]
+} -result {1 {job 2 of 2: a job needs at least a deck} {}}
 
 # command line
 test run-command-line "una run prints the figures as name = value" -body {

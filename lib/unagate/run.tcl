@@ -2,6 +2,10 @@ namespace eval una::run {
     # Folder of the latest run that passed, for callers that want its files
     variable last {}
 
+    # Jobs whose output has ended, as index and copy error, for each batch
+    variable finished {}
+    variable batches 0
+
     # ngspice error forms, matched against every line of the log
     variable errors {
         {(?i)\merror\M}
@@ -20,6 +24,166 @@ namespace eval una::run {
 
 proc una::run::deck {deck args} {
     variable last
+    set run [lindex [pool [list [list $deck {*}$args]] 0] 0]
+    set last [dict get $run folder]
+    return [dict get $run figures]
+}
+
+# Each job is a deck and una::run::deck's options. Returns a dict of figures
+# and folder for each job, in the order of JOBS.
+proc una::run::batch {jobs} {
+    return [pool $jobs 1]
+}
+
+proc una::run::workers {} {
+    set count [processors]
+    if {![info exists ::env(UNA_JOBS)]} {
+        return $count
+    }
+    set jobs $::env(UNA_JOBS)
+    if {![regexp {^[0-9]+$} $jobs] || [string trimleft $jobs 0] eq ""} {
+        error "UNA_JOBS must be a whole number of 1 or more, not \"$jobs\""
+    }
+
+    # Leading zeros go first, since expr reads 08 as a bad octal number.
+    set jobs [string trimleft $jobs 0]
+    if {$jobs < $count} {
+        return $jobs
+    }
+    return $count
+}
+
+proc una::run::processors {} {
+    if {[auto_execok nproc] ne ""} {
+        set count [string trim [exec nproc]]
+    } elseif {[file readable /proc/cpuinfo]} {
+        set count [regexp -all -line {^processor\s*:} [una::util::contents /proc/cpuinfo]]
+    } else {
+        error "cannot count the processors: nproc is not on PATH and /proc/cpuinfo cannot be read"
+    }
+    if {![regexp {^[0-9]+$} $count] || $count < 1} {
+        error "cannot count the processors: found \"$count\""
+    }
+    return $count
+}
+
+# Runs the jobs on at most [workers] ngspice processes at once. Every job is
+# checked and given its run folder before the first process starts. After a
+# failure the running jobs finish and no new one starts.
+proc una::run::pool {jobs numbered} {
+    variable finished
+    variable batches
+
+    set workers [workers]
+    set count [llength $jobs]
+    if {$count == 0} {
+        return {}
+    }
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on PATH"
+    }
+    set environment [una::kit::get environment]
+
+    # Checks and run folders
+    set runs {}
+    try {
+        foreach job $jobs {
+            if {[llength $job] == 0} {
+                error "a job needs at least a deck"
+            }
+            set run [prepare {*}$job]
+            dict set run folder [una::util::folder [dict get $run name] [dict get $run files]]
+            dict unset run files
+            lappend runs $run
+        }
+    } on error {message options} {
+        foreach run $runs {
+            file delete -force -- [dict get $run folder]
+        }
+        if {$numbered} {
+            set message "job [expr {[llength $runs] + 1}] of $count: $message"
+        }
+        return -code error -errorcode [dict get $options -errorcode] $message
+    }
+
+    # Runs
+    set batch [incr batches]
+    dict set finished $batch {}
+    set results [lrepeat $count {}]
+    set failures {}
+    set running {}
+    set next 0
+    try {
+        while 1 {
+            while {[dict size $failures] == 0 && $next < $count && [dict size $running] < $workers} {
+                try {
+                    dict set running $next [start $batch $next [lindex $runs $next] $environment]
+                } on error {message} {
+                    dict set failures $next $message
+                }
+                incr next
+            }
+            if {[dict size $running] == 0} {
+                break
+            }
+            if {[llength [dict get $finished $batch]] == 0} {
+                vwait [namespace current]::finished
+            }
+            set ended [dict get $finished $batch]
+            dict set finished $batch {}
+            foreach end $ended {
+                lassign $end index problem
+                set run [lindex $runs $index]
+                set channels [dict get $running $index]
+                dict unset running $index
+                try {
+                    set log [file join [dict get $run folder] ngspice.log]
+                    set status [reap [dict get $run where] $log {*}$channels $problem]
+                    lset results $index [dict create \
+                        figures [figures [dict get $run where] $log $status [dict get $run required]] \
+                        folder [dict get $run folder]]
+                } on error {message} {
+                    dict set failures $index $message
+                }
+            }
+        }
+    } on error {message options} {
+        # Only a fault of the pool itself gets here. Closing a pipe waits for
+        # its ngspice, and every folder of the batch goes, as after a failed run.
+        dict for {index channels} $running {
+            foreach channel $channels {
+                catch {chan configure $channel -blocking 1}
+                catch {close $channel}
+            }
+        }
+        foreach run $runs {
+            file delete -force -- [dict get $run folder]
+        }
+        return -options $options $message
+    } finally {
+        dict unset finished $batch
+    }
+
+    # A failed or unstarted job leaves no folder, and the first failure in job
+    # order is the one reported.
+    if {[dict size $failures] == 0} {
+        return $results
+    }
+    for {set index 0} {$index < $count} {incr index} {
+        if {[dict exists $failures $index] || $index >= $next} {
+            file delete -force -- [dict get [lindex $runs $index] folder]
+        }
+    }
+    set first [lindex [lsort -integer [dict keys $failures]] 0]
+    set message [dict get $failures $first]
+    if {$count > 1} {
+        append message "\n(other jobs: [expr {[dict size $failures] - 1}] failed, [expr {$count - $next}] not started)"
+    }
+    error $message
+}
+
+# The deck, header and .spiceinit of one run, and what its log is read for
+proc una::run::prepare {deck args} {
     set options [una::util::options una::run::deck $args \
         {-corner tt -cells {} -params {} -name {} -require {}}]
     set path [una::util::path $deck]
@@ -42,7 +206,6 @@ proc una::run::deck {deck args} {
     if {$name eq ""} {
         set name [file rootname [file tail $path]]
     }
-    set required [dict get $options -require]
 
     # Parameters: the corner's supply, then the caller's values
     set parameters [dict create vdd [dict get $corner vdd]]
@@ -78,26 +241,86 @@ proc una::run::deck {deck args} {
     append header ".lib \"[una::kit::get model]\" [una::kit::section [dict get $corner process]]\n"
     append header ".include \"$cells\"\n"
 
-    # Run folder
+    # Run folder files
     set init "set num_threads=1\nset rndseed=1\n"
     set kitinit [una::kit::get spiceinit]
     if {$kitinit ne ""} {
         append init [una::util::contents $kitinit] \n
     }
     set file [file tail $path]
-    set folder [una::util::folder $name [dict create .spiceinit $init $file $title$header$body]]
+    return [dict create where $where name $name file $file required [dict get $options -require] \
+        files [dict create .spiceinit $init $file $title$header$body]]
+}
 
-    # A failed run leaves no folder, so its message carries what the log showed.
-    try {
-        set log [file join $folder ngspice.log]
-        set status [una::util::spawn $folder [una::kit::get environment] $log [list ngspice -b $file]]
-        set figures [figures $where $log $status $required]
-    } on error {message options} {
-        file delete -force -- $folder
-        return -options $options $message
+# Starts ngspice on one run in its folder, with the kit's environment, and
+# copies its output to ngspice.log in the background. The caller's folder and
+# environment are back in place before this returns.
+proc una::run::start {batch index run environment} {
+    set folder [dict get $run folder]
+    set log [open [file join $folder ngspice.log] w]
+    set saved {}
+    foreach {name value} $environment {
+        if {[info exists ::env($name)]} {
+            dict set saved $name [list $::env($name)]
+        } else {
+            dict set saved $name {}
+        }
+        set ::env($name) $value
     }
-    set last $folder
-    return $figures
+    set here [pwd]
+    try {
+        cd $folder
+        set pipe [open |[list ngspice -b [dict get $run file] < /dev/null 2>@1] r]
+    } on error {message options} {
+        close $log
+        return -options $options $message
+    } finally {
+        cd $here
+        dict for {name value} $saved {
+            if {[llength $value] == 0} {
+                unset -nocomplain ::env($name)
+            } else {
+                set ::env($name) [lindex $value 0]
+            }
+        }
+    }
+    chan configure $pipe -translation binary
+    chan configure $log -translation binary
+    chan copy $pipe $log -command [list una::run::ended $batch $index]
+    return [list $pipe $log]
+}
+
+proc una::run::ended {batch index bytes {problem {}}} {
+    variable finished
+    dict lappend finished $batch [list $index $problem]
+}
+
+# Closes a finished run's channels and returns ngspice's exit status. The
+# copy ends when ngspice closes its output, so the close that waits for the
+# process is short.
+proc una::run::reap {where log pipe channel problem} {
+    set unwritten [catch {close $channel} written]
+    chan configure $pipe -blocking 1
+    try {
+        close $pipe
+        set status 0
+    } trap CHILDSTATUS {message options} {
+        set status [lindex [dict get $options -errorcode] 2]
+    } trap CHILDKILLED {message options} {
+        set message "ngspice was killed by [lindex [dict get $options -errorcode] 2] on $where"
+        set ending [una::util::tail $log 10]
+        if {$ending ne ""} {
+            append message ", ending:\n$ending"
+        }
+        error $message
+    }
+    if {$problem ne ""} {
+        error "cannot read the output of ngspice on $where: $problem"
+    }
+    if {$unwritten} {
+        error "cannot write the log of $where: $written"
+    }
+    return $status
 }
 
 # A corner of the specification by name, or any other as a dict of process,
