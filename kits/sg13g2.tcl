@@ -12,6 +12,7 @@ namespace eval una::kits::sg13g2 {
         nmos sg13_lv_nmos
         pmos sg13_lv_pmos
         units u
+        fingerparam ng
         model ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib
         sections {tt mos_tt ss mos_ss ff mos_ff sf mos_sf fs mos_fs}
         spiceinit ihp-sg13g2/libs.tech/ngspice/.spiceinit
@@ -19,6 +20,11 @@ namespace eval una::kits::sg13g2 {
         magicrc ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
         lengths {0.13 0.18 0.25 0.35 0.5}
         fingers {1 2 5 10}
+        crossings {
+            ss_cold {process ss vdd 1.08 temp -40}
+            tt_cold {process tt vdd 1.2 temp -40}
+            ff_hot_low {process ff vdd 1.08 temp 125}
+        }
         short {lengths {0.13} fingers {5}}
         reference {nmos 12 pmos 12}
         hold 1e-12

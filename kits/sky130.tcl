@@ -10,6 +10,7 @@ namespace eval una::kits::sky130 {
         nmos nfet_01v8
         pmos pfet_01v8
         units {}
+        fingerparam nf
         model sky130A/libs.tech/combined/sky130.lib.spice
         sections {tt tt ss ss ff ff sf sf fs fs}
         spiceinit {}
@@ -17,6 +18,11 @@ namespace eval una::kits::sky130 {
         magicrc sky130A/libs.tech/magic/sky130A.magicrc
         lengths {0.15 0.17 0.25 0.35 0.5}
         fingers {1 2 5 10}
+        crossings {
+            ss_cold {process ss vdd 1.62 temp -40}
+            tt_cold {process tt vdd 1.8 temp -40}
+            ff_hot_low {process ff vdd 1.62 temp 125}
+        }
         short {lengths {0.17} fingers {5}}
         reference {nmos 50 pmos 100}
         hold 1e-12

@@ -78,6 +78,30 @@ proc una::kit {args} {
     dict set kit limits $limits
     dict set kit corners [kit::read_corners $name [una::util::path $limits] [dict get $table sections]]
 
+
+    # Crossings, the corners that the range allows and sign-off leaves out
+    set crossings {}
+    dict for {crossing corner} [dict get $table crossings] {
+        if {[dict exists $kit corners $crossing]} {
+            error "kit $name: crossing \"$crossing\" has the name of a corner of the specification"
+        }
+        set where "kit $name crossing $crossing"
+        foreach key {process vdd temp} {
+            if {![dict exists $corner $key]} {
+                error "$where has no $key"
+            }
+        }
+        if {![dict exists [dict get $table sections] [dict get $corner process]]} {
+            error "$where has unknown process \"[dict get $corner process]\""
+        }
+        dict set crossings $crossing [dict create name $crossing \
+            process [dict get $corner process] \
+            vdd [una::util::number [dict get $corner vdd] "$where vdd"] \
+            temp [una::util::number [dict get $corner temp] "$where temp"] \
+            res nominal cap nominal]
+    }
+    dict set kit crossings $crossings
+
     set state $kit
     return $name
 }
@@ -107,8 +131,9 @@ proc una::kit::table {tag} {
         interp delete $child
     }
     foreach key {name tag devices nmos pmos units model sections spiceinit
-            environment magicrc lengths fingers short reference hold points lmin vdd
-            margin} {
+            environment magicrc lengths fingers short reference hold points crossings
+            fingerparam
+            lmin vdd margin} {
         if {![dict exists $table $key]} {
             error "kit table \"[una::util::relative $path]\" has no \"$key\""
         }
