@@ -1,0 +1,299 @@
+namespace eval una::char {
+    variable deck benches/char/device.sp
+
+    # Gate edges of the split fixtures, in the deck's order
+    variable slews {50 100 200}
+
+    # Columns of a table, after vin
+    variable columns {
+        gds_pos gds_neg gds_weak_pos gds_weak_neg cgg_on cgg_off cov qch ioff_lo ioff_hi
+        qfar_50ps qnear_50ps qfar_100ps qnear_100ps qfar_200ps qnear_200ps
+    }
+}
+
+proc una::char {args} {
+    set kit [una::kit::current]
+    lassign [char::flag -short $args] short rest
+    set options [una::util::options una::char $rest {-dev {} -L {} -corners {} -w {} -into char}]
+    foreach option {-dev -L -corners} {
+        if {[dict get $options $option] eq ""} {
+            error "una::char: option $option is missing"
+        }
+    }
+    set device [dict get $options -dev]
+    una::kit::device $device
+    set length [char::length [dict get $options -L]]
+    set corners [char::corners [dict get $options -corners]]
+    if {[dict get $options -w] ne ""} {
+        if {$short} {
+            error "una::char: -short picks the short grid's finger widths, so it cannot go with -w"
+        }
+        set widths [list [una::util::number [dict get $options -w] "una::char -w"]]
+        if {[lindex $widths 0] <= 0} {
+            error "una::char -w: finger width [una::util::decimal [lindex $widths 0]] must be above 0"
+        }
+    } elseif {$short} {
+        set widths [dict get $kit short fingers]
+    } else {
+        set widths [dict get $kit fingers]
+    }
+    set into [una::util::path [dict get $options -into]]
+    return [char::run [list [char::plan $device $length $corners $widths $into]]]
+}
+
+# Both devices over the kit's whole grid, or its short one, at every corner
+# of the specification
+proc una::char::grid {args} {
+    set kit [una::kit::current]
+    lassign [flag -short $args] short rest
+    set options [una::util::options una::char::grid $rest {-into char}]
+    set into [una::util::path [dict get $options -into]]
+    if {$short} {
+        set lengths [dict get $kit short lengths]
+        set widths [dict get $kit short fingers]
+    } else {
+        set lengths [dict get $kit lengths]
+        set widths [dict get $kit fingers]
+    }
+    set corners [dict values [dict get $kit corners]]
+    set plans {}
+    foreach length $lengths {
+        foreach device [list [dict get $kit nmos] [dict get $kit pmos]] {
+            lappend plans [plan $device $length $corners $widths $into]
+        }
+    }
+    return [run $plans]
+}
+
+# Runs and table paths for one device and L
+proc una::char::plan {device length corners widths into} {
+    set kit [una::kit::current]
+    set model [una::kit::device $device]
+    set type [dict get $kit devices $device type]
+    set jobs {}
+    set tables {}
+    foreach corner $corners {
+        foreach width $widths {
+            lappend jobs [job $device $model $type $length $width $corner]
+            lappend tables [dict create device $device model $model type $type \
+                length $length width $width corner $corner \
+                path [path $into [dict get $kit tag] $device [dict get $corner name] $length $width]]
+        }
+    }
+    return [dict create jobs $jobs tables $tables]
+}
+
+# Every run of every plan in one batch. Tables are written only once every
+# run has passed.
+proc una::char::run {plans} {
+    set jobs {}
+    set tables {}
+    foreach plan $plans {
+        lappend jobs {*}[dict get $plan jobs]
+        lappend tables {*}[dict get $plan tables]
+    }
+    set results [una::run::batch $jobs]
+
+    set written {}
+    foreach result $results table $tables {
+        dict with table {
+            una::util::write $path [table $result $device $model $type $length $width $corner]
+        }
+        lappend written $path
+    }
+
+    # Fits need the other device's table of the same corner, L and width,
+    # so a table whose companion is not there yet waits for it.
+    set kit [una::kit::current]
+    set fitted {}
+    foreach table $tables {
+        set other [dict get $kit [expr {[dict get $table type] eq "nmos" ? "pmos" : "nmos"}]]
+        set companion [path [file dirname [file dirname [file dirname [file dirname [dict get $table path]]]]] \
+            [dict get $kit tag] $other [dict get $table corner name] [dict get $table length] [dict get $table width]]
+        if {![file isfile $companion]} {
+            puts "no fit for [una::util::relative [dict get $table path]] yet: [una::util::relative $companion] is not characterised"
+            continue
+        }
+        foreach path [list [dict get $table path] $companion] {
+            if {$path ni $fitted} {
+                una::fit $path
+                lappend fitted $path
+                lappend written [file rootname $path].fit.tcl
+            }
+        }
+    }
+    return $written
+}
+
+# Whether FLAG is among the arguments, and the arguments without it
+proc una::char::flag {flag arguments} {
+    set index [lsearch -exact $arguments $flag]
+    if {$index < 0} {
+        return [list 0 $arguments]
+    }
+    return [list 1 [lreplace $arguments $index $index]]
+}
+
+# L in um, from the kit's minimum up
+proc una::char::length {value} {
+    set length [una::util::number $value "una::char -L"]
+    set minimum [una::kit::get lmin]
+    if {$length < $minimum - 1e-9} {
+        error "una::char -L: L [una::util::decimal $length] um is under the minimum of kit [una::kit::get name], [una::util::decimal $minimum] um"
+    }
+    return $length
+}
+
+# Corner names, crossing names and process names, the last standing for every
+# corner of that process
+proc una::char::corners {names} {
+    set kit [una::kit::current]
+    set known [dict merge [dict get $kit corners] [dict get $kit crossings]]
+    set corners {}
+    foreach name $names {
+        if {[dict exists $known $name]} {
+            dict set corners $name [dict get $known $name]
+            continue
+        }
+        set found 0
+        dict for {corner values} [dict get $kit corners] {
+            if {[dict get $values process] eq $name} {
+                dict set corners $corner $values
+                set found 1
+            }
+        }
+        if {!$found} {
+            error "una::char: unknown corner \"$name\" for kit [dict get $kit name]: known corners are [join [dict keys $known] {, }], and the processes [join [dict keys [dict get $kit sections]] {, }]"
+        }
+    }
+    return [dict values $corners]
+}
+
+proc una::char::path {into tag device corner length width} {
+    set name [una::util::decimal $length]_[una::util::decimal $width]
+    return [file join $into $tag $device $corner $name.tsv]
+}
+
+# Number of fingers that brings the split fixture nearest the reference width
+proc una::char::fingers {type width} {
+    set reference [dict get [una::kit::get reference] $type]
+    return [expr {max(1, int(round($reference / $width)))}]
+}
+
+# Run of the device deck for one corner and finger width
+proc una::char::job {device model type length width corner} {
+    variable deck
+    set kit [una::kit::current]
+    set units [dict get $kit units]
+    set fingers [fingers $type $width]
+    set parameter [dict get $kit fingerparam]
+
+    # Cells: one finger, and the split fixture's device
+    set size "l=[una::util::decimal $length]$units"
+    set cells "* device cells for una::char\n"
+    append cells ".subckt dut d g s b\n"
+    append cells "xm d g s b $model w=[una::util::decimal $width]$units $size\n"
+    append cells ".ends\n"
+    append cells ".subckt ref d g s b\n"
+    append cells "xm d g s b $model w=[una::util::decimal [expr {$fingers * $width}]]$units $size $parameter=$fingers\n"
+    append cells ".ends\n"
+    set name char_[dict get $kit tag]_${device}_[dict get $corner name]_[una::util::decimal $length]_[una::util::decimal $width]
+    set folder [una::util::folder $name-cells [dict create cells.spice $cells]]
+
+    # Bias by device type, range from the corner's own supply
+    set vdd [dict get $corner vdd]
+    set margin [dict get $kit margin]
+    if {$type eq "nmos"} {
+        set bias [list von $vdd voff 0 vbody 0]
+    } else {
+        set bias [list von 0 voff $vdd vbody $vdd]
+    }
+    set load [expr {[dict get $kit hold] * $fingers * $width / [dict get $kit reference $type]}]
+    set parameters [list {*}$bias lo $margin hi [expr {$vdd - $margin}] \
+        points [dict get $kit points] cload $load]
+    return [list $deck -corner [dict create process [dict get $corner process] \
+        vdd $vdd temp [dict get $corner temp]] \
+        -cells [file join $folder cells.spice] -params $parameters -name $name]
+}
+
+# The run's table.txt as the characterisation table: per finger, charges with
+# the overlap part taken out
+proc una::char::table {result device model type length width corner} {
+    variable columns
+    variable slews
+    set kit [una::kit::current]
+    set folder [dict get $result folder]
+    set data [read_data [file join $folder table.txt]]
+    set fingers [fingers $type $width]
+    if {$type eq "nmos"} {
+        set swing [expr {-[dict get $corner vdd]}]
+    } else {
+        set swing [dict get $corner vdd]
+    }
+
+    set rows {}
+    foreach row $data {
+        set cov [dict get $row cov]
+        set values [list vin [dict get $row vin]]
+        foreach column {gds_pos gds_neg gds_weak_pos gds_weak_neg cgg_on cgg_off cov ioff_lo ioff_hi} {
+            dict set values $column [dict get $row $column]
+        }
+        dict set values qch [expr {[dict get $row qch] - 2.0 * $cov * $swing}]
+        foreach slew $slews index {1 2 3} {
+            foreach side {far near} {
+                dict set values q${side}_${slew}ps \
+                    [expr {([dict get $row q$side$index] - $fingers * $cov * $swing) / $fingers}]
+            }
+        }
+        lappend rows $values
+    }
+
+    # Text
+    set command "una::kit [dict get $kit name]; una::char -dev $device -L [una::util::decimal $length] -corners [dict get $corner name] -w [una::util::decimal $width]"
+    set text "# generated by una::char ($command)\n"
+    set about [dict create kit [dict get $kit name] device $device model $model type $type \
+        corner [dict get $corner name] process [dict get $corner process] \
+        vdd [una::util::decimal [dict get $corner vdd]] temp [una::util::decimal [dict get $corner temp]] \
+        l [una::util::decimal $length] w [una::util::decimal $width] \
+        split_fingers $fingers cload [format %.6g [expr {[dict get $kit hold] * $fingers * $width / [dict get $kit reference $type]}]] \
+        reference [dict get $kit reference] rsource 50 vds 0.001 weak 0.1 slews_ps $slews]
+    append text "# $about\n"
+    append text [join [list vin {*}$columns] \t] \n
+    foreach row $rows {
+        set line [list [format %.6g [dict get $row vin]]]
+        foreach column $columns {
+            lappend line [format %.6g [dict get $row $column]]
+        }
+        append text [join $line \t] \n
+    }
+    return $text
+}
+
+# Columns that ngspice's wrdata wrote, by name. The scale comes first and again
+# under its own name, so a repeated name must repeat its values.
+proc una::char::read_data {path} {
+    if {![file isfile $path]} {
+        error "the device deck left no table in [una::util::relative [file dirname $path]]"
+    }
+    set lines [split [string trim [una::util::contents $path]] \n]
+    set names [lindex $lines 0]
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        if {[llength $line] != [llength $names]} {
+            error "[una::util::relative $path]: row \"$line\" has [llength $line] values for [llength $names] columns"
+        }
+        set row {}
+        foreach name $names value $line {
+            set value [una::util::number $value "[una::util::relative $path] column $name"]
+            if {[dict exists $row $name] && [dict get $row $name] != $value} {
+                error "[una::util::relative $path]: column $name is written twice with different values"
+            }
+            dict set row $name $value
+        }
+        lappend rows $row
+    }
+    if {[llength $rows] == 0} {
+        error "[una::util::relative $path] holds no rows"
+    }
+    return $rows
+}
