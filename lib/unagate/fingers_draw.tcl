@@ -1,0 +1,366 @@
+# Finger pairs for una::fingers, drawn and extracted inside Magic
+
+namespace eval una::fingers {
+    # Magic layers of each kit's source and drain strips from the diffusion
+    # contact up, and the part of them that a staggered strip keeps. Areas are
+    # minimum areas in um^2, other sizes in um. A staggered SG13G2 strip drops
+    # Via1 and Metal2, since a third of a short finger holds no Metal2 of the
+    # minimum area.
+    #
+    # Resistance names what Magic's resistor network holds, as found by
+    # reading it. On SKY130 it runs from the middle of each source contact
+    # through the diffusion to the middle of the gate edge, but the drain
+    # diffusion between the two gates is reduced across its width and adds
+    # almost nothing. The SG13G2 tech gives diffusion no resistance at all.
+    variable layers {
+        sky130 {
+            contact ndiffc
+            strips {ndiffc locali viali metal1}
+            staggered {ndiffc locali viali metal1}
+            areas {locali 0.0561 metal1 0.083}
+            tap {contact psc size {0.17 0.51} diffusion psd reach 0.12 metal locali cover {0 0.08}}
+            gates separate
+            resistance contacts+strips+source_diffusion
+        }
+        sg13g2 {
+            contact ndiffc
+            strips {ndiffc metal1 via1 metal2}
+            staggered {ndiffc metal1}
+            areas {metal1 0.09}
+            tap {contact psc size {0.16 0.5} diffusion psd reach 0.07 metal metal1 cover {0.05 0.05}}
+            gates joined
+            resistance contacts+strips
+        }
+    }
+
+    # from the device's diffusion to the body tap
+    variable tap_gap 1.0
+
+    # share of the contact length that a staggered strip keeps
+    variable share [expr {1.0 / 3.0}]
+}
+
+# Draws, checks and extracts one pair of fingers for each style and width in
+# the run folder, and returns each cell's name and contacted share of its strips
+proc una::fingers::draw {kit styles widths length} {
+    una::kit $kit
+    set tag [una::kit::get tag]
+    crashbackups stop
+
+    # Both kits start in their fast rule set, which leaves some rules out.
+    if {"drc(full)" in [drc listall style]} {
+        drc style drc(full)
+    }
+
+    set cells {}
+    foreach style $styles {
+        foreach width $widths {
+            set name [cell_name $style $width]
+            if {[cellname list exists $name] ne "0"} {
+                error "a cell named $name is already loaded"
+            }
+            cellname create $name
+            load $name
+            units internal
+            set share [pair $tag $style $width $length]
+            check $name
+            save $name
+            extract_pair $name
+            lappend cells $name $share
+        }
+    }
+    return $cells
+}
+
+proc una::fingers::cell_name {style width} {
+    return pair_${style}_[string map {. p} [una::util::decimal $width]]
+}
+
+# The pair: device, strips of the style, body tap and labels. Returns the
+# share of each strip's length that is contacted.
+proc una::fingers::pair {tag style width length} {
+    variable layers
+    set kit [dict get $layers $tag]
+    device_$tag $width $length
+    units internal
+
+    set shapes [shapes]
+    set columns [columns $kit $shapes]
+    if {[llength $columns] != 3} {
+        error "the generator drew [llength $columns] source and drain strips for two fingers, not 3"
+    }
+    set contact [dict get $kit contact]
+    lassign [dict get [lindex $columns 0] $contact] - c0 - c1
+    set whole [expr {$c1 - $c0}]
+    if {$style eq "staggered"} {
+        set columns [stagger $kit $columns]
+    } elseif {$style ne "standard"} {
+        error "unknown finger style \"$style\""
+    }
+    lassign [dict get [lindex $columns 0] $contact] - c0 - c1
+    set share [expr {double($c1 - $c0) / $whole}]
+
+    # labels on the top layer of each strip, amid its contacted part
+    set index 0
+    foreach column $columns name {source1 drain source2} {
+        set top [lindex [dict get $column layers] end]
+        lassign [dict get $column $top] x0 y0 x1 y1
+        lassign [dict get $column $contact] - c0 - c1
+        pin $name [incr index] $top [expr {($x0 + $x1) / 2}] [expr {($c0 + $c1) / 2}]
+    }
+
+    # Gates are labelled on their poly just beyond the diffusion, and joined
+    # gates only once, because Magic's extresist crashes on a net that holds
+    # two port labels.
+    set gates [lsort -integer -index 0 [dict get $shapes nmos]]
+    if {[llength $gates] != 2} {
+        error "the generator drew [llength $gates] gate areas for two fingers"
+    }
+    set names {gate1 gate2}
+    if {[dict get $kit gates] eq "joined"} {
+        set names gate
+    }
+    foreach gate $gates name $names {
+        if {$name eq ""} {
+            break
+        }
+        lassign $gate x0 y0 x1 y1
+        pin $name [incr index] poly [expr {($x0 + $x1) / 2}] [expr {$y1 + 1}]
+    }
+
+    tap [dict get $kit tap] [lindex [bounds [dict get $shapes ndiff]] 0] [incr index]
+    return $share
+}
+
+# Two-finger nMOS centred on the origin, as the switch draws it
+proc una::fingers::device_sky130 {width length} {
+    if {[info commands ::kit::mos] eq ""} {
+        namespace eval :: [list source [una::layout::layer sky130]]
+    }
+    kit::mos nfet $width $length 2 0 0
+    foreach side {bottom top} {
+        kit::strap nfet $width $length 2 0 0 $side
+    }
+}
+
+# The generator's own fingers. Its gates are joined over their pads, because
+# unjoined pads of two neighbouring fingers are closer than the Metal1 spacing.
+proc una::fingers::device_sg13g2 {width length} {
+    box values 0 0 0 0
+    set parameters [dict merge [sg13g2::sg13_lv_nmos_defaults] \
+        [dict create w $width l $length nf 2 guard 0 doports 0 conn_gates 1]]
+    sg13g2::sg13_lv_nmos_draw $parameters
+}
+
+# Rectangles of the edit cell by layer, in internal units, read back from
+# the cell as Magic saves it in the run folder
+proc una::fingers::shapes {} {
+    set name [cellname list self]
+    save $name
+    set text [una::util::contents [file join [pwd] $name.mag]]
+    set shapes {}
+    set layer {}
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>$} $line -> layer]} {
+            continue
+        }
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x0 y0 x1 y1]} {
+            dict lappend shapes $layer [list $x0 $y0 $x1 $y1]
+        }
+    }
+    foreach needed {nmos ndiff} {
+        if {![dict exists $shapes $needed]} {
+            error "the generator drew no $needed"
+        }
+    }
+    return $shapes
+}
+
+proc una::fingers::bounds {rectangles} {
+    lassign [lindex $rectangles 0] left bottom right top
+    foreach rectangle $rectangles {
+        lassign $rectangle x0 y0 x1 y1
+        set left [expr {min($left, $x0)}]
+        set bottom [expr {min($bottom, $y0)}]
+        set right [expr {max($right, $x1)}]
+        set top [expr {max($top, $y1)}]
+    }
+    return [list $left $bottom $right $top]
+}
+
+# Each source or drain strip, left to right, as the bounds of every strip
+# layer over it. A layer belongs to a strip where it lies within half a pitch
+# of the contact and beside the channel, which leaves out the gate pads.
+proc una::fingers::columns {kit shapes} {
+    set contact [dict get $kit contact]
+    if {![dict exists $shapes $contact]} {
+        error "the generator drew no $contact"
+    }
+    lassign [bounds [dict get $shapes nmos]] - bottom - top
+
+    # contact areas, joined where Magic split them
+    set spans {}
+    foreach rectangle [dict get $shapes $contact] {
+        lassign $rectangle x0 y0 x1 y1
+        dict lappend spans "$x0 $x1" $rectangle
+    }
+    set centres [lsort -integer [lmap span [dict keys $spans] {
+        expr {([lindex $span 0] + [lindex $span 1]) / 2}
+    }]]
+    set pitch [expr {[llength $centres] > 1 ? [lindex $centres 1] - [lindex $centres 0] : 0}]
+
+    set columns {}
+    foreach centre $centres {
+        set column [dict create layers {}]
+        foreach layer [dict get $kit strips] {
+            set found {}
+            foreach rectangle [expr {[dict exists $shapes $layer] ? [dict get $shapes $layer] : {}}] {
+                lassign $rectangle x0 y0 x1 y1
+                if {$x1 > $centre - $pitch / 2 && $x0 < $centre + $pitch / 2 && $y1 > $bottom && $y0 < $top} {
+                    lappend found $rectangle
+                }
+            }
+            if {[llength $found] == 0} {
+                error "the strip at x = $centre has no $layer"
+            }
+            dict set column $layer [bounds $found]
+            dict lappend column layers $layer
+        }
+        lappend columns $column
+    }
+    return $columns
+}
+
+# Staggered strips: each keeps the lower part of its stack over one end only,
+# sources at the top and the drain at the bottom, each layer extending past
+# the kept contact as far as it did past the whole one.
+proc una::fingers::stagger {kit columns} {
+    set contact [dict get $kit contact]
+    set result {}
+    set index 0
+    foreach column $columns {
+        lassign [dict get $column $contact] - c0 - c1
+        set kept [kept $kit $column]
+
+        # whole stack away, diffusion back under the old contact
+        foreach layer [lreverse [dict get $column layers]] {
+            box values {*}[dict get $column $layer]
+            erase $layer
+        }
+        box values {*}[dict get $column $contact]
+        paint ndiff
+
+        if {$index % 2 == 0} {
+            set k0 [expr {$c1 - $kept}]
+            set k1 $c1
+        } else {
+            set k0 $c0
+            set k1 [expr {$c0 + $kept}]
+        }
+        set trimmed [dict create layers {}]
+        foreach layer [dict get $kit staggered] {
+            lassign [dict get $column $layer] x0 y0 x1 y1
+            set rectangle [list $x0 [expr {$k0 - ($c0 - $y0)}] $x1 [expr {$k1 + ($y1 - $c1)}]]
+            box values {*}$rectangle
+            paint $layer
+            dict set trimmed $layer $rectangle
+            dict lappend trimmed layers $layer
+        }
+        lappend result $trimmed
+        incr index
+    }
+    return $result
+}
+
+# Contact length that a staggered strip keeps: its share of the whole, or
+# more where a layer would fall under its minimum area
+proc una::fingers::kept {kit column} {
+    variable share
+    set contact [dict get $kit contact]
+    lassign [dict get $column $contact] - c0 - c1
+    set whole [expr {$c1 - $c0}]
+    set kept [expr {round($whole * $share)}]
+    set unit [magic::i2u 1]
+    dict for {layer area} [dict get $kit areas] {
+        lassign [dict get $column $layer] x0 y0 x1 y1
+        set least [expr {int(ceil($area / (($x1 - $x0) * $unit * $unit) - 1e-9))}]
+        set kept [expr {max($kept, $least - ($c0 - $y0) - ($y1 - $c1))}]
+    }
+    if {$kept > $whole} {
+        error "a staggered strip would need [magic::i2u $kept] um of contact, and the strip has [magic::i2u $whole] um"
+    }
+    return $kept
+}
+
+# Substrate tap to the left of the device, labelled body
+proc una::fingers::tap {tap left index} {
+    variable tap_gap
+    dict with tap {
+        lassign $size width height
+    }
+    set unit [magic::i2u 1]
+    set half_width [expr {round($width / $unit / 2)}]
+    set half_height [expr {round($height / $unit / 2)}]
+    set reach_units [expr {round($reach / $unit)}]
+    set centre [expr {$left - round($tap_gap / $unit) - $reach_units - $half_width}]
+    lassign [lmap value $cover {expr {round($value / $unit)}}] cover_x cover_y
+
+    box values [expr {$centre - $half_width - $reach_units}] [expr {-$half_height - $reach_units}] \
+        [expr {$centre + $half_width + $reach_units}] [expr {$half_height + $reach_units}]
+    paint $diffusion
+    box values [expr {$centre - $half_width}] [expr {-$half_height}] \
+        [expr {$centre + $half_width}] $half_height
+    paint $contact
+    box values [expr {$centre - $half_width - $cover_x}] [expr {-$half_height - $cover_y}] \
+        [expr {$centre + $half_width + $cover_x}] [expr {$half_height + $cover_y}]
+    paint $metal
+    pin body $index $metal $centre 0
+}
+
+proc una::fingers::pin {name index layer x y} {
+    box values $x $y $x $y
+    label $name c $layer
+    port make $index
+}
+
+# Magic's own design rule check over the whole cell
+proc una::fingers::check {name} {
+    select top cell
+    drc check
+    drc catchup
+    set counts [drc listall count]
+    set total 0
+    foreach {cell count} [concat {*}$counts] {
+        incr total $count
+    }
+    if {$total > 0} {
+        set reasons [lmap {why boxes} [drc listall why] {set why}]
+        error "cell $name has $total DRC errors: [join [lrange $reasons 0 2] {; }]"
+    }
+    select clear
+}
+
+# Extraction with capacitance, then with Magic's resistor network on the
+# source and drain nets, the only ones that carry current in the resistance
+# bench
+proc una::fingers::extract_pair {name} {
+    select top cell
+    extract do local
+    extract all
+    ext2spice format ngspice
+    ext2spice cthresh 0
+    ext2spice subcircuit top on
+    ext2spice extresist off
+    ext2spice -o $name.spice
+
+    extresist threshold 0
+    extresist tolerance 1e-6
+    foreach net {drain source1 source2} {
+        extresist include $net
+    }
+    extresist all
+    ext2spice extresist on
+    ext2spice -o ${name}_rc.spice
+    ext2spice extresist off
+    select clear
+}
