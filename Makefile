@@ -5,7 +5,7 @@ TAG := $(if $(filter ihp-sg13g2,$(KIT)),sg13g2,$(KIT))
 UNA := tclsh bin/una
 SUDO := $(if $(filter 0,$(shell id -u)),,sudo)
 
-.PHONY: all views netlist layout signoff test deps clean
+.PHONY: all views netlist layout signoff char test deps clean
 
 all: signoff
 
@@ -20,9 +20,18 @@ netlist: deps
 layout: netlist
 	$(UNA) layout $(KIT)
 
+# Both devices over the kit's whole grid of L and finger width
+char: deps
+	$(UNA) char $(KIT)
+
+# The short grid is rebuilt under build/char, where sign-off's [[rebuilt]]
+# holds it to the committed tables.
 test: deps
 	tclsh tests/all.tcl
+	$(UNA) char sky130 -short -into build/char
+	$(UNA) char ihp-sg13g2 -short -into build/char
 	$(MAKE) signoff KIT=sky130
+	$(UNA) signoff ihp-sg13g2
 
 # tcllib gives tclsh and Magic the json and tcltest packages
 deps:

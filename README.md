@@ -56,10 +56,59 @@ after the title line. It sets `vdd` to the corner's supply and each value of
 `-params` where the deck's own top-level `.param` lines assign them, and adds
 `vdd` to the header when the deck leaves it out. Any other name that no such
 line assigns is refused. Relative `.include` paths are taken from the deck's
-folder. A run that fails leaves no folder behind.
+folder. A run that fails leaves no folder behind. `una::run::batch` takes a
+list of jobs, each a deck with the options of `una::run::deck`, and runs them
+in parallel on as many ngspice processes as there are processors, or on
+`UNA_JOBS` of them when that is set and smaller. It returns each job's figures
+and folder in job order, and a failed job stops new ones from starting.
 
 In Tcl, `lappend auto_path lib` and `package require unagate` give
-`una::kit`, `una::netlist`, `una::layout`, `una::signoff` and `una::run`.
+`una::kit`, `una::char`, `una::fit`, `una::netlist`, `una::layout`,
+`una::signoff` and `una::run`.
+
+## Characterisation
+
+`una::char` runs `benches/char/device.sp` once for each device, corner, L and
+finger width, and writes `char/TAG/DEVICE/CORNER/L_W.tsv`. The deck holds one
+finger of the device in several small fixtures that share one sweep of the
+input over the corner's rail-referenced range (33 points). Each table gives,
+per finger and in SI units:
+
+| Column | Contents |
+|---|---|
+| `vin` | input, the source voltage of the finger |
+| `gds_pos`, `gds_neg` | conductance with the gate on and the body at its rail, for +1 mV and -1 mV across the finger |
+| `gds_weak_pos`, `gds_weak_neg` | the same with the gate drive a tenth of VDD weaker |
+| `cgg_on`, `cgg_off` | gate capacitance at 1 MHz, device on and off |
+| `cov` | gate to drain capacitance with the device off |
+| `qch` | channel charge, both terminals held at `vin`, with the overlap part (`2 cov` times the gate swing) taken out |
+| `ioff_lo`, `ioff_hi` | current into a terminal held at the bottom or top of the range, gate off, other terminal at `vin` |
+| `qfar_Sps`, `qnear_Sps` | channel charge that leaves through the far and the near terminal at turn-off, for gate edges of 50, 100 and 200 ps, overlap taken out |
+
+The split fixture drives the near terminal from the testbench's 50 ohm source
+and loads the far one with the hold capacitance scaled to its width. It is
+built from as many fingers as come nearest the kit's reference switch (50 um
+nMOS and 100 um pMOS on SKY130, 12 um each on SG13G2), and its charges are
+divided back to one finger.
+
+`una::fit` fits equation (1) of Fayomi and Roberts (Section 2), with a
+body-effect term, mobility reduction and a smooth transition below threshold,
+to the two conductance sweeps, and writes `L_W.fit.tcl` beside the table. Only
+the points where the device carries at least 10 % of the reference switch's
+conductance count, and the reported error is the largest relative error of gds
+on the main sweep over those points. `una::char` fits a table as soon as the
+other device's table of the same corner, L and width exists.
+
+```
+make char KIT=sky130                      # the whole grid of L and finger width
+tclsh bin/una char sky130 -short -into build/char
+tclsh bin/una char sky130 -dev nfet_01v8 -L 0.17 -corners {tt ss} -w 5
+```
+
+A process name on `-corners` stands for every corner of that process, and
+the crossings of the kit table (`ss_cold`, `tt_cold`, `ff_hot_low`) can be
+named too. CI rebuilds the short grid under `build/char`, and sign-off's
+`[[rebuilt]]` holds it to the committed tables.
 
 ## Layout
 
