@@ -20,9 +20,11 @@ netlist: deps
 layout: netlist
 	$(UNA) layout $(KIT)
 
-# Both devices over the kit's whole grid of L and finger width
+# Both devices over the kit's whole grid of L and finger width, and the
+# finger pairs of each style
 char: deps
 	$(UNA) char $(KIT)
+	$(UNA) fingers $(KIT)
 
 # The short grid is rebuilt under build/char, where sign-off's [[rebuilt]]
 # holds it to the committed tables.
@@ -30,12 +32,14 @@ test: deps
 	tclsh tests/all.tcl
 	$(UNA) char sky130 -short -into build/char
 	$(UNA) char ihp-sg13g2 -short -into build/char
+	$(UNA) fingers sky130 -into build/char
+	$(UNA) fingers ihp-sg13g2 -into build/char
 	$(MAKE) signoff KIT=sky130
 	$(UNA) signoff ihp-sg13g2
 
-# tcllib gives tclsh and Magic the json and tcltest packages
+# tcllib gives tclsh and Magic the json, tcltest and math packages
 deps:
-	@printf 'package require json\npackage require tcltest\n' | tclsh >/dev/null 2>&1 \
+	@printf 'package require json\npackage require tcltest\npackage require math::optimize\n' | tclsh >/dev/null 2>&1 \
 		|| { $(SUDO) apt-get update -q && $(SUDO) apt-get install -y -q tcllib; }
 
 clean:

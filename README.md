@@ -18,11 +18,11 @@ result of `una::size`.
 | Tool | Use |
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS, extraction, the specification's rows at every corner, faults |
-| Magic 8.3 | layout through the kit's device generators, extraction |
+| Magic 8.3 | layout through the kit's device generators, extraction of the cells and the finger pairs |
 | ngspice | every simulation |
 | netgen | LVS, called by `signoff` |
 | KLayout | the kit's DRC deck, called by `signoff` |
-| tclsh 8.6 with tcllib | the package itself (`json`, `tcltest`) |
+| tclsh 8.6 with tcllib | the package itself (`json`, `tcltest`, `math::optimize`, `math::linearalgebra`, `math::statistics`) |
 | python3 3.11 or later | reads TOML through `tomllib` |
 
 The process kits are read from `$PDK_ROOT` (`sky130A` and `ihp-sg13g2`).
@@ -35,16 +35,20 @@ that ends in `SIGNOFF OPEN` has failed only on rows listed in
 
 ```
 make          # netlist and layout of the SKY130 switch, then signoff run
-make test     # everything CI runs: tests/all.tcl, then make
+make test     # everything CI runs: tests/all.tcl, the short characterisation
+              # grid, then sign-off of both kits
+make char     # the whole characterisation grid of KIT (sky130 by default)
 ```
 
-Both install Debian's `tcllib` first when `tclsh` cannot load `json` and
-`tcltest`. `make views KIT=sky130` rebuilds only the netlist and the layout.
+Each installs Debian's `tcllib` first when `tclsh` cannot load `json`,
+`tcltest` and `math::optimize`. `make views KIT=sky130` rebuilds only the netlist and the layout.
 The command-line tool is `bin/una`:
 
 ```
 tclsh bin/una netlist sky130     # design/sky130/tgth.spice from the sizing
 tclsh bin/una layout sky130      # build/sky130/gds/*.gds from cells/*.tcl
+tclsh bin/una char sky130        # char/sky130/ over the whole grid
+tclsh bin/una fingers sky130     # char/sky130/fingers.tsv
 tclsh bin/una signoff sky130     # signoff run signoff/tgth_sky130.toml
 tclsh bin/una run DECK -corner ss_hot
 tclsh bin/una run DECK -corner "process ss vdd 1.62 temp -40" -params "vhold 0.2"
@@ -110,12 +114,25 @@ the crossings of the kit table (`ss_cold`, `tt_cold`, `ff_hot_low`) can be
 named too. CI rebuilds the short grid under `build/char`, and sign-off's
 `[[rebuilt]]` holds it to the committed tables.
 
+`una::fingers` draws a pair of nMOS fingers of each style in Magic at the
+kit's minimum L and every finger width, and writes `char/TAG/fingers.tsv`.
+The `standard` style is the generator's own finger. In the `staggered` style
+the source strips are contacted over the top third of the finger only and the
+drain strip over the bottom third, so the source and drain metal hardly face
+each other. The table gives the extracted source-to-drain coupling, per pair
+and per um of device width, and the series resistance that the style adds,
+which is the on-resistance of the pair extracted with Magic's resistance
+network less that of the same devices without it (`r_series_covers` says what
+that network holds on each kit).
+
 ## Layout
 
 | Path | Contents |
 |---|---|
 | `lib/unagate/` | the package |
 | `kits/` | one table for each kit, and on SKY130 the small layout layer that the cells draw through |
+| `benches/char/` | the characterisation deck |
+| `char/TAG/` | characterisation tables, fits and finger tables, generated |
 | `cells/` | one Magic Tcl file for each cell |
 | `design/KIT/` | the sizing, and the netlist generated from it |
 | `tests/` | tcltest files, bench decks and their known-answer fixtures, fault patches |
@@ -126,7 +143,7 @@ named too. CI rebuilds the short grid under `build/char`, and sign-off's
 
 `signoff/pending` lists every row of the specification that is not met yet,
 and every cell, bench, fault and rule that is not built yet. Rows keyed
-`tgth_sky130:...` are read by `signoff`. Rows keyed `unagate:...` are the
+`tgth_sky130:...` and `tgth_sg13g2:...` are read by `signoff`. Rows keyed `unagate:...` are the
 project's own. A row `unagate:case:TEST` marks a test case known to fail,
 which `tests/all.tcl` reports as a listed miss. No release is cut while the
 list holds a row, including a row shown out of reach after three recorded
