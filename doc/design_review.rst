@@ -5,7 +5,7 @@ The plan of the first release went through a design review before any circuit wa
 This page is our own table of them.
 Each row gives the case that failed, how the plan now avoids it, and the test or run that shows the fix.
 Where that test does not exist yet, the row names the key in ``signoff/pending`` that stands for it until the test lands.
-The figures in this first table are the review's own, from its probe decks, and were not rerun here, except the extracted 29.9 fF of R7, whose command is given.
+The figures in this first table are the review's own, from its probe decks, and were not rerun here, except the extracted 29.9 fF and the finger couplings of R7, whose commands are given.
 
 .. list-table::
    :header-rows: 1
@@ -22,8 +22,8 @@ The figures in this first table are the review's own, from its probe decks, and 
      - Serious
      - Characterisation and its fits are keyed by the specification's corners (process, VDD, temperature and passives) as read from the locked limits.
        A process name on ``-corners`` selects every corner of that process.
-     - ``make proof``, which compares Ron and droop at ``ss_hot`` and ``ff_hot``.
-       Open as ``unagate:char:sky130``, ``unagate:char:sg13g2``, ``unagate:proof:sky130`` and ``unagate:proof:sg13g2``.
+     - ``una::char`` writes one table a corner under ``char/TAG/DEVICE/CORNER/``, and ``char-corners-process`` in ``tests/char.test`` checks that ``ff`` selects both ``ff_cold`` and ``ff_hot``.
+       ``make proof``, which compares Ron and droop at ``ss_hot`` and ``ff_hot``, is open as ``unagate:proof:sky130`` and ``unagate:proof:sg13g2``.
    * - R2, droop with the input above the supply
      - At ``ss_hot`` the 50/100 um switch at L 0.17 um saw 1.7 V on ``in`` with a 1.62 V rail.
        The pMOS gate then sat 80 mV below its source and leaked 47 nA, so the held value moved +2.10 mV and −1.56 mV in 50 ns against a 0.5 mV limit.
@@ -33,15 +33,16 @@ The figures in this first table are the review's own, from its probe decks, and 
        The off current is characterised at the real hold bias, droop is predicted and measured in both directions at every corner, and Ln and Lp are searched apart.
      - The range is covered now.
        The ``ron`` deck takes both ends from ``{vdd}``, and ``bench-ron-rise-top-*`` and ``bench-ron-rise-bottom-*`` check that the sweep reaches VDD − 0.1 V and 0.1 V at ``tt``, ``ss_hot`` and ``ff_cold``.
-       The droop part is open as ``unagate:bench:droop`` and ``tgth_sky130:spec:droop``.
+       The off current is characterised at the hold bias (``ioff_lo`` and ``ioff_hi`` in every table), and ``char-ioff-droop-*`` in ``tests/char.test`` holds it within 10 % of a droop run at ``ss_hot`` on both kits.
+       The droop bench is open as ``unagate:bench:droop`` and ``tgth_sky130:spec:droop``.
    * - R3, finger width in a loop
      - The sizing chose the finger width that the characterisation had to run at, and only one device at one L was characterised.
        At ``ss_hot`` the same total width gives 505 ohm in 50 um fingers and 351 ohm in 1 um fingers.
      - Serious
      - Each kit table lists its grids of L and finger width (the SKY130 and SG13G2 tables have them now).
        ``una::char`` covers both devices over every corner, L and finger width of the grid, and ``una::size`` searches only that grid and fails with the name of any table it lacks.
-     - A tcltest that removes one table and expects the named failure, and the proof's Ron comparison at the committed finger.
-       Open as ``unagate:size:sky130``, ``unagate:size:sg13g2`` and ``unagate:proof:sky130``.
+     - ``make char`` covers both devices over every corner, L and finger width of each kit's grid, and the tables are committed under ``char/``.
+       A tcltest that removes one table and expects the named failure from ``una::size``, and the proof's Ron comparison at the committed finger, are open as ``unagate:size:sky130``, ``unagate:size:sg13g2`` and ``unagate:proof:sky130``.
    * - R4, pedestal read at five points
      - With dummies tuned at five input levels, the pedestal curve at ``tt`` peaked at 2.11 mV at 0.8 V where the five points read 1.58 mV.
        With other ratios it peaked at −3.43 mV at 0.6 V while the five points read 3.11 mV.
@@ -75,7 +76,8 @@ The figures in this first table are the review's own, from its probe decks, and 
      - The ``feedthrough`` bench on the extracted ``tgth_switch`` during design, and the sign-off row.
        The sizing in use is still the 50/100 um starting point, which misses this row.
        ``signoff extract signoff/tgth_sky130.toml tgth_switch`` puts 29.9 fF of wiring capacitance between ``in`` and ``out`` of the drawn cell.
-       Open as ``tgth_sky130:spec:feedthrough`` and ``unagate:char:sky130``.
+       ``tclsh bin/una fingers KIT`` extracts a finger pair of each style into ``char/TAG/fingers.tsv`` (0.153 to 0.155 fF/um standard and under 0.012 fF/um staggered on SKY130, 0.237 to 0.292 and under 0.0071 fF/um on SG13G2), and ``tests/fingers.test`` holds the standard coupling to a parallel-strip estimate from the kit's Magic sidewall coefficients.
+       Open as ``tgth_sky130:spec:feedthrough``.
    * - R8, proof tolerance on a cancelled residual
      - With dummies the pedestal residual is about 1.5 mV and moves about 1 mV for each 1 % of error in the charge split, while the split itself moves 3 % between corners.
        A correct tool would fail a 35 % bound on that residual, so ``charge_sign_swap`` could never be shown.

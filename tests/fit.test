@@ -353,6 +353,28 @@ test fit-region-edge "a point just over 10 % is in the region and one just under
     list [lindex [dict get $data vin] end] [llength [dict get $data vin]]
 } -result {1.0 19}
 
+# The weaker sweep keeps a point only where it still carries 10 % of the
+# switch, so one set just over and one just under that share
+test fit-region-weak "a weak-drive point just over 10 % of the switch is fitted and one just under is not" -body {
+    set this [una::fit::load [nmos $known]]
+    set that [una::fit::load [pmos $known]]
+    set own [una::fit::conductance $this]
+    set other [una::fit::conductance $that]
+    set weak [dict get $this columns gds_weak_pos]
+    set indices [una::fit::region $this $that]
+    set marked {}
+    foreach index [lrange $indices 2 3] share {0.1001 0.0999} {
+        set total [expr {[lindex $own $index] * 10.0 + [lindex $other $index] * 20.0}]
+        set value [expr {$share * $total / 10.0}]
+        lset weak $index $value
+        lappend marked $value
+    }
+    dict set this columns gds_weak_pos $weak
+    dict set this columns gds_weak_neg $weak
+    set kept [lmap point [dict get [una::fit::data $this $that] weak] {lindex $point 2}]
+    list [expr {[lindex $marked 0] in $kept}] [expr {[lindex $marked 1] in $kept}]
+} -result {1 0}
+
 test fit-region-fit "the point just outside, 50 % off the model, stays out of the fit" -body {
     set fit [quiet {una::fit [nmos $region]}]
     list [dict get $fit points] [expr {[dict get $fit error] < 0.005}]

@@ -3,11 +3,11 @@ device: one finger of a switch device over the input range
 * which every fixture copies through a controlled source, so one dc sweep or
 * one alter of vsweep moves them all. The cells file gives two subcircuits with
 * pins d g s b: dut, one finger, and ref, fingers up to the reference width.
-.param vdd=1.8 von=1.8 voff=0 vbody=0 lo=0.1 hi=1.7 points=33 vds=1m
+.param vdd=1.8 von=1.8 voff=0 vbody=0 lo=0.1 hi=1.7 points=33 vds=1m weak=0.1
 .param cload=1p rsource=50 slew1=50p slew2=100p slew3=200p edge=0.2n window=2n
 
 .csparam lo={lo} hi={hi} points={points} vds={vds} edge={edge} window={window} slew3={slew3}
-.csparam weak={von+0.1*(voff-von)}
+.csparam drive={von+weak*(voff-von)}
 
 vsweep sweep 0 {lo}
 vgon gon 0 {von}
@@ -102,9 +102,9 @@ setplot $table
 let gds_neg = ({$result}.i(vforce) - zero)/vds
 destroy $result
 
-* again with the gate drive a tenth of the supply weaker, so that the fit can
-* tell the gate's part from the body's
-alter vgon dc = $&weak
+* again with a weaker gate drive, so that the fit can tell the gate's part
+* from the body's
+alter vgon dc = $&drive
 alter vforce dc = $&vds
 dc vsweep $&lo $&stop $&step
 set result = $curplot

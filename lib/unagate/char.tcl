@@ -1,8 +1,14 @@
 namespace eval una::char {
     variable deck benches/char/device.sp
 
-    # Gate edges of the split fixtures, in the deck's order
+    # Gate edges of the split fixtures in ps, in the deck's order
     variable slews {50 100 200}
+
+    # Forced drain-source voltage, the weaker sweep's drop in gate drive as a
+    # share of VDD, and the testbench's source resistance
+    variable vds 0.001
+    variable weak 0.1
+    variable source 50
 
     # Columns of a table, after vin
     variable columns {
@@ -183,6 +189,10 @@ proc una::char::fingers {type width} {
 # Run of the device deck for one corner and finger width
 proc una::char::job {device model type length width corner} {
     variable deck
+    variable slews
+    variable vds
+    variable weak
+    variable source
     set kit [una::kit::current]
     set units [dict get $kit units]
     set fingers [fingers $type $width]
@@ -211,6 +221,10 @@ proc una::char::job {device model type length width corner} {
     set load [expr {[dict get $kit hold] * $fingers * $width / [dict get $kit reference $type]}]
     set parameters [list {*}$bias lo $margin hi [expr {$vdd - $margin}] \
         points [dict get $kit points] cload $load]
+    foreach slew $slews index {1 2 3} {
+        lappend parameters slew$index [expr {$slew * 1e-12}]
+    }
+    lappend parameters vds $vds weak $weak rsource $source
     return [list $deck -corner [dict create process [dict get $corner process] \
         vdd $vdd temp [dict get $corner temp]] \
         -cells [file join $folder cells.spice] -params $parameters -name $name]
@@ -221,6 +235,9 @@ proc una::char::job {device model type length width corner} {
 proc una::char::table {result device model type length width corner} {
     variable columns
     variable slews
+    variable vds
+    variable weak
+    variable source
     set kit [una::kit::current]
     set folder [dict get $result folder]
     set data [read_data [file join $folder table.txt]]
@@ -256,7 +273,7 @@ proc una::char::table {result device model type length width corner} {
         vdd [una::util::decimal [dict get $corner vdd]] temp [una::util::decimal [dict get $corner temp]] \
         l [una::util::decimal $length] w [una::util::decimal $width] \
         split_fingers $fingers cload [format %.6g [expr {[dict get $kit hold] * $fingers * $width / [dict get $kit reference $type]}]] \
-        reference [dict get $kit reference] rsource 50 vds 0.001 weak 0.1 slews_ps $slews]
+        reference [dict get $kit reference] rsource $source vds $vds weak $weak slews_ps $slews]
     append text "# $about\n"
     append text [join [list vin {*}$columns] \t] \n
     foreach row $rows {
