@@ -7,14 +7,6 @@ namespace eval una::fingers {
     # Magic's run folder of the last table that was written
     variable last {}
 
-    # Magic reports a bad layer, box or argument on its console and goes on
-    # without a Tcl error, so such lines in its log fail the run.
-    variable complaints {^(Unrecognized|Unknown|Usage|Error|Cannot)|error|can't|must be at least|not in the edit cell|isn't in a window|No cell use|segmentation}
-
-    # Magic prints this note when a cell is saved twice within one second of
-    # the clock. The cell is saved once to read its shapes and once when done.
-    variable harmless {^Magic error: writing out-of-date timestamp for \S+\.$}
-
     # Keywords that a .ext file may hold. Of these only cap, device, node,
     # substrate and scale lines are read, and any other keyword fails the run.
     variable keywords {version tech style scale resistclasses parameters node substrate
@@ -25,7 +17,6 @@ source [file join $una::fingers::here fingers_draw.tcl]
 
 proc una::fingers {args} {
     variable fingers::styles
-    variable fingers::here
     variable fingers::last
 
     set options [una::util::options una::fingers $args [dict create -into char -styles $styles]]
@@ -49,36 +40,11 @@ proc una::fingers {args} {
     set length [una::kit::get lmin]
     set target [file join [una::util::path [dict get $options -into]] $tag fingers.tsv]
 
-    # Magic run, reported through status.txt as in una::layout
-    set script [string map [list \
-        @library@ [list [file dirname $here]] \
-        @root@ [list $una::root] \
-        @fingers@ [list [file join $here fingers.tcl]] \
-        @call@ [list una::fingers::draw $kit $chosen $widths $length]] {
-set status [catch {
-    lappend ::auto_path @library@
-    package require unagate
-    set ::una::root @root@
-    if {[info commands una::fingers::draw] eq ""} {
-        source @fingers@
+    lassign [una::layout::magic fingers_$tag [list una::fingers::draw $kit $chosen $widths $length]] folder drawn
+    if {![string is list $drawn] || [llength $drawn] % 2 != 0} {
+        error "Magic reported \"$drawn\" instead of cells and shares (log [una::util::relative [file join $folder magic.log]])"
     }
-    @call@
-} message options]
-set channel [open status.txt w]
-if {$status == 0} {
-    puts $channel "ok $message"
-} else {
-    puts $channel "error [string map {\n { }} $message]"
-    puts $channel [dict get $options -errorinfo]
-}
-close $channel
-quit -noprompt
-}]
-    set folder [una::util::folder fingers_$tag [dict create magic.tcl $script]]
     set log [file join $folder magic.log]
-    set command [list magic -dnull -noconsole -rcfile [una::kit::get magicrc] magic.tcl]
-    set status [una::util::spawn $folder [una::kit::get environment] $log $command]
-    set drawn [fingers::magic_result $folder $status]
 
     # Extractions, and one deck that measures the on-resistance of every
     # pair with and without Magic's resistor network. One ngspice run saves
@@ -145,37 +111,6 @@ $control.endc
 
 proc una::fingers::cell_name {style width} {
     return pair_${style}_[string map {. p} [una::util::decimal $width]]
-}
-
-# Cells that Magic drew, as a dict of name and contacted share, once its
-# status and log show a clean run
-proc una::fingers::magic_result {folder status} {
-    variable complaints
-    variable harmless
-    set log [file join $folder magic.log]
-    set logname [una::util::relative $log]
-    set report [file join $folder status.txt]
-    if {![file isfile $report]} {
-        error "Magic stopped before it finished (exit status $status, log $logname):\n[una::util::tail $log 15]"
-    }
-    set lines [split [string trimright [una::util::contents $report]] \n]
-    set first [lindex $lines 0]
-    if {[string match "error *" $first]} {
-        error "Magic: [string range $first 6 end] (log $logname)"
-    }
-    if {![string match "ok *" $first] || $status != 0} {
-        error "Magic ended with exit status $status and report \"$first\" (log $logname)"
-    }
-    foreach line [split [una::util::contents $log] \n] {
-        if {[regexp -nocase -- $complaints $line] && ![regexp -- $harmless $line]} {
-            error "Magic: \"[string trim $line]\" (log $logname)"
-        }
-    }
-    set drawn [string range $first 3 end]
-    if {![string is list $drawn] || [llength $drawn] % 2 != 0} {
-        error "Magic reported \"$drawn\" instead of cells and shares (log $logname)"
-    }
-    return $drawn
 }
 
 # Coupling in aF between the drain and both sources of a pair, from its

@@ -1,5 +1,13 @@
 namespace eval una::layout {
     variable library [file dirname [file dirname [file normalize [info script]]]]
+
+    # Magic reports a bad layer, box or argument on its console and goes on
+    # without a Tcl error, so such lines in its log fail the run.
+    variable complaints {^(Unrecognized|Unknown|Usage|Error|Cannot)|error|can't|must be at least|not in the edit cell|isn't in a window|No cell use|segmentation}
+
+    # Magic prints this note when a cell is saved twice within one second of
+    # the clock, which is harmless.
+    variable harmless {^Magic error: writing out-of-date timestamp for \S+\.$}
 }
 
 proc una::layout {kit args} {
@@ -47,57 +55,8 @@ proc una::layout {kit args} {
     layout::layer $tag
     netlist::sizing
 
-    # Magic run. Every error, Magic's own included, ends up in status.txt,
-    # and Magic always quits, so it never waits at its prompt.
-    set script [string map [list \
-        @library@ [list $layout::library] \
-        @root@ [list $una::root] \
-        @call@ [list una::layout::draw $kit $cells $names]] {
-set status [catch {
-    lappend ::auto_path @library@
-    package require unagate
-    set ::una::root @root@
-    @call@
-} message options]
-set channel [open status.txt w]
-if {$status == 0} {
-    puts $channel "ok $message"
-} else {
-    puts $channel "error [string map {\n { }} $message]"
-    puts $channel [dict get $options -errorinfo]
-}
-close $channel
-quit -noprompt
-}]
-    set folder [una::util::folder layout_$tag [dict create magic.tcl $script]]
-    set log [file join $folder magic.log]
-    set command [list magic -dnull -noconsole -rcfile [una::kit::get magicrc] magic.tcl]
-    set status [una::util::spawn $folder [una::kit::get environment] $log $command]
-
-    # Result
-    set report [file join $folder status.txt]
-    set logname [una::util::relative $log]
-    if {![file isfile $report]} {
-        error "Magic stopped before it finished (exit status $status, log $logname):\n[una::util::tail $log 15]"
-    }
-    set lines [split [string trimright [una::util::contents $report]] \n]
-    set first [lindex $lines 0]
-    if {[string match "error *" $first]} {
-        error "Magic: [string range $first 6 end] (log $logname)"
-    }
-    if {![string match "ok *" $first] || $status != 0} {
-        error "Magic ended with exit status $status and report \"$first\" (log $logname)"
-    }
-    set drawn [lrange $first 1 end]
-
-    # Magic reports a bad layer, box or argument on its console and goes on
-    # without a Tcl error, so such lines in the log fail the run.
-    set pattern {^(Unrecognized|Unknown|Usage|Error|Cannot)|error|can't|must be at least|not in the edit cell|isn't in a window|No cell use}
-    foreach line [split [una::util::contents $log] \n] {
-        if {[regexp -nocase -- $pattern $line]} {
-            error "Magic: \"[string trim $line]\" (log $logname)"
-        }
-    }
+    lassign [layout::magic layout_$tag [list una::layout::draw $kit $cells $names]] folder drawn
+    set logname [una::util::relative [file join $folder magic.log]]
 
     # Outputs, installed only once every one of them is there
     set outputs {}
@@ -218,4 +177,59 @@ proc una::layout::draw {kit cells names} {
         writeall force {*}$new
     }
     return $order
+}
+
+# Runs CALL in Magic in batch, with the kit's set-up, in a fresh run folder
+# NAME-N, and returns the folder and what CALL returned. Every error, Magic's
+# own included, ends up in status.txt, and Magic always quits, so it never
+# waits at its prompt.
+proc una::layout::magic {name call} {
+    variable library
+    variable complaints
+    variable harmless
+    set script [string map [list \
+        @library@ [list $library] \
+        @root@ [list $una::root] \
+        @call@ $call] {
+set status [catch {
+    lappend ::auto_path @library@
+    package require unagate
+    set ::una::root @root@
+    @call@
+} message options]
+set channel [open status.txt w]
+if {$status == 0} {
+    puts $channel "ok $message"
+} else {
+    puts $channel "error [string map {\n { }} $message]"
+    puts $channel [dict get $options -errorinfo]
+}
+close $channel
+quit -noprompt
+}]
+    set folder [una::util::folder $name [dict create magic.tcl $script]]
+    set log [file join $folder magic.log]
+    set command [list magic -dnull -noconsole -rcfile [una::kit::get magicrc] magic.tcl]
+    set status [una::util::spawn $folder [una::kit::get environment] $log $command]
+
+    # Result
+    set report [file join $folder status.txt]
+    set logname [una::util::relative $log]
+    if {![file isfile $report]} {
+        error "Magic stopped before it finished (exit status $status, log $logname):\n[una::util::tail $log 15]"
+    }
+    set lines [split [string trimright [una::util::contents $report]] \n]
+    set first [lindex $lines 0]
+    if {[string match "error *" $first]} {
+        error "Magic: [string range $first 6 end] (log $logname)"
+    }
+    if {![string match "ok *" $first] || $status != 0} {
+        error "Magic ended with exit status $status and report \"$first\" (log $logname)"
+    }
+    foreach line [split [una::util::contents $log] \n] {
+        if {[regexp -nocase -- $complaints $line] && ![regexp -- $harmless $line]} {
+            error "Magic: \"[string trim $line]\" (log $logname)"
+        }
+    }
+    return [list $folder [string range $first 3 end]]
 }

@@ -258,15 +258,7 @@ proc una::run::prepare {deck args} {
 proc una::run::start {batch index run environment} {
     set folder [dict get $run folder]
     set log [open [file join $folder ngspice.log] w]
-    set saved {}
-    foreach {name value} $environment {
-        if {[info exists ::env($name)]} {
-            dict set saved $name [list $::env($name)]
-        } else {
-            dict set saved $name {}
-        }
-        set ::env($name) $value
-    }
+    set saved [una::util::setenv $environment]
     set here [pwd]
     try {
         cd $folder
@@ -276,13 +268,7 @@ proc una::run::start {batch index run environment} {
         return -options $options $message
     } finally {
         cd $here
-        dict for {name value} $saved {
-            if {[llength $value] == 0} {
-                unset -nocomplain ::env($name)
-            } else {
-                set ::env($name) [lindex $value 0]
-            }
-        }
+        una::util::restoreenv $saved
     }
     chan configure $pipe -translation binary
     chan configure $log -translation binary

@@ -190,15 +190,7 @@ proc una::util::spawn {folder environment log command} {
     if {[auto_execok $program] eq ""} {
         error "$program is not on PATH"
     }
-    set saved {}
-    foreach {name value} $environment {
-        if {[info exists ::env($name)]} {
-            dict set saved $name [list $::env($name)]
-        } else {
-            dict set saved $name {}
-        }
-        set ::env($name) $value
-    }
+    set saved [setenv $environment]
     set here [pwd]
     cd $folder
     try {
@@ -216,15 +208,34 @@ proc una::util::spawn {folder environment log command} {
         error "$program was killed by [lindex [dict get $options -errorcode] 2]"
     } finally {
         cd $here
-        dict for {name value} $saved {
-            if {[llength $value] == 0} {
-                unset -nocomplain ::env($name)
-            } else {
-                set ::env($name) [lindex $value 0]
-            }
-        }
+        restoreenv $saved
     }
     return $status
+}
+
+# Sets the environment variables of a dict and returns what restoreenv needs to
+# put the old values back
+proc una::util::setenv {environment} {
+    set saved {}
+    foreach {name value} $environment {
+        if {[info exists ::env($name)]} {
+            dict set saved $name [list $::env($name)]
+        } else {
+            dict set saved $name {}
+        }
+        set ::env($name) $value
+    }
+    return $saved
+}
+
+proc una::util::restoreenv {saved} {
+    dict for {name value} $saved {
+        if {[llength $value] == 0} {
+            unset -nocomplain ::env($name)
+        } else {
+            set ::env($name) [lindex $value 0]
+        }
+    }
 }
 
 # Copies a file into place through a temporary name in the target folder
