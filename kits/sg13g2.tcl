@@ -1,4 +1,6 @@
 # Kit table, read by una::kit
+# The capacitor factors are cap_wcs and cap_bcs of the kit's cornerCAP.lib.
+# No SG13G2 cell is drawn yet, so the routing allowance is the SKY130 one.
 # The IHP models take w and l in metres and need the kit's .spiceinit, which
 # loads the PSP OSDI modules through $PDK_ROOT and $PDK.
 namespace eval una::kits::sg13g2 {
@@ -28,6 +30,8 @@ namespace eval una::kits::sg13g2 {
         short {lengths {0.13} fingers {5}}
         reference {nmos 12 pmos 12}
         hold 1e-12
+        capacitor {nominal 1.0 wcs 1.1 bcs 0.9}
+        routing 6.9
         points 33
         lmin 0.13
         vdd 1.2

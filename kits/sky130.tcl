@@ -1,4 +1,9 @@
 # Kit table, read by una::kit
+# The capacitor factors are the MIM corners of the kit's models (2.0 fF/um2,
+# +0.23 and -0.22 fF/um2 in parameters_cap_high and _low). The routing
+# allowance is the in-to-out capacitance that signoff extract found on the
+# first drawn tgth_switch (29.9 fF) less the 23 fF of its source and drain
+# strips (0.153 fF/um over 150 um), in fF.
 namespace eval una::kits::sky130 {
     variable table {
         name sky130
@@ -26,6 +31,8 @@ namespace eval una::kits::sky130 {
         short {lengths {0.17} fingers {5}}
         reference {nmos 50 pmos 100}
         hold 1e-12
+        capacitor {nominal 1.0 high 1.115 low 0.89}
+        routing 6.9
         points 33
         lmin 0.15
         vdd 1.8

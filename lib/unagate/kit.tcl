@@ -50,6 +50,12 @@ proc una::kit {args} {
         dict set kit $key $values
     }
     dict set kit hold [una::util::number [dict get $table hold] "kit $name hold"]
+    dict set kit routing [una::util::number [dict get $table routing] "kit $name routing"]
+    set factors {}
+    dict for {corner factor} [dict get $table capacitor] {
+        dict set factors $corner [una::util::number $factor "kit $name capacitor $corner"]
+    }
+    dict set kit capacitor $factors
     set points [dict get $table points]
     if {![string is digit -strict $points] || $points < 5} {
         error "kit $name points: \"$points\" is not a whole number of 5 or more"
@@ -131,8 +137,8 @@ proc una::kit::table {tag} {
         interp delete $child
     }
     foreach key {name tag devices nmos pmos units model sections spiceinit
-            environment magicrc lengths fingers short reference hold points crossings
-            fingerparam
+            environment magicrc lengths fingers short reference hold capacitor routing points
+            crossings fingerparam
             lmin vdd margin} {
         if {![dict exists $table $key]} {
             error "kit table \"[una::util::relative $path]\" has no \"$key\""

@@ -25,6 +25,21 @@ proc una::util::number {value what} {
     return [expr {double($number)}]
 }
 
+# A number with an optional SPICE scale suffix, as in 1p or 10meg
+proc una::util::quantity {value what} {
+    variable numeral
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    set text [string tolower [string trim $value]]
+    if {![regexp "^($numeral)(t|g|meg|k|m|u|n|p|f)?\$" $text -> number suffix]} {
+        error "$what: \"$value\" is not a finite number"
+    }
+    set number [number $number $what]
+    if {$suffix ne ""} {
+        set number [expr {$number * [dict get $scales $suffix]}]
+    }
+    return $number
+}
+
 proc una::util::decimal {value} {
     return [format %.12g $value]
 }

@@ -1,0 +1,566 @@
+package require math::optimize
+
+# Predicted figures of a switch sizing at every corner of the specification,
+# from the characterisation tables, their fits and the finger table. The same
+# code serves una::predict for one sizing and una::size for each candidate.
+
+namespace eval una::predict {
+    variable topologies {plain bulk tswitch}
+    variable styles {standard staggered}
+    variable keys {kit topology style ln lp wn wp finger kdn kdp driver}
+
+    # Testbench facts: source resistance, hold window of the droop bench,
+    # feedthrough frequency, clock period, THD record and its input bin
+    variable source 50.0
+    variable window 50e-9
+    variable frequency 5e6
+    variable period 100e-9
+    variable samples 64
+    variable bin 7
+
+    # Tables, fits and finger rows already read, by path
+    variable cache {}
+}
+
+proc una::predict {args} {
+    set options [una::util::options una::predict $args {-sizing {} -root char}]
+    if {[dict get $options -sizing] eq ""} {
+        error "una::predict: option -sizing is missing"
+    }
+    set sizing [predict::check [dict get $options -sizing]]
+    set root [una::util::path [dict get $options -root]]
+    set figures [predict::figures $sizing $root]
+    puts [predict::report $sizing $figures]
+    return $figures
+}
+
+# Sizing dict with every key, numbers parsed, and the kit's grid obeyed
+proc una::predict::check {sizing} {
+    variable keys
+    variable topologies
+    variable styles
+    if {[catch {dict size $sizing}]} {
+        error "una::predict: sizing \"$sizing\" is not a dict"
+    }
+    foreach key $keys {
+        if {![dict exists $sizing $key]} {
+            error "una::predict: sizing has no $key"
+        }
+    }
+    foreach key [dict keys $sizing] {
+        if {$key ni $keys} {
+            error "una::predict: sizing has unknown key \"$key\": known keys are [join $keys {, }]"
+        }
+    }
+    set kit [una::kit::current]
+    if {[dict get $sizing kit] ne [dict get $kit name]} {
+        error "una::predict: sizing is for kit \"[dict get $sizing kit]\", but the kit is [dict get $kit name]"
+    }
+    if {[dict get $sizing topology] ni $topologies} {
+        error "una::predict: unknown topology \"[dict get $sizing topology]\": known topologies are [join $topologies {, }]"
+    }
+    if {[dict get $sizing style] ni $styles} {
+        error "una::predict: unknown finger style \"[dict get $sizing style]\": known styles are [join $styles {, }]"
+    }
+    foreach key {ln lp wn wp finger kdn kdp driver} {
+        dict set sizing $key [una::util::number [dict get $sizing $key] "una::predict $key"]
+    }
+    foreach key {ln lp} {
+        if {[grid_value [dict get $sizing $key] [dict get $kit lengths]] eq ""} {
+            error "una::predict: $key [una::util::decimal [dict get $sizing $key]] is not in the kit's grid of L ([join [lmap value [dict get $kit lengths] {una::util::decimal $value}] {, }])"
+        }
+    }
+    if {[grid_value [dict get $sizing finger] [dict get $kit fingers]] eq ""} {
+        error "una::predict: finger [una::util::decimal [dict get $sizing finger]] is not in the kit's grid of finger widths"
+    }
+    foreach key {wn wp driver} {
+        if {[dict get $sizing $key] <= 0} {
+            error "una::predict: $key [una::util::decimal [dict get $sizing $key]] must be above 0"
+        }
+    }
+    foreach key {kdn kdp} {
+        if {[dict get $sizing $key] < 0 || [dict get $sizing $key] >= 1} {
+            error "una::predict: $key [una::util::decimal [dict get $sizing $key]] is outside \[0, 1)"
+        }
+    }
+    return $sizing
+}
+
+proc una::predict::grid_value {value grid} {
+    foreach point $grid {
+        if {abs($value - $point) < 1e-9} {
+            return $point
+        }
+    }
+    return {}
+}
+
+# Data
+
+proc una::predict::table {root device corner length width} {
+    variable cache
+    set path [una::char::path $root [una::kit::get tag] $device $corner $length $width]
+    if {![dict exists $cache table $path]} {
+        if {![file isfile $path]} {
+            error "no characterisation table [una::util::relative $path]: run make char KIT=[una::kit::get name]"
+        }
+        set table [una::fit::load $path]
+        dict set cache table $path [dict get $table columns]
+    }
+    return [dict get $cache table $path]
+}
+
+proc una::predict::fit {root device corner length width} {
+    variable cache
+    set path [file rootname [una::char::path $root [una::kit::get tag] $device $corner $length $width]].fit.tcl
+    if {![dict exists $cache fit $path]} {
+        if {![file isfile $path]} {
+            error "no fit [una::util::relative $path]: run make char KIT=[una::kit::get name]"
+        }
+        dict set cache fit $path [una::fit::read $path]
+    }
+    return [dict get $cache fit $path]
+}
+
+# Row of the finger table for a style and width
+proc una::predict::finger {root style width} {
+    variable cache
+    set path [file join $root [una::kit::get tag] fingers.tsv]
+    if {![dict exists $cache fingers $path]} {
+        if {![file isfile $path]} {
+            error "no finger table [una::util::relative $path]: run una fingers [una::kit::get name]"
+        }
+        set lines [split [string trim [una::util::contents $path]] \n]
+        set names [split [lindex $lines 1] \t]
+        set rows {}
+        foreach line [lrange $lines 2 end] {
+            set values [split $line \t]
+            if {[llength $values] != [llength $names]} {
+                error "[una::util::relative $path]: row \"$line\" does not match its header"
+            }
+            set row {}
+            foreach name $names value $values {
+                dict set row $name $value
+            }
+            foreach name {w_um c_sd_fF_per_um r_series_ohm} {
+                dict set row $name [una::util::number [dict get $row $name] "[una::util::relative $path] $name"]
+            }
+            lappend rows $row
+        }
+        dict set cache fingers $path $rows
+    }
+    foreach row [dict get $cache fingers $path] {
+        if {[dict get $row style] eq $style && abs([dict get $row w_um] - $width) < 1e-9} {
+            return $row
+        }
+    }
+    error "the finger table of [una::kit::get name] has no $style row at [una::util::decimal $width] um"
+}
+
+# Linear interpolation of COLUMN of a table at VIN, held at the ends
+proc una::predict::at {columns column vin} {
+    set sweep [dict get $columns vin]
+    set values [dict get $columns $column]
+    if {$vin <= [lindex $sweep 0]} {
+        return [lindex $values 0]
+    }
+    set last [expr {[llength $sweep] - 1}]
+    if {$vin >= [lindex $sweep $last]} {
+        return [lindex $values $last]
+    }
+    for {set index 1} {$index <= $last} {incr index} {
+        set high [lindex $sweep $index]
+        if {$vin <= $high} {
+            set low [lindex $sweep [expr {$index - 1}]]
+            set share [expr {($vin - $low) / ($high - $low)}]
+            set a [lindex $values [expr {$index - 1}]]
+            return [expr {$a + $share * ([lindex $values $index] - $a)}]
+        }
+    }
+}
+
+# Slope of COLUMN against vin at VIN, from the nearest pair of points
+proc una::predict::slope {columns column vin} {
+    set sweep [dict get $columns vin]
+    set values [dict get $columns $column]
+    set index [expr {min(max(1, [lsearch -sorted -real -bisect $sweep $vin] + 1), [llength $sweep] - 1)}]
+    set low [expr {$index - 1}]
+    return [expr {([lindex $values $index] - [lindex $values $low])
+        / ([lindex $sweep $index] - [lindex $sweep $low])}]
+}
+
+# Conductance of one finger from its fit at any bias
+proc una::predict::conductance {fit vgs vsb} {
+    set ut [una::fit::thermal [dict get $fit temp]]
+    set vov [una::fit::overdrive $vgs $vsb [dict get $fit vt0] [dict get $fit gamma] \
+        [dict get $fit phi] [dict get $fit n] $ut]
+    return [expr {[dict get $fit kp] * [dict get $fit w] / [dict get $fit l] * $vov
+        / (1.0 + [dict get $fit theta] * $vov)}]
+}
+
+proc una::predict::threshold {fit vsb} {
+    return [expr {[dict get $fit vt0] + [dict get $fit gamma]
+        * (sqrt([dict get $fit phi] + $vsb) - sqrt([dict get $fit phi]))}]
+}
+
+# Inputs of a corner: the ron bench's 20 mV sweep and the pedestal grid
+proc una::predict::sweep {low high step} {
+    set points [expr {int(ceil(($high - $low) / $step - 1e-6))}]
+    set values {}
+    for {set index 0} {$index <= $points} {incr index} {
+        lappend values [expr {$low + ($high - $low) * $index / $points}]
+    }
+    return $values
+}
+
+proc una::predict::pedestal_grid {low high} {
+    set values {}
+    for {set vin $low} {$vin <= $high + 1e-9} {set vin [expr {$vin + 0.1}]} {
+        lappend values [expr {round($vin * 1e6) / 1e6}]
+    }
+    if {[lindex $values end] < $high - 1e-9} {
+        lappend values $high
+    }
+    return $values
+}
+
+# Corner facts: supply, range and hold capacitance
+proc una::predict::corner {name} {
+    set kit [una::kit::current]
+    set corner [una::kit::corner $name]
+    set factors [dict get $kit capacitor]
+    if {![dict exists $factors [dict get $corner cap]]} {
+        error "kit [dict get $kit name] has no capacitor factor for passives \"[dict get $corner cap]\""
+    }
+    lassign [una::kit::range $name] low high
+    return [dict create name $name vdd [dict get $corner vdd] low $low high $high \
+        hold [expr {[dict get $kit hold] * [dict get $factors [dict get $corner cap]]}]]
+}
+
+# Predictions
+
+# Every figure at every corner, as a dict by corner
+proc una::predict::figures {sizing root} {
+    set result {}
+    foreach name [una::kit::corners] {
+        dict set result $name [at_corner $sizing $root [corner $name]]
+    }
+    return $result
+}
+
+proc una::predict::at_corner {sizing root corner} {
+    variable source
+    variable window
+    variable frequency
+    set kit [una::kit::current]
+    set name [dict get $corner name]
+    set vdd [dict get $corner vdd]
+    set low [dict get $corner low]
+    set high [dict get $corner high]
+    set hold [dict get $corner hold]
+    set finger [dict get $sizing finger]
+    set nmos [dict get $kit nmos]
+    set pmos [dict get $kit pmos]
+    set fitN [fit $root $nmos $name [dict get $sizing ln] $finger]
+    set fitP [fit $root $pmos $name [dict get $sizing lp] $finger]
+    set tableN [table $root $nmos $name [dict get $sizing ln] $finger]
+    set tableP [table $root $pmos $name [dict get $sizing lp] $finger]
+    set row [una::predict::finger $root [dict get $sizing style] $finger]
+    set countN [expr {[dict get $sizing wn] / $finger}]
+    set countP [expr {[dict get $sizing wp] / $finger}]
+    set series [expr {2.0 * [dict get $row r_series_ohm]}]
+    set stages [expr {[dict get $sizing topology] eq "tswitch" ? 2 : 1}]
+
+    # Ron over the ron bench's sweep
+    set peak 0.0
+    set least {}
+    set where {}
+    foreach vin [sweep $low $high 0.02] {
+        set ron [expr {$stages * [resistance $sizing $fitN $fitP $countN $countP $series $vin $vdd]}]
+        if {$ron > $peak} {
+            set peak $ron
+            set where $vin
+        }
+        if {$least eq "" || $ron < $least} {
+            set least $ron
+        }
+    }
+
+    # Off capacitance from in to out: strips of every finger, and routing
+    set strips [expr {[dict get $row c_sd_fF_per_um] * 1e-15 * ([dict get $sizing wn] + [dict get $sizing wp])}]
+    set routing [expr {[dict get $kit routing] * 1e-15}]
+    set coff [expr {$strips + $routing}]
+
+    # Pedestal terms, linear in the dummy ratios
+    set slew [edge $sizing $root $name]
+    set terms {}
+    foreach vin [pedestal_grid $low $high] {
+        lappend terms [list $vin {*}[charges $sizing $tableN $tableP $countN $countP $vin $vdd $slew $hold $strips]]
+    }
+    set pedestal [pedestal $terms [dict get $sizing kdn] [dict get $sizing kdp]]
+
+    # Settling to 0.1 % of a full-range step, through the source
+    set settle [expr {($peak + $source) * $hold * log(1000.0) + $slew}]
+
+    # Droop from the off current at the hold bias, both ways
+    set up [expr {($countN * [at $tableN ioff_lo $high] + $countP * [at $tableP ioff_lo $high]) * $window / $hold}]
+    set down [expr {($countN * [at $tableN ioff_hi $low] + $countP * [at $tableP ioff_hi $low]) * $window / $hold}]
+
+    # Feedthrough at the bottom, middle and top of the range
+    set worst {}
+    foreach vin [list $low [expr {($low + $high) / 2.0}] $high] {
+        set db [feedthrough $sizing $tableN $tableP $countN $countP $vin $low $high $coff $strips $hold $fitN $vdd]
+        if {$worst eq "" || $db > $worst} {
+            set worst $db
+            set worstAt $vin
+        }
+    }
+
+    # Held THD from 64 predicted samples
+    set thd [distortion $sizing $fitN $fitP $countN $countP $series $stages $hold $vdd $slew $terms]
+
+    return [dict create \
+        ron_peak_ohm $peak ron_peak_at_v $where ron_min_ohm $least ron_ratio [expr {$peak / $least}] \
+        pedestal $pedestal terms $terms edge_s $slew \
+        settle_ns [expr {$settle * 1e9}] \
+        droop_up_mv [expr {1e3 * $up}] droop_down_mv [expr {1e3 * $down}] \
+        droop_mv [expr {1e3 * max(abs($up), abs($down))}] \
+        feedthrough_db $worst feedthrough_at_v $worstAt coff_ff [expr {$coff * 1e15}] \
+        ron_coff_ps [expr {$peak * $coff * 1e12}] \
+        thd_dbc [dict get $thd thd_dbc] hd2_dbc [dict get $thd hd2_dbc] hd3_dbc [dict get $thd hd3_dbc] \
+        skew_ps [expr {1e12 * [skew $sizing $tableN $tableP $countN $countP $root $name]}] \
+        hold_f $hold]
+}
+
+# On-resistance of one gate at VIN. The finger table's series resistance is
+# for a pair, so each finger carries twice it.
+proc una::predict::resistance {sizing fitN fitP countN countP series vin vdd} {
+    if {[dict get $sizing topology] eq "bulk"} {
+        set bodyN 0.0
+        set bodyP 0.0
+    } else {
+        set bodyN $vin
+        set bodyP [expr {$vdd - $vin}]
+    }
+    set gn [conductance $fitN [expr {$vdd - $vin}] $bodyN]
+    set gp [conductance $fitP $vin $bodyP]
+    set rn [expr {(1.0 / $gn + $series) / $countN}]
+    set rp [expr {(1.0 / $gp + $series) / $countP}]
+    return [expr {1.0 / (1.0 / $rn + 1.0 / $rp)}]
+}
+
+# Gate edge at the switch from the driver and its load. It is no faster than
+# the testbench clock's 100 ps edge that drives the clock generator, and it is
+# held to the slowest characterised slew.
+proc una::predict::edge {sizing root corner} {
+    lassign [loads $sizing $root $corner] phi phib resistance
+    set edge [expr {2.2 * $resistance * max($phi, $phib)}]
+    return [expr {min(max($edge, 100e-12), 200e-12)}]
+}
+
+# Gate loads on phi and phib, and the driver's resistance. The driver is an
+# inverter whose nMOS is DRIVER um wide at the kit's shortest L, with a pMOS
+# twice as wide.
+proc una::predict::loads {sizing root corner} {
+    set kit [una::kit::current]
+    set finger [dict get $sizing finger]
+    set tableN [table $root [dict get $kit nmos] $corner [dict get $sizing ln] $finger]
+    set tableP [table $root [dict get $kit pmos] $corner [dict get $sizing lp] $finger]
+    set gateN [mean_gate $tableN]
+    set gateP [mean_gate $tableP]
+    set countN [expr {[dict get $sizing wn] / $finger}]
+    set countP [expr {[dict get $sizing wp] / $finger}]
+    set stages [expr {[dict get $sizing topology] eq "tswitch" ? 2 : 1}]
+    set phi [expr {$stages * $countN * $gateN + [dict get $sizing kdp] * $countP * $gateP}]
+    set phib [expr {$stages * $countP * $gateP + [dict get $sizing kdn] * $countN * $gateN}]
+
+    set lmin [dict get $kit lmin]
+    set unit [lindex [dict get $kit fingers] 0]
+    set driver [table $root [dict get $kit nmos] $corner $lmin $unit]
+    set gds [expr {([lindex [dict get $driver gds_pos] 0] + [lindex [dict get $driver gds_neg] 0]) / 2.0}]
+    set resistance [expr {$unit / ([dict get $sizing driver] * $gds)}]
+    return [list $phi $phib $resistance]
+}
+
+proc una::predict::mean_gate {columns} {
+    set sum 0.0
+    foreach on [dict get $columns cgg_on] off [dict get $columns cgg_off] {
+        set sum [expr {$sum + ($on + $off) / 2.0}]
+    }
+    return [expr {$sum / [llength [dict get $columns cgg_on]]}]
+}
+
+proc una::predict::skew {sizing tableN tableP countN countP root corner} {
+    lassign [loads $sizing $root $corner] phi phib resistance
+    return [expr {0.69 * $resistance * abs($phi - $phib)}]
+}
+
+# Charge into out at VIN: the main devices' far share and overlap, then the
+# dummies' charge per unit ratio. nMOS shares are negative, pMOS positive.
+proc una::predict::charges {sizing tableN tableP countN countP vin vdd slew hold strips} {
+    set main 0.0
+    foreach {columns count sign} [list $tableN $countN -1.0 $tableP $countP 1.0] {
+        set far [share $columns $vin $slew]
+        set cov [at $columns cov $vin]
+        set main [expr {$main + $count * ($far + $sign * $cov * $vdd)}]
+    }
+    set dummyN [expr {$countN * (-[at $tableN qch $vin] + 2.0 * [at $tableN cov $vin] * $vdd)}]
+    set dummyP [expr {$countP * (-[at $tableP qch $vin] - 2.0 * [at $tableP cov $vin] * $vdd)}]
+
+    # The T-switch clamps its middle node to vss in hold, and that step
+    # reaches out through the second gate's strips.
+    if {[dict get $sizing topology] eq "tswitch"} {
+        set main [expr {$main - $strips * $vin}]
+    }
+    return [list [expr {$main / $hold}] [expr {$dummyN / $hold}] [expr {$dummyP / $hold}]]
+}
+
+# Far-side channel charge of one finger at VIN, between the characterised slews
+proc una::predict::share {columns vin slew} {
+    set slews {50 100 200}
+    set ps [expr {$slew * 1e12}]
+    for {set index 1} {$index < [llength $slews]} {incr index} {
+        set high [lindex $slews $index]
+        if {$ps <= $high || $index == [llength $slews] - 1} {
+            set low [lindex $slews [expr {$index - 1}]]
+            set share [expr {min(max(($ps - $low) / double($high - $low), 0.0), 1.0)}]
+            set a [at $columns qfar_${low}ps $vin]
+            set b [at $columns qfar_${high}ps $vin]
+            return [expr {$a + $share * ($b - $a)}]
+        }
+    }
+}
+
+# Pedestal at each grid point for given dummy ratios, and the worst point
+proc una::predict::pedestal {terms kdn kdp} {
+    set curve {}
+    set worst 0.0
+    set worstAt {}
+    foreach term $terms {
+        lassign $term vin main dummyN dummyP
+        set value [expr {$main + $kdn * $dummyN + $kdp * $dummyP}]
+        lappend curve $vin $value
+        if {$worstAt eq "" || abs($value) > abs($worst)} {
+            set worst $value
+            set worstAt $vin
+        }
+    }
+    return [dict create curve $curve worst_mv [expr {1e3 * $worst}] at_v $worstAt \
+        low_mv [expr {1e3 * [lindex $curve 1]}] high_mv [expr {1e3 * [lindex $curve end]}]]
+}
+
+# Dummy ratios that make the largest pedestal over every corner's grid least.
+# tcllib's simplex takes the standard form (A x <= b, x >= 0, b >= 0), so the
+# bound is written as t = top - s with top the largest pedestal without
+# dummies, which makes the origin feasible, and s is made greatest.
+proc una::predict::minimax {terms} {
+    set top 0.0
+    foreach term $terms {
+        set top [expr {max($top, abs([lindex $term 1]))}]
+    }
+    set constraints {}
+    foreach term $terms {
+        lassign $term vin main dummyN dummyP
+        lappend constraints [list $dummyN $dummyP 1.0 [expr {$top - $main}]]
+        lappend constraints [list [expr {-$dummyN}] [expr {-$dummyP}] 1.0 [expr {$top + $main}]]
+    }
+    lappend constraints [list 1.0 0.0 0.0 0.95] [list 0.0 1.0 0.0 0.95]
+    set solution [math::optimize::solveLinearProgram {0.0 0.0 1.0} $constraints]
+    if {[llength $solution] != 3} {
+        error "the dummy ratios could not be solved: $solution"
+    }
+    lassign $solution kdn kdp
+    return [list $kdn $kdp]
+}
+
+# Transfer from in to out in hold at 5 MHz, in dB. The T-switch's middle node
+# is held by its clamp, which we take as one nMOS finger fully on.
+proc una::predict::feedthrough {sizing tableN tableP countN countP vin low high coff strips hold fitN vdd} {
+    variable frequency
+    set omega [expr {2.0 * acos(-1.0) * $frequency}]
+    set leak [expr {abs($countN * [off $tableN $vin $low $high]) + abs($countP * [off $tableP $vin $low $high])}]
+    if {[dict get $sizing topology] ne "tswitch"} {
+        set real $leak
+        set imaginary [expr {$omega * $coff}]
+        set numerator [expr {hypot($real, $imaginary)}]
+        set denominator [expr {hypot($real, $omega * ($hold + $coff))}]
+        return [expr {20.0 * log10($numerator / $denominator)}]
+    }
+    set clamp [conductance $fitN $vdd 0.0]
+    set first [expr {hypot($leak, $omega * $coff) / hypot($leak + $clamp, $omega * ($coff + $strips))}]
+    set second [expr {hypot($leak, $omega * $strips) / ($omega * $hold)}]
+    return [expr {20.0 * log10($first * $second)}]
+}
+
+# Off conductance at VIN near zero drain-source voltage, from the slope of the
+# off current with the held terminal at the nearer end of the range
+proc una::predict::off {columns vin low high} {
+    if {$vin - $low <= $high - $vin} {
+        return [slope $columns ioff_lo $low]
+    }
+    return [slope $columns ioff_hi $high]
+}
+
+# Held samples of the coherent sine: each is the input at its effective
+# sampling instant plus the pedestal there
+proc una::predict::distortion {sizing fitN fitP countN countP series stages hold vdd slew terms} {
+    variable samples
+    variable bin
+    variable period
+    variable source
+    set kit [una::kit::current]
+    set swing [expr {[dict get $kit vdd] - 2.0 * [dict get $kit margin]}]
+    set amplitude [expr {$swing / 2.0}]
+    set middle [expr {$vdd / 2.0}]
+    set omega [expr {2.0 * acos(-1.0) * $bin / ($samples * $period)}]
+    set curve [pedestal $terms [dict get $sizing kdn] [dict get $sizing kdp]]
+    set values {}
+    for {set index 0} {$index < $samples} {incr index} {
+        set phase [expr {2.0 * acos(-1.0) * $bin * $index / $samples}]
+        set vin [expr {$middle + $amplitude * sin($phase)}]
+        set ron [expr {$stages * [resistance $sizing $fitN $fitP $countN $countP $series $vin $vdd]}]
+        set lag [expr {($ron + $source) * $hold}]
+
+        # The nMOS opens once its gate falls to vin + Vth, the pMOS once its
+        # gate rises to vin - |Vth|, and the later of the two samples.
+        set openN [expr {$slew * (1.0 - ($vin + [threshold $fitN $vin]) / $vdd)}]
+        set openP [expr {$slew * ($vin - [threshold $fitP [expr {$vdd - $vin}]]) / $vdd}]
+        set open [expr {min(max(max($openN, $openP), 0.0), $slew)}]
+        set shift [expr {$open - $lag}]
+        set held [expr {$middle + $amplitude * sin($phase + $omega * $shift)}]
+        lappend values [expr {$held + [interpolate [dict get $curve curve] $held]}]
+    }
+    return [una::dft::analyse $values $bin]
+}
+
+proc una::predict::interpolate {curve vin} {
+    set points [dict keys $curve]
+    if {$vin <= [lindex $points 0]} {
+        return [dict get $curve [lindex $points 0]]
+    }
+    foreach low [lrange $points 0 end-1] high [lrange $points 1 end] {
+        if {$vin <= $high} {
+            set a [dict get $curve $low]
+            return [expr {$a + ($vin - $low) / ($high - $low) * ([dict get $curve $high] - $a)}]
+        }
+    }
+    return [dict get $curve [lindex $points end]]
+}
+
+# Report
+
+proc una::predict::report {sizing figures} {
+    set text "| corner | peak Ron (ohm) at V | pedestal worst (mV) at V | ends (mV) | settling (ns) | THD (dBc) | droop up/down (mV) | feedthrough (dB) | skew (ps) | Ron Coff (ps) |\n"
+    append text "|---|---|---|---|---|---|---|---|---|---|\n"
+    dict for {corner values} $figures {
+        set pedestal [dict get $values pedestal]
+        append text [format "| %s | %.0f at %.2f | %+.2f at %.1f | %+.2f, %+.2f | %.1f | %.1f | %+.3f / %+.3f | %.1f | %.1f | %.2f |\n" \
+            $corner [dict get $values ron_peak_ohm] [dict get $values ron_peak_at_v] \
+            [dict get $pedestal worst_mv] [dict get $pedestal at_v] \
+            [dict get $pedestal low_mv] [dict get $pedestal high_mv] \
+            [dict get $values settle_ns] [dict get $values thd_dbc] \
+            [dict get $values droop_up_mv] [dict get $values droop_down_mv] \
+            [dict get $values feedthrough_db] [dict get $values skew_ps] [dict get $values ron_coff_ps]]
+    }
+    return $text
+}

@@ -1,0 +1,481 @@
+namespace eval una::size {
+    # Predicted figures against the specification's rows, with the margins
+    # that cover the proof's tolerance and the gap to extraction
+    variable rows {
+        ron_peak ron.ron_peak_ohm ron_peak_ohm ratio 1.25
+        settling settle.settle_ns settle_ns ratio 1.25
+        pedestal pedestal.pedestal_mv pedestal_mv ratio 1.25
+        thd thd.thd_dbc thd_dbc db 6.0
+        droop droop.droop_mv droop_mv ratio 1.25
+        feedthrough feedthrough.feedthrough_db feedthrough_db db 6.0
+        edge_skew skew.edge_skew_ps skew_ps ratio 1.25
+    }
+
+    # Widths tried, as factors of the kit's reference widths, and the
+    # clock drivers tried, as nMOS widths in um
+    variable factors {0.125 0.177 0.25 0.354 0.5 0.707 1.0 1.41 2.0 2.83 4.0}
+    variable drivers {2 4 8 16 32 64}
+
+    # Candidates fully predicted when nothing meets every cheap row
+    variable kept 24
+}
+
+proc una::size {block args} {
+    if {$block ne "tg"} {
+        error "una::size: unknown block \"$block\": the only block is tg"
+    }
+    set kit [una::kit::current]
+    lassign [una::char::flag -best $args] best rest
+    set options [una::util::options una::size $rest \
+        {-vdd {} -ch {} -fclk {} -range {} -thd {} -topology {} -root char -into design}]
+    foreach option {-vdd -ch -fclk -range -thd} {
+        if {[dict get $options $option] eq ""} {
+            error "una::size: option $option is missing"
+        }
+    }
+    set problem [size::problem $options]
+    set topologies $una::predict::topologies
+    if {[dict get $options -topology] ne ""} {
+        set topologies [dict get $options -topology]
+        if {$topologies ni $una::predict::topologies} {
+            error "una::size: unknown topology \"$topologies\": known topologies are [join $una::predict::topologies {, }]"
+        }
+    }
+    set root [una::util::path [dict get $options -root]]
+    size::tables $root
+
+    # Search
+    set limits [size::limits $problem]
+    set candidates [size::cheap $root $topologies $limits $problem]
+    set feasible [size::pick $root $candidates $limits $problem]
+
+    set command "una::size tg [join [lmap {option value} $rest {list $option $value}] { }]"
+    if {$best} {
+        append command " -best"
+    }
+    if {[dict get $feasible found]} {
+        set chosen [dict get $feasible sizing]
+        set figures [dict get $feasible figures]
+    } else {
+        set message [size::infeasible [dict get $feasible evaluated] $limits]
+        if {!$best} {
+            error $message
+        }
+        puts $message
+        set chosen [dict get $feasible sizing]
+        set figures [dict get $feasible figures]
+    }
+    return [size::write $chosen $figures $limits $command [dict get $feasible found] \
+        [una::util::path [dict get $options -into]]]
+}
+
+# The design problem as given, checked against the kit and its limits
+proc una::size::problem {options} {
+    set kit [una::kit::current]
+    set vdd [una::util::number [dict get $options -vdd] "una::size -vdd"]
+    set hold [una::util::quantity [dict get $options -ch] "una::size -ch"]
+    set clock [una::util::quantity [dict get $options -fclk] "una::size -fclk"]
+    set thd [una::util::number [dict get $options -thd] "una::size -thd"]
+    set range [dict get $options -range]
+    if {[llength $range] != 2} {
+        error "una::size -range: \"$range\" is not a pair of input levels"
+    }
+    lassign [lmap value $range {una::util::number $value "una::size -range"}] low high
+    if {abs($vdd - [dict get $kit vdd]) > 1e-9} {
+        error "una::size -vdd: [una::util::decimal $vdd] V is not the nominal supply of kit [dict get $kit name], [una::util::decimal [dict get $kit vdd]] V"
+    }
+    if {$hold <= 0} {
+        error "una::size -ch: the hold capacitance must be above 0, not [una::util::decimal $hold] F"
+    }
+    if {abs($hold / [dict get $kit hold] - 1.0) > 1e-9} {
+        error "una::size -ch: the specification's hold capacitor is [una::util::decimal [dict get $kit hold]] F, not [una::util::decimal $hold] F"
+    }
+    if {$clock <= 0} {
+        error "una::size -fclk: the clock must be above 0, not [una::util::decimal $clock] Hz"
+    }
+    if {abs($clock * $una::predict::period - 1.0) > 1e-9} {
+        error "una::size -fclk: the specification's clock is [una::util::decimal [expr {1.0 / $una::predict::period}]] Hz, not [una::util::decimal $clock] Hz"
+    }
+    if {$low < 0 || $high > $vdd || $low >= $high} {
+        error "una::size -range: [una::util::decimal $low] to [una::util::decimal $high] V is not a range inside the supply, 0 to [una::util::decimal $vdd] V"
+    }
+    set margin [dict get $kit margin]
+    if {abs($low - $margin) > 1e-9 || abs($high - ($vdd - $margin)) > 1e-9} {
+        error "una::size -range: the specification's range of kit [dict get $kit name] is [una::util::decimal $margin] to [una::util::decimal [expr {$vdd - $margin}]] V"
+    }
+    return [dict create vdd $vdd hold $hold clock $clock thd $thd low $low high $high]
+}
+
+# Every table the search can reach must be there before it starts
+proc una::size::tables {root} {
+    set kit [una::kit::current]
+    foreach device [list [dict get $kit nmos] [dict get $kit pmos]] {
+        foreach corner [una::kit::corners] {
+            foreach length [dict get $kit lengths] {
+                foreach width [dict get $kit fingers] {
+                    set path [una::char::path $root [dict get $kit tag] $device $corner $length $width]
+                    foreach file [list $path [file rootname $path].fit.tcl] {
+                        if {![file isfile $file]} {
+                            error "una::size: kit [dict get $kit name] has no characterisation [una::util::relative $file]: run make char KIT=[dict get $kit name]"
+                        }
+                    }
+                }
+            }
+        }
+    }
+    set fingers [file join $root [dict get $kit tag] fingers.tsv]
+    if {![file isfile $fingers]} {
+        error "una::size: kit [dict get $kit name] has no finger table [una::util::relative $fingers]: run una fingers [dict get $kit name]"
+    }
+}
+
+# Bounds of each row, from the locked limits file, with -thd where it is tighter
+proc una::size::limits {problem} {
+    variable rows
+    set path [una::util::path [una::kit::get limits]]
+    set data [una::util::toml $path]
+    set limits {}
+    foreach row [dict get $data spec] {
+        if {[dict exists $row stretch] && [dict get $row stretch]} {
+            continue
+        }
+        if {[dict exists $row samples]} {
+            continue
+        }
+        foreach {name figure key kind margin} $rows {
+            if {[dict get $row name] eq $name} {
+                if {[dict get $row figure] ne $figure} {
+                    error "una::size: row $name of [una::util::relative $path] has figure [dict get $row figure], not $figure"
+                }
+                dict set limits $name [dict create key $key kind $kind margin $margin \
+                    max [una::util::number [dict get $row max] "[una::util::relative $path] $name max"]]
+            }
+        }
+    }
+    foreach {name figure key kind margin} $rows {
+        if {![dict exists $limits $name]} {
+            error "una::size: [una::util::relative $path] has no row $name"
+        }
+    }
+    if {[dict get $problem thd] > [dict get $limits thd max]} {
+        error "una::size -thd: [una::util::decimal [dict get $problem thd]] dBc is looser than the specification's [una::util::decimal [dict get $limits thd max]] dBc"
+    }
+    dict set limits thd max [dict get $problem thd]
+    return $limits
+}
+
+# How far a predicted value is from its bound with the margin, as a ratio:
+# 1 or less meets the row
+proc una::size::score {limit value} {
+    set max [dict get $limit max]
+    if {[dict get $limit kind] eq "ratio"} {
+        return [expr {abs($value) * [dict get $limit margin] / $max}]
+    }
+    return [expr {10.0 ** (($value + [dict get $limit margin] - $max) / 20.0)}]
+}
+
+# How badly a candidate misses, as the sum of the log excess of each row, so
+# that a row no candidate can meet does not hide the others
+proc una::size::badness {scores} {
+    set sum 0.0
+    foreach score $scores {
+        if {$score > 1.0} {
+            set sum [expr {$sum + log($score)}]
+        }
+    }
+    return $sum
+}
+
+# Worst score of each row over the corners
+proc una::size::scores {figures limits} {
+    set result {}
+    dict for {name limit} $limits {
+        set worst 0.0
+        dict for {corner values} $figures {
+            if {$name eq "pedestal"} {
+                set value [dict get $values pedestal worst_mv]
+            } else {
+                set value [dict get $values [dict get $limit key]]
+            }
+            set worst [expr {max($worst, [score $limit $value])}]
+        }
+        dict set result $name $worst
+    }
+    return $result
+}
+
+# The cheap rows (peak Ron, droop, feedthrough) at every corner for every
+# candidate of the grid, sorted by gate area. Ron is taken on the pedestal
+# grid here, and on the ron bench's sweep once a candidate is kept.
+proc una::size::cheap {root topologies limits problem} {
+    variable factors
+    set kit [una::kit::current]
+    set candidates {}
+    foreach topology $topologies {
+        foreach style $una::predict::styles {
+            foreach ln [dict get $kit lengths] {
+                foreach lp [dict get $kit lengths] {
+                    foreach finger [dict get $kit fingers] {
+                        lappend candidates {*}[widths $root $topology $style $ln $lp $finger $limits]
+                    }
+                }
+            }
+        }
+    }
+    return [lsort -real -index 0 $candidates]
+}
+
+# Width pairs of one topology, style, L pair and finger, with their cheap
+# score. Each entry is {area score sizing}.
+proc una::size::widths {root topology style ln lp finger limits} {
+    variable factors
+    set kit [una::kit::current]
+    set row [una::predict::finger $root $style $finger]
+    set series [expr {2.0 * [dict get $row r_series_ohm]}]
+    set stages [expr {$topology eq "tswitch" ? 2 : 1}]
+
+    # Per finger conductance and off figures at each corner's grid
+    set corners {}
+    foreach name [una::kit::corners] {
+        set corner [una::predict::corner $name]
+        set vdd [dict get $corner vdd]
+        set fitN [una::predict::fit $root [dict get $kit nmos] $name $ln $finger]
+        set fitP [una::predict::fit $root [dict get $kit pmos] $name $lp $finger]
+        set tableN [una::predict::table $root [dict get $kit nmos] $name $ln $finger]
+        set tableP [una::predict::table $root [dict get $kit pmos] $name $lp $finger]
+        set resistances {}
+        foreach vin [una::predict::pedestal_grid [dict get $corner low] [dict get $corner high]] {
+            set bodyN [expr {$topology eq "bulk" ? 0.0 : $vin}]
+            set bodyP [expr {$topology eq "bulk" ? 0.0 : $vdd - $vin}]
+            lappend resistances [list \
+                [expr {1.0 / [una::predict::conductance $fitN [expr {$vdd - $vin}] $bodyN] + $series}] \
+                [expr {1.0 / [una::predict::conductance $fitP $vin $bodyP] + $series}]]
+        }
+        set low [dict get $corner low]
+        set high [dict get $corner high]
+        dict set corners $name [dict create hold [dict get $corner hold] resistances $resistances \
+            upN [una::predict::at $tableN ioff_lo $high] upP [una::predict::at $tableP ioff_lo $high] \
+            downN [una::predict::at $tableN ioff_hi $low] downP [una::predict::at $tableP ioff_hi $low]]
+    }
+
+    set result {}
+    foreach factorN $factors {
+        set wn [expr {round([dict get $kit reference nmos] * $factorN / $finger) * $finger}]
+        if {$wn < $finger} {
+            continue
+        }
+        foreach factorP $factors {
+            set wp [expr {round([dict get $kit reference pmos] * $factorP / $finger) * $finger}]
+            if {$wp < $finger} {
+                continue
+            }
+            set countN [expr {$wn / $finger}]
+            set countP [expr {$wp / $finger}]
+            set ron 0.0
+            set droop 0.0
+            dict for {name corner} $corners {
+                foreach pair [dict get $corner resistances] {
+                    lassign $pair rn rp
+                    set ron [expr {max($ron, $stages / ($countN / $rn + $countP / $rp))}]
+                }
+                set hold [dict get $corner hold]
+                dict with corner {
+                    set droop [expr {max($droop, abs($countN * $upN + $countP * $upP) * 5e-5 / $hold,
+                        abs($countN * $downN + $countP * $downP) * 5e-5 / $hold)}]
+                }
+            }
+            set strips [expr {[dict get $row c_sd_fF_per_um] * ($wn + $wp)}]
+            set coff [expr {($strips + [dict get $kit routing]) * 1e-15}]
+            set ratio [expr {$coff / [dict get $kit hold]}]
+            if {$topology eq "tswitch"} {
+                set feedthrough -120.0
+            } else {
+                set feedthrough [expr {20.0 * log10($ratio / (1.0 + $ratio))}]
+            }
+            set score [badness [list [score [dict get $limits ron_peak] $ron] \
+                [score [dict get $limits droop] $droop] \
+                [score [dict get $limits feedthrough] $feedthrough]]]
+            set area [expr {$stages * ($wn * $ln + $wp * $lp)}]
+            lappend result [list $area $score [dict create kit [dict get $kit name] \
+                topology $topology style $style ln $ln lp $lp wn $wn wp $wp finger $finger \
+                kdn 0.5 kdp 0.5 driver 8]]
+        }
+    }
+    return $result
+}
+
+# Full predictions of a candidate with its dummy ratios solved by minimax
+# over every corner, and the smallest driver that meets the skew row
+proc una::size::complete {root sizing limits} {
+    variable drivers
+    set terms {}
+    foreach name [una::kit::corners] {
+        set corner [una::predict::corner $name]
+        set figures [una::predict::at_corner $sizing $root $corner]
+        lappend terms {*}[dict get $figures terms]
+    }
+    lassign [una::predict::minimax $terms] kdn kdp
+    dict set sizing kdn [expr {min(round($kdn * 100.0) / 100.0, 0.95)}]
+    dict set sizing kdp [expr {min(round($kdp * 100.0) / 100.0, 0.95)}]
+    foreach driver $drivers {
+        dict set sizing driver $driver
+        set figures [una::predict::figures $sizing $root]
+        if {[dict get [scores $figures $limits] edge_skew] <= 1.0} {
+            break
+        }
+    }
+    return [list $sizing $figures]
+}
+
+# Smallest area that meets every row, from the candidates that meet the
+# cheap ones in order of area. When none does, the candidates with the least
+# cheap badness are predicted in full instead, and the least bad one is the
+# compromise. Either way at most KEPT candidates are predicted in full.
+proc una::size::pick {root candidates limits problem} {
+    variable kept
+    set evaluated {}
+    set passing [lmap candidate $candidates {
+        if {[lindex $candidate 1] > 0.0} continue
+        set candidate
+    }]
+    if {[llength $passing] == 0} {
+        set passing [lsort -real -index 1 $candidates]
+    }
+    set best {}
+    set bestBadness {}
+    foreach candidate [lrange $passing 0 [expr {$kept - 1}]] {
+        lassign $candidate area score sizing
+        lassign [complete $root $sizing $limits] sizing figures
+        set scores [scores $figures $limits]
+        lappend evaluated [list $sizing $figures $scores]
+        set badness [badness [dict values $scores]]
+        if {$badness == 0.0} {
+            return [dict create found 1 sizing $sizing figures $figures evaluated $evaluated]
+        }
+        if {$bestBadness eq "" || $badness < $bestBadness} {
+            set bestBadness $badness
+            set best [list $sizing $figures]
+        }
+    }
+    lassign $best sizing figures
+    return [dict create found 0 sizing $sizing figures $figures evaluated $evaluated]
+}
+
+# Which rows bind, the best candidate for each row, and the front of peak Ron
+# against pedestal and feedthrough
+proc una::size::infeasible {evaluated limits} {
+    set kit [una::kit::current]
+    set text "una::size: no sizing of kit [dict get $kit name] meets every row at every corner with its margin\n"
+    set binding {}
+    dict for {name limit} $limits {
+        set least {}
+        foreach entry $evaluated {
+            lassign $entry sizing figures scores
+            if {$least eq "" || [dict get $scores $name] < [lindex $least 0]} {
+                set least [list [dict get $scores $name] $sizing]
+            }
+        }
+        if {[lindex $least 0] > 1.0} {
+            lappend binding $name
+        }
+        append text [format "  best for %-11s %.2f of its bound: %s\n" $name [lindex $least 0] [brief [lindex $least 1]]]
+    }
+    append text "  rows that bind: [join $binding {, }]\n"
+    append text "  front of peak Ron (ohm), pedestal (mV) and feedthrough (dB), worst corner:\n"
+    foreach entry [front $evaluated] {
+        lassign $entry ron pedestal feedthrough sizing
+        append text [format "    %7.0f %8.2f %7.1f  %s\n" $ron $pedestal $feedthrough [brief $sizing]]
+    }
+    return [string trimright $text]
+}
+
+proc una::size::brief {sizing} {
+    return [format "%s %s L %s/%s W %s/%s in %s um fingers, dummies %s/%s, driver %s um" \
+        [dict get $sizing topology] [dict get $sizing style] \
+        [una::util::decimal [dict get $sizing ln]] [una::util::decimal [dict get $sizing lp]] \
+        [una::util::decimal [dict get $sizing wn]] [una::util::decimal [dict get $sizing wp]] \
+        [una::util::decimal [dict get $sizing finger]] \
+        [una::util::decimal [dict get $sizing kdn]] [una::util::decimal [dict get $sizing kdp]] \
+        [una::util::decimal [dict get $sizing driver]]]
+}
+
+# Candidates that no other one beats on all three of Ron, pedestal and feedthrough
+proc una::size::front {evaluated} {
+    set points {}
+    foreach entry $evaluated {
+        lassign $entry sizing figures scores
+        set ron 0.0
+        set pedestal 0.0
+        set feedthrough -1e9
+        dict for {corner values} $figures {
+            set ron [expr {max($ron, [dict get $values ron_peak_ohm])}]
+            set pedestal [expr {max($pedestal, abs([dict get $values pedestal worst_mv]))}]
+            set feedthrough [expr {max($feedthrough, [dict get $values feedthrough_db])}]
+        }
+        lappend points [list $ron $pedestal $feedthrough $sizing]
+    }
+    set front {}
+    set seen {}
+    foreach point $points {
+        set sizing [lindex $point 3]
+        if {$sizing in $seen} {
+            continue
+        }
+        lappend seen $sizing
+        lassign $point ron pedestal feedthrough
+        set beaten 0
+        foreach other $points {
+            lassign $other r p f
+            if {$r <= $ron && $p <= $pedestal && $f <= $feedthrough
+                    && ($r < $ron || $p < $pedestal || $f < $feedthrough)} {
+                set beaten 1
+                break
+            }
+        }
+        if {!$beaten} {
+            lappend front $point
+        }
+    }
+    return [lsort -real -index 0 $front]
+}
+
+# Sizing and prediction files, each written whole or not at all
+proc una::size::write {sizing figures limits command found into} {
+    set kit [una::kit::current]
+    set tag [dict get $kit tag]
+    set text "# generated by una::size ($command)\n"
+    if {!$found} {
+        append text "# No sizing met every row with its margin, and this is the best compromise (-best).\n"
+    }
+    append text "set sizing \{\n"
+    foreach key $una::predict::keys {
+        set value [dict get $sizing $key]
+        if {$key ni {kit topology style}} {
+            set value [una::util::decimal $value]
+        }
+        append text "    $key $value\n"
+    }
+    append text "\}\n"
+
+    set report "<!-- generated by una::size ($command) -->\n"
+    append report "# Predicted figures of the [dict get $kit name] switch\n\n"
+    append report "The sizing is [brief $sizing].\n"
+    if {$found} {
+        append report "It meets every row at every corner with its margin.\n\n"
+    } else {
+        append report "No sizing met every row with its margin, and this is the best compromise.\n\n"
+    }
+    append report [una::predict::report $sizing $figures] \n
+    append report "| row | bound | margin | worst share of the bound |\n|---|---|---|---|\n"
+    set scores [scores $figures $limits]
+    dict for {name limit} $limits {
+        append report [format "| %s | %s | %s | %.2f |\n" $name [una::util::decimal [dict get $limit max]] \
+            [expr {[dict get $limit kind] eq "ratio" ? "x [dict get $limit margin]" : "[dict get $limit margin] dB"}] \
+            [dict get $scores $name]]
+    }
+
+    set folder [file join $into $tag]
+    set written [list [una::util::write [file join $folder tgth.size.tcl] $text] \
+        [una::util::write [file join $folder tgth.predict.md] $report]]
+    return $written
+}
