@@ -5,7 +5,7 @@ TAG := $(if $(filter ihp-sg13g2,$(KIT)),sg13g2,$(KIT))
 UNA := tclsh bin/una
 SUDO := $(if $(filter 0,$(shell id -u)),,sudo)
 
-.PHONY: all views netlist layout signoff char test deps clean
+.PHONY: all views netlist layout signoff char size test deps clean
 
 all: signoff
 
@@ -25,6 +25,10 @@ layout: netlist
 char: deps
 	$(UNA) char $(KIT)
 	$(UNA) fingers $(KIT)
+
+# The sizing, or the best compromise when nothing meets every row
+size: deps
+	$(UNA) size $(KIT) -best
 
 # The short grid is rebuilt under build/char, where sign-off's [[rebuilt]]
 # holds it to the committed tables.

@@ -41,11 +41,11 @@ proc una::size {block args} {
             error "una::size: unknown topology \"$topologies\": known topologies are [join $una::predict::topologies {, }]"
         }
     }
+    set limits [size::limits $problem]
     set root [una::util::path [dict get $options -root]]
     size::tables $root
 
     # Search
-    set limits [size::limits $problem]
     set candidates [size::cheap $root $topologies $limits $problem]
     set feasible [size::pick $root $candidates $limits $problem]
 
@@ -205,8 +205,8 @@ proc una::size::scores {figures limits} {
 }
 
 # The cheap rows (peak Ron, droop, feedthrough) at every corner for every
-# candidate of the grid, sorted by gate area. Ron is taken on the pedestal
-# grid here, and on the ron bench's sweep once a candidate is kept.
+# candidate of the grid, sorted by gate area. Ron is taken on the ron bench's
+# 20 mV sweep, as in the full prediction.
 proc una::size::cheap {root topologies limits problem} {
     variable factors
     set kit [una::kit::current]
@@ -244,7 +244,7 @@ proc una::size::widths {root topology style ln lp finger limits} {
         set tableN [una::predict::table $root [dict get $kit nmos] $name $ln $finger]
         set tableP [una::predict::table $root [dict get $kit pmos] $name $lp $finger]
         set resistances {}
-        foreach vin [una::predict::pedestal_grid [dict get $corner low] [dict get $corner high]] {
+        foreach vin [una::predict::sweep [dict get $corner low] [dict get $corner high] 0.02] {
             set bodyN [expr {$topology eq "bulk" ? 0.0 : $vin}]
             set bodyP [expr {$topology eq "bulk" ? 0.0 : $vdd - $vin}]
             lappend resistances [list \

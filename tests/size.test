@@ -1,0 +1,256 @@
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require tcltest
+namespace import ::tcltest::*
+
+package require unagate
+
+set scratch [file join $una::root build tests size-[pid]]
+file mkdir $scratch
+set char [una::util::path char]
+set problem {-vdd 1.8 -ch 1p -fclk 10meg -range {0.1 1.7} -thd -60}
+set starting {kit sky130 topology plain style standard ln 0.17 lp 0.17 wn 50 wp 100 finger 5 kdn 0.45 kdp 0.45 driver 8}
+
+# Figures of six corners where only KEY varies, with VALUES in corner order
+proc corners {key values} {
+    set figures {}
+    foreach corner {tt ss_hot ff_cold ff_hot sf fs} value $values {
+        dict set figures $corner [dict create ron_peak_ohm 100.0 settle_ns 1.0 \
+            pedestal [dict create worst_mv 0.1] thd_dbc -80.0 droop_mv 0.01 \
+            feedthrough_db -90.0 skew_ps 1.0]
+        if {$key eq "pedestal"} {
+            dict set figures $corner pedestal worst_mv $value
+        } else {
+            dict set figures $corner $key $value
+        }
+    }
+    return $figures
+}
+
+proc limits {} {
+    una::kit sky130
+    return [una::size::limits [una::size::problem [dict create -vdd 1.8 -ch 1p -fclk 10meg \
+        -range {0.1 1.7} -thd -60]]]
+}
+
+# bad input
+test size-missing-option "a missing option is refused" -body {
+    una::kit sky130
+    una::size tg -vdd 1.8 -ch 1p -fclk 10meg -thd -60
+} -returnCodes error -result {una::size: option -range is missing}
+
+test size-no-value "an option without a value is refused" -body {
+    una::kit sky130
+    una::size tg -vdd 1.8 -ch 1p -fclk 10meg -range {0.1 1.7} -thd
+} -returnCodes error -result {una::size: option -thd has no value}
+
+test size-range-outside "a range past the supply is refused" -body {
+    una::kit sky130
+    una::size tg -vdd 1.8 -ch 1p -fclk 10meg -range {0.1 1.9} -thd -60
+} -returnCodes error -match glob -result {una::size -range: 0.1 to 1.9 V is not a range inside the supply*}
+
+test size-range-other "a range other than the specification's is refused" -body {
+    una::kit sky130
+    una::size tg -vdd 1.8 -ch 1p -fclk 10meg -range {0.2 1.6} -thd -60
+} -returnCodes error -result {una::size -range: the specification's range of kit sky130 is 0.1 to 1.7 V}
+
+test size-zero-capacitance "a hold capacitance of zero is refused" -body {
+    una::kit sky130
+    una::size tg -vdd 1.8 -ch 0 -fclk 10meg -range {0.1 1.7} -thd -60
+} -returnCodes error -result {una::size -ch: the hold capacitance must be above 0, not 0 F}
+
+test size-capacitance-nan "a hold capacitance of nan is refused" -body {
+    una::kit sky130
+    una::size tg -vdd 1.8 -ch nan -fclk 10meg -range {0.1 1.7} -thd -60
+} -returnCodes error -result {una::size -ch: "nan" is not a finite number}
+
+test size-supply "a supply other than the kit's is refused" -body {
+    una::kit ihp-sg13g2
+    una::size tg -vdd 1.8 -ch 1p -fclk 10meg -range {0.2 1.0} -thd -60
+} -returnCodes error -result {una::size -vdd: 1.8 V is not the nominal supply of kit ihp-sg13g2, 1.2 V}
+
+test size-thd-looser "a THD goal looser than the locked limit is refused" -body {
+    una::kit sky130
+    una::size tg -vdd 1.8 -ch 1p -fclk 10meg -range {0.1 1.7} -thd -59.9
+} -returnCodes error -result {una::size -thd: -59.9 dBc is looser than the specification's -60 dBc}
+
+test size-no-characterisation "a kit with no characterisation names the missing table" -body {
+    una::kit sky130
+    una::size tg {*}$problem -root $scratch/none
+} -returnCodes error -match glob -result "una::size: kit sky130 has no characterisation build/tests/size-[pid]/none/sky130/nfet_01v8/tt/0.15_1.tsv: run make char KIT=sky130"
+
+test size-one-table-missing "removing one table of the grid gives its name" -setup {
+    set copy $scratch/copy
+    file delete -force $copy
+    file mkdir $copy
+    file copy [file join $char sky130] $copy
+    file delete [file join $copy sky130 pfet_01v8 ff_hot 0.25_2.fit.tcl]
+} -body {
+    una::kit sky130
+    una::size tg {*}$problem -root $copy
+} -returnCodes error -match glob -result "*sky130/pfet_01v8/ff_hot/0.25_2.fit.tcl: run make char KIT=sky130"
+
+test size-unknown-topology "an unknown topology is refused" -body {
+    una::kit sky130
+    una::size tg {*}$problem -topology star
+} -returnCodes error -result {una::size: unknown topology "star": known topologies are plain, bulk, tswitch}
+
+test size-unknown-block "an unknown block is refused" -body {
+    una::kit sky130
+    una::size sa {*}$problem
+} -returnCodes error -result {una::size: unknown block "sa": the only block is tg}
+
+test size-no-kit "una::size needs a kit" -setup {
+    set saved $una::kit::state
+    set una::kit::state {}
+} -body {
+    una::size tg {*}$problem
+} -cleanup {
+    set una::kit::state $saved
+} -returnCodes error -match glob -result {no kit selected*}
+
+test predict-unknown-topology "una::predict refuses an unknown topology" -body {
+    una::kit sky130
+    una::predict -sizing [dict replace $starting topology star]
+} -returnCodes error -match glob -result {una::predict: unknown topology "star"*}
+
+test predict-length-off-grid "una::predict refuses an L off the characterised grid" -body {
+    una::kit sky130
+    una::predict -sizing [dict replace $starting ln 0.16]
+} -returnCodes error -match glob -result {una::predict: ln 0.16 is not in the kit's grid of L*}
+
+# worst corner
+foreach {name values corner} {
+    first {900 500 400 300 200 100} tt
+    last {100 200 300 400 500 900} fs
+} {
+    test size-worst-$name "the worst peak Ron is found when it sits in the $name corner ($corner)" -body {
+        set limits [limits]
+        set scores [una::size::scores [corners ron_peak_ohm $values] $limits]
+        format %.4f [dict get $scores ron_peak]
+    } -result [format %.4f [expr {900 * 1.25 / 600.0}]]
+}
+
+foreach {name values} {
+    first {-4.0 1.0 -2.0 0.5 2.5 -1.5}
+    last {1.0 -2.0 0.5 2.5 -1.5 -4.0}
+} {
+    test size-worst-pedestal-$name "the largest pedestal magnitude is found in the $name corner, whatever its sign" -body {
+        set scores [una::size::scores [corners pedestal $values] [limits]]
+        format %.4f [dict get $scores pedestal]
+    } -result [format %.4f [expr {4.0 * 1.25 / 3.0}]]
+}
+
+foreach {name values} {
+    first {-20 -30 -40 -35 -45 -48}
+    last {-48 -45 -35 -40 -30 -20}
+} {
+    test size-worst-feedthrough-$name "the highest feedthrough is found in the $name corner" -body {
+        set scores [una::size::scores [corners feedthrough_db $values] [limits]]
+        format %.4f [dict get $scores feedthrough]
+    } -result [format %.4f [expr {10.0 ** ((-20 + 6 + 50) / 20.0)}]]
+}
+
+# Ron limit just past the best reachable, on a grid cut down to keep the test
+# short: L 0.17 um, 5 and 10 um fingers, standard fingers, three widths
+proc reach {} {
+    set saved [list $una::kit::state $una::size::factors $una::predict::styles]
+    dict set una::kit::state lengths {0.17}
+    dict set una::kit::state fingers {5.0 10.0}
+    set una::size::factors {1.0 2.0 4.0}
+    set una::predict::styles {standard}
+    return $saved
+}
+
+proc unreach {saved} {
+    lassign $saved una::kit::state una::size::factors una::predict::styles
+}
+
+# Limits that only Ron can miss
+proc ron_only {ron} {
+    set limits [limits]
+    dict for {name limit} $limits {
+        if {[dict get $limit kind] eq "ratio"} {
+            dict set limits $name max 1e9
+        } else {
+            dict set limits $name max 1e3
+        }
+    }
+    dict set limits ron_peak max $ron
+    return $limits
+}
+
+test size-reach "the best reachable peak Ron of the cut grid, predicted in full" -setup {
+    una::kit sky130
+    set saved [reach]
+} -body {
+    set best {}
+    foreach candidate [una::size::cheap $char plain [ron_only 1e9] {}] {
+        set sizing [lindex $candidate 2]
+        set worst 0.0
+        foreach corner [una::kit::corners] {
+            set figures [una::predict::at_corner $sizing $char [una::predict::corner $corner]]
+            set worst [expr {max($worst, [dict get $figures ron_peak_ohm])}]
+        }
+        if {$best eq "" || $worst < $best} {
+            set best $worst
+        }
+    }
+    set ::reachable $best
+    expr {$best > 0}
+} -cleanup {
+    unreach $saved
+} -result 1
+
+test size-ron-just-under "a Ron bound just under the best reachable gives no sizing" -setup {
+    una::kit sky130
+    set saved [reach]
+} -body {
+    set limits [ron_only [expr {$::reachable * 1.25 * 0.999}]]
+    set candidates [una::size::cheap $char plain $limits {}]
+    dict get [una::size::pick $char $candidates $limits {}] found
+} -cleanup {
+    unreach $saved
+} -result 0
+
+test size-ron-just-over "a Ron bound just over the best reachable gives a sizing that meets it" -setup {
+    una::kit sky130
+    set saved [reach]
+} -body {
+    set bound [expr {$::reachable * 1.25 * 1.001}]
+    set limits [ron_only $bound]
+    set candidates [una::size::cheap $char plain $limits {}]
+    set result [una::size::pick $char $candidates $limits {}]
+    set worst 0.0
+    dict for {corner figures} [dict get $result figures] {
+        set worst [expr {max($worst, [dict get $figures ron_peak_ohm])}]
+    }
+    list [dict get $result found] [expr {$worst * 1.25 <= $bound}]
+} -cleanup {
+    unreach $saved
+} -result {1 1}
+
+# second simulation: the plain gate without dummies at 0.1 V, W 30/30 um at
+# L 0.15 um, against the feasibility probe rerun with the 50 ohm source
+test size-pedestal-plain "the plain gate's predicted pedestal at 0.1 V has the sign and, within 35 %, the size of a simulation" -body {
+    una::kit sky130
+    set cells [una::util::write [file join $scratch empty.spice] "* no cells\n"]
+    set simulated [dict get [una::run::deck tests/cases/sky130/pedestal_plain.sp -corner tt -cells $cells] pedestal_mv]
+    set sizing [una::predict::check {kit sky130 topology plain style standard ln 0.15 lp 0.15
+        wn 30 wp 30 finger 10 kdn 0 kdp 0 driver 2}]
+    set predicted [dict get [una::predict::at_corner $sizing $char [una::predict::corner tt]] pedestal low_mv]
+    set ratio [expr {$predicted / $simulated}]
+    if {$ratio < 0.65 || $ratio > 1.35} {
+        error "predicted $predicted mV, simulated $simulated mV"
+    }
+    list [expr {$predicted < 0}] [expr {$simulated < 0}]
+} -result {1 1}
+
+# what-if prediction of the starting sizing
+test predict-starting "una::predict gives every figure at every corner" -body {
+    una::kit sky130
+    set figures [una::predict::figures [una::predict::check $starting] $char]
+    list [dict keys $figures] [lsort [dict keys [dict get $figures tt]]]
+} -result {{tt ss_hot ff_cold ff_hot sf fs} {coff_ff droop_down_mv droop_mv droop_up_mv edge_s feedthrough_at_v feedthrough_db hd2_dbc hd3_dbc hold_f pedestal ron_coff_ps ron_min_ohm ron_peak_at_v ron_peak_ohm ron_ratio settle_ns skew_ps terms thd_dbc}}
+
+file delete -force -- $scratch
+cleanupTests

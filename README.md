@@ -38,6 +38,7 @@ make          # netlist and layout of the SKY130 switch, then signoff run
 make test     # everything CI runs: tests/all.tcl, the short characterisation
               # grid, then sign-off of both kits
 make char     # the whole characterisation grid of KIT (sky130 by default)
+make size     # the sizing of KIT, or its best compromise
 ```
 
 Each installs Debian's `tcllib` first when `tclsh` cannot load `json`,
@@ -67,8 +68,9 @@ in parallel on as many ngspice processes as there are processors, or on
 and folder in job order, and a failed job stops new ones from starting.
 
 In Tcl, `lappend auto_path lib` and `package require unagate` give
-`una::kit`, `una::char`, `una::fit`, `una::netlist`, `una::layout`,
-`una::signoff` and `una::run`.
+`una::kit`, `una::char`, `una::fit`, `una::fingers`, `una::predict`,
+`una::size`, `una::dft`, `una::netlist`, `una::layout`, `una::signoff` and
+`una::run`.
 
 ## Characterisation
 
@@ -124,6 +126,38 @@ and per um of device width, and the series resistance that the style adds,
 which is the on-resistance of the pair extracted with Magic's resistance
 network less that of the same devices without it (`r_series_covers` says what
 that network holds on each kit).
+
+## Sizing
+
+`una::size tg` searches the topologies (`plain`, `bulk`, `tswitch`), both
+finger styles, Ln and Lp over the characterised grid of L, the finger width,
+Wn and Wp on a geometric grid around the kit's reference widths, and the clock
+driver. Its bounds are the rows of the locked limits file, with margins of
+25 % on Ron, settling, pedestal, droop and skew and 6 dB on THD and
+feedthrough. The cheap rows (peak Ron, droop, feedthrough) are predicted for
+every candidate, and at most 24 candidates, smallest gate area first, get the
+full prediction, in which the two dummy ratios are solved by minimax over
+every corner and the driver is the smallest that meets the skew row. The
+first that meets every row is written to `design/TAG/tgth.size.tcl` with its
+predictions in `design/TAG/tgth.predict.md`. When none does, the command says
+which rows bind, prints the best candidate for each row and the front of peak
+Ron against pedestal and feedthrough, and fails, unless `-best` asks it to
+write the least bad candidate.
+
+```
+make size KIT=sky130                 # tclsh bin/una size sky130 -best
+tclsh bin/una size sky130 -topology plain -best -into build/size
+tclsh bin/una predict sky130 "kit sky130 topology plain style standard ln 0.17 lp 0.17 wn 50 wp 100 finger 5 kdn 0.56 kdp 0.56 driver 8"
+```
+
+`una::predict` gives the same figures for any sizing. Ron comes from the fits
+and the finger table's series resistance. The pedestal comes from each
+table's far-side charge and overlap at the gate edge that the driver gives,
+no faster than the testbench clock's 100 ps, and the dummies' channel and
+overlap charge, over each corner's hold capacitance. Held THD puts 64
+predicted samples through `una::dft::analyse`, droop uses the off current at
+the hold bias, and feedthrough adds the finger coupling, the kit table's
+routing allowance and the off conductance.
 
 ## Layout
 
