@@ -10,6 +10,13 @@ proc tgth_switch::draw {sizing} {
     variable gap
     variable clearance
 
+    set sizing [una::netlist::check $sizing]
+    if {[dict get $sizing topology] ne "plain"} {
+        error "tgth_switch draws only the plain gate, and the sizing asks for a [dict get $sizing topology]"
+    }
+    if {[dict exists $sizing style] && [dict get $sizing style] ne "standard"} {
+        error "tgth_switch draws only standard fingers, and the sizing asks for [dict get $sizing style] ones"
+    }
     set fingers [una::netlist::fingers $sizing]
     foreach device {main_n dummy_n main_p dummy_p} {
         dict with fingers $device {

@@ -150,6 +150,24 @@ test layout-bad-sizing "a bad sizing is refused before Magic starts" -setup {
         [file exists [file join $scratch build runs]]
 } -result {1 {design/sky130/tgth.size.tcl: finger 3 is not in the kit's finger grid (1, 2, 5, 10)} 0}
 
+test layout-tswitch "the switch cell refuses a T-switch, which it cannot draw" -setup {
+    scratch_project
+    una::util::write [file join $scratch design sky130 tgth.size.tcl] \
+        "set sizing {kit sky130 topology tswitch style standard ln 0.17 lp 0.17 wn 50 wp 100 finger 5 kdn 0.45 kdp 0.45 driver 8}\n"
+} -body {
+    list [catch {in_scratch {una::layout sky130 -cells [file join $realRoot cells] tgth_switch}} message] $message \
+        [outputs sky130]
+} -match glob -result {1 {Magic: tgth_switch draws only the plain gate, and the sizing asks for a tswitch*} {}}
+
+test layout-staggered "the switch cell refuses staggered fingers, which it cannot draw" -setup {
+    scratch_project
+    una::util::write [file join $scratch design sky130 tgth.size.tcl] \
+        "set sizing {kit sky130 topology plain style staggered ln 0.17 lp 0.17 wn 50 wp 100 finger 5 kdn 0.45 kdp 0.45 driver 8}\n"
+} -body {
+    list [catch {in_scratch {una::layout sky130 -cells [file join $realRoot cells] tgth_switch}} message] $message \
+        [outputs sky130]
+} -match glob -result {1 {Magic: tgth_switch draws only standard fingers, and the sizing asks for staggered ones*} {}}
+
 test layout-unknown-option "an unknown option is refused" -body {
     una::layout sky130 -cell $fixtures
 } -returnCodes error -result {una::layout: unknown option "-cell": the only option is -cells}

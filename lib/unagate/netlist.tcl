@@ -1,5 +1,10 @@
 namespace eval una::netlist {
     variable keys {kit topology ln lp wn wp finger kdn kdp}
+
+    # Keys that una::size writes and the schematic does not need: the finger
+    # style changes only the layout, and the driver belongs to the clock
+    # generator
+    variable optional {style driver}
 }
 
 proc una::netlist {kit} {
@@ -40,6 +45,7 @@ proc una::netlist::sizing {} {
 
 proc una::netlist::check {sizing {where sizing}} {
     variable keys
+    variable optional
     if {[catch {dict size $sizing}]} {
         error "$where is not a dict of keys and values"
     }
@@ -49,8 +55,8 @@ proc una::netlist::check {sizing {where sizing}} {
         }
     }
     foreach key [dict keys $sizing] {
-        if {$key ni $keys} {
-            error "$where has unknown key \"$key\": known keys are [join $keys {, }]"
+        if {$key ni $keys && $key ni $optional} {
+            error "$where has unknown key \"$key\": known keys are [join [concat $keys $optional] {, }]"
         }
     }
 
@@ -59,11 +65,20 @@ proc una::netlist::check {sizing {where sizing}} {
         error "$where is for kit \"[dict get $sizing kit]\", but the kit is $kit"
     }
     set topology [dict get $sizing topology]
-    if {$topology ne "plain"} {
+    if {$topology ni {plain tswitch}} {
         error "$where: topology $topology is not built yet"
     }
 
     set checked [dict create kit $kit topology $topology]
+    if {[dict exists $sizing style]} {
+        if {[dict get $sizing style] ni {standard staggered}} {
+            error "$where: unknown finger style \"[dict get $sizing style]\""
+        }
+        dict set checked style [dict get $sizing style]
+    }
+    if {[dict exists $sizing driver]} {
+        dict set checked driver [una::util::number [dict get $sizing driver] "$where driver"]
+    }
     foreach key {ln lp wn wp finger kdn kdp} {
         dict set checked $key [una::util::number [dict get $sizing $key] "$where $key"]
     }
@@ -99,7 +114,7 @@ proc una::netlist::check {sizing {where sizing}} {
     }
 
     dict for {key value} $checked {
-        if {$key ni {kit topology}} {
+        if {$key ni {kit topology style}} {
             dict set checked $key [una::util::decimal $value]
         }
     }
@@ -136,27 +151,59 @@ proc una::netlist::group {total finger length} {
 
 proc una::netlist::subcircuit {sizing} {
     set fingers [fingers $sizing]
-    set unit [una::kit::get units]
     set nmos [una::kit::device [una::kit::get nmos]]
     set pmos [una::kit::device [una::kit::get pmos]]
 
+    # The T-switch has two gates in series, and its middle node is clamped to
+    # vss in hold by one nMOS finger.
     set text "\n.subckt tgth_switch in out phi phib vdd vss\n"
-    foreach {group prefix model drain gate source body about} [list \
-            main_n XMN $nmos in phi out vss "main nMOS" \
-            dummy_n XMND $nmos out phib out vss "nMOS dummies" \
-            main_p XMP $pmos in phib out vdd "main pMOS" \
-            dummy_p XMPD $pmos out phi out vdd "pMOS dummies"] {
-        set count [dict get $fingers $group nf]
-        set width [dict get $fingers $group w]
-        set length [dict get $fingers $group l]
-        if {$count == 0} {
-            continue
-        }
-        append text "* $about, $count x $width um\n"
-        for {set index 1} {$index <= $count} {incr index} {
-            append text "$prefix$index $drain $gate $source $body $model w=$width$unit l=$length$unit\n"
-        }
+    if {[dict get $sizing topology] eq "tswitch"} {
+        append text [gate $fingers $nmos $pmos in mid XMN XMP "first gate"]
+        append text [gate $fingers $nmos $pmos mid out XMN2_ XMP2_ "second gate"]
+        set finger [dict get $fingers main_n w]
+        set length [dict get $fingers main_n l]
+        append text "* clamp of the middle node, 1 x $finger um\n"
+        append text "XMC mid phib vss vss $nmos w=$finger[una::kit::get units] l=$length[una::kit::get units]\n"
+        append text [dummies $fingers $nmos $pmos]
+    } else {
+        append text [instances $fingers main_n XMN $nmos in phi out vss "main nMOS"]
+        append text [instances $fingers dummy_n XMND $nmos out phib out vss "nMOS dummies"]
+        append text [instances $fingers main_p XMP $pmos in phib out vdd "main pMOS"]
+        append text [instances $fingers dummy_p XMPD $pmos out phi out vdd "pMOS dummies"]
     }
     append text ".ends tgth_switch\n"
+    return $text
+}
+
+# Main nMOS and pMOS fingers of one gate from FROM to TO
+proc una::netlist::gate {fingers nmos pmos from to prefixN prefixP about} {
+    set text {}
+    foreach {group prefix model gate body name} [list \
+            main_n $prefixN $nmos phi vss "main nMOS" \
+            main_p $prefixP $pmos phib vdd "main pMOS"] {
+        if {$about ne ""} {
+            set name "$name of the $about"
+        }
+        append text [instances $fingers $group $prefix $model $from $gate $to $body $name]
+    }
+    return $text
+}
+
+proc una::netlist::dummies {fingers nmos pmos} {
+    return "[instances $fingers dummy_n XMND $nmos out phib out vss {nMOS dummies}][instances $fingers dummy_p XMPD $pmos out phi out vdd {pMOS dummies}]"
+}
+
+proc una::netlist::instances {fingers group prefix model drain gate source body about} {
+    set unit [una::kit::get units]
+    set count [dict get $fingers $group nf]
+    set width [dict get $fingers $group w]
+    set length [dict get $fingers $group l]
+    if {$count == 0} {
+        return {}
+    }
+    set text "* $about, $count x $width um\n"
+    for {set index 1} {$index <= $count} {incr index} {
+        append text "$prefix$index $drain $gate $source $body $model w=$width$unit l=$length$unit\n"
+    }
     return $text
 }
