@@ -42,7 +42,8 @@ The figures in this first table are the review's own, from its probe decks, and 
      - Each kit table lists its grids of L and finger width (the SKY130 and SG13G2 tables have them now).
        ``una::char`` covers both devices over every corner, L and finger width of the grid, and ``una::size`` searches only that grid and fails with the name of any table it lacks.
      - ``make char`` covers both devices over every corner, L and finger width of each kit's grid, and the tables are committed under ``char/``.
-       A tcltest that removes one table and expects the named failure from ``una::size``, and the proof's Ron comparison at the committed finger, are open as ``unagate:size:sky130``, ``unagate:size:sg13g2`` and ``unagate:proof:sky130``.
+       ``una::size`` searches only that grid, and ``size-one-table-missing`` in ``tests/size.test`` removes one fit and expects its name in the error.
+       The proof's Ron comparison at the committed finger is open as ``unagate:proof:sky130``.
    * - R4, pedestal read at five points
      - With dummies tuned at five input levels, the pedestal curve at ``tt`` peaked at 2.11 mV at 0.8 V where the five points read 1.58 mV.
        With other ratios it peaked at −3.43 mV at 0.6 V while the five points read 3.11 mV.
@@ -101,16 +102,17 @@ The figures in this first table are the review's own, from its probe decks, and 
      - Serious
      - Predictions use each corner's capacitor value and the extracted finger terms.
        Every margin is at least the proof's tolerance plus the measured gap to extraction (25 % and 6 dB at first), and the Ron proof is held to 10 %.
-     - The prediction record of each kit, which lists the schematic, predicted and extracted figure of every row side by side.
-       Open as ``unagate:size:sky130`` and ``unagate:size:sg13g2``.
+     - ``una::predict`` takes each corner's hold capacitance from the kit's MIM corners (``capacitor`` in the kit table) and the finger coupling and series resistance from ``char/TAG/fingers.tsv``, and ``una::size`` applies 25 % and 6 dB.
+       ``design/sg13g2/tgth.predict.md`` holds the predictions of the committed SG13G2 sizing, but not yet the schematic and extracted figures beside them.
+       Open as ``unagate:size:sky130``, ``unagate:size:sg13g2`` and ``unagate:proof:sky130``.
    * - R11, CI over its budget
      - A ``trnoise`` step under a tenth of the 62 ps time constant stretched the THD deck from 21 s to 4 min 10 s per corner.
        A plain grid of 4×12×12×8×8×4 points at six corners took 19 minutes in Tcl for each kit and topology.
      - Serious
      - The specification benches carry no noise source, and a separate ``ktc`` bench with a 1.7 ns step carries kT/C.
        The dummy ratios are solved by minimax, THD is evaluated only for candidates that pass the cheaper rows, and a timed ``make test`` on two cores is recorded.
-     - The CI budget record, with every stage within its line.
-       Open as ``unagate:ci:budget``.
+     - ``una::predict::minimax`` solves the two dummy ratios as one linear programme over every corner's pedestal grid, and ``una::size`` predicts in full, THD included, at most 24 candidates that pass the cheap rows.
+       The CI budget record, with every stage within its line, is open as ``unagate:ci:budget``.
 
 Second review
 -------------
