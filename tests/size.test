@@ -245,6 +245,33 @@ test size-pedestal-plain "the plain gate's predicted pedestal at 0.1 V has the s
     list [expr {$predicted < 0}] [expr {$simulated < 0}]
 } -result {1 1}
 
+# second simulations of the starting sizing: the ron bench on the schematic,
+# held to the proof's 10 %, and the review's droop deck at ff_hot with the
+# input at the top of the range, held to the proof's factor of 1.5
+test size-ron-bench "the predicted peak Ron of the starting sizing at ss_hot is within 10 % of the ron bench" -body {
+    una::kit sky130
+    set bench [dict get [una::run::deck tests/cases/sky130/ron.sp -corner ss_hot] ron_peak_ohm]
+    set predicted [dict get [una::predict::at_corner [una::predict::check $starting] $char \
+        [una::predict::corner ss_hot]] ron_peak_ohm]
+    if {abs($predicted / $bench - 1.0) > 0.1} {
+        error "predicted $predicted ohm, bench $bench ohm"
+    }
+    expr {$predicted > 0}
+} -result 1
+
+test size-droop-review "the predicted droop of the starting sizing at ff_hot is within a factor of 1.5 of the review's droop deck" -body {
+    una::kit sky130
+    set simulated [dict get [una::run::deck tests/cases/sky130/review/c3_droop.sp -corner ff_hot] \
+        droop_mv_hold_0.1_far_1.88]
+    set predicted [dict get [una::predict::at_corner [una::predict::check $starting] $char \
+        [una::predict::corner ff_hot]] droop_up_mv]
+    set ratio [expr {$predicted / $simulated}]
+    if {$ratio < 1.0 / 1.5 || $ratio > 1.5} {
+        error "predicted $predicted mV, simulated $simulated mV"
+    }
+    list [expr {$predicted > 0}] [expr {$simulated > 0}]
+} -result {1 1}
+
 # what-if prediction of the starting sizing
 test predict-starting "una::predict gives every figure at every corner" -body {
     una::kit sky130
