@@ -43,14 +43,38 @@ proc read_pending {path} {
     return [list $listed $problems]
 }
 
-# One test file in its own tclsh. Returns a list of {name status detail}, where
-# status is PASSED, FAILED or SKIPPED, and the file's own output.
-proc run_file {file scratch} {
-    set tail [file tail $file]
+# Test files run side by side, each in its own tclsh, as many at once as the
+# ngspice runner would use
+proc workers {} {
+    lappend ::auto_path [file join $::root lib]
+    package require unagate
+    return [una::run::workers]
+}
+
+proc start_file {file scratch} {
     file mkdir $scratch
     set command [list [info nameofexecutable] $file -verbose pbse -tmpdir $scratch]
     set channel [open |[list {*}$command 2>@1] r]
-    set output [read $channel]
+    fconfigure $channel -blocking 0
+    set ::outputs($file) {}
+    fileevent $channel readable [list collect $file $channel]
+    return $channel
+}
+
+proc collect {file channel} {
+    append ::outputs($file) [read $channel]
+    if {[eof $channel]} {
+        fileevent $channel readable {}
+        lappend ::ended $file
+    }
+}
+
+# Results of one finished file: a list of {name status detail}, where status
+# is PASSED, FAILED or SKIPPED, and the file's own output.
+proc finish_file {file channel scratch} {
+    set tail [file tail $file]
+    set output $::outputs($file)
+    fconfigure $channel -blocking 1
     set exit 0
     if {[catch {close $channel} message options]} {
         set code [dict get $options -errorcode]
@@ -122,16 +146,46 @@ if {[llength $files] == 0} {
     lappend errors "no test file in $folder"
 }
 
+set outcomes {}
+set running {}
+set ended {}
+set waiting $files
+set limit [workers]
+while {[llength $waiting] > 0 || [dict size $running] > 0} {
+    while {[llength $waiting] > 0 && [dict size $running] < $limit} {
+        set waiting [lassign $waiting file]
+        set scratch [file join $root build tests [file tail $file].[pid]]
+        if {[catch {start_file $file $scratch} channel]} {
+            dict set outcomes $file [list [list [list [file tail $file] FAILED "cannot run it: $channel"]] {}]
+        } else {
+            dict set running $file [list $channel $scratch]
+        }
+    }
+    if {[dict size $running] == 0} {
+        continue
+    }
+    if {[llength $ended] == 0} {
+        vwait ended
+    }
+    set finished $ended
+    set ended {}
+    foreach file $finished {
+        lassign [dict get $running $file] channel scratch
+        dict unset running $file
+        if {[catch {finish_file $file $channel $scratch} outcome]} {
+            set outcome [list [list [list [file tail $file] FAILED "cannot run it: $outcome"]] {}]
+        }
+        dict set outcomes $file $outcome
+    }
+}
+
 set passed 0
 set failed 0
 set misses {}
 set seen {}
 foreach file $files {
     set tail [file tail $file]
-    if {[catch {run_file $file [file join $root build tests $tail.[pid]]} outcome]} {
-        set outcome [list [list [list $tail FAILED "cannot run it: $outcome"]] {}]
-    }
-    lassign $outcome results output
+    lassign [dict get $outcomes $file] results output
     set filePassed 0
     set fileFailed 0
     set shown 0
