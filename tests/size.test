@@ -94,6 +94,11 @@ test size-unknown-topology "an unknown topology is refused" -body {
     una::size tg {*}$problem -topology star
 } -returnCodes error -result {una::size: unknown topology "star": known topologies are plain, bulk, tswitch}
 
+test size-unknown-style "an unknown finger style is refused" -body {
+    una::kit sky130
+    una::size tg {*}$problem -style wavy
+} -returnCodes error -result {una::size: unknown finger style "wavy": known styles are standard, staggered}
+
 test size-unknown-block "an unknown block is refused" -body {
     una::kit sky130
     una::size sa {*}$problem
@@ -153,16 +158,15 @@ foreach {name values} {
 # Ron limit just past the best reachable, on a grid cut down to keep the test
 # short: L 0.17 um, 5 and 10 um fingers, standard fingers, three widths
 proc reach {} {
-    set saved [list $una::kit::state $una::size::factors $una::predict::styles]
+    set saved [list $una::kit::state $una::size::factors]
     dict set una::kit::state lengths {0.17}
     dict set una::kit::state fingers {5.0 10.0}
     set una::size::factors {1.0 2.0 4.0}
-    set una::predict::styles {standard}
     return $saved
 }
 
 proc unreach {saved} {
-    lassign $saved una::kit::state una::size::factors una::predict::styles
+    lassign $saved una::kit::state una::size::factors
 }
 
 # Limits that only Ron can miss
@@ -184,7 +188,7 @@ test size-reach "the best reachable peak Ron of the cut grid, predicted in full"
     set saved [reach]
 } -body {
     set best {}
-    foreach candidate [una::size::cheap $char plain [ron_only 1e9] {}] {
+    foreach candidate [una::size::cheap $char plain standard [ron_only 1e9] {}] {
         set sizing [lindex $candidate 2]
         set worst 0.0
         foreach corner [una::kit::corners] {
@@ -206,7 +210,7 @@ test size-ron-just-under "a Ron bound just under the best reachable gives no siz
     set saved [reach]
 } -body {
     set limits [ron_only [expr {$::reachable * 1.25 * 0.999}]]
-    set candidates [una::size::cheap $char plain $limits {}]
+    set candidates [una::size::cheap $char plain standard $limits {}]
     dict get [una::size::pick $char $candidates $limits {}] found
 } -cleanup {
     unreach $saved
@@ -218,7 +222,7 @@ test size-ron-just-over "a Ron bound just over the best reachable gives a sizing
 } -body {
     set bound [expr {$::reachable * 1.25 * 1.001}]
     set limits [ron_only $bound]
-    set candidates [una::size::cheap $char plain $limits {}]
+    set candidates [una::size::cheap $char plain standard $limits {}]
     set result [una::size::pick $char $candidates $limits {}]
     set worst 0.0
     dict for {corner figures} [dict get $result figures] {
@@ -234,7 +238,7 @@ test size-infeasible "with nothing meeting every row, una::size fails and writes
     set saved [reach]
 } -body {
     set folder [file join $scratch infeasible]
-    list [catch {una::size tg {*}$problem -topology plain -into $folder} message] \
+    list [catch {una::size tg {*}$problem -topology plain -style standard -into $folder} message] \
         [string match "una::size: no sizing of kit sky130 meets every row*rows that bind: *front of peak Ron*" $message] \
         [glob -nocomplain -directory $folder */*]
 } -cleanup {
@@ -246,7 +250,7 @@ test size-best "with -best, una::size writes the best compromise and says so" -s
     set saved [reach]
 } -body {
     set folder [file join $scratch best]
-    set written [una::size tg {*}$problem -topology plain -best -into $folder]
+    set written [una::size tg {*}$problem -topology plain -style standard -best -into $folder]
     set text [una::util::contents [lindex $written 0]]
     set lines [split $text \n]
     set child [interp create -safe]

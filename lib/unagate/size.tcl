@@ -27,7 +27,7 @@ proc una::size {block args} {
     set kit [una::kit::current]
     lassign [una::char::flag -best $args] best rest
     set options [una::util::options una::size $rest \
-        {-vdd {} -ch {} -fclk {} -range {} -thd {} -topology {} -root char -into design}]
+        {-vdd {} -ch {} -fclk {} -range {} -thd {} -topology {} -style {} -root char -into design}]
     foreach option {-vdd -ch -fclk -range -thd} {
         if {[dict get $options $option] eq ""} {
             error "una::size: option $option is missing"
@@ -41,12 +41,19 @@ proc una::size {block args} {
             error "una::size: unknown topology \"$topologies\": known topologies are [join $una::predict::topologies {, }]"
         }
     }
+    set styles $una::predict::styles
+    if {[dict get $options -style] ne ""} {
+        set styles [dict get $options -style]
+        if {$styles ni $una::predict::styles} {
+            error "una::size: unknown finger style \"$styles\": known styles are [join $una::predict::styles {, }]"
+        }
+    }
     set limits [size::limits $problem]
     set root [una::util::path [dict get $options -root]]
     size::tables $root
 
     # Search
-    set candidates [size::cheap $root $topologies $limits $problem]
+    set candidates [size::cheap $root $topologies $styles $limits $problem]
     set feasible [size::pick $root $candidates $limits $problem]
 
     set command "una::size tg [join [lmap {option value} $rest {list $option $value}] { }]"
@@ -207,12 +214,11 @@ proc una::size::scores {figures limits} {
 # The cheap rows (peak Ron, droop, feedthrough) at every corner for every
 # candidate of the grid, sorted by gate area. Ron is taken on the ron bench's
 # 20 mV sweep, as in the full prediction.
-proc una::size::cheap {root topologies limits problem} {
-    variable factors
+proc una::size::cheap {root topologies styles limits problem} {
     set kit [una::kit::current]
     set candidates {}
     foreach topology $topologies {
-        foreach style $una::predict::styles {
+        foreach style $styles {
             foreach ln [dict get $kit lengths] {
                 foreach lp [dict get $kit lengths] {
                     foreach finger [dict get $kit fingers] {
@@ -292,9 +298,9 @@ proc una::size::widths {root topology style ln lp finger limits} {
             } else {
                 set feedthrough [expr {20.0 * log10($ratio / (1.0 + $ratio))}]
             }
-            set score [badness [list [score [dict get $limits ron_peak] $ron] \
-                [score [dict get $limits droop] $droop] \
-                [score [dict get $limits feedthrough] $feedthrough]]]
+            set score [dict create ron_peak [score [dict get $limits ron_peak] $ron] \
+                droop [score [dict get $limits droop] $droop] \
+                feedthrough [score [dict get $limits feedthrough] $feedthrough]]
             set area [expr {$stages * ($wn * $ln + $wp * $lp)}]
             lappend result [list $area $score [dict create kit [dict get $kit name] \
                 topology $topology style $style ln $ln lp $lp wn $wn wp $wp finger $finger \
@@ -328,37 +334,63 @@ proc una::size::complete {root sizing limits} {
 }
 
 # Smallest area that meets every row, from the candidates that meet the
-# cheap ones in order of area. When none does, the candidates with the least
-# cheap badness are predicted in full instead, and the least bad one is the
+# cheap ones in order of area. When none does, the candidates that miss least
+# are predicted in full instead, and the one that misses least is the
 # compromise. Either way at most KEPT candidates are predicted in full.
 proc una::size::pick {root candidates limits problem} {
     variable kept
     set evaluated {}
     set passing [lmap candidate $candidates {
-        if {[lindex $candidate 1] > 0.0} continue
+        if {[badness [dict values [lindex $candidate 1]]] > 0.0} continue
         set candidate
     }]
     if {[llength $passing] == 0} {
-        set passing [lsort -real -index 1 $candidates]
+        set passing [ranked $candidates 1]
     }
-    set best {}
-    set bestBadness {}
     foreach candidate [lrange $passing 0 [expr {$kept - 1}]] {
         lassign $candidate area score sizing
         lassign [complete $root $sizing $limits] sizing figures
         set scores [scores $figures $limits]
-        lappend evaluated [list $sizing $figures $scores]
-        set badness [badness [dict values $scores]]
-        if {$badness == 0.0} {
+        lappend evaluated [list $area $scores $sizing $figures]
+        if {[badness [dict values $scores]] == 0.0} {
             return [dict create found 1 sizing $sizing figures $figures evaluated $evaluated]
         }
-        if {$bestBadness eq "" || $badness < $bestBadness} {
-            set bestBadness $badness
-            set best [list $sizing $figures]
+    }
+    lassign [lindex [ranked $evaluated 1] 0] area scores sizing figures
+    return [dict create found 0 sizing $sizing figures $figures evaluated $evaluated]
+}
+
+# Entries ranked by how badly they miss the rows that at least one of them
+# meets, then by how badly they miss the others, then by area. A row that no
+# candidate meets, such as feedthrough where the routing alone breaks it,
+# then does not push the choice towards candidates that fail rows that can
+# be met.
+proc una::size::ranked {entries index} {
+    set meetable {}
+    foreach entry $entries {
+        dict for {name score} [lindex $entry $index] {
+            if {$score <= 1.0 && $name ni $meetable} {
+                lappend meetable $name
+            }
         }
     }
-    lassign $best sizing figures
-    return [dict create found 0 sizing $sizing figures $figures evaluated $evaluated]
+    set keyed {}
+    foreach entry $entries {
+        set first {}
+        set second {}
+        dict for {name score} [lindex $entry $index] {
+            if {$name in $meetable} {
+                lappend first $score
+            } else {
+                lappend second $score
+            }
+        }
+        lappend keyed [list [badness $first] [badness $second] [lindex $entry 0] $entry]
+    }
+    set sorted [lsort -real -index 2 $keyed]
+    set sorted [lsort -real -index 1 $sorted]
+    set sorted [lsort -real -index 0 $sorted]
+    return [lmap item $sorted {lindex $item 3}]
 }
 
 # Which rows bind, the best candidate for each row, and the front of peak Ron
@@ -370,7 +402,7 @@ proc una::size::infeasible {evaluated limits} {
     dict for {name limit} $limits {
         set least {}
         foreach entry $evaluated {
-            lassign $entry sizing figures scores
+            lassign $entry area scores sizing figures
             if {$least eq "" || [dict get $scores $name] < [lindex $least 0]} {
                 set least [list [dict get $scores $name] $sizing]
             }
@@ -403,7 +435,7 @@ proc una::size::brief {sizing} {
 proc una::size::front {evaluated} {
     set points {}
     foreach entry $evaluated {
-        lassign $entry sizing figures scores
+        lassign $entry area scores sizing figures
         set ron 0.0
         set pedestal 0.0
         set feedthrough -1e9
