@@ -157,7 +157,11 @@ no faster than the testbench clock's 100 ps, and the dummies' channel and
 overlap charge, over each corner's hold capacitance. Held THD puts 64
 predicted samples through `una::dft::analyse`, droop uses the off current at
 the hold bias, and feedthrough adds the finger coupling, the kit table's
-routing allowance and the off conductance.
+routing allowance and the off conductance. The T-switch's clamp step is the
+middle node's swing to vss times the second gate's strip coupling. Settling
+uses the peak Ron, skew a first-order RC of the driver into each phase's gate
+load, and droop leaves out the dummies' junction leakage, so these three are
+coarse.
 
 ## Layout
 
