@@ -88,4 +88,44 @@ test util-options-unknown "an unknown option is refused" -body {
 } -returnCodes error -result {cmd: unknown option "-colour": known options are -corner}
 
 file delete -force -- $scratch
+# Four processes make 25 run folders each under one name at the same time.
+# Every folder must be its own, holding only the one file its maker wrote.
+test util-folder-race "run folders made at once by several processes never collide" -body {
+    set root [file join $scratch race]
+    file mkdir $root
+    set script {
+        lappend auto_path [lindex $argv 0]
+        package require unagate
+        set una::root [lindex $argv 1]
+        for {set index 0} {$index < 25} {incr index} {
+            una::util::folder race [dict create owner "[pid] $index"]
+        }
+    }
+    set file [put race.tcl $script]
+    set channels {}
+    foreach worker {1 2 3 4} {
+        lappend channels [open |[list [info nameofexecutable] $file [file join $una::root lib] $root 2>@1] r]
+    }
+    set output {}
+    foreach channel $channels {
+        append output [read $channel]
+        close $channel
+    }
+    if {$output ne ""} {
+        error "a worker printed: $output"
+    }
+    set folders [glob -directory [file join $root build runs] -types d race-*]
+    set owners {}
+    set strays {}
+    foreach folder $folders {
+        set contents [glob -nocomplain -directory $folder -tails * .*]
+        set contents [lsearch -all -inline -not -regexp $contents {^\.\.?$}]
+        if {$contents ne "owner"} {
+            lappend strays [file tail $folder] $contents
+        }
+        lappend owners [una::util::contents [file join $folder owner]]
+    }
+    list [llength $folders] [llength [lsort -unique $owners]] $strays
+} -result {100 100 {}}
+
 cleanupTests

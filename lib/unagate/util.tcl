@@ -160,9 +160,10 @@ proc una::util::options {command arguments defaults} {
 }
 
 # Fresh folder build/runs/NAME-N holding FILES (a dict of name and text). The
-# files are written under a temporary folder name first, and a rename never
-# replaces a folder that has files in it, so two processes that pick the same
-# N cannot end up sharing a folder.
+# files are written under a temporary folder name first. Tcl's file rename
+# moves a folder into one that already exists instead of failing, so each N is
+# first claimed by creating build/runs/.claims/NAME-N exclusively, and two
+# processes can never end up with the same folder.
 proc una::util::folder {name files} {
     if {![regexp {^[A-Za-z0-9_.+-]+$} $name]} {
         error "run name \"$name\" may hold only letters, digits and _ . + -"
@@ -171,7 +172,8 @@ proc una::util::folder {name files} {
         error "a run folder needs at least one file"
     }
     set runs [path build/runs]
-    file mkdir $runs
+    set claims [file join $runs .claims]
+    file mkdir $claims
     set temporary [file join $runs .$name.[pid].[clock microseconds]]
     file mkdir $temporary
     try {
@@ -180,16 +182,23 @@ proc una::util::folder {name files} {
         }
         for {set attempt 0} {$attempt < 100} {incr attempt} {
             set last 0
-            foreach existing [glob -nocomplain -directory $runs -tails -- $name-*] {
+            foreach existing [concat [glob -nocomplain -directory $runs -tails -- $name-*] \
+                    [glob -nocomplain -directory $claims -tails -- $name-*]] {
                 if {[regexp {^(.*)-([0-9]+)$} $existing -> prefix number]
                         && $prefix eq $name && [scan $number %d] > $last} {
                     set last [scan $number %d]
                 }
             }
             set folder [file join $runs $name-[incr last]]
-            if {![catch {file rename -- $temporary $folder}]} {
-                return $folder
+            if {[catch {open [file join $claims $name-$last] {WRONLY CREAT EXCL}} channel]} {
+                continue
             }
+            close $channel
+            if {[file exists $folder]} {
+                continue
+            }
+            file rename -- $temporary $folder
+            return $folder
         }
         error "cannot make a run folder for \"$name\" under [relative $runs]"
     } on error {message options} {
