@@ -162,8 +162,9 @@ proc una::util::options {command arguments defaults} {
 # Fresh folder build/runs/NAME-N holding FILES (a dict of name and text). The
 # files are written under a temporary folder name first. Tcl's file rename
 # moves a folder into one that already exists instead of failing, so each N is
-# first claimed by creating build/runs/.claims/NAME-N exclusively, and two
-# processes can never end up with the same folder.
+# first claimed by creating build/claims/NAME-N exclusively, and two processes
+# can never end up with the same folder. The claim goes once the folder
+# stands, because the folder itself then keeps N taken.
 proc una::util::folder {name files} {
     if {![regexp {^[A-Za-z0-9_.+-]+$} $name]} {
         error "run name \"$name\" may hold only letters, digits and _ . + -"
@@ -172,7 +173,7 @@ proc una::util::folder {name files} {
         error "a run folder needs at least one file"
     }
     set runs [path build/runs]
-    set claims [file join $runs .claims]
+    set claims [path build/claims]
     file mkdir $claims
     set temporary [file join $runs .$name.[pid].[clock microseconds]]
     file mkdir $temporary
@@ -195,9 +196,11 @@ proc una::util::folder {name files} {
             }
             close $channel
             if {[file exists $folder]} {
+                file delete -- [file join $claims $name-$last]
                 continue
             }
             file rename -- $temporary $folder
+            file delete -- [file join $claims $name-$last]
             return $folder
         }
         error "cannot make a run folder for \"$name\" under [relative $runs]"
