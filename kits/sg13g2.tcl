@@ -15,6 +15,7 @@ namespace eval una::kits::sg13g2 {
         pmos sg13_lv_pmos
         units u
         fingerparam ng
+        strip {}
         model ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib
         sections {tt mos_tt ss mos_ss ff mos_ff sf mos_sf fs mos_fs}
         spiceinit ihp-sg13g2/libs.tech/ngspice/.spiceinit

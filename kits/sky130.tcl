@@ -3,7 +3,9 @@
 # +0.23 and -0.22 fF/um2 in parameters_cap_high and _low). The routing
 # allowance is the in-to-out capacitance that signoff extract found on the
 # first drawn tgth_switch (29.9 fF) less the 23 fF of its source and drain
-# strips (0.153 fF/um over 150 um), in fF.
+# strips (0.153 fF/um over 150 um), in fF. The kit's models take no drain
+# and source areas of their own, so each finger is given half of a shared
+# strip (strip um wide) on either side.
 namespace eval una::kits::sky130 {
     variable table {
         name sky130
@@ -16,6 +18,7 @@ namespace eval una::kits::sky130 {
         pmos pfet_01v8
         units {}
         fingerparam nf
+        strip 0.29
         model sky130A/libs.tech/combined/sky130.lib.spice
         sections {tt tt ss ss ff ff sf sf fs fs}
         spiceinit {}

@@ -186,6 +186,26 @@ proc una::char::fingers {type width} {
     return [expr {max(1, int(round($reference / $width)))}]
 }
 
+# Instance parameters of FINGERS fingers of WIDTH um. Where the kit's models
+# take no drain and source areas of their own, each finger gets half of a
+# shared strip on either side, as in a row of fingers.
+proc una::char::device {model width length fingers} {
+    set kit [una::kit::current]
+    set units [dict get $kit units]
+    set total [expr {$fingers * $width}]
+    set line "$model w=[una::util::decimal $total]$units l=[una::util::decimal $length]$units"
+    if {$fingers > 1} {
+        append line " [dict get $kit fingerparam]=$fingers"
+    }
+    if {[dict exists $kit strip]} {
+        set strip [dict get $kit strip]
+        set area [una::util::decimal [expr {$total * $strip / 2.0}]]
+        set perimeter [una::util::decimal [expr {$total + $fingers * $strip}]]
+        append line " ad=$area as=$area pd=$perimeter ps=$perimeter"
+    }
+    return $line
+}
+
 # Run of the device deck for one corner and finger width
 proc una::char::job {device model type length width corner} {
     variable deck
@@ -194,18 +214,15 @@ proc una::char::job {device model type length width corner} {
     variable weak
     variable source
     set kit [una::kit::current]
-    set units [dict get $kit units]
     set fingers [fingers $type $width]
-    set parameter [dict get $kit fingerparam]
 
     # Cells: one finger, and the split fixture's device
-    set size "l=[una::util::decimal $length]$units"
     set cells "* device cells for una::char\n"
     append cells ".subckt dut d g s b\n"
-    append cells "xm d g s b $model w=[una::util::decimal $width]$units $size\n"
+    append cells "xm d g s b [device $model $width $length 1]\n"
     append cells ".ends\n"
     append cells ".subckt ref d g s b\n"
-    append cells "xm d g s b $model w=[una::util::decimal [expr {$fingers * $width}]]$units $size $parameter=$fingers\n"
+    append cells "xm d g s b [device $model $width $length $fingers]\n"
     append cells ".ends\n"
     set name char_[dict get $kit tag]_${device}_[dict get $corner name]_[una::util::decimal $length]_[una::util::decimal $width]
     set folder [una::util::folder $name-cells [dict create cells.spice $cells]]

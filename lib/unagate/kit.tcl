@@ -49,6 +49,11 @@ proc una::kit {args} {
         }
         dict set kit $key $values
     }
+    if {[dict get $table strip] eq ""} {
+        dict unset kit strip
+    } else {
+        dict set kit strip [una::util::number [dict get $table strip] "kit $name strip"]
+    }
     dict set kit hold [una::util::number [dict get $table hold] "kit $name hold"]
     dict set kit routing [una::util::number [dict get $table routing] "kit $name routing"]
     set factors {}
@@ -138,7 +143,7 @@ proc una::kit::table {tag} {
     }
     foreach key {name tag devices nmos pmos units model sections spiceinit
             environment magicrc lengths fingers short reference hold capacitor routing points
-            crossings fingerparam
+            crossings fingerparam strip
             lmin vdd margin} {
         if {![dict exists $table $key]} {
             error "kit table \"[una::util::relative $path]\" has no \"$key\""
