@@ -21,6 +21,11 @@ proc una::netlist {kit} {
 # Sizing of the current kit, read from design/TAG/tgth.size.tcl and checked
 proc una::netlist::sizing {} {
     set path [una::util::path design/[una::kit::get tag]/tgth.size.tcl]
+    return [check [read $path] [una::util::relative $path]]
+}
+
+# The sizing dict that a sizing file sets
+proc una::netlist::read {path} {
     set where [una::util::relative $path]
     if {![file isfile $path]} {
         error "sizing \"$where\" does not exist"
@@ -40,7 +45,7 @@ proc una::netlist::sizing {} {
     } finally {
         interp delete $child
     }
-    return [check $sizing $where]
+    return $sizing
 }
 
 proc una::netlist::check {sizing {where sizing}} {
