@@ -114,6 +114,260 @@ The figures in this first table are the review's own, from its probe decks, and 
      - ``una::predict::minimax`` solves the two dummy ratios as one linear programme over every corner's pedestal grid, and ``una::size`` predicts in full, THD included, at most 24 candidates that pass the cheap rows.
        The CI budget record, with every stage within its line, is open as ``unagate:ci:budget``.
 
+Topology scan
+-------------
+
+Before the block is laid out, the best candidate of each topology on each kit is simulated as a schematic (design-review finding R9).
+``tclsh tests/cases/scan/run.tcl`` makes the cells from the sizings in ``tests/cases/scan/TOPOLOGY/TAG/tgth.size.tcl`` (each written by ``tclsh bin/una size KIT -topology TOPOLOGY -best -into tests/cases/scan/TOPOLOGY``) and runs the decks in ``tests/cases/TAG/scan/`` at ``tt``, ``ss_hot`` and ``ff_cold``.
+The decks use the testbench's 50 ohm source, ideal 100 ps clock edges, an ideal 1 pF hold capacitor and the finger coupling of ``char/TAG/fingers.tsv`` as capacitors, and they print the pedestal on the 0.1 V grid, the THD of 64 held samples, the droop both ways and the feedthrough at three input levels.
+The feedthrough is also run with the kit table's 6.9 fF routing allowance from ``in`` to ``out``.
+One run of all 72 decks took 218 s on eight cores, and a second run gave the same figures to the last digit.
+The bulk-switched gate ties its bodies to ``in`` 10 ns after the track edge and returns them to the rails 1 ns before the hold edge.
+The T-switch opens both of its gates on the same edge, and its clamp holds the middle node at ``vss``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit
+     - Topology
+     - Candidate (una::size -best)
+   * - SKY130
+     - plain
+     - staggered fingers of 2 um, L 0.17/0.25 um, W 100/284 um, dummies 0.58/0.54
+   * - SKY130
+     - bulk
+     - staggered fingers of 5 um, L 0.17/0.25 um, W 20/50 um, dummies 0.55/0.55
+   * - SKY130
+     - tswitch
+     - staggered fingers of 1 um, L 0.17/0.25 um, W 200/283 um, dummies 0.51/0.48
+   * - SG13G2
+     - plain
+     - staggered fingers of 2 um, L 0.35/0.13 um, W 8/12 um, dummies 0.54/0.55
+   * - SG13G2
+     - bulk
+     - staggered fingers of 2 um, L 0.35/0.18 um, W 4/6 um, dummies 0.53/0.54
+   * - SG13G2
+     - tswitch
+     - standard fingers of 10 um, L 0.35/0.13 um, W 10/20 um, dummies 0.38/0.18
+
+Each cell below gives the simulated figure and then the prediction of ``una::predict``.
+The schematic feedthrough is set against a prediction without the routing allowance, and the routed one against the prediction as ``una::size`` makes it.
+A droop run is refused when its first reading lies more than 20 mV from the tracked level.
+
+SKY130:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Topology
+     - Corner
+     - Pedestal worst (mV)
+     - Pedestal ends (mV)
+     - THD (dBc)
+     - Droop up (mV)
+     - Droop down (mV)
+     - Feedthrough, schematic (dB)
+     - Feedthrough, with routing (dB)
+   * - plain
+     - tt
+     - +18.22 at 1.70 / -5.66 at 1.20
+     - -2.92, +18.22 / +1.92, +2.69
+     - -46.5 / -47.7
+     - +0.0190 / +0.0118
+     - -0.0049 / -0.0036
+     - -51.8 / -47.9 at 0.90
+     - -43.2 / -39.3 at 0.90
+   * - plain
+     - ss_hot
+     - +15.02 at 1.52 / -8.48 at 1.52
+     - -1.05, +15.02 / +7.18, -8.48
+     - -44.4 / -54.5
+     - +0.0195 / +0.0119
+     - -0.0070 / -0.0105
+     - -51.8 / -48.8 at 0.81
+     - -43.2 / -40.2 at 0.81
+   * - plain
+     - ff_cold
+     - +23.36 at 1.88 / +10.11 at 1.80
+     - -5.11, +23.36 / +3.03, +9.85
+     - -46.3 / -45.3
+     - +0.0213 / +0.0148
+     - -0.0056 / -0.0045
+     - -51.8 / -46.9 at 0.99
+     - -43.2 / -38.3 at 0.99
+   * - bulk
+     - tt
+     - +10.17 at 1.00 / -0.96 at 0.30
+     - -0.45, -0.54 / -0.53, -0.11
+     - -45.7 / -63.9
+     - +0.0017 / +0.0009
+     - -0.0007 / -0.0003
+     - -64.1 / -63.3 at 0.90
+     - -43.3 / -42.5 at 0.90
+   * - bulk
+     - ss_hot
+     - +10.23 at 0.80 / -1.55 at 1.52
+     - +1.37, -1.08 / +0.08, -1.55
+     - -45.2 / -62.3
+     - +0.0037 / +0.0012
+     - -0.0027 / -0.0045
+     - -64.1 / -64.2 at 0.81
+     - -43.2 / -43.4 at 0.10
+   * - bulk
+     - ff_cold
+     - +7.96 at 1.10 / -1.76 at 0.40
+     - -1.40, +0.24 / -0.73, +1.37
+     - -48.2 / -63.0
+     - +0.0019 / +0.0010
+     - -0.0007 / -0.0004
+     - -64.1 / -62.3 at 0.99
+     - -43.3 / -41.5 at 0.99
+   * - tswitch
+     - tt
+     - -119.38 at 0.10 / -13.50 at 0.50
+     - -119.38, +89.77 / +2.80, +6.77
+     - -35.7 / -39.7
+     - refused (start -119.4) / +0.0232
+     - refused (start +89.8) / -0.0156
+     - -125.1 / -120.7 at 0.90
+     - -47.2 / -113.8 at 0.10
+   * - tswitch
+     - ss_hot
+     - -89.80 at 0.10 / -8.09 at 0.50
+     - -89.80, +77.59 / +4.99, +0.83
+     - -34.4 / -41.5
+     - refused (start -89.8) / +0.0151
+     - refused (start +77.6) / -0.0316
+     - -122.4 / -117.1 at 0.81
+     - -46.9 / -110.3 at 0.81
+   * - tswitch
+     - ff_cold
+     - -152.65 at 0.10 / -30.01 at 0.40
+     - -152.65, +112.94 / -20.04, +27.46
+     - -37.3 / -40.3
+     - refused (start -152.6) / +0.0289
+     - refused (start +112.9) / -0.0195
+     - -128.6 / -123.3 at 0.99
+     - -47.4 / -116.5 at 0.99
+
+SG13G2:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Topology
+     - Corner
+     - Pedestal worst (mV)
+     - Pedestal ends (mV)
+     - THD (dBc)
+     - Droop up (mV)
+     - Droop down (mV)
+     - Feedthrough, schematic (dB)
+     - Feedthrough, with routing (dB)
+   * - plain
+     - tt
+     - -0.27 at 0.80 / +0.21 at 0.60
+     - -0.01, -0.25 / +0.07, +0.17
+     - -63.4 / -63.6
+     - +0.0129 / +0.0005
+     - -0.0030 / -0.0003
+     - -78.6 / -78.1 at 1.00
+     - -43.6 / -43.1 at 1.00
+   * - plain
+     - ss_hot
+     - -0.24 at 0.88 / +0.30 at 0.20
+     - +0.10, -0.24 / +0.30, +0.09
+     - -56.5 / -56.2
+     - +0.1067 / +0.0495
+     - +0.0201 / +0.0074
+     - -77.1 / -78.8 at 0.20
+     - -43.5 / -44.0 at 0.20
+   * - plain
+     - ff_cold
+     - -0.30 at 0.80 / +0.34 at 1.12
+     - -0.17, -0.20 / -0.26, +0.34
+     - -70.7 / -70.5
+     - +0.0553 / +0.0010
+     - -0.0090 / -0.0006
+     - -78.6 / -77.2 at 1.12
+     - -43.6 / -42.2 at 1.12
+   * - bulk
+     - tt
+     - -0.84 at 1.00 / +0.08 at 0.60
+     - +0.70, -0.84 / -0.04, +0.04
+     - -58.6 / -64.1
+     - +0.0066 / +0.0002
+     - -0.0017 / -0.0001
+     - -84.4 / -84.1 at 0.60
+     - -43.4 / -43.2 at 1.00
+   * - bulk
+     - ss_hot
+     - +1.42 at 0.20 / +0.11 at 0.40
+     - +1.42, -1.06 / +0.10, +0.01
+     - -55.7 / -59.7
+     - +0.0540 / +0.0247
+     - +0.0102 / +0.0038
+     - -83.2 / -84.8 at 0.20
+     - -43.4 / -44.0 at 0.20
+   * - bulk
+     - ff_cold
+     - -0.61 at 1.12 / -0.24 at 0.20
+     - +0.30, -0.61 / -0.24, +0.11
+     - -62.6 / -69.9
+     - +0.0280 / +0.0005
+     - -0.0053 / -0.0003
+     - -84.4 / -83.2 at 1.12
+     - -43.5 / -42.3 at 1.12
+   * - tswitch
+     - tt
+     - -3.36 at 0.20 / -0.46 at 1.00
+     - -3.36, +3.36 / +0.14, -0.46
+     - -56.5 / -61.9
+     - -0.0887 / +0.0008
+     - -0.2218 / -0.0004
+     - -131.4 / -131.9 at 0.20
+     - -43.8 / -126.8 at 0.20
+   * - tswitch
+     - ss_hot
+     - -1.54 at 0.20 / -0.94 at 0.88
+     - -1.54, +1.07 / +0.52, -0.94
+     - -53.1 / -55.0
+     - -1.1735 / +0.0867
+     - -2.5207 / +0.0096
+     - -118.9 / -127.4 at 0.20
+     - -43.8 / -122.3 at 0.20
+   * - tswitch
+     - ff_cold
+     - -7.03 at 0.20 / -0.84 at 0.40
+     - -7.03, +5.51 / -0.48, +0.44
+     - -56.2 / -62.3
+     - +0.0379 / +0.0017
+     - -0.0347 / -0.0007
+     - -134.6 / -134.1 at 0.20
+     - -43.8 / -129.1 at 0.20
+
+Counting the pedestal, THD, droop both ways and feedthrough at the three corners, the SKY130 plain and bulk-switched gates each miss 6 rows (9 with routing) and the T-switch 12 (15).
+On SG13G2 the plain gate misses 1 (the THD at ``ss_hot``, −56.5 dBc), the bulk-switched gate 2 and the T-switch 7, and the routing allowance adds a feedthrough miss at every corner of every topology.
+The plain gate therefore scans best on both kits and is the first attempt.
+On SG13G2 its sizing is committed in ``design/sg13g2/tgth.size.tcl`` with its netlist, and no cell is drawn yet.
+On SKY130 the drawn cell is still the probes' starting sizing (50/100 um at L 0.17 um in standard 5 um fingers), since the plain candidate asks for staggered fingers that ``cells/tgth_switch.tcl`` cannot draw.
+The bulk-switched gate and the T-switch are recorded here as the second and third attempts on both kits.
+
+The scan shows where the model is wrong, and each such case is open in ``signoff/pending`` under ``unagate:predict:*``:
+
+- The T-switch leaves 90 to 153 mV on SKY130 and up to 7 mV on SG13G2, against the predicted 8 to 30 mV and 0.9 mV.
+  Its in-side gate has no dummies and opens together with the out-side gate, so its charge reaches ``out`` through a gate that is still partly on.
+  The prediction assumes the out-side gate opens first, then the in-side gate and the clamp, and no clock generator makes those phases yet.
+  A run in that order at ``tt``, not kept in the tree, left −10.5 and +4.4 mV at the ends on SKY130 and 1.0 mV on SG13G2.
+  The clamp also makes the out-side nMOS leak with the middle node at 0 V, which the droop prediction leaves out, and the prediction puts the routing allowance on the path from ``in`` to the middle node rather than from ``in`` to ``out``.
+- The bulk-switched gate's body return 1 ns before the hold edge is too late on SKY130 and leaves about 10 mV, for which the model has no term, so its THD reads −45 to −48 dBc against a predicted −62 to −64 dBc.
+  Runs at ``tt`` with the return 3, 5 and 10 ns before the edge, not kept in the tree, moved the worst pedestal from +9.8 mV to +5.4, +2.9 and −1.29 mV.
+  Its body junctions stay under 0.3 V of forward bias in these runs (at most 211 mV on SKY130 and 150 mV on SG13G2).
+- The plain SKY130 pedestal residual has the wrong sign at most ends and reaches +15 to +23 mV at the top of the range, where −8.5 to +9.9 mV was predicted.
+- On SG13G2 the predicted droop is up to 55 times too small, because the dummies' well junctions, which the prediction leaves out, dominate the leakage there.
+  A run without the dummies at ``tt``, not kept in the tree, gave +0.00049 mV against the predicted +0.00046 mV.
+- The plain SG13G2 pedestal has the wrong sign at most points, though every value is under 0.35 mV.
+
 Second review
 -------------
 
