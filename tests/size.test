@@ -188,7 +188,7 @@ test size-reach "the best reachable peak Ron of the cut grid, predicted in full"
     set saved [reach]
 } -body {
     set best {}
-    foreach candidate [una::size::cheap $char plain standard [ron_only 1e9] {}] {
+    foreach candidate [una::size::cheap $char plain standard [ron_only 1e9]] {
         set sizing [lindex $candidate 2]
         set worst 0.0
         foreach corner [una::kit::corners] {
@@ -210,8 +210,8 @@ test size-ron-just-under "a Ron bound just under the best reachable gives no siz
     set saved [reach]
 } -body {
     set limits [ron_only [expr {$::reachable * 1.25 * 0.999}]]
-    set candidates [una::size::cheap $char plain standard $limits {}]
-    dict get [una::size::pick $char $candidates $limits {}] found
+    set candidates [una::size::cheap $char plain standard $limits]
+    dict get [una::size::pick $char $candidates $limits] found
 } -cleanup {
     unreach $saved
 } -result 0
@@ -222,8 +222,8 @@ test size-ron-just-over "a Ron bound just over the best reachable gives a sizing
 } -body {
     set bound [expr {$::reachable * 1.25 * 1.001}]
     set limits [ron_only $bound]
-    set candidates [una::size::cheap $char plain standard $limits {}]
-    set result [una::size::pick $char $candidates $limits {}]
+    set candidates [una::size::cheap $char plain standard $limits]
+    set result [una::size::pick $char $candidates $limits]
     set worst 0.0
     dict for {corner figures} [dict get $result figures] {
         set worst [expr {max($worst, [dict get $figures ron_peak_ohm])}]

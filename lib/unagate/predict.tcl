@@ -251,7 +251,6 @@ proc una::predict::figures {sizing root} {
 proc una::predict::at_corner {sizing root corner} {
     variable source
     variable window
-    variable frequency
     set kit [una::kit::current]
     set name [dict get $corner name]
     set vdd [dict get $corner vdd]
@@ -328,7 +327,7 @@ proc una::predict::at_corner {sizing root corner} {
         feedthrough_db $worst feedthrough_at_v $worstAt coff_ff [expr {$coff * 1e15}] \
         ron_coff_ps [expr {$peak * $coff * 1e12}] \
         thd_dbc [dict get $thd thd_dbc] hd2_dbc [dict get $thd hd2_dbc] hd3_dbc [dict get $thd hd3_dbc] \
-        skew_ps [expr {1e12 * [skew $sizing $tableN $tableP $countN $countP $root $name]}] \
+        skew_ps [expr {1e12 * [skew $sizing $root $name]}] \
         hold_f $hold]
 }
 
@@ -390,7 +389,7 @@ proc una::predict::mean_gate {columns} {
     return [expr {$sum / [llength [dict get $columns cgg_on]]}]
 }
 
-proc una::predict::skew {sizing tableN tableP countN countP root corner} {
+proc una::predict::skew {sizing root corner} {
     lassign [loads $sizing $root $corner] phi phib resistance
     return [expr {0.69 * $resistance * abs($phi - $phib)}]
 }

@@ -53,8 +53,8 @@ proc una::size {block args} {
     size::tables $root
 
     # Search
-    set candidates [size::cheap $root $topologies $styles $limits $problem]
-    set feasible [size::pick $root $candidates $limits $problem]
+    set candidates [size::cheap $root $topologies $styles $limits]
+    set feasible [size::pick $root $candidates $limits]
 
     set command "una::size tg [join [lmap {option value} $rest {list $option $value}] { }]"
     if {$best} {
@@ -214,7 +214,7 @@ proc una::size::scores {figures limits} {
 # The cheap rows (peak Ron, droop, feedthrough) at every corner for every
 # candidate of the grid, sorted by gate area. Ron is taken on the ron bench's
 # 20 mV sweep, as in the full prediction.
-proc una::size::cheap {root topologies styles limits problem} {
+proc una::size::cheap {root topologies styles limits} {
     set kit [una::kit::current]
     set candidates {}
     foreach topology $topologies {
@@ -337,7 +337,7 @@ proc una::size::complete {root sizing limits} {
 # cheap ones in order of area. When none does, the candidates that miss least
 # are predicted in full instead, and the one that misses least is the
 # compromise. Either way at most KEPT candidates are predicted in full.
-proc una::size::pick {root candidates limits problem} {
+proc una::size::pick {root candidates limits} {
     variable kept
     set evaluated {}
     set passing [lmap candidate $candidates {
