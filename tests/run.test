@@ -67,9 +67,13 @@ proc restorejobs {} {
 
 # A batch under a root of its own, so that every run folder it leaves can be
 # listed. Returns the batch's return code, its result and the folders left.
+# The pool gets exactly WORKERS whatever the machine's processor count, so
+# that a batch of three runs the same on two cores as on eight.
 proc pooled {workers jobs} {
     set una::root [file join $::scratch pool[incr ::pools]]
     set ::env(UNA_JOBS) $workers
+    rename una::run::processors ::machine_processors
+    proc una::run::processors {} {return 64}
     try {
         set code [catch {una::run::batch $jobs} result]
         set left [lmap folder [glob -nocomplain -tails -directory [file join $una::root build runs] * .*] {
@@ -78,6 +82,8 @@ proc pooled {workers jobs} {
         }]
         return [list $code $result [lsort $left]]
     } finally {
+        rename una::run::processors {}
+        rename ::machine_processors una::run::processors
         set una::root $::realRoot
         restorejobs
     }
