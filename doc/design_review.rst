@@ -112,7 +112,8 @@ The figures in this first table are the review's own, from its probe decks, and 
      - The specification benches carry no noise source, and a separate ``ktc`` bench with a 1.7 ns step carries kT/C.
        The dummy ratios are solved by minimax, THD is evaluated only for candidates that pass the cheaper rows, and a timed ``make test`` on two cores is recorded.
      - ``una::predict::minimax`` solves the two dummy ratios as one linear programme over every corner's pedestal grid, and ``una::size`` predicts in full, THD included, at most 24 candidates that pass the cheap rows.
-       The CI budget record, with every stage within its line, is open as ``unagate:ci:budget``.
+       The CI budget record (CI budget, in ``doc/``) times each stage of ``make test`` on two cores, and every stage that is built stays within its line.
+       The proof's stage is not built yet and is open as ``unagate:proof:sky130`` and ``unagate:proof:sg13g2``.
 
 Topology scan
 -------------

@@ -182,7 +182,7 @@ coarse.
 | `design/KIT/` | the sizing, and the netlist generated from it |
 | `tests/` | tcltest files, bench decks and their known-answer fixtures, fault patches |
 | `signoff/` | sign-off configurations, the locked limits and the open list |
-| `doc/` | the design review table |
+| `doc/` | the design review, the characterisation results and the CI budget |
 
 ## Open items
 
