@@ -2,7 +2,7 @@ Characterisation
 ================
 
 The switch devices of both kits are characterised over the whole grid of L and finger width at the six corners of the specification (``make char KIT=sky130`` and ``make char KIT=ihp-sg13g2``, which run ``tclsh bin/una char KIT`` and ``tclsh bin/una fingers KIT``).
-The tables and fits are committed under ``char/``, and the README describes their columns.
+The tables and fits are committed under ``char/``, and the Characterisation section of the README describes their columns.
 Every figure on this page was read from those committed files.
 
 Fitted models
