@@ -378,7 +378,7 @@ They run through the project's one deck runner, from the project root, as ``tcls
 A corner outside the specification is given as a list, such as ``-corner "process ss vdd 1.62 temp -40"`` for slow and cold.
 The clocks and the body switches in these decks are ideal, and no well or bipolar device is modelled.
 ``tests/review.test``, which CI runs, holds every figure quoted below to the digits given here, and compares each kind of figure with a second simulation:
-the review's Ron deck gives 484.98 ohm at ``ss_hot`` where the ``ron`` bench gives 484.37 ohm on the schematic,
+the review's Ron deck gives 484.98 ohm at ``ss_hot`` where the ``ron`` bench gives 484.43 ohm on the schematic (its netlist giving each finger its drain and source areas),
 the fingered pedestal deck +50.0 mV where single wide devices give +49.8 mV (``ff_cold``, 1.7 V),
 the transient droop +2.60 mV where the operating-point leakage gives +2.89 mV over the same 50 ns (``ff_hot``, 1.88 V in),
 and the track-edge junction current 51 µA at 0.719 V where a DC run at that bias gives 62 µA (``c1_junction_dc.sp -corner tt -params "bias 0.718954"``).

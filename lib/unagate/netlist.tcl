@@ -168,7 +168,7 @@ proc una::netlist::subcircuit {sizing} {
         set finger [dict get $fingers main_n w]
         set length [dict get $fingers main_n l]
         append text "* clamp of the middle node, 1 x $finger um\n"
-        append text "XMC mid phib vss vss $nmos w=$finger[una::kit::get units] l=$length[una::kit::get units]\n"
+        append text "XMC mid phib vss vss [una::char::device $nmos $finger $length 1]\n"
         append text [dummies $fingers $nmos $pmos]
     } else {
         append text [instances $fingers main_n XMN $nmos in phi out vss "main nMOS"]
@@ -199,7 +199,6 @@ proc una::netlist::dummies {fingers nmos pmos} {
 }
 
 proc una::netlist::instances {fingers group prefix model drain gate source body about} {
-    set unit [una::kit::get units]
     set count [dict get $fingers $group nf]
     set width [dict get $fingers $group w]
     set length [dict get $fingers $group l]
@@ -208,7 +207,7 @@ proc una::netlist::instances {fingers group prefix model drain gate source body 
     }
     set text "* $about, $count x $width um\n"
     for {set index 1} {$index <= $count} {incr index} {
-        append text "$prefix$index $drain $gate $source $body $model w=$width$unit l=$length$unit\n"
+        append text "$prefix$index $drain $gate $source $body [una::char::device $model $width $length 1]\n"
     }
     return $text
 }
