@@ -45,12 +45,12 @@ The table below gives the fits of one finger of 5 um at the short grid's L (0.17
    * - SKY130 ``nfet_01v8`` ``ss_hot``
      - 1.925e-4
      - 0.708
-     - 0.381
-     - 0.92
-     - 0.488
+     - 0.379
+     - 0.91
+     - 0.489
      - 1.70
      - 8.98e-15
-     - 2.23 % at 0.899 V
+     - 2.24 % at 0.899 V
    * - SKY130 ``pfet_01v8`` ``ss_hot``
      - 4.676e-5
      - 0.715
