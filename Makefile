@@ -26,9 +26,10 @@ char: deps
 	$(UNA) char $(KIT)
 	$(UNA) fingers $(KIT)
 
-# The sizing, or the best compromise when nothing meets every row
+# The sizing, or the best compromise when nothing meets every row. The
+# topology scan puts the plain gate first on both kits.
 size: deps
-	$(UNA) size $(KIT) -best
+	$(UNA) size $(KIT) -topology plain -best
 
 # The short grid is rebuilt under build/char, where sign-off's [[rebuilt]]
 # holds it to the committed tables.

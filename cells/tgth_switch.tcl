@@ -14,9 +14,7 @@ proc tgth_switch::draw {sizing} {
     if {[dict get $sizing topology] ne "plain"} {
         error "tgth_switch draws only the plain gate, and the sizing asks for a [dict get $sizing topology]"
     }
-    if {[dict exists $sizing style] && [dict get $sizing style] ne "standard"} {
-        error "tgth_switch draws only standard fingers, and the sizing asks for [dict get $sizing style] ones"
-    }
+    set style [expr {[dict exists $sizing style] ? [dict get $sizing style] : "standard"}]
     set fingers [una::netlist::fingers $sizing]
     foreach device {main_n dummy_n main_p dummy_p} {
         dict with fingers $device {
@@ -58,6 +56,23 @@ proc tgth_switch::draw {sizing} {
     kit::mos pfet $w_main_p $l_main_p $nf_main_p $x_mp $y_p
     kit::mos pfet $w_dummy_p $l_dummy_p $nf_dummy_p $x_dp $y_p
 
+    # Staggered main devices keep each out strip's contacts at the top and
+    # each in strip's at the bottom, under their own buses. The dummies'
+    # strips are all on out and stay whole.
+    foreach row {n p} type {nfet pfet} {
+        set count [expr {[set nf_main_$row] + 1}]
+        if {$style eq "staggered"} {
+            set ends {}
+            for {set index 0} {$index < $count} {incr index} {
+                lappend ends [expr {$index % 2 == 0 ? "top" : "bottom"}]
+            }
+            set spans_$row [kit::stagger $type [set w_main_$row] [set l_main_$row] \
+                [set nf_main_$row] [set x_m$row] [set y_$row] $ends]
+        } else {
+            set spans_$row [lrepeat $count {}]
+        }
+    }
+
     # guard rings
     set right_n [expr {$x_dn + $width_dn / 2.0 + $clearance}]
     set right_p [expr {$x_dp + $width_dp / 2.0 + $clearance}]
@@ -80,12 +95,19 @@ proc tgth_switch::draw {sizing} {
             [expr {[lindex $main_strips end] + 0.3}] [expr {$y - 0.2}]
 
         set index 0
-        foreach x $main_strips {
+        foreach x $main_strips span [set spans_$row] {
             if {$index % 2 == 0} {
-                kit::strip_via $x [expr {$y + 0.2}] [expr {$y + $reach}]
+                set y0 [expr {$y + 0.2}]
+                set y1 [expr {$y + $reach}]
             } else {
-                kit::strip_via $x [expr {$y - $reach}] [expr {$y - 0.2}]
+                set y0 [expr {$y - $reach}]
+                set y1 [expr {$y - 0.2}]
             }
+            if {[llength $span] == 2} {
+                set y0 [expr {max($y0, [lindex $span 0] + 0.05)}]
+                set y1 [expr {min($y1, [lindex $span 1] - 0.05)}]
+            }
+            kit::strip_via $x $y0 $y1
             incr index
         }
         foreach x $dummy_strips {

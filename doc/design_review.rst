@@ -351,7 +351,38 @@ Counting the pedestal, THD, droop both ways and feedthrough at the three corners
 On SG13G2 the plain gate misses 1 (the THD at ``ss_hot``, −56.5 dBc), the bulk-switched gate 2 and the T-switch 7, and the routing allowance adds a feedthrough miss at every corner of every topology.
 The plain gate therefore scans best on both kits and is the first attempt.
 On SG13G2 its sizing is committed in ``design/sg13g2/tgth.size.tcl`` with its netlist, and no cell is drawn yet.
-On SKY130 the drawn cell is still the probes' starting sizing (50/100 um at L 0.17 um in standard 5 um fingers), since the plain candidate asks for staggered fingers that ``cells/tgth_switch.tcl`` cannot draw.
+On SKY130 the plain candidate (staggered fingers, L 0.17/0.25 um, W 100/284 um in 2 um fingers) is committed in ``design/sky130/tgth.size.tcl`` and drawn as ``tgth_switch``.
+The cell contacts each out strip of the main devices over its top third and each in strip over its bottom third, under the out and in buses, and leaves the dummies' strips whole.
+It is clean in DRC and LVS, and the ron bench on its extracted netlist gives the figures below (``signoff run signoff/tgth_sky130.toml --only drc,lvs,pex,spec``, beside ``tclsh bin/una size sky130 -topology plain -best``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Predicted peak Ron
+     - Extracted peak Ron
+   * - ``tt``
+     - 362 ohm at 1.00 V
+     - 377.0 ohm at 1.00 V
+   * - ``ss_hot``
+     - 324 ohm at 0.86 V
+     - 339.2 ohm at 0.86 V
+   * - ``ff_cold``
+     - 207 ohm at 1.14 V
+     - 219.0 ohm at 1.14 V
+   * - ``ff_hot``
+     - 47 ohm at 1.18 V
+     - 67.7 ohm at 1.26 V
+   * - ``sf``
+     - 422 ohm at 1.06 V
+     - 443.9 ohm at 1.06 V
+   * - ``fs``
+     - 304 ohm at 0.96 V
+     - 321.4 ohm at 0.96 V
+
+The extracted switch adds 12 to 22 ohm at every corner, which is the resistance of the buses and strips that the finger table leaves out.
+At ``ff_hot`` that is 44 % of the predicted figure, and the miss is open as ``unagate:predict:sky130:ron_wiring``.
+Between ``in`` and ``out`` ``signoff extract`` finds 12.98 fF of wiring, against 29.9 fF on the starting sizing's standard fingers and about 11 fF in the prediction.
 The bulk-switched gate and the T-switch are recorded here as the second and third attempts on both kits.
 
 The scan shows where the model is wrong, and each such case is open in ``signoff/pending`` under ``unagate:predict:*``:

@@ -50,20 +50,30 @@ namespace eval kit {
     variable pad {nfet {0.16 0.39} pfet {0.205 0.435}}
     variable strap_height 0.45
     variable count 0
+
+    # a strip's stack as the generator draws it, from the contact's ends
+    # inside the diffusion, and the minimum areas of its layers
+    variable stack {
+        inset 0.06 contact_width 0.17 li_reach 0.08 m1_width 0.23 m1_reach 0.06
+        li_area 0.0561 m1_area 0.083
+    }
 }
 
 proc kit::um {value} {
     return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
 }
 
-proc kit::rect {layer x0 y0 x1 y1} {
+proc kit::rect {layer x0 y0 x1 y1 {action paint}} {
     box values [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] \
         [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
-    paint $layer
+    $action $layer
 }
 
+# Finger pitch of the generator, as read back from its devices at every L of
+# the characterisation grid: 0.29 um of diffusion between gates, and never
+# under 0.48 um.
 proc kit::pitch {l} {
-    return [expr {$l + 0.31}]
+    return [expr {max($l + 0.29, 0.48)}]
 }
 
 # Width of a device's diffusion, fingers side by side
@@ -118,6 +128,67 @@ proc kit::gates {l nf x} {
         lappend centres [expr {$first + $index * $pitch}]
     }
     return $centres
+}
+
+# Staggered strips of a device drawn by kit::mos at (x, y). Each strip keeps
+# its contact, local interconnect, mcon and metal1 over one end only, given
+# by ends (top or bottom, one word a strip), and the diffusion stays whole.
+# The kept contact is a third of the whole, as in the finger pairs of
+# una::fingers, or more where the local interconnect or metal1 would fall
+# under its minimum area. Returns the kept contact span of each strip.
+proc kit::stagger {type w l nf x y ends} {
+    variable stack
+    set strips [strips $l $nf $x]
+    if {[llength $ends] != [llength $strips]} {
+        error "kit::stagger: $nf fingers have [llength $strips] strips, and [llength $ends] ends were given"
+    }
+    dict with stack {}
+    set diffusion [string index $type 0]diff
+    set contact ${diffusion}c
+
+    set c0 [expr {$y - $w / 2.0 + $inset}]
+    set c1 [expr {$y + $w / 2.0 - $inset}]
+    set whole [expr {$c1 - $c0}]
+    set kept [expr {max($whole / 3.0, \
+        $li_area / $contact_width - 2 * $li_reach, \
+        $m1_area / $m1_width - 2 * $m1_reach)}]
+    set kept [expr {ceil($kept * 200.0 - 1e-6) / 200.0}]
+    if {$kept > $whole} {
+        error "kit::stagger: a staggered strip needs $kept um of contact, and a $w um finger has $whole um"
+    }
+
+    set spans {}
+    foreach centre $strips end $ends {
+        if {$end eq "top"} {
+            set k0 [expr {$c1 - $kept}]
+            set k1 $c1
+        } elseif {$end eq "bottom"} {
+            set k0 $c0
+            set k1 [expr {$c0 + $kept}]
+        } else {
+            error "kit::stagger: a strip's end is top or bottom, not \"$end\""
+        }
+
+        # whole stack away, diffusion back under the old contact
+        set half [expr {$m1_width / 2.0 + 0.005}]
+        foreach layer [list metal1 viali locali $contact] {
+            rect $layer [expr {$centre - $half}] [expr {$y - $w / 2.0 - $li_reach}] \
+                [expr {$centre + $half}] [expr {$y + $w / 2.0 + $li_reach}] erase
+        }
+        set half [expr {$contact_width / 2.0}]
+        rect $diffusion [expr {$centre - $half}] $c0 [expr {$centre + $half}] $c1
+
+        # kept part
+        rect $contact [expr {$centre - $half}] $k0 [expr {$centre + $half}] $k1
+        rect viali [expr {$centre - $half}] $k0 [expr {$centre + $half}] $k1
+        rect locali [expr {$centre - $half}] [expr {$k0 - $li_reach}] \
+            [expr {$centre + $half}] [expr {$k1 + $li_reach}]
+        set half [expr {$m1_width / 2.0}]
+        rect metal1 [expr {$centre - $half}] [expr {$k0 - $m1_reach}] \
+            [expr {$centre + $half}] [expr {$k1 + $m1_reach}]
+        lappend spans [list $k0 $k1]
+    }
+    return $spans
 }
 
 # Metal1 strap over the gate pads on one side, returning its centre line.

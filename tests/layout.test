@@ -17,7 +17,7 @@ proc scratch_project {{layer 1}} {
     foreach file [glob -directory [file join $::realRoot signoff] *.limits.toml] {
         file copy $file [file join $::scratch signoff]
     }
-    file copy [file join $::realRoot design sky130 tgth.size.tcl] [file join $::scratch design sky130]
+    file copy [file join $::realRoot tests cases sky130 starting tgth.size.tcl] [file join $::scratch design sky130]
     foreach file {box_label.tcl assembly.tcl} {
         file copy [file join $::fixtures $file] [file join $::scratch cells]
     }
@@ -159,14 +159,33 @@ test layout-tswitch "the switch cell refuses a T-switch, which it cannot draw" -
         [outputs sky130]
 } -match glob -result {1 {Magic: tgth_switch draws only the plain gate, and the sizing asks for a tswitch*} {}}
 
-test layout-staggered "the switch cell refuses staggered fingers, which it cannot draw" -setup {
-    scratch_project
-    una::util::write [file join $scratch design sky130 tgth.size.tcl] \
-        "set sizing {kit sky130 topology plain style staggered ln 0.17 lp 0.17 wn 50 wp 100 finger 5 kdn 0.45 kdp 0.45 driver 8}\n"
-} -body {
-    list [catch {in_scratch {una::layout sky130 -cells [file join $realRoot cells] tgth_switch}} message] $message \
-        [outputs sky130]
-} -match glob -result {1 {Magic: tgth_switch draws only standard fingers, and the sizing asks for staggered ones*} {}}
+# Staggered strips, drawn with the real SKY130 layer on a 2 um two-finger
+# nMOS: the contact runs 0.94 um either side of the centre, and a third of
+# its 1.88 um, on the 5 nm grid, is 0.63 um.
+proc stagger {ends} {
+    set call [list apply {{ends} {
+        una::kit sky130
+        namespace eval :: [list source [una::layout::layer sky130]]
+        cellname create stagger_test
+        load stagger_test
+        kit::mos nfet 2 0.17 2 0 0
+        set spans [kit::stagger nfet 2 0.17 2 0 0 $ends]
+        lmap span $spans {lmap value $span {format %.3f $value}}
+    }} $ends]
+    lindex [una::layout::magic layout_stagger $call] 1
+}
+
+test layout-staggered "each strip keeps a third of its contact at the end asked for" -body {
+    stagger {top bottom top}
+} -result {{0.310 0.940} {-0.940 -0.310} {0.310 0.940}}
+
+test layout-staggered-count "a list of ends that misses a strip is refused" -body {
+    stagger {top bottom}
+} -returnCodes error -match glob -result {Magic: kit::stagger: 2 fingers have 3 strips, and 2 ends were given (log *)}
+
+test layout-staggered-end "an end that is neither top nor bottom is refused" -body {
+    stagger {top middle top}
+} -returnCodes error -match glob -result {Magic: kit::stagger: a strip's end is top or bottom, not "middle" (log *)}
 
 test layout-unknown-option "an unknown option is refused" -body {
     una::layout sky130 -cell $fixtures

@@ -8,6 +8,7 @@ una::kit sky130
 set folder [file join $una::root tests cases sky130 review]
 set known [file join $una::root tests cases known]
 set slowCold {process ss vdd 1.62 temp -40}
+set starting [file join $una::root tests cases sky130 starting tgth.spice]
 
 # Figures of one review deck, each deck and corner run once
 proc review {deck corner args} {
@@ -41,7 +42,7 @@ proc bench_ron {corner} {
     set key [list ron.sp $corner]
     if {![info exists ::runs($key)]} {
         set ::runs($key) [una::run::deck [file join $una::root tests cases sky130 ron.sp] \
-            -corner $corner -name review_ron]
+            -corner $corner -name review_ron -cells $::starting]
     }
     return $::runs($key)
 }

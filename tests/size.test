@@ -285,7 +285,8 @@ test size-pedestal-plain "the plain gate's predicted pedestal at 0.1 V has the s
 # input at the top of the range, held to the proof's factor of 1.5
 test size-ron-bench "the predicted peak Ron of the starting sizing at ss_hot is within 10 % of the ron bench" -body {
     una::kit sky130
-    set bench [dict get [una::run::deck tests/cases/sky130/ron.sp -corner ss_hot] ron_peak_ohm]
+    set bench [dict get [una::run::deck tests/cases/sky130/ron.sp -corner ss_hot \
+        -cells tests/cases/sky130/starting/tgth.spice] ron_peak_ohm]
     set predicted [dict get [una::predict::at_corner [una::predict::check $starting] $char \
         [una::predict::corner ss_hot]] ron_peak_ohm]
     if {abs($predicted / $bench - 1.0) > 0.1} {

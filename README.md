@@ -10,8 +10,8 @@ specification. The first block is a transmission-gate track-and-hold for a
 
 The first cell is `tgth_switch` on SKY130, the transmission gate of the
 track-and-hold with its dummies, drawn from `design/sky130/tgth.size.tcl`.
-That sizing is still the starting point of the feasibility probes, not the
-result of `una::size`.
+That sizing is the best compromise of `una::size` for the plain gate, since
+no sizing meets every row yet.
 
 ## Tools
 
@@ -125,7 +125,9 @@ each other. The table gives the extracted source-to-drain coupling, per pair
 and per um of device width, and the series resistance that the style adds,
 which is the on-resistance of the pair extracted with Magic's resistance
 network less that of the same devices without it (`r_series_covers` says what
-that network holds on each kit).
+that network holds on each kit). The switch cell draws either style, and in
+its staggered main devices each out strip keeps its contacts over the top
+third and each in strip over the bottom third, under their own buses.
 
 ## Sizing
 
@@ -145,7 +147,7 @@ Ron against pedestal and feedthrough, and fails, unless `-best` asks it to
 write the least bad candidate.
 
 ```
-make size KIT=sky130                 # tclsh bin/una size sky130 -best
+make size KIT=sky130                 # tclsh bin/una size sky130 -topology plain -best
 tclsh bin/una size sky130 -topology plain -best -into build/size
 tclsh bin/una predict sky130 "kit sky130 topology plain style standard ln 0.17 lp 0.17 wn 50 wp 100 finger 5 kdn 0.56 kdp 0.56 driver 8"
 ```
