@@ -157,11 +157,11 @@ proc una::netlist::fingers {sizing} {
 
 # Total width split into equal fingers no wider than FINGER, widths rounded to 0.01 um
 proc una::netlist::group {total finger length} {
-    set count [expr {int(ceil($total / $finger - 1e-9))}]
+    set count [expr {int(ceil(double($total) / $finger - 1e-9))}]
     if {$count <= 0} {
         return [dict create nf 0 w 0 l [una::util::decimal $length]]
     }
-    set width [expr {round($total / $count * 100.0) / 100.0}]
+    set width [expr {round(double($total) / $count * 100.0) / 100.0}]
     if {$width <= 0} {
         error "a width of [una::util::decimal $total] um rounds to zero fingers of 0.01 um"
     }
