@@ -1,6 +1,7 @@
 # Kit table, read by una::kit
 # The capacitor factors are cap_wcs and cap_bcs of the kit's cornerCAP.lib.
-# No SG13G2 cell is drawn yet, so the routing allowance is the SKY130 one.
+# The routing allowance is still the SKY130 one, not yet requoted from the
+# drawn SG13G2 switch.
 # The IHP models take w and l in metres and need the kit's .spiceinit, which
 # loads the PSP OSDI modules through $PDK_ROOT and $PDK.
 namespace eval una::kits::sg13g2 {
@@ -482,7 +483,9 @@ proc kit::stagger {type w l nf x y ends} {
         set least [expr {int(ceil($metal1_area / (($mx1 - $mx0) * $unit * $unit) - 1e-9))}]
         set kept [expr {max($kept, $least - ($c0 - $m0) - ($m1 - $c1))}]
         if {$kept > $whole} {
-            error "kit::stagger: a staggered strip needs [expr {$kept * $unit}] um of contact, and a $w um finger has [expr {$whole * $unit}] um"
+            set needed [expr {double([format %.4f [expr {$kept * $unit}]])}]
+            set length [expr {double([format %.4f [expr {$whole * $unit}]])}]
+            error "kit::stagger: a staggered strip needs $needed um of contact, and a $w um finger has $length um"
         }
         if {$end eq "top"} {
             set k0 [expr {$c1 - $kept}]

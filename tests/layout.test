@@ -187,6 +187,45 @@ test layout-staggered-end "an end that is neither top nor bottom is refused" -bo
     stagger {top middle top}
 } -returnCodes error -match glob -result {Magic: kit::stagger: a strip's end is top or bottom, not "middle" (log *)}
 
+# The same on SG13G2, with the kit's generator: a 2 um finger's contact runs
+# 0.93 um either side of the centre, so a third of it is 0.62 um. Under
+# 1.19 um the third would leave less Metal1 than its minimum area of
+# 0.09 um2 on the 0.26 um strip, and the kept contact grows to 0.35 um.
+proc stagger_sg13g2 {w ends} {
+    set call [list apply {{w ends} {
+        una::kit ihp-sg13g2
+        namespace eval :: [list source [una::layout::layer sg13g2]]
+        cellname create stagger_test
+        load stagger_test
+        kit::mos nfet $w 0.13 2 0 0
+        set spans [kit::stagger nfet $w 0.13 2 0 0 $ends]
+        lmap span $spans {lmap value $span {format %.3f $value}}
+    }} $w $ends]
+    set before [una::kit::get name]
+    una::kit ihp-sg13g2
+    try {
+        lindex [una::layout::magic layout_stagger $call] 1
+    } finally {
+        una::kit $before
+    }
+}
+
+test layout-staggered-sg13g2 "an SG13G2 strip keeps a third of its contact at the end asked for" -body {
+    stagger_sg13g2 2 {top bottom top}
+} -result {{0.310 0.930} {-0.930 -0.310} {0.310 0.930}}
+
+test layout-staggered-sg13g2-area "a narrow SG13G2 strip keeps enough contact for the Metal1 minimum area" -body {
+    stagger_sg13g2 0.8 {bottom top bottom}
+} -result {{-0.330 0.020} {-0.020 0.330} {-0.330 0.020}}
+
+test layout-staggered-sg13g2-short "an SG13G2 finger too short for the kept contact is refused" -body {
+    stagger_sg13g2 0.4 {top bottom top}
+} -returnCodes error -match glob -result {Magic: kit::stagger: a staggered strip needs 0.35 um of contact, and a 0.4 um finger has 0.26 um (log *)}
+
+test layout-staggered-sg13g2-count "a list of ends that misses an SG13G2 strip is refused" -body {
+    stagger_sg13g2 2 {top bottom}
+} -returnCodes error -match glob -result {Magic: kit::stagger: 2 fingers have 3 strips, and 2 ends were given (log *)}
+
 test layout-unknown-option "an unknown option is refused" -body {
     una::layout sky130 -cell $fixtures
 } -returnCodes error -result {una::layout: unknown option "-cell": the only option is -cells}
