@@ -40,7 +40,7 @@ test: deps
 	$(UNA) fingers sky130 -into build/char
 	$(UNA) fingers ihp-sg13g2 -into build/char
 	$(MAKE) signoff KIT=sky130
-	$(UNA) signoff ihp-sg13g2
+	$(MAKE) signoff KIT=ihp-sg13g2
 
 # tcllib gives tclsh and Magic the json, tcltest and math packages
 deps:

@@ -8,10 +8,13 @@ sizing is checked in layout, after extraction and at every corner of the
 specification. The first block is a transmission-gate track-and-hold for a
 10 MHz clock and a 1 pF hold capacitor, on SKY130 and IHP SG13G2.
 
-The first cell is `tgth_switch` on SKY130, the transmission gate of the
-track-and-hold with its dummies, drawn from `design/sky130/tgth.size.tcl`.
-That sizing is the best compromise of `una::size` for the plain gate, since
-no sizing meets every row yet.
+The first cell is `tgth_switch`, the transmission gate of the
+track-and-hold with its dummies, drawn on each kit from
+`design/KIT/tgth.size.tcl`. Each sizing is the best compromise of `una::size`
+for the plain gate, since no sizing meets every row yet. On SG13G2 the cell
+is drawn with the kit's own transistor, guard ring and via generators, and
+its ron bench (`tests/cases/sg13g2/ron.sp`) sweeps the SG13G2 input range,
+0.2 V inside each rail.
 
 ## Tools
 
@@ -177,7 +180,7 @@ coarse.
 | Path | Contents |
 |---|---|
 | `lib/unagate/` | the package |
-| `kits/` | one table for each kit, and on SKY130 the small layout layer that the cells draw through |
+| `kits/` | one table for each kit, and the small layout layer that the cells draw through |
 | `benches/char/` | the characterisation deck |
 | `char/TAG/` | characterisation tables, fits and finger tables, generated |
 | `cells/` | one Magic Tcl file for each cell |
