@@ -94,6 +94,11 @@ proc tgth_switch::draw {sizing} {
         kit::rect m2 [expr {$x_in - 0.2}] [expr {$y - $reach}] \
             [expr {[lindex $main_strips end] + 0.3}] [expr {$y - 0.2}]
 
+        # Past the main device only out runs, and it carries the whole
+        # current there, so its bus takes the row's full height.
+        kit::rect m2 [expr {[lindex $main_strips end] + 0.6}] [expr {$y - $reach}] \
+            [expr {$x_out + 0.2}] [expr {$y + $reach}]
+
         set index 0
         foreach x $main_strips span [set spans_$row] {
             if {$index % 2 == 0} {

@@ -363,26 +363,29 @@ It is clean in DRC and LVS, and the ron bench on its extracted netlist gives the
      - Extracted peak Ron
    * - ``tt``
      - 362 ohm at 1.00 V
-     - 377.0 ohm at 1.00 V
+     - 373.0 ohm at 1.00 V
    * - ``ss_hot``
      - 324 ohm at 0.86 V
-     - 339.2 ohm at 0.86 V
+     - 335.2 ohm at 0.86 V
    * - ``ff_cold``
      - 207 ohm at 1.14 V
-     - 219.0 ohm at 1.14 V
+     - 215.1 ohm at 1.14 V
    * - ``ff_hot``
      - 47 ohm at 1.18 V
-     - 67.7 ohm at 1.26 V
+     - 62.9 ohm at 1.24 V
    * - ``sf``
      - 422 ohm at 1.06 V
-     - 443.9 ohm at 1.06 V
+     - 440.1 ohm at 1.06 V
    * - ``fs``
      - 304 ohm at 0.96 V
-     - 321.4 ohm at 0.96 V
+     - 317.6 ohm at 0.96 V
 
-The extracted switch adds 12 to 22 ohm at every corner, which is the resistance of the buses and strips that the finger table leaves out.
-At ``ff_hot`` that is 44 % of the predicted figure, and the miss is open as ``unagate:predict:sky130:ron_wiring``.
-Between ``in`` and ``out`` ``signoff extract`` finds 12.98 fF of wiring, against 29.9 fF on the starting sizing's standard fingers and about 11 fF in the prediction.
+The extracted switch adds 8 to 18 ohm at every corner, which is the resistance of the buses and strips that the finger table leaves out.
+At ``ff_hot`` that is 34 % of the predicted figure, and the miss is open as ``unagate:predict:sky130:ron_wiring``.
+The out bus takes the row's full height past the main devices, where it carries the whole current, and that took 4 to 5 ohm off every corner.
+Between ``in`` and ``out`` ``signoff extract`` finds 13.09 fF of wiring, against 29.9 fF on the starting sizing's standard fingers and about 11 fF in the prediction.
+It also finds 19.49 fF from ``out`` to ``phi`` and 14.95 fF to ``phib``, mostly strips beside gates, which the pedestal prediction leaves out.
+Their difference alone would move the held value by about −8 mV for 1.8 V edges into 1 pF, and it is open as ``unagate:predict:sky130:clock_wiring``.
 The bulk-switched gate and the T-switch are recorded here as the second and third attempts on both kits.
 
 The scan shows where the model is wrong, and each such case is open in ``signoff/pending`` under ``unagate:predict:*``:
