@@ -42,7 +42,7 @@ test cli-unknown-command "an unknown command exits 1" -body {
 
 test cli-netlist-no-kit "una netlist without a kit exits 1" -body {
     una netlist
-} -result {1 {} {una: usage: una netlist KIT}}
+} -result {1 {} {una: usage: una netlist KIT ?SIZING NETLIST?}}
 
 test cli-netlist-nokit "una netlist with an unknown kit exits 1" -body {
     una netlist nokit
