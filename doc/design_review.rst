@@ -399,6 +399,9 @@ The scan shows where the model is wrong, and each such case is open in ``signoff
   Runs at ``tt`` with the return 3, 5 and 10 ns before the edge, not kept in the tree, moved the worst pedestal from +9.8 mV to +5.4, +2.9 and −1.29 mV.
   Its body junctions stay under 0.3 V of forward bias in these runs (at most 211 mV on SKY130 and 150 mV on SG13G2).
 - The plain SKY130 pedestal residual has the wrong sign at most ends and reaches +15 to +23 mV at the top of the range, where −8.5 to +9.9 mV was predicted.
+  With the dummies' clocks 200 or 500 ps after the main ones (``tests/cases/sky130/scan/pedestal_dummies.sp`` at ``tt``, ``-params "delay 2e-10"``), the 0.1 V end goes from −2.92 to +0.81 mV, near the predicted +1.92 mV, but the 1.7 V end only from +18.22 to +15.06 mV, against +2.69 mV.
+  The dummies' timing is therefore not the main cause at the top of the range.
+  The split fixture drives each device at its reference width (50/100 um) from 50 ohm into 1 pF, while the 100/284 um switch shares the one source and capacitor, and that is the next suspect.
 - On SG13G2 the predicted droop is up to 55 times too small, because the dummies' well junctions, which the prediction leaves out, dominate the leakage there.
   A run without the dummies at ``tt``, not kept in the tree, gave +0.00049 mV against the predicted +0.00046 mV.
 - The plain SG13G2 pedestal has the wrong sign at most points, though every value is under 0.35 mV.
