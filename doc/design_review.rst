@@ -363,26 +363,29 @@ It is clean in DRC and LVS, and the ron bench on its extracted netlist gives the
      - Extracted peak Ron
    * - ``tt``
      - 362 ohm at 1.00 V
-     - 377.0 ohm at 1.00 V
+     - 373.0 ohm at 1.00 V
    * - ``ss_hot``
      - 324 ohm at 0.86 V
-     - 339.2 ohm at 0.86 V
+     - 335.2 ohm at 0.86 V
    * - ``ff_cold``
      - 207 ohm at 1.14 V
-     - 219.0 ohm at 1.14 V
+     - 215.1 ohm at 1.14 V
    * - ``ff_hot``
      - 47 ohm at 1.18 V
-     - 67.7 ohm at 1.26 V
+     - 62.9 ohm at 1.24 V
    * - ``sf``
      - 422 ohm at 1.06 V
-     - 443.9 ohm at 1.06 V
+     - 440.1 ohm at 1.06 V
    * - ``fs``
      - 304 ohm at 0.96 V
-     - 321.4 ohm at 0.96 V
+     - 317.6 ohm at 0.96 V
 
-The extracted switch adds 12 to 22 ohm at every corner, which is the resistance of the buses and strips that the finger table leaves out.
-At ``ff_hot`` that is 44 % of the predicted figure, and the miss is open as ``unagate:predict:sky130:ron_wiring``.
-Between ``in`` and ``out`` ``signoff extract`` finds 12.98 fF of wiring, against 29.9 fF on the starting sizing's standard fingers and about 11 fF in the prediction.
+The extracted switch adds 8 to 18 ohm at every corner, which is the resistance of the buses and strips that the finger table leaves out.
+At ``ff_hot`` that is 34 % of the predicted figure, and the miss is open as ``unagate:predict:sky130:ron_wiring``.
+The out bus takes the row's full height past the main devices, where it carries the whole current, and that took 4 to 5 ohm off every corner.
+Between ``in`` and ``out`` ``signoff extract`` finds 13.09 fF of wiring, against 29.9 fF on the starting sizing's standard fingers and about 11 fF in the prediction.
+It also finds 19.49 fF from ``out`` to ``phi`` and 14.95 fF to ``phib``, mostly strips beside gates, which the pedestal prediction leaves out.
+Their difference alone would move the held value by about −8 mV for 1.8 V edges into 1 pF, and it is open as ``unagate:predict:sky130:clock_wiring``.
 The bulk-switched gate and the T-switch are recorded here as the second and third attempts on both kits.
 
 The scan shows where the model is wrong, and each such case is open in ``signoff/pending`` under ``unagate:predict:*``:
@@ -396,6 +399,9 @@ The scan shows where the model is wrong, and each such case is open in ``signoff
   Runs at ``tt`` with the return 3, 5 and 10 ns before the edge, not kept in the tree, moved the worst pedestal from +9.8 mV to +5.4, +2.9 and −1.29 mV.
   Its body junctions stay under 0.3 V of forward bias in these runs (at most 211 mV on SKY130 and 150 mV on SG13G2).
 - The plain SKY130 pedestal residual has the wrong sign at most ends and reaches +15 to +23 mV at the top of the range, where −8.5 to +9.9 mV was predicted.
+  With the dummies' clocks 200 or 500 ps after the main ones (``tests/cases/sky130/scan/pedestal_dummies.sp`` at ``tt``, ``-params "delay 2e-10"``), the 0.1 V end goes from −2.92 to +0.81 mV, near the predicted +1.92 mV, but the 1.7 V end only from +18.22 to +15.06 mV, against +2.69 mV.
+  The dummies' timing is therefore not the main cause at the top of the range.
+  The split fixture drives each device at its reference width (50/100 um) from 50 ohm into 1 pF, while the 100/284 um switch shares the one source and capacitor, and that is the next suspect.
 - On SG13G2 the predicted droop is up to 55 times too small, because the dummies' well junctions, which the prediction leaves out, dominate the leakage there.
   A run without the dummies at ``tt``, not kept in the tree, gave +0.00049 mV against the predicted +0.00046 mV.
 - The plain SG13G2 pedestal has the wrong sign at most points, though every value is under 0.35 mV.
