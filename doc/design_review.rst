@@ -350,7 +350,35 @@ SG13G2:
 Counting the pedestal, THD, droop both ways and feedthrough at the three corners, the SKY130 plain and bulk-switched gates each miss 6 rows (9 with routing) and the T-switch 12 (15).
 On SG13G2 the plain gate misses 1 (the THD at ``ss_hot``, −56.5 dBc), the bulk-switched gate 2 and the T-switch 7, and the routing allowance adds a feedthrough miss at every corner of every topology.
 The plain gate therefore scans best on both kits and is the first attempt.
-On SG13G2 its sizing is committed in ``design/sg13g2/tgth.size.tcl`` with its netlist, and no cell is drawn yet.
+On SG13G2 its sizing (staggered fingers, L 0.35/0.13 um, W 8/12 um in 2 um fingers) is committed in ``design/sg13g2/tgth.size.tcl`` and drawn as ``tgth_switch`` with the kit's own transistor, guard ring and via generators.
+It is clean in DRC and LVS, and its extracted peak Ron is within 4 % of the prediction at every corner (``signoff run signoff/tgth_sg13g2.toml --only drc,lvs,pex,spec``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Predicted peak Ron
+     - Extracted peak Ron
+   * - ``tt``
+     - 476 ohm at 0.64 V
+     - 487.0 ohm at 0.64 V
+   * - ``ss_hot``
+     - 949 ohm at 0.56 V
+     - 960.5 ohm at 0.56 V
+   * - ``ff_cold``
+     - 243 ohm at 0.68 V
+     - 251.5 ohm at 0.72 V
+   * - ``ff_hot``
+     - 303 ohm at 0.48 V
+     - 312.2 ohm at 0.46 V
+   * - ``sf``
+     - 468 ohm at 0.60 V
+     - 477.7 ohm at 0.60 V
+   * - ``fs``
+     - 490 ohm at 0.68 V
+     - 500.2 ohm at 0.66 V
+
+Magic's SG13G2 rules give diffusion no sheet resistance, so these extracted figures leave out the diffusion beyond each staggered strip's kept contact (``unagate:char:sg13g2:finger_resistance``).
 On SKY130 the plain candidate (staggered fingers, L 0.17/0.25 um, W 100/284 um in 2 um fingers) is committed in ``design/sky130/tgth.size.tcl`` and drawn as ``tgth_switch``.
 The cell contacts each out strip of the main devices over its top third and each in strip over its bottom third, under the out and in buses, and leaves the dummies' strips whole.
 It is clean in DRC and LVS, and the ron bench on its extracted netlist gives the figures below (``signoff run signoff/tgth_sky130.toml --only drc,lvs,pex,spec``, beside ``tclsh bin/una size sky130 -topology plain -best``).

@@ -386,5 +386,20 @@ proc kit::mos {args} {
     una::kit sky130
 } -match glob -result {1 {Magic: cell pair_standard_1 has * DRC errors: *(log build/runs/fingers_sky130-*/magic.log)} {}}
 
+test fingers-shapes-lambda "a cell that Magic saves in lambda, with no magscale line, is refused" -body {
+    una::kit sky130
+    set call [list apply {{} {
+        cellname create even_box
+        load even_box
+        units internal
+        box values 0 0 200 100
+        paint ndiff
+        box values 40 0 60 100
+        paint poly
+        una::fingers::shapes
+    }}]
+    una::layout::magic fingers_lambda $call
+} -returnCodes error -match glob -result {Magic: Magic saved even_box without a magscale line, so its coordinates are not in internal units (log *)}
+
 file delete -force -- $scratch
 cleanupTests

@@ -160,13 +160,21 @@ proc una::fingers::shapes {} {
     set text [una::util::contents [file join [pwd] $name.mag]]
     set shapes {}
     set layer {}
+    set scaled 0
     foreach line [split $text \n] {
-        if {[regexp {^<< (\S+) >>$} $line -> layer]} {
+        if {[regexp {^magscale } $line]} {
+            set scaled 1
+        } elseif {[regexp {^<< (\S+) >>$} $line -> layer]} {
             continue
-        }
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x0 y0 x1 y1]} {
+        } elseif {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x0 y0 x1 y1]} {
             dict lappend shapes $layer [list $x0 $y0 $x1 $y1]
         }
+    }
+
+    # Magic leaves magscale out where every coordinate is even, and the file
+    # is then in lambda, not in the internal units read here.
+    if {!$scaled} {
+        error "Magic saved $name without a magscale line, so its coordinates are not in internal units"
     }
     foreach needed {nmos ndiff} {
         if {![dict exists $shapes $needed]} {
