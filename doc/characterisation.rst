@@ -112,7 +112,8 @@ Both SG13G2 cases are listed misses in ``signoff/pending``.
 Finger styles
 -------------
 
-``tclsh bin/una fingers KIT`` draws a pair of nMOS fingers at the kit's minimum L in each style, extracts it in Magic, and writes ``char/TAG/fingers.tsv``.
+``tclsh bin/una fingers KIT`` draws a pair of nMOS fingers at the kit's minimum L in each style, through the kit's layout layer and so exactly as the switch cell draws its main devices, extracts it in Magic, and writes ``char/TAG/fingers.tsv``.
+The strips are the contact and local interconnect up to Metal1 on SKY130 and the contact and Metal1 on SG13G2, and the switch's buses run above them in Metal2.
 The coupling below is between the source and drain strips, per um of device width.
 
 .. list-table::
@@ -135,17 +136,16 @@ The coupling below is between the source and drain strips, per um of device widt
      - 357 / 667 ohm
    * - SG13G2
      - standard
-     - 0.237 fF/um
-     - 0.292 fF/um
-     - 15.3 / 1.44 ohm
+     - 0.127 fF/um
+     - 0.145 fF/um
+     - 8.50 / 0.880 ohm
    * - SG13G2
      - staggered
      - 0.0070 fF/um
      - 0.0066 fF/um
      - 25.5 / 2.55 ohm
 
-Staggered contacts cut the coupling 13 to 16 times on SKY130 and 34 to 44 times on SG13G2.
-On SG13G2 part of that drop comes from the staggered pair having no Metal2, because a third of a short finger cannot hold the Metal2 minimum area.
+Staggered contacts cut the coupling 13 to 16 times on SKY130 and 18 to 22 times on SG13G2.
 The series resistance is the on-resistance of the pair extracted with Magic's resistance network less that of the same devices without it.
 On SKY130 that network ties the shared drain strip to its device across the strip, so most of the drain diffusion is left out and the staggered figure is a lower bound.
 On SG13G2 Magic's extraction rules give plain diffusion no resistance, so the figure holds contacts and metal only.

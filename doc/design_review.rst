@@ -77,7 +77,7 @@ The figures in this first table are the review's own, from its probe decks, and 
      - The ``feedthrough`` bench on the extracted ``tgth_switch`` during design, and the sign-off row.
        The sizing in use is still the 50/100 um starting point, which misses this row.
        ``signoff extract signoff/tgth_sky130.toml tgth_switch`` puts 29.9 fF of wiring capacitance between ``in`` and ``out`` of the drawn cell.
-       ``tclsh bin/una fingers KIT`` extracts a finger pair of each style into ``char/TAG/fingers.tsv`` (0.153 to 0.155 fF/um standard and under 0.012 fF/um staggered on SKY130, 0.237 to 0.292 and under 0.0071 fF/um on SG13G2), and ``tests/fingers.test`` holds the standard coupling to a parallel-strip estimate from the kit's Magic sidewall coefficients.
+       ``tclsh bin/una fingers KIT`` extracts a finger pair of each style into ``char/TAG/fingers.tsv`` (0.153 to 0.155 fF/um standard and under 0.012 fF/um staggered on SKY130, 0.127 to 0.145 and under 0.0071 fF/um on SG13G2), and ``tests/fingers.test`` holds the standard coupling to a parallel-strip estimate from the kit's Magic sidewall coefficients.
        Open as ``tgth_sky130:spec:feedthrough``.
    * - R8, proof tolerance on a cancelled residual
      - With dummies the pedestal residual is about 1.5 mV and moves about 1 mV for each 1 % of error in the charge split, while the split itself moves 3 % between corners.
@@ -122,7 +122,7 @@ Before the block is laid out, the best candidate of each topology on each kit is
 ``tclsh tests/cases/scan/run.tcl`` makes the cells from the sizings in ``tests/cases/scan/TOPOLOGY/TAG/tgth.size.tcl`` (each written by ``tclsh bin/una size KIT -topology TOPOLOGY -best -into tests/cases/scan/TOPOLOGY``) and runs the decks in ``tests/cases/TAG/scan/`` at ``tt``, ``ss_hot`` and ``ff_cold``.
 The decks use the testbench's 50 ohm source, ideal 100 ps clock edges, an ideal 1 pF hold capacitor and the finger coupling of ``char/TAG/fingers.tsv`` as capacitors, and they print the pedestal on the 0.1 V grid, the THD of 64 held samples, the droop both ways and the feedthrough at three input levels.
 The feedthrough is also run with the kit table's 6.9 fF routing allowance from ``in`` to ``out``.
-One run of all 72 decks took 218 s on eight cores, and a second run gave the same figures to the last digit.
+One run of all 72 decks took 271 s with six workers. An earlier run, before the finger tables were drawn through the switch cell's layout layer, gave the same figures to the last digit when it was repeated.
 The bulk-switched gate ties its bodies to ``in`` 10 ns after the track edge and returns them to the rails 1 ns before the hold edge.
 The T-switch opens both of its gates on the same edge, and its clamp holds the middle node at ``vss``.
 
@@ -149,7 +149,7 @@ The T-switch opens both of its gates on the same edge, and its clamp holds the m
      - staggered fingers of 2 um, L 0.35/0.18 um, W 4/6 um, dummies 0.53/0.54
    * - SG13G2
      - tswitch
-     - standard fingers of 10 um, L 0.35/0.13 um, W 10/20 um, dummies 0.38/0.18
+     - standard fingers of 10 um, L 0.35/0.13 um, W 10/20 um, dummies 0.46/0.36
 
 Each cell below gives the simulated figure and then the prediction of ``una::predict``.
 The schematic feedthrough is set against a prediction without the routing allowance, and the routed one against the prediction as ``una::size`` makes it.
@@ -176,7 +176,7 @@ SKY130:
      - -46.5 / -47.7
      - +0.0190 / +0.0118
      - -0.0049 / -0.0036
-     - -51.8 / -47.9 at 0.90
+     - -51.7 / -47.8 at 0.90
      - -43.2 / -39.3 at 0.90
    * - plain
      - ss_hot
@@ -194,8 +194,8 @@ SKY130:
      - -46.3 / -45.3
      - +0.0213 / +0.0148
      - -0.0056 / -0.0045
-     - -51.8 / -46.9 at 0.99
-     - -43.2 / -38.3 at 0.99
+     - -51.7 / -46.8 at 0.99
+     - -43.1 / -38.3 at 0.99
    * - bulk
      - tt
      - +10.17 at 1.00 / -0.96 at 0.30
@@ -221,7 +221,7 @@ SKY130:
      - -48.2 / -63.0
      - +0.0019 / +0.0010
      - -0.0007 / -0.0004
-     - -64.1 / -62.3 at 0.99
+     - -64.1 / -62.2 at 0.99
      - -43.3 / -41.5 at 0.99
    * - tswitch
      - tt
@@ -321,31 +321,31 @@ SG13G2:
      - -43.5 / -42.3 at 1.12
    * - tswitch
      - tt
-     - -3.36 at 0.20 / -0.46 at 1.00
-     - -3.36, +3.36 / +0.14, -0.46
-     - -56.5 / -61.9
-     - -0.0887 / +0.0008
-     - -0.2218 / -0.0004
-     - -131.4 / -131.9 at 0.20
-     - -43.8 / -126.8 at 0.20
+     - -3.60 at 0.20 / -0.39 at 1.00
+     - -3.60, +3.60 / -0.04, -0.39
+     - -55.8 / -62.7
+     - -0.0859 / +0.0008
+     - -0.2222 / -0.0004
+     - -143.0 / -144.0 at 0.20
+     - -43.8 / -135.7 at 0.20
    * - tswitch
      - ss_hot
-     - -1.54 at 0.20 / -0.94 at 0.88
-     - -1.54, +1.07 / +0.52, -0.94
-     - -53.1 / -55.0
-     - -1.1735 / +0.0867
-     - -2.5207 / +0.0096
-     - -118.9 / -127.4 at 0.20
-     - -43.8 / -122.3 at 0.20
+     - -1.83 at 0.20 / -0.64 at 0.88
+     - -1.83, +1.54 / +0.33, -0.64
+     - -52.8 / -55.0
+     - -1.1375 / +0.0867
+     - -2.5009 / +0.0096
+     - -125.3 / -139.5 at 0.20
+     - -43.8 / -131.2 at 0.20
    * - tswitch
      - ff_cold
-     - -7.03 at 0.20 / -0.84 at 0.40
-     - -7.03, +5.51 / -0.48, +0.44
-     - -56.2 / -62.3
-     - +0.0379 / +0.0017
-     - -0.0347 / -0.0007
-     - -134.6 / -134.1 at 0.20
-     - -43.8 / -129.1 at 0.20
+     - -7.13 at 0.20 / -0.77 at 0.40
+     - -7.13, +5.38 / -0.48, +0.11
+     - -55.4 / -65.7
+     - +0.0479 / +0.0017
+     - -0.0396 / -0.0007
+     - -146.7 / -146.2 at 0.20
+     - -43.8 / -138.0 at 0.20
 
 Counting the pedestal, THD, droop both ways and feedthrough at the three corners, the SKY130 plain and bulk-switched gates each miss 6 rows (9 with routing) and the T-switch 12 (15).
 On SG13G2 the plain gate misses 1 (the THD at ``ss_hot``, −56.5 dBc), the bulk-switched gate 2 and the T-switch 7, and the routing allowance adds a feedthrough miss at every corner of every topology.
@@ -418,10 +418,10 @@ The bulk-switched gate and the T-switch are recorded here as the second and thir
 
 The scan shows where the model is wrong, and each such case is open in ``signoff/pending`` under ``unagate:predict:*``:
 
-- The T-switch leaves 90 to 153 mV on SKY130 and up to 7 mV on SG13G2, against the predicted 8 to 30 mV and 0.9 mV.
+- The T-switch leaves 90 to 153 mV on SKY130 and up to 7.1 mV on SG13G2, against the predicted 8 to 30 mV and 0.8 mV.
   Its in-side gate has no dummies and opens together with the out-side gate, so its charge reaches ``out`` through a gate that is still partly on.
   The prediction assumes the out-side gate opens first, then the in-side gate and the clamp, and no clock generator makes those phases yet.
-  A run in that order at ``tt``, not kept in the tree, left −10.5 and +4.4 mV at the ends on SKY130 and 1.0 mV on SG13G2.
+  A run in that order at ``tt``, not kept in the tree, left −10.5 and +4.4 mV at the ends on SKY130 and 1.0 mV on SG13G2, the latter with the earlier SG13G2 candidate's dummies of 0.38/0.18.
   The clamp also makes the out-side nMOS leak with the middle node at 0 V, which the droop prediction leaves out, and the prediction puts the routing allowance on the path from ``in`` to the middle node rather than from ``in`` to ``out``.
 - The bulk-switched gate's body return 1 ns before the hold edge is too late on SKY130 and leaves about 10 mV, for which the model has no term, so its THD reads −45 to −48 dBc against a predicted −62 to −64 dBc.
   Runs at ``tt`` with the return 3, 5 and 10 ns before the edge, not kept in the tree, moved the worst pedestal from +9.8 mV to +5.4, +2.9 and −1.29 mV.

@@ -12,7 +12,7 @@ file mkdir $scratch
 # image lies on that plane
 set planes {
     sky130 {locali {locali ndiffc viali} metal1 {metal1 viali}}
-    ihp-sg13g2 {metal1 {metal1 ndiffc via1} metal2 {metal2 via1}}
+    ihp-sg13g2 {metal1 {metal1 ndiffc}}
 }
 
 # Each kit's table is built once, with Magic's run folder kept for its cells.

@@ -99,7 +99,7 @@ $control.endc
             error "Magic's resistor network lowers the on-resistance of [dict get $row name] from $plain to $rc ohm"
         }
         set style [dict get $row style]
-        set stack [dict get $fingers::layers $tag [expr {$style eq "standard" ? "strips" : "staggered"}]]
+        set stack [dict get $fingers::layers $tag strips]
         append text [join [list $kit $style [una::util::decimal $length] [una::util::decimal $width] 2 \
             [format %.4g $femto] [format %.4g [expr {$femto / (2 * $width)}]] \
             [format %.4g $added] [dict get $fingers::layers $tag resistance] [format %.4g $plain] [format %.2f [dict get $row share]] \

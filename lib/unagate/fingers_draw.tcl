@@ -2,31 +2,28 @@
 
 namespace eval una::fingers {
     # Magic layers of each kit's source and drain strips from the diffusion
-    # contact up, and the part of them that a staggered strip keeps. Areas are
-    # minimum areas in um^2, other sizes in um. A staggered SG13G2 strip drops
-    # Via1 and Metal2, since a third of a short finger holds no Metal2 of the
-    # minimum area.
+    # contact up, as the kit's layout layer draws them for the switch, and
+    # the body tap beside the pair.
     #
     # Resistance names what Magic's resistor network holds, as found by
     # reading it. On SKY130 it runs from the middle of each source contact
     # through the diffusion to the middle of the gate edge, but the drain
     # diffusion between the two gates is reduced across its width and adds
     # almost nothing. The SG13G2 tech gives diffusion no resistance at all.
+    #
+    # SG13G2 fingers have a gate pad at each end, so the straps join the two
+    # gates, which are then labelled once.
     variable layers {
         sky130 {
             contact ndiffc
             strips {ndiffc locali viali metal1}
-            staggered {ndiffc locali viali metal1}
-            areas {locali 0.0561 metal1 0.083}
             tap {contact psc size {0.17 0.51} diffusion psd reach 0.12 metal locali cover {0 0.08}}
             gates separate
             resistance contacts+strips+source_diffusion
         }
         sg13g2 {
             contact ndiffc
-            strips {ndiffc metal1 via1 metal2}
-            staggered {ndiffc metal1}
-            areas {metal1 0.09}
+            strips {ndiffc metal1}
             tap {contact psc size {0.16 0.5} diffusion psd reach 0.07 metal metal1 cover {0.05 0.05}}
             gates joined
             resistance contacts+strips
@@ -35,9 +32,6 @@ namespace eval una::fingers {
 
     # from the device's diffusion to the body tap
     variable tap_gap 1.0
-
-    # share of the contact length that a staggered strip keeps
-    variable share [expr {1.0 / 3.0}]
 }
 
 # Draws, checks and extracts one pair of fingers for each style and width in
@@ -76,27 +70,38 @@ proc una::fingers::cell_name {style width} {
     return pair_${style}_[string map {. p} [una::util::decimal $width]]
 }
 
-# The pair: device, strips of the style, body tap and labels. Returns the
-# share of each strip's length that is contacted.
+# The pair: a two-finger nMOS with its gate straps, drawn and staggered by
+# the kit's layout layer as the switch draws its main devices, then labels
+# and the body tap. Returns the share of each strip's length that is
+# contacted.
 proc una::fingers::pair {tag style width length} {
     variable layers
     set kit [dict get $layers $tag]
-    device_$tag $width $length
+    if {$style ni {standard staggered}} {
+        error "unknown finger style \"$style\""
+    }
+    if {[info commands ::kit::mos] eq ""} {
+        namespace eval :: [list source [una::layout::layer $tag]]
+    }
+    kit::mos nfet $width $length 2 0 0
+    foreach side {bottom top} {
+        kit::strap nfet $width $length 2 0 0 $side
+    }
     units internal
 
-    set shapes [shapes]
-    set columns [columns $kit $shapes]
+    set contact [dict get $kit contact]
+    set columns [columns $kit [shapes]]
     if {[llength $columns] != 3} {
         error "the generator drew [llength $columns] source and drain strips for two fingers, not 3"
     }
-    set contact [dict get $kit contact]
     lassign [dict get [lindex $columns 0] $contact] - c0 - c1
     set whole [expr {$c1 - $c0}]
     if {$style eq "staggered"} {
-        set columns [stagger $kit $columns]
-    } elseif {$style ne "standard"} {
-        error "unknown finger style \"$style\""
+        kit::stagger nfet $width $length 2 0 0 {top bottom top}
+        units internal
+        set columns [columns $kit [shapes]]
     }
+    set shapes [shapes]
     lassign [dict get [lindex $columns 0] $contact] - c0 - c1
     set share [expr {double($c1 - $c0) / $whole}]
 
@@ -130,26 +135,6 @@ proc una::fingers::pair {tag style width length} {
 
     tap [dict get $kit tap] [lindex [bounds [dict get $shapes ndiff]] 0] [incr index]
     return $share
-}
-
-# Two-finger nMOS centred on the origin, as the switch draws it
-proc una::fingers::device_sky130 {width length} {
-    if {[info commands ::kit::mos] eq ""} {
-        namespace eval :: [list source [una::layout::layer sky130]]
-    }
-    kit::mos nfet $width $length 2 0 0
-    foreach side {bottom top} {
-        kit::strap nfet $width $length 2 0 0 $side
-    }
-}
-
-# The generator's own fingers. Its gates are joined over their pads, because
-# unjoined pads of two neighbouring fingers are closer than the Metal1 spacing.
-proc una::fingers::device_sg13g2 {width length} {
-    box values 0 0 0 0
-    set parameters [dict merge [sg13g2::sg13_lv_nmos_defaults] \
-        [dict create w $width l $length nf 2 guard 0 doports 0 conn_gates 1]]
-    sg13g2::sg13_lv_nmos_draw $parameters
 }
 
 # Rectangles of the edit cell by layer, in internal units, read back from
@@ -237,67 +222,6 @@ proc una::fingers::columns {kit shapes} {
         lappend columns $column
     }
     return $columns
-}
-
-# Staggered strips: each keeps the lower part of its stack over one end only,
-# sources at the top and the drain at the bottom, each layer extending past
-# the kept contact as far as it did past the whole one.
-proc una::fingers::stagger {kit columns} {
-    set contact [dict get $kit contact]
-    set result {}
-    set index 0
-    foreach column $columns {
-        lassign [dict get $column $contact] - c0 - c1
-        set kept [kept $kit $column]
-
-        # whole stack away, diffusion back under the old contact
-        foreach layer [lreverse [dict get $column layers]] {
-            box values {*}[dict get $column $layer]
-            erase $layer
-        }
-        box values {*}[dict get $column $contact]
-        paint ndiff
-
-        if {$index % 2 == 0} {
-            set k0 [expr {$c1 - $kept}]
-            set k1 $c1
-        } else {
-            set k0 $c0
-            set k1 [expr {$c0 + $kept}]
-        }
-        set trimmed [dict create layers {}]
-        foreach layer [dict get $kit staggered] {
-            lassign [dict get $column $layer] x0 y0 x1 y1
-            set rectangle [list $x0 [expr {$k0 - ($c0 - $y0)}] $x1 [expr {$k1 + ($y1 - $c1)}]]
-            box values {*}$rectangle
-            paint $layer
-            dict set trimmed $layer $rectangle
-            dict lappend trimmed layers $layer
-        }
-        lappend result $trimmed
-        incr index
-    }
-    return $result
-}
-
-# Contact length that a staggered strip keeps: its share of the whole, or
-# more where a layer would fall under its minimum area
-proc una::fingers::kept {kit column} {
-    variable share
-    set contact [dict get $kit contact]
-    lassign [dict get $column $contact] - c0 - c1
-    set whole [expr {$c1 - $c0}]
-    set kept [expr {round($whole * $share)}]
-    set unit [magic::i2u 1]
-    dict for {layer area} [dict get $kit areas] {
-        lassign [dict get $column $layer] x0 y0 x1 y1
-        set least [expr {int(ceil($area / (($x1 - $x0) * $unit * $unit) - 1e-9))}]
-        set kept [expr {max($kept, $least - ($c0 - $y0) - ($y1 - $c1))}]
-    }
-    if {$kept > $whole} {
-        error "a staggered strip would need [magic::i2u $kept] um of contact, and the strip has [magic::i2u $whole] um"
-    }
-    return $kept
 }
 
 # Substrate tap to the left of the device, labelled body

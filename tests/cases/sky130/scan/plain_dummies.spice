@@ -304,5 +304,5 @@ XMPD75 out phid out vdd sky130_fd_pr__pfet_01v8 w=1.99 l=0.25
 XMPD76 out phid out vdd sky130_fd_pr__pfet_01v8 w=1.99 l=0.25
 XMPD77 out phid out vdd sky130_fd_pr__pfet_01v8 w=1.99 l=0.25
 * finger coupling
-CFINGERS in out 4.0512f
+CFINGERS in out 4.0781f
 .ends tgth_switch

@@ -9,7 +9,7 @@ set sizing {
     wn 10
     wp 20
     finger 10
-    kdn 0.38
-    kdp 0.18
+    kdn 0.46
+    kdp 0.36
     driver 2
 }

@@ -120,7 +120,8 @@ named too. CI rebuilds the short grid under `build/char`, and sign-off's
 `[[rebuilt]]` holds it to the committed tables.
 
 `una::fingers` draws a pair of nMOS fingers of each style in Magic at the
-kit's minimum L and every finger width, and writes `char/TAG/fingers.tsv`.
+kit's minimum L and every finger width, through the same layout layer as the
+switch cell, and writes `char/TAG/fingers.tsv`.
 The `standard` style is the generator's own finger. In the `staggered` style
 the source strips are contacted over the top third of the finger only and the
 drain strip over the bottom third, so the source and drain metal hardly face
