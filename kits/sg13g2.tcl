@@ -43,6 +43,8 @@ namespace eval una::kits::sg13g2 {
 
 # Layout layer
 
+source [file join [file dirname [file normalize [info script]]] layout.tcl]
+
 namespace eval kit {
     # the kit's generator and layers for each device type that a cell names
     variable types {
@@ -59,16 +61,6 @@ namespace eval kit {
     variable probes {}
     variable devices {}
     variable count 0
-}
-
-proc kit::um {value} {
-    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc kit::rect {layer x0 y0 x1 y1 {action paint}} {
-    box values [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] \
-        [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
-    $action $layer
 }
 
 # The generator draws every finger with a gate pad at each end and no vias
@@ -336,17 +328,6 @@ proc kit::device {type w l nf x y} {
     return $geometry
 }
 
-# x centres of the source and drain strips of a device centred at x
-proc kit::strips {l nf x} {
-    set pitch [pitch $l]
-    set first [expr {$x - $nf * $pitch / 2.0}]
-    set centres {}
-    for {set index 0} {$index <= $nf} {incr index} {
-        lappend centres [expr {$first + $index * $pitch}]
-    }
-    return $centres
-}
-
 # x centres of the gates
 proc kit::gates {l nf x} {
     set first [expr {[lindex [strips $l $nf $x] 0] + [dict get [probe $l] gate]}]
@@ -438,13 +419,7 @@ proc kit::stack23 {x y} {
     via 2 $x $y
 }
 
-# metal1 to metal4, and metal3 to metal4, on a metal3 pad of the minimum
-# area (M3.d)
-proc kit::stack14 {x y} {
-    stack13 $x $y
-    stack34 $x $y
-}
-
+# metal3 to metal4 on a metal3 pad of the minimum area (M3.d)
 proc kit::stack34 {x y} {
     rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     via 3 $x $y
@@ -533,9 +508,3 @@ proc kit::ring {kind x0 y0 x1 y1} {
     property FIXED_BBOX {}
 }
 
-# Port label on metal; the index sets the port order
-proc kit::pin {name index layer x y} {
-    box values [um [expr {$x - 0.05}]] [um [expr {$y - 0.05}]] [um [expr {$x + 0.05}]] [um [expr {$y + 0.05}]]
-    label $name center $layer
-    port make $index
-}

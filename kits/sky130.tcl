@@ -45,6 +45,8 @@ namespace eval una::kits::sky130 {
 
 # Layout layer
 
+source [file join [file dirname [file normalize [info script]]] layout.tcl]
+
 namespace eval kit {
     # gate pad rows above the strip ends, from the generator
     variable pad {nfet {0.16 0.39} pfet {0.205 0.435}}
@@ -57,16 +59,6 @@ namespace eval kit {
         inset 0.06 contact_width 0.17 li_reach 0.08 m1_width 0.23 m1_reach 0.06
         li_area 0.0561 m1_area 0.083
     }
-}
-
-proc kit::um {value} {
-    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc kit::rect {layer x0 y0 x1 y1 {action paint}} {
-    box values [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] \
-        [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
-    $action $layer
 }
 
 # Finger pitch of the generator, as read back from its devices at every L of
@@ -106,17 +98,6 @@ proc kit::mos {type w l nf x y} {
     set instance [getcell $name]
     flatten -doinplace $instance
     select clear
-}
-
-# x centres of the source and drain strips of a device centred at x
-proc kit::strips {l nf x} {
-    set pitch [pitch $l]
-    set first [expr {$x - $nf * $pitch / 2.0}]
-    set centres {}
-    for {set index 0} {$index <= $nf} {incr index} {
-        lappend centres [expr {$first + $index * $pitch}]
-    }
-    return $centres
 }
 
 # x centres of the gates, even fingers have their pads at the bottom
@@ -229,12 +210,6 @@ proc kit::stack23 {x y} {
     rect m3contact [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
-# metal1 to metal4, and metal3 to metal4
-proc kit::stack14 {x y} {
-    stack13 $x $y
-    stack34 $x $y
-}
-
 proc kit::stack34 {x y} {
     rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
@@ -260,9 +235,3 @@ proc kit::ring {kind x0 y0 x1 y1} {
     property FIXED_BBOX {}
 }
 
-# Port label on metal; the index sets the port order
-proc kit::pin {name index layer x y} {
-    box values [um [expr {$x - 0.05}]] [um [expr {$y - 0.05}]] [um [expr {$x + 0.05}]] [um [expr {$y + 0.05}]]
-    label $name center $layer
-    port make $index
-}

@@ -224,6 +224,7 @@ proc scratch_project {name planted} {
     }
     set text [una::util::contents [file join $::realRoot kits sky130.tcl]]
     una::util::write [file join $root kits sky130.tcl] "$text\n$planted\n"
+    file copy [file join $::realRoot kits layout.tcl] [file join $root kits]
     return $root
 }
 

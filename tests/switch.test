@@ -17,7 +17,7 @@ proc draw {changes} {
     foreach file [glob -directory [file join $::realRoot signoff] *.limits.toml] {
         file copy $file [file join $::scratch signoff]
     }
-    foreach file {kits/sky130.tcl kits/sg13g2.tcl cells/tgth_switch.tcl} {
+    foreach file {kits/sky130.tcl kits/sg13g2.tcl kits/layout.tcl cells/tgth_switch.tcl} {
         file copy [file join $::realRoot $file] [file join $::scratch $file]
     }
     set sizing {kit sky130 topology plain ln 0.17 lp 0.17 wn 50 wp 100 finger 5 kdn 0.45 kdp 0.45}

@@ -181,7 +181,7 @@ coarse.
 | Path | Contents |
 |---|---|
 | `lib/unagate/` | the package |
-| `kits/` | one table for each kit, and the small layout layer that the cells draw through |
+| `kits/` | one table for each kit, and the small layout layer that the cells draw through, with the procedures both layers share in `kits/layout.tcl` |
 | `benches/char/` | the characterisation deck |
 | `char/TAG/` | characterisation tables, fits and finger tables, generated |
 | `cells/` | one Magic Tcl file for each cell |
