@@ -75,8 +75,8 @@ The figures in this first table are the review's own, from its probe decks, and 
      - Peak Ron times off capacitance is the switch's figure of merit, at most 1.9 fs on SKY130 and 4.7 fs on SG13G2.
        ``una::char`` extracts a finger pair of each finger style for its coupling and series resistance, feedthrough becomes a predicted row, and the sizing also ranks low-coupling fingers and the T-switch (with its clamp step counted in the pedestal).
      - The ``feedthrough`` bench on the extracted ``tgth_switch`` during design, and the sign-off row.
-       The sizing in use is still the 50/100 um starting point, which misses this row.
-       ``signoff extract signoff/tgth_sky130.toml tgth_switch`` puts 29.9 fF of wiring capacitance between ``in`` and ``out`` of the drawn cell.
+       Both committed compromises are drawn with staggered fingers.
+       ``signoff extract signoff/tgth_sky130.toml tgth_switch`` puts 13.09 fF of wiring capacitance between ``in`` and ``out`` of the SKY130 cell, where the 50/100 um starting point with standard fingers had 29.9 fF, and ``signoff extract signoff/tgth_sg13g2.toml tgth_switch`` puts 1.20 fF on SG13G2.
        ``tclsh bin/una fingers KIT`` extracts a finger pair of each style into ``char/TAG/fingers.tsv`` (0.153 to 0.155 fF/um standard and under 0.012 fF/um staggered on SKY130, 0.127 to 0.145 and under 0.0071 fF/um on SG13G2), and ``tests/fingers.test`` holds the standard coupling to a parallel-strip estimate from the kit's Magic sidewall coefficients.
        Open as ``tgth_sky130:spec:feedthrough``.
    * - R8, proof tolerance on a cancelled residual
