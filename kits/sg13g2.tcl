@@ -1,5 +1,7 @@
 # Kit table, read by una::kit
 # The capacitor factors are cap_wcs and cap_bcs of the kit's cornerCAP.lib.
+# The MIM device of the benches follows capacitors_mod.lib, with 1.5 fF/um2
+# of area and 0.04 fF/um of perimeter.
 # The routing allowance is still the SKY130 one, not yet requoted from the
 # drawn SG13G2 switch.
 # The IHP models take w and l in metres and need the kit's .spiceinit, which
@@ -33,6 +35,20 @@ namespace eval una::kits::sg13g2 {
         reference {nmos 12 pmos 12}
         hold 1e-12
         capacitor {nominal 1.0 wcs 1.1 bcs 0.9}
+        mim {model cap_cmim area 1.5 growth 0 sidewall 0.04}
+        passives {
+            res {
+                nominal {lib ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ}
+                wcs {lib ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_wcs}
+                bcs {lib ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_bcs}
+            }
+            cap {
+                nominal {lib ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ}
+                wcs {lib ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_wcs}
+                bcs {lib ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_bcs}
+            }
+        }
+        testbench {source 50 clock 10e6 edge 100e-12}
         routing 6.9
         points 33
         lmin 0.13

@@ -1,11 +1,14 @@
 # Kit table, read by una::kit
 # The capacitor factors are the MIM corners of the kit's models (2.0 fF/um2,
-# +0.23 and -0.22 fF/um2 in parameters_cap_high and _low). The routing
-# allowance is the in-to-out capacitance that signoff extract found on the
-# first drawn tgth_switch (29.9 fF) less the 23 fF of its source and drain
-# strips (0.153 fF/um over 150 um), in fF. The kit's models take no drain
-# and source areas of their own, so each finger is given half of a shared
-# strip (strip um wide) on either side.
+# +0.23 and -0.22 fF/um2 in parameters_cap_high and _low). The benches' MIM
+# device follows models_capacitors.spice, which grows each side by 0.15 um
+# at nominal and has no sidewall term. A passive corner loads the kit's
+# parameter files after the process section, whose nominal values they
+# replace. The routing allowance is the in-to-out capacitance that signoff
+# extract found on the first drawn tgth_switch (29.9 fF) less the 23 fF of
+# its source and drain strips (0.153 fF/um over 150 um), in fF. The kit's
+# models take no drain and source areas of their own, so each finger is
+# given half of a shared strip (strip um wide) on either side.
 namespace eval una::kits::sky130 {
     variable table {
         name sky130
@@ -35,6 +38,20 @@ namespace eval una::kits::sky130 {
         reference {nmos 50 pmos 100}
         hold 1e-12
         capacitor {nominal 1.0 high 1.115 low 0.89}
+        mim {model sky130_fd_pr__cap_mim_m3_1 area 2.0 growth 0.15 sidewall 0}
+        passives {
+            res {
+                nominal {}
+                high {include sky130A/libs.tech/combined/continuous/parameters_res_high.spice}
+                low {include sky130A/libs.tech/combined/continuous/parameters_res_low.spice}
+            }
+            cap {
+                nominal {}
+                high {include sky130A/libs.tech/combined/continuous/parameters_cap_high.spice}
+                low {include sky130A/libs.tech/combined/continuous/parameters_cap_low.spice}
+            }
+        }
+        testbench {source 50 clock 10e6 edge 100e-12}
         routing 6.9
         points 33
         lmin 0.15

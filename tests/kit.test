@@ -103,5 +103,50 @@ test kit-limits-garbled "a garbled limits file is refused" -body {
     una::kit::read_corners sky130 [limits_copy sky130 {[[corner]]} {[[corner}] [una::kit::get sections]
 } -returnCodes error -match glob -result {cannot read TOML file*}
 
+# passives, hold capacitor and testbench entries
+test kit-passives-corners "every corner's resistor and capacitor corner has its model lines" -body {
+    una::kit ihp-sg13g2
+    set missing {}
+    foreach corner [una::kit::corners] {
+        foreach kind {res cap} {
+            set name [dict get [una::kit::corner $corner] $kind]
+            if {[llength [dict get [una::kit::get passives] $kind $name]] != 3} {
+                lappend missing $corner $kind
+            }
+        }
+    }
+    set missing
+} -result {}
+
+test kit-passives-missing-file "a passive corner whose file is not under PDK_ROOT is refused" -body {
+    una::kit::passives sky130 $env(PDK_ROOT) {res {nominal {}} cap {nominal {} high {include sky130A/nofile.spice}}}
+} -returnCodes error -match glob -result {kit sky130 passives cap high: file "*/sky130A/nofile.spice" does not exist*}
+
+test kit-passives-garbled "a passive corner that is neither include nor lib is refused" -body {
+    una::kit::passives sky130 $env(PDK_ROOT) {res {nominal {}} cap {nominal {source a b c}}}
+} -returnCodes error -result {kit sky130 passives cap nominal: "source a b c" is neither include FILE nor lib FILE SECTION}
+
+test kit-passives-unknown-corner "a corner whose capacitor corner the passives lack is refused" -setup {
+    file copy -force [una::util::path kits] [file join $scratch kits]
+    file mkdir [file join $scratch signoff]
+    limits_copy sky130 {cap = "high"} {cap = "hot"}
+    file rename -force [file join $scratch tgth_sky130.limits.toml] [file join $scratch signoff tgth_sky130.limits.toml]
+    set saved $una::root
+    set una::root $scratch
+} -body {
+    una::kit sky130
+} -cleanup {
+    set una::root $saved
+    una::kit sky130
+} -returnCodes error -result {kit sky130: corner ss_hot has cap "hot", which the kit's passives do not give}
+
+test kit-mim-area "a hold capacitor device without area is refused" -body {
+    una::kit::mim sky130 {model cap area 0 growth 0 sidewall 0}
+} -returnCodes error -result {kit sky130 mim area: 0 is out of range}
+
+test kit-testbench-edge "a clock edge longer than half the period is refused" -body {
+    una::kit::testbench sky130 {source 50 clock 10e6 edge 60e-9}
+} -returnCodes error -result {kit sky130 testbench edge: 6e-08 s does not fit in half a clock period}
+
 file delete -force -- $scratch
 cleanupTests

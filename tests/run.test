@@ -101,14 +101,21 @@ test run-sky130-figures "supply, parameter and temperature reach the deck at ss_
 } -result {}
 
 test run-sky130-header "the header follows the title line, and the deck's own .param is edited in place" -body {
-    lines figures.sp 7
+    lines figures.sp 9
 } -result [list \
     {run fixture: the supply, a parameter, the temperature and the cells show in the figures} \
     .param\ vdd=1.62 .temp\ 125 \
     ".lib \"$env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice\" ss" \
+    ".include \"$env(PDK_ROOT)/sky130A/libs.tech/combined/continuous/parameters_res_high.spice\"" \
+    ".include \"$env(PDK_ROOT)/sky130A/libs.tech/combined/continuous/parameters_cap_high.spice\"" \
     ".include \"$cells\"" \
     .param\ load=0.002 \
     {vsupply vdd 0 {vdd}}]
+
+test run-sky130-header-nominal "a corner with nominal passives adds no parameter file" -body {
+    fixture figures -corner sf -params {load 2e-3}
+    lsearch -all -inline -glob [lines figures.sp 8] *parameters_*
+} -result {}
 
 test run-sky130-spiceinit "the run folder has one thread and a fixed seed" -body {
     una::util::contents [file join $una::run::last .spiceinit]
@@ -248,9 +255,21 @@ test run-unknown-corner "an unknown corner is refused" -body {
     fixture figures -corner ss_cold
 } -returnCodes error -match glob -result {unknown corner "ss_cold" for kit ihp-sg13g2*}
 
-test run-corner-unknown-key "a corner with a key other than process, vdd and temp is refused" -body {
-    fixture figures -corner {process ss vdd 1.3 temp -40 res high}
-} -returnCodes error -result {corner "process ss vdd 1.3 temp -40 res high": unknown key "res": a corner has process, vdd and temp}
+test run-corner-unknown-key "a corner with a key other than process, vdd, temp, res and cap is refused" -body {
+    fixture figures -corner {process ss vdd 1.3 temp -40 seed 3}
+} -returnCodes error -result {corner "process ss vdd 1.3 temp -40 seed 3": unknown key "seed": a corner has process, vdd and temp, and may have res and cap}
+
+test run-corner-unknown-passive "a capacitor corner that the kit does not have is refused" -body {
+    fixture figures -corner {process ss vdd 1.3 temp -40 cap high}
+} -returnCodes error -result {corner "process ss vdd 1.3 temp -40 cap high": kit ihp-sg13g2 has no cap corner "high": known are nominal, wcs, bcs}
+
+test run-corner-passives "a crossing of slow devices and high capacitance loads the kit's wcs capacitor section" -body {
+    fixture figures -corner {process ss vdd 1.08 temp -40 cap wcs} -params {load 1e-3}
+    lsearch -all -inline -glob [lines figures.sp 8] *corner*.lib*
+} -result [list \
+    ".lib \"$env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib\" mos_ss" \
+    ".lib \"$env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib\" res_typ" \
+    ".lib \"$env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib\" cap_wcs"]
 
 test run-corner-no-temp "a corner without a temperature is refused" -body {
     fixture figures -corner {process ss vdd 1.3}

@@ -55,6 +55,9 @@ proc una::kit {args} {
         dict set kit strip [una::util::number [dict get $table strip] "kit $name strip"]
     }
     dict set kit hold [una::util::number [dict get $table hold] "kit $name hold"]
+    dict set kit mim [kit::mim $name [dict get $table mim]]
+    dict set kit testbench [kit::testbench $name [dict get $table testbench]]
+    dict set kit passives [kit::passives $name $pdk [dict get $table passives]]
     dict set kit routing [una::util::number [dict get $table routing] "kit $name routing"]
     set factors {}
     dict for {corner factor} [dict get $table capacitor] {
@@ -88,6 +91,13 @@ proc una::kit {args} {
     set limits signoff/tgth_$tag.limits.toml
     dict set kit limits $limits
     dict set kit corners [kit::read_corners $name [una::util::path $limits] [dict get $table sections]]
+    dict for {corner values} [dict get $kit corners] {
+        foreach kind {res cap} {
+            if {![dict exists $kit passives $kind [dict get $values $kind]]} {
+                error "kit $name: corner $corner has $kind \"[dict get $values $kind]\", which the kit's passives do not give"
+            }
+        }
+    }
 
 
     # Crossings, the corners that the range allows and sign-off leaves out
@@ -143,13 +153,88 @@ proc una::kit::table {tag} {
     }
     foreach key {name tag devices nmos pmos units model sections spiceinit
             environment magicrc lengths fingers short reference hold capacitor routing points
-            crossings fingerparam strip
+            crossings fingerparam strip mim passives testbench
             lmin vdd margin} {
         if {![dict exists $table $key]} {
             error "kit table \"[una::util::relative $path]\" has no \"$key\""
         }
     }
     return $table
+}
+
+# The hold capacitor's device: model name, area and sidewall capacitance in
+# fF/um2 and fF/um, and the growth of each side in um
+proc una::kit::mim {kit table} {
+    set where "kit $kit mim"
+    set mim {}
+    foreach key {model area growth sidewall} {
+        if {![dict exists $table $key]} {
+            error "$where has no $key"
+        }
+    }
+    set model [dict get $table model]
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $model]} {
+        error "$where model: \"$model\" is not a model name"
+    }
+    dict set mim model $model
+    foreach key {area growth sidewall} {
+        set value [una::util::number [dict get $table $key] "$where $key"]
+        if {$value < 0 || ($key eq "area" && $value == 0)} {
+            error "$where $key: [una::util::decimal $value] is out of range"
+        }
+        dict set mim $key $value
+    }
+    return $mim
+}
+
+# The testbench around the block: source resistance in ohm, clock frequency
+# in Hz and clock edge in s
+proc una::kit::testbench {kit table} {
+    set where "kit $kit testbench"
+    set bench {}
+    foreach key {source clock edge} {
+        if {![dict exists $table $key]} {
+            error "$where has no $key"
+        }
+        set value [una::util::number [dict get $table $key] "$where $key"]
+        if {$value <= 0} {
+            error "$where $key: [una::util::decimal $value] is not above 0"
+        }
+        dict set bench $key $value
+    }
+    if {[dict get $bench edge] >= 0.5 / [dict get $bench clock]} {
+        error "$where edge: [una::util::decimal [dict get $bench edge]] s does not fit in half a clock period"
+    }
+    return $bench
+}
+
+# Model lines of each resistor and capacitor corner, as {} or {include FILE}
+# or {lib FILE SECTION} with FILE under PDK_ROOT
+proc una::kit::passives {kit pdk table} {
+    set passives {}
+    foreach kind {res cap} {
+        if {![dict exists $table $kind] || [dict size [dict get $table $kind]] == 0} {
+            error "kit $kit passives has no $kind corners"
+        }
+        dict for {corner line} [dict get $table $kind] {
+            set where "kit $kit passives $kind $corner"
+            if {[llength $line] == 0} {
+                dict set passives $kind $corner {}
+                continue
+            }
+            lassign $line command file section
+            if {!($command eq "include" && [llength $line] == 2)
+                    && !($command eq "lib" && [llength $line] == 3)} {
+                error "$where: \"$line\" is neither include FILE nor lib FILE SECTION"
+            }
+            set file [file join $pdk $file]
+            if {![file isfile $file]} {
+                error "$where: file \"$file\" does not exist (PDK_ROOT is \"$pdk\")"
+            }
+            dict set passives $kind $corner [lreplace $line 1 1 $file]
+        }
+    }
+    return $passives
 }
 
 proc una::kit::read_corners {kit path sections} {

@@ -239,6 +239,13 @@ proc una::run::prepare {deck args} {
     }
     append header ".temp [una::util::decimal [dict get $corner temp]]\n"
     append header ".lib \"[una::kit::get model]\" [una::kit::section [dict get $corner process]]\n"
+    foreach kind {res cap} {
+        set line [dict get [una::kit::get passives] $kind [dict get $corner $kind]]
+        switch -- [lindex $line 0] {
+            include {append header ".include \"[lindex $line 1]\"\n"}
+            lib {append header ".lib \"[lindex $line 1]\" [lindex $line 2]\n"}
+        }
+    }
     append header ".include \"$cells\"\n"
 
     # Run folder files
@@ -310,7 +317,7 @@ proc una::run::reap {where log pipe channel problem} {
 }
 
 # A corner of the specification by name, or any other as a dict of process,
-# vdd and temp
+# vdd and temp, with res and cap nominal unless given
 proc una::run::corner {corner} {
     if {[llength $corner] == 1} {
         return [una::kit::corner $corner]
@@ -319,8 +326,8 @@ proc una::run::corner {corner} {
         error "corner \"$corner\" is neither a corner name nor a list of process, vdd and temp"
     }
     foreach key [dict keys $corner] {
-        if {$key ni {process vdd temp}} {
-            error "corner \"$corner\": unknown key \"$key\": a corner has process, vdd and temp"
+        if {$key ni {process vdd temp res cap}} {
+            error "corner \"$corner\": unknown key \"$key\": a corner has process, vdd and temp, and may have res and cap"
         }
     }
     foreach key {process vdd temp} {
@@ -333,8 +340,18 @@ proc una::run::corner {corner} {
     if {$vdd <= 0} {
         error "corner \"$corner\": vdd must be above 0"
     }
-    return [dict create process [dict get $corner process] vdd $vdd \
-        temp [una::util::number [dict get $corner temp] "corner temp"]]
+    set result [dict create process [dict get $corner process] vdd $vdd \
+        temp [una::util::number [dict get $corner temp] "corner temp"] res nominal cap nominal]
+    foreach kind {res cap} {
+        if {[dict exists $corner $kind]} {
+            set name [dict get $corner $kind]
+            if {![dict exists [una::kit::get passives] $kind $name]} {
+                error "corner \"$corner\": kit [una::kit] has no $kind corner \"$name\": known are [join [dict keys [dict get [una::kit::get passives] $kind]] {, }]"
+            }
+            dict set result $kind $name
+        }
+    }
+    return $result
 }
 
 # Relative .include and .lib paths point into the deck's own folder, since the
