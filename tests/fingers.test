@@ -1,5 +1,6 @@
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
 package require tcltest
+package require json
 namespace import ::tcltest::*
 
 package require unagate
@@ -228,6 +229,86 @@ proc scratch_project {name planted} {
     return $root
 }
 
+# Signoff's drc verdict on each pair of a Magic run folder, from a scratch
+# project at ROOT that holds the pairs' GDS under a configuration named like
+# the kit's
+proc judge {folder root} {
+    set name tgth_[una::kit::get tag]
+    foreach sub {signoff pairs} {
+        file mkdir [file join $root $sub]
+    }
+    file copy -force [file join $::realRoot signoff $name.limits.toml] [file join $root signoff]
+    set config "include = \"signoff/$name.limits.toml\"\n"
+    set cells {}
+    foreach style $una::fingers::styles {
+        foreach width [una::kit::get fingers] {
+            set cell [una::fingers::cell_name $style $width]
+            file copy -force [file join $folder $cell.gds] [file join $root pairs]
+            append config "\n\[\[cell\]\]\nname = \"$cell\"\nlayout = \"pairs/{cell}.gds\"\n"
+            lappend cells $cell
+        }
+    }
+    una::util::write [file join $root signoff $name.toml] $config
+
+    # Sign-off run
+    set log [file join $root signoff.log]
+    set status [una::util::spawn $root {} $log [list signoff run signoff/$name.toml --only drc]]
+    set last [una::util::tail $log 8]
+    if {$status ni {0 1}} {
+        error "signoff exited with status $status:\n$last"
+    }
+
+    # Verdicts from the report
+    set path [file join $root build signoff $name report.json]
+    if {![file isfile $path]} {
+        error "signoff exited with status $status and wrote no report.json:\n$last"
+    }
+    try {
+        set report [json::json2dict [una::util::contents $path]]
+        set verdicts [verdicts $report drc $cells]
+    } on error {message} {
+        error "cannot judge the pairs from signoff's report.json: $message\n$last"
+    }
+    if {($status != 0) != ("fail" in [dict values $verdicts])} {
+        error "signoff exited with status $status on drc verdicts $verdicts:\n$last"
+    }
+    return $verdicts
+}
+
+# Each cell's verdict in one check. A failing cell's items are named
+# CELL/RULE, one for each rule it breaks, and a passing cell's item is named
+# CELL. A pass stands only when the whole check passed, so that a failing
+# item beside the cells is not lost.
+proc verdicts {report check cells} {
+    if {![dict exists $report checks $check]} {
+        error "no $check check"
+    }
+    set found {}
+    foreach item [dict get $report checks $check items] {
+        set status [dict get $item status]
+        if {$status ni {pass fail}} {
+            error "$check item [dict get $item name] has the verdict \"$status\""
+        }
+        set cell [lindex [split [dict get $item name] /] 0]
+        if {![dict exists $found $cell] || $status eq "fail"} {
+            dict set found $cell $status
+        }
+    }
+    set verdicts {}
+    foreach cell $cells {
+        if {![dict exists $found $cell]} {
+            error "no $cell item in the $check check"
+        }
+        dict set verdicts $cell [dict get $found $cell]
+    }
+    set status [dict get $report checks $check status]
+    set failed [expr {"fail" in [dict values $verdicts]}]
+    if {(!$failed && $status ne "pass") || ($failed && $status ne "fail")} {
+        error "the $check check has the status \"$status\" on cell verdicts $verdicts"
+    }
+    return $verdicts
+}
+
 proc in_root {root script} {
     set una::root $root
     try {
@@ -282,6 +363,12 @@ foreach kit {sky130 ihp-sg13g2} {
             }
         }
         set misses
+    } -result {}
+
+    test fingers-signoff-$kit "every $kit pair passes signoff's drc" -body {
+        set run [built $kit]
+        set verdicts [judge [dict get $run folder] [file join $scratch signoff-$kit]]
+        dict filter $verdicts value fail
     } -result {}
 
     test fingers-staggered-$kit "staggered $kit fingers couple less per um than standard ones" -body {
@@ -345,9 +432,9 @@ test fingers-no-value "an option without a value is refused" -body {
 
 test fingers-magic-setup "a Magic set-up that loads no technology fails the run and writes nothing" -setup {
     set pdk [file join $scratch pdk]
-    file mkdir [file join $pdk sky130A libs.tech combined] [file join $pdk sky130A libs.tech magic]
-    file link -symbolic [file join $pdk sky130A libs.tech combined sky130.lib.spice] \
-        [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    file mkdir [file join $pdk sky130A libs.tech magic]
+    file link -symbolic [file join $pdk sky130A libs.tech combined] \
+        [file join $env(PDK_ROOT) sky130A libs.tech combined]
     una::util::write [file join $pdk sky130A libs.tech magic sky130A.magicrc] "puts {no technology here}\n"
     set savedPdk $env(PDK_ROOT)
     set env(PDK_ROOT) $pdk
@@ -371,7 +458,9 @@ test fingers-magic-error "an error inside Magic fails the run and writes nothing
     una::kit sky130
 } -match glob -result {1 {Magic: planted: no device today (log build/runs/fingers_sky130-*/magic.log)} {}}
 
-test fingers-drc "a DRC error in a pair fails the run and writes nothing" -setup {
+# Every pair holds the sliver, which is narrower than metal1's minimum width
+# on the kit's own rules.
+test fingers-drc "a pair with a 0.05 um metal1 sliver is built, and fails signoff's drc" -setup {
     set root [scratch_project sliver {
 rename kit::mos kit::generated_mos
 proc kit::mos {args} {
@@ -381,11 +470,13 @@ proc kit::mos {args} {
 } -body {
     in_root $root {
         una::kit sky130
-        list [catch {una::fingers -into [file join $root out]} message] $message [files [file join $root out]]
+        set table [una::fingers -into [file join $root out]]
+        set verdicts [judge $una::fingers::last $root]
     }
+    list [una::util::relative $table] [dict get $verdicts pair_standard_1] [dict filter $verdicts value pass]
 } -cleanup {
     una::kit sky130
-} -match glob -result {1 {Magic: cell pair_standard_1 has * DRC errors: *(log build/runs/fingers_sky130-*/magic.log)} {}}
+} -match glob -result {build/tests/fingers-*/sliver/out/sky130/fingers.tsv fail {}}
 
 test fingers-shapes-lambda "a cell that Magic saves in lambda, with no magscale line, is refused" -body {
     una::kit sky130

@@ -60,6 +60,10 @@ proc una::fingers {args} {
             if {![dict exists $drawn $name]} {
                 error "Magic did not report cell $name (log [una::util::relative $log])"
             }
+            set gds [file join $folder $name.gds]
+            if {![file isfile $gds] || [file size $gds] == 0} {
+                error "Magic did not write [file tail $gds] (log [una::util::relative $log])"
+            }
             set coupling [fingers::coupling [file join $folder $name.ext] $tag]
             foreach variant {plain rc} suffix {{} _rc} {
                 lassign [fingers::netlist [file join $folder $name$suffix.spice] $name $name$suffix $variant] text ports

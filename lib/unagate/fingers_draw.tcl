@@ -34,17 +34,13 @@ namespace eval una::fingers {
     variable tap_gap 1.0
 }
 
-# Draws, checks and extracts one pair of fingers for each style and width in
-# the run folder, and returns each cell's name and contacted share of its strips
+# Draws one pair of fingers for each style and width in the run folder,
+# saves it as .mag and GDS and extracts it, and returns each cell's name and
+# contacted share of its strips
 proc una::fingers::draw {kit styles widths length} {
     una::kit $kit
     set tag [una::kit::get tag]
     crashbackups stop
-
-    # Both kits start in their fast rule set, which leaves some rules out.
-    if {"drc(full)" in [drc listall style]} {
-        drc style drc(full)
-    }
 
     set cells {}
     foreach style $styles {
@@ -57,8 +53,8 @@ proc una::fingers::draw {kit styles widths length} {
             load $name
             units internal
             set share [pair $tag $style $width $length]
-            check $name
             save $name
+            gds write $name.gds
             extract_pair $name
             lappend cells $name $share
         }
@@ -253,23 +249,6 @@ proc una::fingers::pin {name index layer x y} {
     box values $x $y $x $y
     label $name c $layer
     port make $index
-}
-
-# Magic's own design rule check over the whole cell
-proc una::fingers::check {name} {
-    select top cell
-    drc check
-    drc catchup
-    set counts [drc listall count]
-    set total 0
-    foreach {cell count} [concat {*}$counts] {
-        incr total $count
-    }
-    if {$total > 0} {
-        set reasons [lmap {why boxes} [drc listall why] {set why}]
-        error "cell $name has $total DRC errors: [join [lrange $reasons 0 2] {; }]"
-    }
-    select clear
 }
 
 # Extraction with capacitance, then with Magic's resistor network on the
