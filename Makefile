@@ -5,7 +5,7 @@ TAG := $(if $(filter ihp-sg13g2,$(KIT)),sg13g2,$(KIT))
 UNA := tclsh bin/una
 SUDO := $(if $(filter 0,$(shell id -u)),,sudo)
 
-.PHONY: all views netlist layout signoff char size test deps clean
+.PHONY: all views netlist layout decks signoff char size test deps clean
 
 all: signoff
 
@@ -13,6 +13,10 @@ signoff: views
 	$(UNA) signoff $(KIT)
 
 views: netlist layout
+
+# The testbench decks, from benches/tg/ and the kit table
+decks: deps
+	$(UNA) bench $(KIT)
 
 netlist: deps
 	$(UNA) netlist $(KIT)
@@ -31,14 +35,16 @@ char: deps
 size: deps
 	$(UNA) size $(KIT) -topology plain -best
 
-# The short grid is rebuilt under build/char, where sign-off's [[rebuilt]]
-# holds it to the committed tables.
+# The short grid and the decks are rebuilt under build/, where sign-off's
+# [[rebuilt]] holds them to the committed copies.
 test: deps
 	tclsh tests/all.tcl
 	$(UNA) char sky130 -short -into build/char
 	$(UNA) char ihp-sg13g2 -short -into build/char
 	$(UNA) fingers sky130 -into build/char
 	$(UNA) fingers ihp-sg13g2 -into build/char
+	$(UNA) bench sky130 -into build/cases
+	$(UNA) bench ihp-sg13g2 -into build/cases
 	$(MAKE) signoff KIT=sky130
 	$(MAKE) signoff KIT=ihp-sg13g2
 

@@ -6,13 +6,21 @@ package require unagate
 una::kit sky130
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set ron_deck [file join $root tests cases sky130 ron.sp]
+set realRoot $una::root
+set decks [file join $root tests cases sky130]
 set known [file join $root tests cases known]
 set supply {tt 1.8 ss_hot 1.62 ff_cold 1.98}
+set scratch [file join $root build tests bench-[pid]]
+file mkdir $scratch
+
+# A committed bench deck around a known-answer circuit in place of the switch
+proc known {bench fixture {corner tt}} {
+    una::run::deck [file join $::decks $bench.sp] -corner $corner \
+        -cells [file join $::known $fixture.spice] -name known_${fixture}_$corner
+}
 
 proc ron {fixture corner} {
-    una::run::deck $::ron_deck -corner $corner \
-        -cells [file join $::known $fixture.spice] -name known_ron_${fixture}_$corner
+    known ron $fixture $corner
 }
 
 # Returns each figure that misses with its value, so a failure shows what moved.
@@ -78,4 +86,264 @@ test bench-ron-open "an open switch gives no finite Ron and raises an error" -bo
     ron ron_open tt
 } -returnCodes error -match glob -result *
 
+# Hand values of the known answers. The hold capacitor is the kit's MIM at
+# its nominal 1 pF, and the source is 50 ohm.
+set hold 1e-12
+set source 50.0
+
+proc settle_ns {ohm} {
+    expr {($::source + $ohm) * $::hold * log(1000.0) * 1e9}
+}
+
+# The later of the two steps sets the figure, whichever comes first.
+test bench-settle-up-slow "settling is the up step's 2 kohm RC when the up step is slower" -body {
+    misses [known settle settle_up_slow] \
+        settle_ns [settle_ns 2000] [expr {0.01 * [settle_ns 2000]}] \
+        settle_up_ns [settle_ns 2000] [expr {0.01 * [settle_ns 2000]}] \
+        settle_down_ns [settle_ns 1000] [expr {0.01 * [settle_ns 1000]}]
+} -result {}
+
+test bench-settle-down-slow "settling is the down step's 2 kohm RC when the down step is slower" -body {
+    misses [known settle settle_down_slow] \
+        settle_ns [settle_ns 2000] [expr {0.01 * [settle_ns 2000]}] \
+        settle_up_ns [settle_ns 1000] [expr {0.01 * [settle_ns 1000]}] \
+        settle_down_ns [settle_ns 2000] [expr {0.01 * [settle_ns 2000]}]
+} -result {}
+
+# Droop over the 50 ns window: I t / C, with I from the held level through
+# 425 Mohm where the fixture has a resistor
+proc droop_mv {amps} {
+    expr {$amps * 50e-9 / $::hold * 1e3}
+}
+
+test bench-droop-current "a 4 nA sink droops -0.2 mV both ways" -body {
+    misses [known droop droop_current] \
+        droop_mv [droop_mv 4e-9] 0.002 \
+        droop_up_mv [expr {-[droop_mv 4e-9]}] 0.002 \
+        droop_down_mv [expr {-[droop_mv 4e-9]}] 0.002
+} -result {}
+
+test bench-droop-to-vss "a leak to vss droops most when the top is held, the second direction" -body {
+    misses [known droop droop_to_vss] \
+        droop_mv [droop_mv [expr {1.7 / 425e6}]] 0.002 \
+        droop_up_mv [expr {-[droop_mv [expr {0.1 / 425e6}]]}] 0.0002 \
+        droop_down_mv [expr {-[droop_mv [expr {1.7 / 425e6}]]}] 0.002
+} -result {}
+
+test bench-droop-to-vdd "a leak to vdd droops most when the bottom is held, the first direction" -body {
+    misses [known droop droop_to_vdd] \
+        droop_mv [droop_mv [expr {1.7 / 425e6}]] 0.002 \
+        droop_up_mv [droop_mv [expr {1.7 / 425e6}]] 0.002 \
+        droop_down_mv [droop_mv [expr {0.1 / 425e6}]] 0.0002
+} -result {}
+
+test bench-droop-early "a switch still on when the input moves fails the run" -body {
+    known droop droop_early
+} -returnCodes error -match glob -result {*droop: a first reading lies more than 20 mV from the tracked level*}
+
+# 10 fF from in to out, or 30 fF at one end of the range, into the 1 pF
+proc coupling_db {femto} {
+    expr {20 * log10($femto / ($femto + $::hold * 1e15))}
+}
+
+test bench-feedthrough-bottom "the worst feedthrough is the bottom level, the first of three" -body {
+    misses [known feedthrough feedthrough_bottom] \
+        feedthrough_db [coupling_db 30] 0.05 \
+        feedthrough_at_v 0.1 1e-6
+} -result {}
+
+test bench-feedthrough-top "the worst feedthrough is the top level, the last of three" -body {
+    misses [known feedthrough feedthrough_top] \
+        feedthrough_db [coupling_db 30] 0.05 \
+        feedthrough_at_v 1.7 1e-6
+} -result {}
+
+# A kick of 0.5 V times exp(-((vin - 0.63)/0.2)^2) through 10 fF. Its peak
+# at 0.63 V lies between the grid points 0.6 and 0.7 V, and a grid of five
+# points (0.1, 0.5, ... 1.7 V) would read two thirds of it at 0.5 V.
+proc bump_mv {sign vin} {
+    expr {$sign * 0.5 * exp(-pow(($vin - 0.63) / 0.2, 2)) * 10e-15 / (10e-15 + $::hold) * 1e3}
+}
+
+foreach {sign name} {1 up -1 down} {
+    test bench-pedestal-bump-$name "a pedestal bump of sign $sign peaking between grid points is read at 0.6 V" -body {
+        set peak [bump_mv $sign 0.6]
+        misses [known pedestal pedestal_bump_$name] \
+            pedestal_mv [expr {abs($peak)}] [expr {0.005 * abs($peak)}] \
+            pedestal_worst_mv $peak [expr {0.005 * abs($peak)}] \
+            pedestal_at_v 0.6 1e-6 \
+            pedestal_lo_mv [bump_mv $sign 0.1] 0.0005 \
+            pedestal_hi_mv [bump_mv $sign 1.7] 0.0005 \
+            pedestal_points 17 0
+    } -result {}
+}
+
+# The hold capacitor of the decks, as a second simulation: an AC current
+# into the generated MIM line at each capacitor corner, against 1 pF times
+# the kit table's factor that the predictions use
+proc capacitance {kit corner} {
+    una::kit $kit
+    set line [una::bench::capacitor [una::kit::get mim] [una::kit::get hold] [una::kit::get units]]
+    set deck [file join $::scratch capacitance_[una::kit::get tag].sp]
+    una::util::write $deck "capacitance of the benches' hold capacitor
+$line
+vout out 0 dc 0 ac 1
+vground vss 0 0
+.control
+ac lin 1 1meg 1meg
+let farad = mag(i(vout))/(2*pi*1e6)
+echo \"hold_f = \$&farad\"
+.endc
+.end
+"
+    set factor [dict get [una::kit::get capacitor] [dict get [una::kit::corner $corner] cap]]
+    set farad [dict get [una::run::deck $deck -corner $corner -cells [file join $::known ron_500.spice] \
+        -name capacitance_[una::kit::get tag]_$corner] hold_f]
+    return [list [format %.4f [expr {$farad / 1e-12}]] [expr {abs($farad / (1e-12 * $factor) - 1) < 0.01}]]
+}
+
+test bench-mim-sky130-nominal "the SKY130 hold capacitor is 1 pF at tt" -body {
+    lindex [capacitance sky130 tt] 0
+} -result 1.0000
+
+test bench-mim-sg13g2-nominal "the SG13G2 hold capacitor is 1 pF at tt" -body {
+    lindex [capacitance ihp-sg13g2 tt] 0
+} -result 1.0000
+
+foreach {kit corner} {sky130 ss_hot sky130 ff_cold ihp-sg13g2 ss_hot ihp-sg13g2 ff_cold} {
+    test bench-mim-$kit-$corner "the $kit hold capacitor at $corner lies within 1 % of the kit table's factor" -body {
+        lindex [capacitance $kit $corner] 1
+    } -result 1
+}
+una::kit sky130
+
+# una::bench: the committed decks, and input it refuses
+proc decks {folder} {
+    lsort [glob -nocomplain -tails -directory $folder -types f * .*]
+}
+
+test bench-title "each deck's title names una::bench, its command and its template" -body {
+    set titles {}
+    foreach name $una::bench::benches {
+        lappend titles [lindex [split [una::util::contents [file join $::decks $name.sp]] \n] 0]
+    }
+    llength [lsearch -all -glob $titles "*generated by una::bench tg (tclsh bin/una bench sky130) from benches/tg/*.sp"]
+} -result 5
+
+test bench-committed "the decks written now equal the committed ones" -body {
+    set folder [file join $scratch committed]
+    una::bench tg -into $folder
+    set changed {}
+    foreach tag {sky130} {
+        foreach name $una::bench::benches {
+            if {[una::util::contents [file join $folder $tag $name.sp]] ne [una::util::contents [file join $root tests cases $tag $name.sp]]} {
+                lappend changed $tag/$name.sp
+            }
+        }
+    }
+    set changed
+} -result {}
+
+test bench-unknown-bench "an unknown bench name is refused and no deck is written" -body {
+    set folder [file join $scratch unknown]
+    list [catch {una::bench tg -into $folder -benches {settle nosuch}} message] $message [decks $folder]
+} -result {1 {una::bench: unknown bench "nosuch": known benches are ron, settle, pedestal, droop, feedthrough} {}}
+
+test bench-unknown-block "an unknown block is refused" -body {
+    una::bench sh -into [file join $scratch block]
+} -returnCodes error -result {una::bench: unknown block "sh": known blocks are tg}
+
+test bench-range-outside "a range that leaves the supply at ss_hot is refused and no deck is written" -setup {
+    set saved $una::kit::state
+    dict set una::kit::state margin 0.85
+} -body {
+    set folder [file join $scratch range]
+    list [catch {una::bench tg -into $folder} message] $message [file exists $folder]
+} -cleanup {
+    set una::kit::state $saved
+} -result {1 {una::bench: the input range 0.85 to 0.77 V lies outside the ss_hot supply of 1.62 V} 0}
+
+test bench-range-negative "a negative margin puts the range outside the supply" -setup {
+    set saved $una::kit::state
+    dict set una::kit::state margin -0.1
+} -body {
+    una::bench tg -into [file join $scratch negative]
+} -cleanup {
+    set una::kit::state $saved
+} -returnCodes error -result {una::bench: the input range -0.1 to 1.9 V lies outside the tt supply of 1.8 V}
+
+# A scratch project with the kit table or a template changed
+proc scratch_project {name from to {template {}}} {
+    set project [file join $::scratch $name]
+    file delete -force -- $project
+    foreach folder {kits signoff benches/tg} {
+        file mkdir [file join $project $folder]
+    }
+    foreach file [glob -directory [file join $::realRoot signoff] *.limits.toml] {
+        file copy $file [file join $project signoff]
+    }
+    foreach file [glob -directory [file join $::realRoot benches tg] *.sp] {
+        file copy $file [file join $project benches tg]
+    }
+    file copy [file join $::realRoot kits layout.tcl] [file join $project kits]
+    set text [una::util::contents [file join $::realRoot kits sky130.tcl]]
+    if {$from ne ""} {
+        if {[string first $from $text] < 0} {
+            error "\"$from\" is not in kits/sky130.tcl"
+        }
+        set text [string map [list $from $to] $text]
+    }
+    una::util::write [file join $project kits sky130.tcl] $text
+    if {$template ne ""} {
+        lassign $template file old new
+        set path [file join $project benches tg $file]
+        una::util::write $path [string map [list $old $new] [una::util::contents $path]]
+    }
+    return $project
+}
+
+proc in_project {project script} {
+    set una::root $project
+    try {
+        uplevel 1 $script
+    } finally {
+        set una::root $::realRoot
+        una::kit sky130
+    }
+}
+
+test bench-kit-no-testbench "a kit table without its testbench entry is refused" -body {
+    set project [scratch_project notestbench "testbench {source 50 clock 10e6 edge 100e-12}" ""]
+    in_project $project {
+        list [catch {una::kit sky130} message] $message
+    }
+} -result {1 {kit table "kits/sky130.tcl" has no "testbench"}}
+
+test bench-kit-no-edge "a testbench entry without the clock edge is refused" -body {
+    set project [scratch_project noedge "clock 10e6 edge 100e-12" "clock 10e6"]
+    in_project $project {
+        list [catch {una::kit sky130} message] $message
+    }
+} -result {1 {kit sky130 testbench has no edge}}
+
+test bench-template-placeholder "a template with an unknown placeholder is refused and no deck is written" -body {
+    set project [scratch_project placeholder {} {} {droop.sp "wait=8n" "wait=@wait@"}]
+    in_project $project {
+        una::kit sky130
+        set folder [file join $project out]
+        list [catch {una::bench tg -into $folder} message] $message [file exists $folder]
+    }
+} -result {1 {una::bench: template "benches/tg/droop.sp" holds the unknown placeholder @wait@} 0}
+
+test bench-template-missing "a missing template is refused and no deck is written" -body {
+    set project [scratch_project notemplate {} {}]
+    file delete [file join $project benches tg feedthrough.sp]
+    in_project $project {
+        una::kit sky130
+        set folder [file join $project out]
+        list [catch {una::bench tg -into $folder} message] $message [file exists $folder]
+    }
+} -result {1 {una::bench: template "benches/tg/feedthrough.sp" does not exist} 0}
+
+file delete -force -- $scratch
 cleanupTests

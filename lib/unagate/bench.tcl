@@ -1,0 +1,127 @@
+# Testbench decks of a block, typed out from the templates in benches/
+
+namespace eval una::bench {
+    variable blocks {tg}
+    variable benches {ron settle pedestal droop feedthrough}
+}
+
+proc una::bench {block args} {
+    variable bench::blocks
+    variable bench::benches
+
+    if {$block ni $blocks} {
+        error "una::bench: unknown block \"$block\": known blocks are [join $blocks {, }]"
+    }
+    lassign [una::char::flag -short $args] short rest
+    set options [una::util::options una::bench $rest [dict create -into tests/cases -benches $benches]]
+    set chosen [dict get $options -benches]
+    if {[llength $chosen] == 0} {
+        error "una::bench: -benches names no bench: known benches are [join $benches {, }]"
+    }
+    foreach name $chosen {
+        if {$name ni $benches} {
+            error "una::bench: unknown bench \"$name\": known benches are [join $benches {, }]"
+        }
+        if {[llength [lsearch -all -exact $chosen $name]] > 1} {
+            error "una::bench: bench \"$name\" is given twice"
+        }
+    }
+
+    # Every deck is typed out before the first is written, so that a bad
+    # template or kit value leaves no deck behind.
+    set values [bench::values $block $short]
+    set decks {}
+    foreach name $chosen {
+        dict set decks $name [bench::deck $block $name $values]
+    }
+    set folder [file join [una::util::path [dict get $options -into]] [una::kit::get tag]]
+    set written {}
+    dict for {name text} $decks {
+        lappend written [una::util::write [file join $folder $name.sp] $text]
+    }
+    return $written
+}
+
+# What the templates take from the kit table: the input range margin, the
+# source resistance, the clock and the hold capacitor
+proc una::bench::values {block short} {
+    set kit [una::kit]
+    set margin [una::kit::get margin]
+    set testbench [una::kit::get testbench]
+
+    # The range must lie inside the supply at every corner.
+    foreach corner [una::kit::corners] {
+        set vdd [dict get [una::kit::corner $corner] vdd]
+        if {$margin <= 0 || $vdd - $margin <= $margin} {
+            error "una::bench: the input range [una::util::decimal $margin] to [una::util::decimal [expr {$vdd - $margin}]] V lies outside the $corner supply of [una::util::decimal $vdd] V"
+        }
+    }
+
+    set command "tclsh bin/una bench $kit"
+    set call "una::bench $block"
+    if {$short} {
+        append command " -short"
+        append call " -short"
+    }
+    return [dict create \
+        @generator@ "$call ($command)" \
+        @margin@ [una::util::decimal $margin] \
+        @source@ [spice [dict get $testbench source]] \
+        @period@ [spice [expr {1.0 / [dict get $testbench clock]}]] \
+        @edge@ [spice [dict get $testbench edge]] \
+        @hold@ [capacitor [una::kit::get mim] [una::kit::get hold] [una::kit::get units]]]
+}
+
+# One deck from its template. A placeholder that is left over means that the
+# template and this file disagree.
+proc una::bench::deck {block name values} {
+    set template benches/$block/$name.sp
+    set path [una::util::path $template]
+    if {![file isfile $path]} {
+        error "una::bench: template \"$template\" does not exist"
+    }
+    set text [una::util::contents $path]
+    if {![regexp {^[a-z]+: [^\n]*@generator@[^\n]*\n} $text]} {
+        error "una::bench: template \"$template\" does not begin with a title line that names @generator@"
+    }
+    dict append values @generator@ " from $template"
+    set deck [string map $values $text]
+    if {[regexp {@[A-Za-z]+@} $deck placeholder]} {
+        error "una::bench: template \"$template\" holds the unknown placeholder $placeholder"
+    }
+    return $deck
+}
+
+# The kit's MIM device as a square of the hold capacitance at nominal, top
+# plate on out. Each side grows by the model's growth, and the sidewall
+# term runs round the drawn perimeter, both in um and fF.
+proc una::bench::capacitor {mim hold units} {
+    set area [dict get $mim area]
+    set growth [dict get $mim growth]
+    set sidewall [dict get $mim sidewall]
+    set target [expr {$hold * 1e15}]
+
+    # area (s + g)^2 + 4 sidewall s = target, solved for the side s
+    set a $area
+    set b [expr {2 * $area * $growth + 4 * $sidewall}]
+    set c [expr {$area * $growth * $growth - $target}]
+    set side [expr {(-$b + sqrt($b * $b - 4 * $a * $c)) / (2 * $a)}]
+    if {$side <= 0} {
+        error "una::bench: no [dict get $mim model] square gives [una::util::decimal $target] fF"
+    }
+    set side [format %.4f $side]
+    return "xhold out vss [dict get $mim model] w=$side$units l=$side$units"
+}
+
+# A value in SPICE's scale suffixes, as in 100n or 5meg
+proc una::bench::spice {value} {
+    if {$value == 0} {
+        return 0
+    }
+    foreach {suffix scale} {meg 1e6 k 1e3 {} 1 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15} {
+        if {abs($value) >= $scale * 0.999999999} {
+            return [format %.6g [expr {$value / $scale}]]$suffix
+        }
+    }
+    return [una::util::decimal $value]
+}

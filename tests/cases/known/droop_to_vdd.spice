@@ -1,0 +1,6 @@
+* droop known answer: 425 Mohm from out to vdd, so the bottom of the range droops most
+.subckt tgth_switch in out phi phib vdd vss
+s1 in out phi vss track
+.model track sw vt={vdd/2} vh={0.005*vdd} ron=100 roff=1e12
+rleak out vdd 425meg
+.ends tgth_switch
