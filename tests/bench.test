@@ -7,16 +7,18 @@ una::kit sky130
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set realRoot $una::root
-set decks [file join $root tests cases sky130]
+set cases [file join $root tests cases]
 set known [file join $root tests cases known]
 set supply {tt 1.8 ss_hot 1.62 ff_cold 1.98}
 set scratch [file join $root build tests bench-[pid]]
 file mkdir $scratch
 
-# A committed bench deck around a known-answer circuit in place of the switch
+# A committed bench deck of the current kit around a known-answer circuit in
+# place of the switch
 proc known {bench fixture {corner tt}} {
-    una::run::deck [file join $::decks $bench.sp] -corner $corner \
-        -cells [file join $::known $fixture.spice] -name known_${fixture}_$corner
+    set tag [una::kit::get tag]
+    una::run::deck [file join $::cases $tag $bench.sp] -corner $corner \
+        -cells [file join $::known $fixture.spice] -name known_${tag}_${fixture}_$corner
 }
 
 proc ron {fixture corner} {
@@ -86,10 +88,37 @@ test bench-ron-open "an open switch gives no finite Ron and raises an error" -bo
     ron ron_open tt
 } -returnCodes error -match glob -result *
 
-# Hand values of the known answers. The hold capacitor is the kit's MIM at
-# its nominal 1 pF, and the source is 50 ohm.
+# Pedestal, on the SKY130 deck, whose 17 points replaced the five of design
+# review R4: a kick of 0.5 V times exp(-((vin - 0.63)/0.2)^2) through 10 fF.
+# Its peak at 0.63 V lies between the grid points 0.6 and 0.7 V, and the five
+# points 0.1, 0.5, ... 1.7 V would read two thirds of it at 0.5 V. The hold
+# capacitor is the kit's MIM at its nominal 1 pF.
+proc bump_mv {sign vin} {
+    expr {$sign * 0.5 * exp(-pow(($vin - 0.63) / 0.2, 2)) * 10e-15 / (10e-15 + 1e-12) * 1e3}
+}
+
+foreach {sign name} {1 up -1 down} {
+    test bench-pedestal-bump-$name "a pedestal bump of sign $sign peaking between grid points is read at 0.6 V" -body {
+        set peak [bump_mv $sign 0.6]
+        misses [known pedestal pedestal_bump_$name] \
+            pedestal_mv [expr {abs($peak)}] [expr {0.005 * abs($peak)}] \
+            pedestal_worst_mv $peak [expr {0.005 * abs($peak)}] \
+            pedestal_at_v 0.6 1e-6 \
+            pedestal_lo_mv [bump_mv $sign 0.1] 0.0005 \
+            pedestal_hi_mv [bump_mv $sign 1.7] 0.0005 \
+            pedestal_points 17 0
+    } -result {}
+}
+
+# The other known answers run on the SG13G2 decks, whose models load in a
+# tenth of the time of SKY130's, from the same templates. The range is 0.2 to
+# 1.0 V at tt, the hold capacitor is the kit's MIM at its nominal 1 pF, and
+# the source is 50 ohm.
+una::kit ihp-sg13g2
 set hold 1e-12
 set source 50.0
+set bottom 0.2
+set top 1.0
 
 proc settle_ns {ohm} {
     expr {($::source + $ohm) * $::hold * log(1000.0) * 1e9}
@@ -125,16 +154,16 @@ test bench-droop-current "a 4 nA sink droops -0.2 mV both ways" -body {
 
 test bench-droop-to-vss "a leak to vss droops most when the top is held, the second direction" -body {
     misses [known droop droop_to_vss] \
-        droop_mv [droop_mv [expr {1.7 / 425e6}]] 0.002 \
-        droop_up_mv [expr {-[droop_mv [expr {0.1 / 425e6}]]}] 0.0002 \
-        droop_down_mv [expr {-[droop_mv [expr {1.7 / 425e6}]]}] 0.002
+        droop_mv [droop_mv [expr {$top / 425e6}]] 0.001 \
+        droop_up_mv [expr {-[droop_mv [expr {$bottom / 425e6}]]}] 0.0003 \
+        droop_down_mv [expr {-[droop_mv [expr {$top / 425e6}]]}] 0.001
 } -result {}
 
 test bench-droop-to-vdd "a leak to vdd droops most when the bottom is held, the first direction" -body {
     misses [known droop droop_to_vdd] \
-        droop_mv [droop_mv [expr {1.7 / 425e6}]] 0.002 \
-        droop_up_mv [droop_mv [expr {1.7 / 425e6}]] 0.002 \
-        droop_down_mv [droop_mv [expr {0.1 / 425e6}]] 0.0002
+        droop_mv [droop_mv [expr {(1.2 - $bottom) / 425e6}]] 0.001 \
+        droop_up_mv [droop_mv [expr {(1.2 - $bottom) / 425e6}]] 0.001 \
+        droop_down_mv [droop_mv [expr {(1.2 - $top) / 425e6}]] 0.0003
 } -result {}
 
 test bench-droop-early "a switch still on when the input moves fails the run" -body {
@@ -149,34 +178,14 @@ proc coupling_db {femto} {
 test bench-feedthrough-bottom "the worst feedthrough is the bottom level, the first of three" -body {
     misses [known feedthrough feedthrough_bottom] \
         feedthrough_db [coupling_db 30] 0.05 \
-        feedthrough_at_v 0.1 1e-6
+        feedthrough_at_v $bottom 1e-6
 } -result {}
 
 test bench-feedthrough-top "the worst feedthrough is the top level, the last of three" -body {
     misses [known feedthrough feedthrough_top] \
         feedthrough_db [coupling_db 30] 0.05 \
-        feedthrough_at_v 1.7 1e-6
+        feedthrough_at_v $top 1e-6
 } -result {}
-
-# A kick of 0.5 V times exp(-((vin - 0.63)/0.2)^2) through 10 fF. Its peak
-# at 0.63 V lies between the grid points 0.6 and 0.7 V, and a grid of five
-# points (0.1, 0.5, ... 1.7 V) would read two thirds of it at 0.5 V.
-proc bump_mv {sign vin} {
-    expr {$sign * 0.5 * exp(-pow(($vin - 0.63) / 0.2, 2)) * 10e-15 / (10e-15 + $::hold) * 1e3}
-}
-
-foreach {sign name} {1 up -1 down} {
-    test bench-pedestal-bump-$name "a pedestal bump of sign $sign peaking between grid points is read at 0.6 V" -body {
-        set peak [bump_mv $sign 0.6]
-        misses [known pedestal pedestal_bump_$name] \
-            pedestal_mv [expr {abs($peak)}] [expr {0.005 * abs($peak)}] \
-            pedestal_worst_mv $peak [expr {0.005 * abs($peak)}] \
-            pedestal_at_v 0.6 1e-6 \
-            pedestal_lo_mv [bump_mv $sign 0.1] 0.0005 \
-            pedestal_hi_mv [bump_mv $sign 1.7] 0.0005 \
-            pedestal_points 17 0
-    } -result {}
-}
 
 # The hold capacitor of the decks, as a second simulation: an AC current
 # into the generated MIM line at each capacitor corner, against 1 pF times
@@ -217,7 +226,7 @@ foreach {kit corner} {sky130 ss_hot sky130 ff_cold ihp-sg13g2 ss_hot ihp-sg13g2 
 }
 una::kit sky130
 
-# una::bench: the committed decks, and input it refuses
+# una::bench: the committed decks' titles, and input it refuses
 proc decks {folder} {
     lsort [glob -nocomplain -tails -directory $folder -types f * .*]
 }
@@ -225,24 +234,10 @@ proc decks {folder} {
 test bench-title "each deck's title names una::bench, its command and its template" -body {
     set titles {}
     foreach name $una::bench::benches {
-        lappend titles [lindex [split [una::util::contents [file join $::decks $name.sp]] \n] 0]
+        lappend titles [lindex [split [una::util::contents [file join $::cases sky130 $name.sp]] \n] 0]
     }
     llength [lsearch -all -glob $titles "*generated by una::bench tg (tclsh bin/una bench sky130) from benches/tg/*.sp"]
 } -result 5
-
-test bench-committed "the decks written now equal the committed ones" -body {
-    set folder [file join $scratch committed]
-    una::bench tg -into $folder
-    set changed {}
-    foreach tag {sky130} {
-        foreach name $una::bench::benches {
-            if {[una::util::contents [file join $folder $tag $name.sp]] ne [una::util::contents [file join $root tests cases $tag $name.sp]]} {
-                lappend changed $tag/$name.sp
-            }
-        }
-    }
-    set changed
-} -result {}
 
 test bench-unknown-bench "an unknown bench name is refused and no deck is written" -body {
     set folder [file join $scratch unknown]

@@ -4,6 +4,7 @@ package require json
 namespace import ::tcltest::*
 
 package require unagate
+source [file join [file dirname [file normalize [info script]]] verdicts.tcl]
 
 set realRoot $una::root
 set scratch [file join $realRoot build tests switch-[pid]]
@@ -61,7 +62,7 @@ proc judge {} {
     }
     try {
         set report [json::json2dict [una::util::contents $path]]
-        set verdicts [lmap check {drc lvs} {verdict $report $check tgth_switch}]
+        set verdicts [lmap check {drc lvs} {dict get [verdicts $report $check tgth_switch] tgth_switch}]
     } on error {message} {
         error "cannot judge tgth_switch from signoff's report.json: $message\n$last"
     }
@@ -69,30 +70,6 @@ proc judge {} {
         error "signoff exited with status $status, yet drc and lvs of tgth_switch passed:\n$last"
     }
     return $verdicts
-}
-
-# The cell's pass stands only when its whole check passed, so that a failing
-# item beside it, such as lvs's port order, is not lost.
-proc verdict {report check cell} {
-    if {![dict exists $report checks $check]} {
-        error "no $check check"
-    }
-    set verdict {}
-    foreach item [dict get $report checks $check items] {
-        if {[dict get $item name] eq $cell} {
-            set verdict [dict get $item status]
-        }
-    }
-    if {$verdict eq ""} {
-        error "no $cell item in the $check check"
-    }
-    if {$verdict ni {pass fail}} {
-        error "$check of $cell has the verdict \"$verdict\""
-    }
-    if {$verdict eq "pass" && [dict get $report checks $check status] ne "pass"} {
-        error "$check of $cell passed, but the $check check did not"
-    }
-    return $verdict
 }
 
 # Port labels in the saved view, in port order
