@@ -258,6 +258,22 @@ test bench-range-outside "a range that leaves the supply at ss_hot is refused an
     set una::kit::state $saved
 } -result {1 {una::bench: the input range 0.85 to 0.77 V lies outside the ss_hot supply of 1.62 V} 0}
 
+test bench-range-edge "a range of zero width at ss_hot is refused, and one of 20 mV is typed out" -setup {
+    set saved $una::kit::state
+} -body {
+    dict set una::kit::state margin 0.81
+    set refused [catch {una::bench tg -into [file join $scratch zero]} message]
+    dict set una::kit::state margin 0.8
+    set written [llength [una::bench tg -into [file join $scratch narrow]]]
+    list $refused $message $written
+} -cleanup {
+    set una::kit::state $saved
+} -result {1 {una::bench: the input range 0.81 to 0.81 V lies outside the ss_hot supply of 1.62 V} 5}
+
+test bench-spice-suffixes "values are typed with SPICE's scale suffixes" -body {
+    lmap value {1e-7 1e-10 50 5e6 0.5 2.5e-14} {una::bench::spice $value}
+} -result {100n 100p 50 5meg 500m 25f}
+
 test bench-range-negative "a negative margin puts the range outside the supply" -setup {
     set saved $una::kit::state
     dict set una::kit::state margin -0.1

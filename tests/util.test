@@ -128,4 +128,21 @@ test util-folder-race "run folders made at once by several processes never colli
     list [llength $folders] [llength [lsort -unique $owners]] $strays
 } -result {100 100 {}}
 
+# names chosen on an option
+test util-chosen "known names given once come back in the order given" -body {
+    una::util::chosen cmd -benches {droop ron} {ron droop} bench benches
+} -result {droop ron}
+
+test util-chosen-none "an empty choice is refused" -body {
+    una::util::chosen cmd -benches {} {ron droop} bench benches
+} -returnCodes error -result {cmd: -benches names no bench: known benches are ron, droop}
+
+test util-chosen-unknown "an unknown name is refused with its own wording" -body {
+    una::util::chosen cmd -styles {wavy} {standard} style styles "finger style"
+} -returnCodes error -result {cmd: unknown finger style "wavy": known styles are standard}
+
+test util-chosen-twice "a name given twice is refused" -body {
+    una::util::chosen cmd -benches {ron droop ron} {ron droop} bench benches
+} -returnCodes error -result {cmd: bench "ron" is given twice}
+
 cleanupTests

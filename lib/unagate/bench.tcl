@@ -12,24 +12,12 @@ proc una::bench {block args} {
     if {$block ni $blocks} {
         error "una::bench: unknown block \"$block\": known blocks are [join $blocks {, }]"
     }
-    lassign [una::char::flag -short $args] short rest
-    set options [una::util::options una::bench $rest [dict create -into tests/cases -benches $benches]]
-    set chosen [dict get $options -benches]
-    if {[llength $chosen] == 0} {
-        error "una::bench: -benches names no bench: known benches are [join $benches {, }]"
-    }
-    foreach name $chosen {
-        if {$name ni $benches} {
-            error "una::bench: unknown bench \"$name\": known benches are [join $benches {, }]"
-        }
-        if {[llength [lsearch -all -exact $chosen $name]] > 1} {
-            error "una::bench: bench \"$name\" is given twice"
-        }
-    }
+    set options [una::util::options una::bench $args [dict create -into tests/cases -benches $benches]]
+    set chosen [una::util::chosen una::bench -benches [dict get $options -benches] $benches bench benches]
 
     # Every deck is typed out before the first is written, so that a bad
     # template or kit value leaves no deck behind.
-    set values [bench::values $block $short]
+    set values [bench::values $block]
     set decks {}
     foreach name $chosen {
         dict set decks $name [bench::deck $block $name $values]
@@ -44,7 +32,7 @@ proc una::bench {block args} {
 
 # What the templates take from the kit table: the input range margin, the
 # source resistance, the clock and the hold capacitor
-proc una::bench::values {block short} {
+proc una::bench::values {block} {
     set kit [una::kit]
     set margin [una::kit::get margin]
     set testbench [una::kit::get testbench]
@@ -57,14 +45,8 @@ proc una::bench::values {block short} {
         }
     }
 
-    set command "tclsh bin/una bench $kit"
-    set call "una::bench $block"
-    if {$short} {
-        append command " -short"
-        append call " -short"
-    }
     return [dict create \
-        @generator@ "$call ($command)" \
+        @generator@ "una::bench $block (tclsh bin/una bench $kit)" \
         @margin@ [una::util::decimal $margin] \
         @source@ [spice [dict get $testbench source]] \
         @period@ [spice [expr {1.0 / [dict get $testbench clock]}]] \

@@ -24,18 +24,8 @@ proc una::fingers {args} {
     set tag [una::kit::get tag]
 
     # Styles and grid
-    set chosen [dict get $options -styles]
-    if {[llength $chosen] == 0} {
-        error "una::fingers: -styles names no style: known styles are [join $styles {, }]"
-    }
-    foreach style $chosen {
-        if {$style ni $styles} {
-            error "una::fingers: unknown finger style \"$style\": known styles are [join $styles {, }]"
-        }
-        if {[llength [lsearch -all -exact $chosen $style]] > 1} {
-            error "una::fingers: style \"$style\" is given twice"
-        }
-    }
+    set chosen [una::util::chosen una::fingers -styles [dict get $options -styles] $styles \
+        style styles "finger style"]
     set widths [una::kit::get fingers]
     set length [una::kit::get lmin]
     set target [file join [una::util::path [dict get $options -into]] $tag fingers.tsv]

@@ -159,6 +159,26 @@ proc una::util::options {command arguments defaults} {
     return $options
 }
 
+# A list of names chosen on OPTION, each known and given once. ABOUT is put
+# before "NAME" where a name is unknown.
+proc una::util::chosen {command option chosen known noun plural {about {}}} {
+    if {$about eq ""} {
+        set about $noun
+    }
+    if {[llength $chosen] == 0} {
+        error "$command: $option names no $noun: known $plural are [join $known {, }]"
+    }
+    foreach name $chosen {
+        if {$name ni $known} {
+            error "$command: unknown $about \"$name\": known $plural are [join $known {, }]"
+        }
+        if {[llength [lsearch -all -exact $chosen $name]] > 1} {
+            error "$command: $noun \"$name\" is given twice"
+        }
+    }
+    return $chosen
+}
+
 # Fresh folder build/runs/NAME-N holding FILES (a dict of name and text). The
 # files are written under a temporary folder name first. Tcl's file rename
 # moves a folder into one that already exists instead of failing, so each N is
