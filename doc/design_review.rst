@@ -34,7 +34,7 @@ The figures in this first table are the review's own, from its probe decks, and 
      - The range is covered now.
        The ``ron`` deck takes both ends from ``{vdd}``, and ``bench-ron-rise-top-*`` and ``bench-ron-rise-bottom-*`` check that the sweep reaches VDD − 0.1 V and 0.1 V at ``tt``, ``ss_hot`` and ``ff_cold``.
        The off current is characterised at the hold bias (``ioff_lo`` and ``ioff_hi`` in every table), and ``char-ioff-droop-*`` in ``tests/char.test`` holds it within 10 % of a droop run at ``ss_hot`` on both kits.
-       The droop bench is open as ``unagate:bench:droop`` and ``tgth_sky130:spec:droop``.
+       The ``droop`` bench holds each end of the range with the input at the other end, at every corner, and sign-off's droop row passes on both extracted switches, with 0.046 mV on SKY130 and 0.476 mV on SG13G2 at ``ff_hot`` (``signoff run signoff/tgth_KIT.toml``).
    * - R3, finger width in a loop
      - The sizing chose the finger width that the characterisation had to run at, and only one device at one L was characterised.
        At ``ss_hot`` the same total width gives 505 ohm in 50 um fingers and 351 ohm in 1 um fingers.
@@ -50,8 +50,9 @@ The figures in this first table are the review's own, from its probe decks, and 
      - Serious
      - The pedestal bench and its Monte Carlo sample every 0.1 V over the range (17 points on SKY130 and 9 on SG13G2 at nominal supply).
        The sizing predicts on the same grid, and the proof compares the value, sign and place of the worst point.
-     - A known-answer pedestal curve that peaks between the old grid points, and the sign-off rows.
-       Open as ``unagate:bench:pedestal``, ``tgth_sky130:spec:pedestal`` and ``tgth_sky130:spec:pedestal_mc``.
+     - The ``pedestal`` bench, which ``una::bench`` types out from ``benches/tg/pedestal.sp``, and its Monte Carlo in sign-off on both kits.
+       ``bench-pedestal-bump-up`` and ``bench-pedestal-bump-down`` in ``tests/bench.test`` put a bump peaking at 0.63 V, between grid points, through the same deck, which reads it at 0.6 V within 0.5 % of the hand value, once positive and once negative. Five points would have read two thirds of it at 0.5 V.
+       SG13G2 meets both rows (0.33 mV at ``ff_cold``, 0.40 mV in the worst of 30 samples). SKY130 misses both, with 14.91 mV at ``ff_hot`` and 4.75 mV in its worst sample, open as ``tgth_sky130:spec:pedestal`` and ``tgth_sky130:spec:pedestal_mc``.
    * - R5, ``pmos_gate_strap`` uncatchable
      - The pMOS fingers had a gate strap at each end, so removing one strap left every finger on ``phib`` through the other.
        The extracted netlist did not change and LVS could not fail.
@@ -66,15 +67,15 @@ The figures in this first table are the review's own, from its probe decks, and 
      - Serious
      - The bench measures at the bottom, middle and top of the range and reports the worst.
        The rail-referenced range of R2 moves the above-rail case to the crossings, and the off conductance near zero Vds enters the feedthrough prediction.
-     - The ``feedthrough`` bench at three levels, with a known-answer capacitive divider whose worst level comes first once and last once.
-       Open as ``unagate:bench:feedthrough`` and ``tgth_sky130:spec:feedthrough``.
+     - The ``feedthrough`` bench at three levels, with known-answer capacitive dividers whose worst level comes first once and last once (``bench-feedthrough-bottom`` and ``bench-feedthrough-top`` in ``tests/bench.test``, within 0.05 dB of the hand value).
+       On the extracted switches SG13G2 meets the row (−55.62 dB at ``ff_hot``) and SKY130 misses it (−40.88 dB at ``ff_hot``), open as ``tgth_sky130:spec:feedthrough``.
    * - R7, no feedthrough budget
      - The schematic switch couples nothing from ``in`` to ``out``, but Magic extracts 0.153 fF per um of width between facing source and drain strips on SKY130 (0.267 fF/um on SG13G2).
        Against the 3.2 fF that −50 dB into 1 pF allows, the 50/100 um switch carries 23 fF (about −33 dB) and a 12/12 um SG13G2 switch 6.4 fF (about −44 dB).
      - Serious
      - Peak Ron times off capacitance is the switch's figure of merit, at most 1.9 fs on SKY130 and 4.7 fs on SG13G2.
        ``una::char`` extracts a finger pair of each finger style for its coupling and series resistance, feedthrough becomes a predicted row, and the sizing also ranks low-coupling fingers and the T-switch (with its clamp step counted in the pedestal).
-     - The ``feedthrough`` bench on the extracted ``tgth_switch`` during design, and the sign-off row.
+     - The ``feedthrough`` bench on the extracted ``tgth_switch`` in sign-off, which reads −40.88 dB on SKY130 and −55.62 dB on SG13G2 at ``ff_hot``.
        Both committed compromises are drawn with staggered fingers.
        ``signoff extract signoff/tgth_sky130.toml tgth_switch`` puts 13.09 fF of wiring capacitance between ``in`` and ``out`` of the SKY130 cell, where the 50/100 um starting point with standard fingers had 29.9 fF, and ``signoff extract signoff/tgth_sg13g2.toml tgth_switch`` puts 1.20 fF on SG13G2.
        ``tclsh bin/una fingers KIT`` extracts a finger pair of each style into ``char/TAG/fingers.tsv`` (0.153 to 0.155 fF/um standard and under 0.012 fF/um staggered on SKY130, 0.127 to 0.145 and under 0.0071 fF/um on SG13G2), and ``tests/fingers.test`` holds the standard coupling to a parallel-strip estimate from the kit's Magic sidewall coefficients.
@@ -416,6 +417,42 @@ It also finds 19.49 fF from ``out`` to ``phi`` and 14.95 fF to ``phib``, mostly 
 Their difference alone would move the held value by about −8 mV for 1.8 V edges into 1 pF, and it is open as ``unagate:predict:sky130:clock_wiring``.
 The bulk-switched gate and the T-switch are recorded here as the second and third attempts on both kits.
 
+Sign-off now runs the ``settle``, ``pedestal``, ``droop`` and ``feedthrough`` benches beside ``ron`` on both extracted switches, at every corner, with the pedestal's 30 mismatch samples at ``tt``.
+Each bench holds ``out`` with the kit's MIM device at 1 pF nominal, so the capacitor corners apply.
+The worst figures below come from ``make test`` (``signoff run signoff/tgth_KIT.toml``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - SKY130
+     - SG13G2
+   * - ``settling``
+     - 40 ns
+     - 1.49 ns at ``ss_hot``
+     - 3.95 ns at ``ss_hot``
+   * - ``pedestal``
+     - 3 mV
+     - 14.91 mV at ``ff_hot`` (missed at every corner, 4.11 mV at best)
+     - 0.33 mV at ``ff_cold``
+   * - ``pedestal_mc``
+     - 3 mV
+     - 4.75 mV in sample 25 (missed in all 30)
+     - 0.40 mV in sample 19
+   * - ``droop``
+     - 0.5 mV
+     - 0.046 mV at ``ff_hot``
+     - 0.476 mV at ``ff_hot``
+   * - ``feedthrough``
+     - −50 dB
+     - −40.88 dB at ``ff_hot`` (missed at every corner)
+     - −55.62 dB at ``ff_hot``
+
+On SKY130 the extracted switch leaves +4.31 mV at 1.7 V at ``tt`` (``signoff sim signoff/tgth_sky130.toml pedestal --corner tt``), where the schematic of the same sizing leaves +16.54 mV (``tclsh bin/una run tests/cases/sky130/pedestal.sp -corner tt``).
+The extracted netlist adds, among other things, the 19.49 fF from ``out`` to ``phi`` and 14.95 fF to ``phib`` quoted above, so the schematic pedestal does not stand for this layout's.
+SG13G2 meets every row that these benches measure, though its droop at ``ff_hot`` leaves only 5 % of margin.
+
 The scan shows where the model is wrong, and each such case is open in ``signoff/pending`` under ``unagate:predict:*``:
 
 - The T-switch leaves 90 to 153 mV on SKY130 and up to 7.1 mV on SG13G2, against the predicted 8 to 30 mV and 0.8 mV.
@@ -467,11 +504,11 @@ and the track-edge junction current 51 µA at 0.719 V where a DC run at that bia
    * - 3
      - The plan stopped the input range at 1.7 V (1.0 V on SG13G2) when VDD is 10 % high, so the top 0.18 V (0.12 V) was never tested.
      - ``c3_pedestal.sp -corner ff_cold`` gives a plain-gate pedestal of +50.0 mV at 1.7 V and +65.1 mV at 1.88 V (+11.1 and +13.8 mV with dummies), and ``c3_droop.sp -corner ff_hot`` a droop of +0.055 mV with 1.7 V in and +2.60 mV with 1.88 V in, five times the 0.5 mV limit.
-     - Fixed in the ``ron`` bench, which sweeps from 0.1 V to VDD − 0.1 V at every corner, and held by the project's own row ``ron_range`` (the gap between the swept and the specified ends, at most 1 mV). ``una::kit::range`` gives the same ends to every later bench. The droop miss at the top stays open under ``tgth_sky130:spec:droop``.
+     - Fixed in the ``ron`` bench, which sweeps from 0.1 V to VDD − 0.1 V at every corner, and held by the project's own row ``ron_range`` (the gap between the swept and the specified ends, at most 1 mV). Every bench that ``una::bench`` writes takes both ends from ``{vdd}`` in the same way. On the committed switch, whose pMOS is 0.25 um long, the ``droop`` bench reads 0.046 mV at ``ff_hot`` on SKY130, which meets the row.
    * - 4
      - A droop bench that moves the input before both gates are off lets ``out`` follow it, and then measures the small leakage of a switch with almost no voltage across it.
      - ``c4_droop_order.sp -corner ff_hot``, with the input stepping to 1.88 V: moving it 0.3 ns after ``clk`` falls, with the gates opening 0.8 ns after it, leaves ``out`` 1.78 V from its tracked level and reads +0.004 mV of droop. Moving it after the gates are off reads +2.60 mV. At ``ss_hot`` and ``tt`` the same deck reads under 0.03 mV in both orders, so there the order changes no verdict (these two runs are not part of ``tests/review.test``).
-     - Not built yet. The droop bench will move the input only after both gates are off, take its 50 ns window after the input settles, and fail when its first reading is more than 20 mV from the tracked level. Open as ``unagate:review:droop_input_after_gates_off``.
+     - Fixed in the ``droop`` bench, which moves the input 1 ns after both gates are off, opens its 50 ns window 8 ns later, and fails when a first reading lies more than 20 mV from the tracked level. ``bench-droop-early`` in ``tests/bench.test`` runs the deck around a switch that opens about 7 ns late and expects the run to fail. On the committed switches the first readings stay within 12.6 mV of the tracked level at every corner (SKY130 at ``ff_cold``).
    * - 5
      - The plan let a row shown out of reach after three attempts stand at a release, which the requirements forbid.
      - No simulation needed.

@@ -12,9 +12,10 @@ The first cell is `tgth_switch`, the transmission gate of the
 track-and-hold with its dummies, drawn on each kit from
 `design/KIT/tgth.size.tcl`. Each sizing is the best compromise of `una::size`
 for the plain gate, since no sizing meets every row yet. On SG13G2 the cell
-is drawn with the kit's own transistor, guard ring and via generators, and
-its ron bench (`tests/cases/sg13g2/ron.sp`) sweeps the SG13G2 input range,
-0.2 V inside each rail.
+is drawn with the kit's own transistor, guard ring and via generators.
+Sign-off measures the extracted cell of each kit with five benches (`ron`,
+`settle`, `pedestal`, `droop` and `feedthrough`), which hold `out` with the
+kit's own MIM capacitor.
 
 ## Tools
 
@@ -42,6 +43,7 @@ make test     # everything CI runs: tests/all.tcl, the short characterisation
               # grid, then sign-off of both kits
 make char     # the whole characterisation grid of KIT (sky130 by default)
 make size     # the sizing of KIT, or its best compromise
+make decks    # the testbench decks of KIT, from benches/tg/
 ```
 
 Each installs Debian's `tcllib` first when `tclsh` cannot load `json`,
@@ -53,14 +55,17 @@ tclsh bin/una netlist sky130     # design/sky130/tgth.spice from the sizing
 tclsh bin/una layout sky130      # build/sky130/gds/*.gds from cells/*.tcl
 tclsh bin/una char sky130        # char/sky130/ over the whole grid
 tclsh bin/una fingers sky130     # char/sky130/fingers.tsv
+tclsh bin/una bench sky130       # tests/cases/sky130/*.sp from benches/tg/
 tclsh bin/una signoff sky130     # signoff run signoff/tgth_sky130.toml
 tclsh bin/una run DECK -corner ss_hot
 tclsh bin/una run DECK -corner "process ss vdd 1.62 temp -40" -params "vhold 0.2"
 ```
 
 Every deck runs through `una::run::deck`, in a folder of its own under
-`build/runs/`. The runner puts the temperature, the kit's models and the cells
-after the title line. It sets `vdd` to the corner's supply and each value of
+`build/runs/`. The runner puts the temperature, the kit's models with the
+corner's resistor and capacitor sections, and the cells after the title
+line. A corner outside the specification takes nominal passives unless it
+names them, as in `-corner "process ss vdd 1.62 temp -40 cap high"`. It sets `vdd` to the corner's supply and each value of
 `-params` where the deck's own top-level `.param` lines assign them, and adds
 `vdd` to the header when the deck leaves it out. Any other name that no such
 line assigns is refused. Relative `.include` paths are taken from the deck's
@@ -72,8 +77,8 @@ and folder in job order, and a failed job stops new ones from starting.
 
 In Tcl, `lappend auto_path lib` and `package require unagate` give
 `una::kit`, `una::char`, `una::fit`, `una::fingers`, `una::predict`,
-`una::size`, `una::dft`, `una::netlist`, `una::layout`, `una::signoff` and
-`una::run`.
+`una::size`, `una::dft`, `una::netlist`, `una::bench`, `una::layout`,
+`una::signoff` and `una::run`.
 
 ## Characterisation
 
@@ -121,7 +126,9 @@ named too. CI rebuilds the short grid under `build/char`, and sign-off's
 
 `una::fingers` draws a pair of nMOS fingers of each style in Magic at the
 kit's minimum L and every finger width, through the same layout layer as the
-switch cell, and writes `char/TAG/fingers.tsv`.
+switch cell, and writes `char/TAG/fingers.tsv`. Each pair is saved as .mag
+and GDS in Magic's run folder (`build/runs/fingers_TAG-N`), and
+`tests/fingers.test` runs `signoff`'s drc on every pair of both kits.
 The `standard` style is the generator's own finger. In the `staggered` style
 the source strips are contacted over the top third of the finger only and the
 drain strip over the bottom third, so the source and drain metal hardly face
@@ -176,6 +183,48 @@ uses the peak Ron, skew a first-order RC of the driver into each phase's gate
 load, and droop leaves out the dummies' junction leakage, so these three are
 coarse.
 
+## Testbenches
+
+`una::bench tg` writes the track-and-hold's decks for the current kit into
+`tests/cases/TAG/`, typed out from the templates in `benches/tg/`. The title
+line of each deck names the command and the template. The kit table gives
+what every deck shares: the input range, 0.1 V (SKY130) or 0.2 V (SG13G2)
+inside each rail of the corner's own supply, the 50 ohm source, the 10 MHz
+clock with 100 ps edges, and the hold capacitor. The hold capacitor is the
+kit's MIM device (`sky130_fd_pr__cap_mim_m3_1` or `cap_cmim`), a square of
+1 pF at nominal with its top plate on `out`, so each corner's capacitor
+section applies to it. The decks drive `phi` and `phib` with aligned edges
+until the clock generator is drawn. CI types the decks out again under
+`build/cases/`, and sign-off's `[[rebuilt]]` holds them to the committed
+copies.
+
+| Bench | What it does | Figures |
+|---|---|---|
+| `ron` | switch on, 1 mV forced across it, input swept over the range in 20 mV steps | `ron_peak_ohm`, `ron_min_ohm`, `ron_ratio`, `ron_peak_at_v`, `ron_span_gap_mv` |
+| `settle` | full-range steps up and then down during hold, each settling through the next track phase | `settle_ns`, from the 50 % point of the track edge until `out` stays within 0.1 % of the step of the input's final value, the later of `settle_up_ns` and `settle_down_ns` |
+| `pedestal` | DC input every 0.1 V from the bottom to the corner's top of the range, one hold edge each | `pedestal_mv` (largest magnitude), `pedestal_worst_mv` (signed), `pedestal_at_v`, `pedestal_lo_mv` and `pedestal_hi_mv` (signed ends), `pedestal_points` |
+| `droop` | one track phase at one end of the range, then 70 ns of hold, with the input moved to the other end 1 ns after both gates are off and the 50 ns window opened 8 ns later, both ways | `droop_mv` (larger magnitude), `droop_up_mv`, `droop_down_mv`, and each direction's first reading against the tracked level |
+| `feedthrough` | hold, AC from `in` to `out` at half the clock frequency with the input at the bottom, middle and top of the range | `feedthrough_db` (worst), `feedthrough_at_v` |
+
+A settle or droop run fails rather than report a figure that means nothing:
+`settle` when `out` has not settled by the end of a track phase, and `droop`
+when a first reading lies more than 20 mV from the tracked level, which is
+what a switch still conducting when the input moves gives. Each measurement
+has known answers in `tests/bench.test`, where the same decks run around
+plain circuits of ideal elements in `tests/cases/known/` in place of the
+switch: RC switches of unequal up and down resistance for `settle`, a
+current sink and leaks to either rail for `droop`, a late-opening switch
+that must fail `droop`, capacitive dividers whose worst level comes first or
+last for `feedthrough`, and a pedestal bump of either sign peaking between
+grid points. Sign-off runs the five benches at every corner on the extracted
+switch, and `pedestal` once more with 30 fixed-seed mismatch samples at `tt`.
+
+```
+make decks KIT=ihp-sg13g2
+tclsh bin/una bench sky130 -into build/cases -benches "settle droop"
+tclsh bin/una run tests/cases/sky130/pedestal.sp -corner ff_hot
+```
+
 ## Layout
 
 | Path | Contents |
@@ -183,6 +232,7 @@ coarse.
 | `lib/unagate/` | the package |
 | `kits/` | one table for each kit, and the small layout layer that the cells draw through, with the procedures both layers share in `kits/layout.tcl` |
 | `benches/char/` | the characterisation deck |
+| `benches/tg/` | the templates of the track-and-hold's testbench decks |
 | `char/TAG/` | characterisation tables, fits and finger tables, generated |
 | `cells/` | one Magic Tcl file for each cell |
 | `design/KIT/` | the sizing, and the netlist generated from it |
