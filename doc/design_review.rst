@@ -52,7 +52,7 @@ The figures in this first table are the review's own, from its probe decks, and 
        The sizing predicts on the same grid, and the proof compares the value, sign and place of the worst point.
      - The ``pedestal`` bench, which ``una::bench`` types out from ``benches/tg/pedestal.sp``, and its Monte Carlo in sign-off on both kits.
        ``bench-pedestal-bump-up`` and ``bench-pedestal-bump-down`` in ``tests/bench.test`` put a bump peaking at 0.63 V, between grid points, through the same deck, which reads it at 0.6 V within 0.5 % of the hand value, once positive and once negative. Five points would have read two thirds of it at 0.5 V.
-       SG13G2 meets both rows (0.33 mV at ``ff_cold``, 0.40 mV in the worst of 30 samples). SKY130 misses both, with 14.91 mV at ``ff_hot`` and 4.75 mV in its worst sample, open as ``tgth_sky130:spec:pedestal`` and ``tgth_sky130:spec:pedestal_mc``.
+       SG13G2 meets both rows (0.33 mV at ``ff_cold``, 0.40 mV in the worst of 30 samples). SKY130 misses both, with 14.89 mV at ``ff_hot`` and 4.76 mV in its worst sample, open as ``tgth_sky130:spec:pedestal`` and ``tgth_sky130:spec:pedestal_mc``.
    * - R5, ``pmos_gate_strap`` uncatchable
      - The pMOS fingers had a gate strap at each end, so removing one strap left every finger on ``phib`` through the other.
        The extracted netlist did not change and LVS could not fail.
@@ -434,11 +434,11 @@ The worst figures below come from ``make test`` (``signoff run signoff/tgth_KIT.
      - 3.95 ns at ``ss_hot``
    * - ``pedestal``
      - 3 mV
-     - 14.91 mV at ``ff_hot`` (missed at every corner, 4.11 mV at best)
+     - 14.89 mV at ``ff_hot`` (missed at every corner, 4.12 mV at best)
      - 0.33 mV at ``ff_cold``
    * - ``pedestal_mc``
      - 3 mV
-     - 4.75 mV in sample 25 (missed in all 30)
+     - 4.76 mV in sample 25 (missed in all 30)
      - 0.40 mV in sample 19
    * - ``droop``
      - 0.5 mV

@@ -3,22 +3,48 @@
 CI must end within 60 minutes on a two-core machine. The table below is one
 timed run of the commands that `make test` runs, one after the other, in a
 fresh clone of main with an empty HOME, held to two cores of an eight-core
-machine with `taskset -c 0,1` (so `nproc`, and with it the test and ngspice
-workers, read 2). The apt-get steps of `.ci/run` are left out.
+machine with `taskset -c 0,1` (so `nproc`, and with it the test, ngspice and
+sign-off workers, read 2). The apt-get steps of `.ci/run` are left out.
+Nothing else ran on the machine meanwhile.
 
 | Stage | Command | Budget | Measured |
 |---|---|---|---|
-| unit tests, known-answer benches, rule tests | `tclsh tests/all.tcl` | 3 min | 117 s |
-| characterisation of both kits, short grid | `tclsh bin/una char KIT -short -into build/char`, then `tclsh bin/una fingers KIT -into build/char`, for both kits | 4 min | 51 s |
-| sizing, netlists, layouts, decks, and sign-off of SKY130 with its faults | `make signoff KIT=sky130` | 3 min + 18 min | 17 s |
-| netlist, layout and sign-off of SG13G2 with its faults | `make signoff KIT=ihp-sg13g2` | 15 min | 21 s |
+| unit tests, known-answer benches, rule tests | `tclsh tests/all.tcl` | 3 min | 155 s |
+| characterisation of both kits, short grid | `tclsh bin/una char KIT -short -into build/char`, then `tclsh bin/una fingers KIT -into build/char`, for both kits | 4 min | 68 s |
+| decks of both kits | `tclsh bin/una bench KIT -into build/cases`, for both kits | in the line below | 1 s |
+| netlists, layouts and sign-off of SKY130 with its faults | `make signoff KIT=sky130` | 3 min + 18 min | 1003 s |
+| netlist, layout and sign-off of SG13G2 with its faults | `make signoff KIT=ihp-sg13g2` | 15 min | 23 s |
 | proof, both kits | not built yet | 6 min | - |
 
-In that run `tests/all.tcl` reported one failure, `run-batch-failure`, whose
-expectation assumed three processors. The test now gives the pool its worker
-count itself, and it passes on one and on two cores. The other stages passed.
+The whole run took 1250 s, about 21 minutes, and every stage passed. Of the
+SKY130 sign-off, 951 s went to the specification's benches at six corners and
+the pedestal's 30 mismatch samples, and 49 s to the four faults.
 
-The SG13G2 row was timed later on its own, in the same way, once its switch
-was drawn. Sign-off is this quick because each configuration has one drawn
-cell and one bench, with four faults on SKY130 and two on SG13G2. The figures
-will grow with the benches, the cells and `make proof`.
+## Benches on the extracted switch
+
+Each bench's run at `tt` in the same sign-off run, from its run folder's deck
+to the end of its log, with two runs side by side on the two cores:
+
+| Bench | SKY130 | SG13G2 |
+|---|---|---|
+| `ron` | 5.2 s | 3.4 s |
+| `settle` | 55.0 s | 2.3 s |
+| `pedestal` | 42.6 s | 0.4 s |
+| `droop` | 13.6 s | 0.3 s |
+| `feedthrough` | 1.8 s | 0.2 s |
+
+The SKY130 switch is extracted with its resistance (`parasitics = "rc"`), and
+its netlist holds 9,142 resistors around 298 device instances. Every Newton
+iteration then costs about 8 ms in ngspice's default solver, so the pedestal's 36 runs of 17
+transients each take 1,421 s of the stage's run time, of which the 30 mismatch
+samples take 1,166 s. The SG13G2 netlist is small and its benches take
+seconds.
+
+ngspice's KLU solver ran the SKY130 pedestal three times faster to the same
+printed figures at `tt`, but the `ron` deck's DC sweep on the same netlist
+needed gmin stepping at each point, then failed both gmin and source
+stepping and had not finished after ten minutes, and the pedestal's
+known-answer fixtures, which use a behavioural source, stopped on a timestep
+too small. The decks therefore keep the default solver. Breakpoints every
+tenth of the hold edge, in place of every twentieth, took the SKY130 sign-off
+from 1354 s to 1003 s in the same kind of run.
