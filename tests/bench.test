@@ -206,6 +206,8 @@ echo \"hold_f = \$&farad\"
 .end
 "
     set factor [dict get [una::kit::get capacitor] [dict get [una::kit::corner $corner] cap]]
+
+    # The runner wants a cells file, and this deck uses none of its cells.
     set farad [dict get [una::run::deck $deck -corner $corner -cells [file join $::known ron_500.spice] \
         -name capacitance_[una::kit::get tag]_$corner] hold_f]
     return [list [format %.4f [expr {$farad / 1e-12}]] [expr {abs($farad / (1e-12 * $factor) - 1) < 0.01}]]

@@ -39,9 +39,9 @@ proc una::bench::values {block} {
 
     # The range must lie inside the supply at every corner.
     foreach corner [una::kit::corners] {
-        set vdd [dict get [una::kit::corner $corner] vdd]
-        if {$margin <= 0 || $vdd - $margin <= $margin} {
-            error "una::bench: the input range [una::util::decimal $margin] to [una::util::decimal [expr {$vdd - $margin}]] V lies outside the $corner supply of [una::util::decimal $vdd] V"
+        lassign [una::kit::range $corner] bottom top
+        if {$bottom <= 0 || $top <= $bottom} {
+            error "una::bench: the input range $bottom to $top V lies outside the $corner supply of [una::util::decimal [dict get [una::kit::corner $corner] vdd]] V"
         }
     }
 
