@@ -5,12 +5,19 @@ TAG := $(if $(filter ihp-sg13g2,$(KIT)),sg13g2,$(KIT))
 UNA := tclsh bin/una
 SUDO := $(if $(filter 0,$(shell id -u)),,sudo)
 
-.PHONY: all views netlist layout decks signoff char size test deps clean
+.PHONY: all views netlist layout decks rebuilt signoff char size test deps clean
 
 all: signoff
 
-signoff: views
+# Sign-off's [[rebuilt]] entries hold the short grid, the finger pairs and
+# the decks, built here under build/, to the committed copies.
+signoff: views rebuilt
 	$(UNA) signoff $(KIT)
+
+rebuilt: deps
+	$(UNA) char $(KIT) -short -into build/char
+	$(UNA) fingers $(KIT) -into build/char
+	$(UNA) bench $(KIT) -into build/cases
 
 views: netlist layout
 
@@ -35,16 +42,9 @@ char: deps
 size: deps
 	$(UNA) size $(KIT) -topology plain -best
 
-# The short grid and the decks are rebuilt under build/, where sign-off's
-# [[rebuilt]] holds them to the committed copies.
+# Each kit's sign-off through the same target that make runs alone
 test: deps
 	tclsh tests/all.tcl
-	$(UNA) char sky130 -short -into build/char
-	$(UNA) char ihp-sg13g2 -short -into build/char
-	$(UNA) fingers sky130 -into build/char
-	$(UNA) fingers ihp-sg13g2 -into build/char
-	$(UNA) bench sky130 -into build/cases
-	$(UNA) bench ihp-sg13g2 -into build/cases
 	$(MAKE) signoff KIT=sky130
 	$(MAKE) signoff KIT=ihp-sg13g2
 

@@ -38,9 +38,9 @@ that ends in `SIGNOFF OPEN` has failed only on rows listed in
 ## Commands
 
 ```
-make          # netlist and layout of the SKY130 switch, then signoff run
-make test     # everything CI runs: tests/all.tcl, the short characterisation
-              # grid, then sign-off of both kits
+make          # sign-off of the SKY130 switch (make signoff KIT=sky130)
+make test     # everything CI runs: tests/all.tcl, then make signoff for
+              # each kit
 make char     # the whole characterisation grid of KIT (sky130 by default)
 make size     # the sizing of KIT, or its best compromise
 make decks    # the testbench decks of KIT, from benches/tg/
@@ -48,6 +48,18 @@ make decks    # the testbench decks of KIT, from benches/tg/
 
 Each installs Debian's `tcllib` first when `tclsh` cannot load `json`,
 `tcltest` and `math::optimize`. `make views KIT=sky130` rebuilds only the netlist and the layout.
+
+`make` (the `signoff` target) writes the netlist and lays out the cells of
+KIT, then builds under `build/` everything that sign-off's `[[rebuilt]]`
+holds to the committed copies: the short characterisation grid, the finger
+pairs and the testbench decks. It then runs `signoff run` on
+`signoff/tgth_KIT.toml`, which measures every bench of the specification on
+the extracted switch and plants the configuration's faults. `make test` runs
+the tests and then this same target for each kit, so `make` alone ends with
+the verdict that CI's SKY130 stage ends with. In the timed two-core run of
+the CI budget record (CI budget, in `doc/`), the SKY130 sign-off with its
+short grid took about 18 minutes and `make test` about 21 minutes; the
+SG13G2 sign-off takes under two minutes.
 The command-line tool is `bin/una`:
 
 ```
