@@ -2,7 +2,7 @@
 
 namespace eval una::bench {
     variable blocks {tg}
-    variable benches {ron settle pedestal droop feedthrough}
+    variable benches {ron settle pedestal droop feedthrough thd noise ktc}
 }
 
 proc una::bench {block args} {
@@ -31,7 +31,8 @@ proc una::bench {block args} {
 }
 
 # What the templates take from the kit table: the input range margin, the
-# source resistance, the clock and the hold capacitor
+# source resistance, the clock, the hold capacitor and the THD amplitude, which
+# spans the range at the nominal supply
 proc una::bench::values {block} {
     set kit [una::kit]
     set margin [una::kit::get margin]
@@ -51,6 +52,7 @@ proc una::bench::values {block} {
         @source@ [spice [dict get $testbench source]] \
         @period@ [spice [expr {1.0 / [dict get $testbench clock]}]] \
         @edge@ [spice [dict get $testbench edge]] \
+        @amplitude@ [una::util::decimal [expr {[una::kit::get vdd] / 2.0 - $margin}]] \
         @hold@ [capacitor [una::kit::get mim] [una::kit::get hold] [una::kit::get units]]]
 }
 
@@ -106,4 +108,58 @@ proc una::bench::spice {value} {
         }
     }
     return [una::util::decimal $value]
+}
+
+# Distortion of the records that the thd deck wrote into FOLDER: the held
+# samples and the tracked ones taken at the start of each hold edge, each
+# through una::dft::analyse. Returns the held figures under their own names
+# and the tracked ones with _track before the unit.
+proc una::bench::distortion {folder} {
+    set record [record [file join $folder samples.txt]]
+    set cycles [dict get $record cycles]
+    set figures {}
+    foreach {kind suffix} {held {} tracked _track} {
+        set result [una::dft::analyse [dict get $record $kind] $cycles]
+        foreach name {thd_dbc hd2_dbc hd3_dbc sndr_db} {
+            regexp {^(.*)_(dbc|db)$} $name -> stem unit
+            dict set figures ${stem}${suffix}_$unit [dict get $result $name]
+        }
+    }
+    return $figures
+}
+
+# The thd deck's samples file: "cycles = N" and "count = N", then one
+# "tracked = V" and one "held = V" line for each sample, in that order
+proc una::bench::record {path} {
+    set where [una::util::relative $path]
+    if {![file isfile $path]} {
+        error "una::bench: there is no samples file $where"
+    }
+    set lines [split [string trim [una::util::contents $path]] \n]
+    set header {}
+    foreach key {cycles count} line [lrange $lines 0 1] {
+        if {![regexp "^\\s*$key\\s*=\\s*(\\S+)\\s*\$" $line -> value]} {
+            error "una::bench: line \"$line\" of $where is not the \"$key = N\" line of the record"
+        }
+        dict set header $key [una::dft::whole [una::util::number $value "$where: $key"] "$key of $where"]
+    }
+    set record [dict create cycles [dict get $header cycles] tracked {} held {}]
+    set expected tracked
+    set number 2
+    foreach line [lrange $lines 2 end] {
+        incr number
+        if {![regexp {^\s*(tracked|held)\s*=\s*(\S+)\s*$} $line -> kind value] || $kind ne $expected} {
+            error "una::bench: line $number of $where, \"$line\", is not the $expected sample that comes next"
+        }
+        dict lappend record $kind [una::util::number $value "$where line $number"]
+        set expected [expr {$kind eq "tracked" ? "held" : "tracked"}]
+    }
+    set count [dict get $header count]
+    foreach kind {tracked held} {
+        set found [llength [dict get $record $kind]]
+        if {$found != $count} {
+            error "una::bench: $where holds $found $kind samples where its header gives $count"
+        }
+    }
+    return $record
 }

@@ -217,6 +217,9 @@ copies.
 | `pedestal` | DC input every 0.1 V from the bottom to the corner's top of the range, one hold edge each | `pedestal_mv` (largest magnitude), `pedestal_worst_mv` (signed), `pedestal_at_v`, `pedestal_lo_mv` and `pedestal_hi_mv` (signed ends), `pedestal_points` |
 | `droop` | one track phase at one end of the range, then 70 ns of hold, with the input moved to the other end 1 ns after both gates are off and the 50 ns window opened 8 ns later, both ways | `droop_mv` (larger magnitude), `droop_up_mv`, `droop_down_mv`, and each direction's first reading against the tracked level |
 | `feedthrough` | hold, AC from `in` to `out` at half the clock frequency with the input at the bottom, middle and top of the range | `feedthrough_db` (worst), `feedthrough_at_v` |
+| `thd` | a coherent sine of 7 cycles in 64 clock periods, from the bottom to the top of the nominal range around half the corner's supply, through the source; after two warm-up periods, 64 tracked samples at the start of each hold edge and 64 held samples 40 ns after it, written to `samples.txt` | `thd_samples`; the post script `benches/tg/thd.tcl` prints `thd_dbc` (harmonics 2 to 9, folded), `hd2_dbc`, `hd3_dbc`, `sndr_db`, and the same of the tracked samples as `thd_track_dbc` and so on |
+| `noise` | track, input at mid-range, `.noise` at `out` from 1 kHz to 100 GHz | `hold_noise_uvrms` |
+| `ktc` | the same `.noise` run, then a `trnoise` source of that rms and a 1.7 ns step in series with the input at mid-range, and 64 held samples | `ktc_uvrms`, the spread of the samples, and `ktc_source_uvrms` |
 
 A settle or droop run fails rather than report a figure that means nothing:
 `settle` when `out` has not settled by the end of a track phase, and `droop`
@@ -228,8 +231,19 @@ switch: RC switches of unequal up and down resistance for `settle`, a
 current sink and leaks to either rail for `droop`, a late-opening switch
 that must fail `droop`, capacitive dividers whose worst level comes first or
 last for `feedthrough`, and a pedestal bump of either sign peaking between
-grid points. Sign-off runs the five benches at every corner on the extracted
-switch, and `pedestal` once more with 30 fixed-seed mismatch samples at `tt`.
+grid points. The post script's known answers are in `tests/thd.test`:
+records with a second harmonic at -60 dBc and a third at -70 dBc or the
+reverse, and short, garbled, non-finite and non-coherent records and a
+missing file, which must fail. The same file runs the SG13G2 `thd` deck at
+`ss_hot` with its step and breakpoint spacing halved and with the default
+solver in place of KLU, puts its held samples through ngspice's `fourier` as
+a second simulation, and holds `noise` and `ktc` at `tt` within 35 % of
+sqrt(kT/C) at 1 pF. `trnoise` does not repeat between runs, so `ktc` is a
+draw that sign-off records as a goal and that gates nothing. The `thd` and
+`ktc` decks need 66 clock periods of transient, so `thd` takes ngspice's KLU
+solver, under which ngspice runs no `.noise`, and `ktc` keeps the default.
+Sign-off runs the eight benches at every corner on the extracted switch, and
+`pedestal` once more with 30 fixed-seed mismatch samples at `tt`.
 
 ```
 make decks KIT=ihp-sg13g2
