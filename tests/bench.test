@@ -226,6 +226,50 @@ foreach {kit corner} {sky130 ss_hot sky130 ff_cold ihp-sg13g2 ss_hot ihp-sg13g2 
         lindex [capacitance $kit $corner] 1
     } -result 1
 }
+# The transient benches run under KLU. The architecture's section on CI and
+# its budget allows that where both solvers print the same figures at one
+# corner: within 0.03 mV for the pedestal and 1 % for any other figure. These
+# runs hold the committed SG13G2 decks to that on the schematic of the
+# committed switch at tt. The same comparison on the extracted SKY130 switch,
+# where KLU saves the time, is a recorded run and not a test (the CI budget
+# document, Solvers on the extracted switch).
+una::kit ihp-sg13g2
+set solverBenches {pedestal settle droop}
+set solverJobs {}
+foreach name $solverBenches {
+    set deck [file join $cases sg13g2 $name.sp]
+    set default [file join $scratch ${name}_default.sp]
+    una::util::write $default [regsub -line {^(\.options.*) klu$} [una::util::contents $deck] {\1}]
+    set cells [file join $realRoot design sg13g2 tgth.spice]
+    lappend solverJobs [list $deck -corner tt -cells $cells -name solver_${name}_klu] \
+        [list $default -corner tt -cells $cells -name solver_${name}_default]
+}
+set solverRuns [una::run::batch $solverJobs]
+
+# Each figure of the KLU run that the default solver's run does not match
+proc solver_misses {klu default} {
+    set missed {}
+    dict for {name value} $klu {
+        set other [dict get $default $name]
+        if {[string match pedestal_*_mv $name] || $name eq "pedestal_mv"} {
+            set tolerance 0.03
+        } else {
+            set tolerance [expr {0.01 * abs($other)}]
+        }
+        if {!(abs($value - $other) <= $tolerance)} {
+            lappend missed $name $value $other
+        }
+    }
+    return $missed
+}
+
+foreach name $solverBenches {klu default} $solverRuns {
+    test bench-solver-$name "the SG13G2 $name deck prints the same figures under KLU and the default solver at tt" -body {
+        list [regexp -line {^\.options.* klu$} [una::util::contents [file join $cases sg13g2 $name.sp]]] \
+            [solver_misses [dict get $klu figures] [dict get $default figures]]
+    } -result {1 {}}
+}
+
 una::kit sky130
 
 # una::bench: the committed decks' titles, and input it refuses
