@@ -94,9 +94,11 @@ The figures in this first table are the review's own, from its probe decks, and 
      - Serious
      - A schematic scan of the candidate topologies at ``tt``, ``ss_hot`` and ``ff_cold``, with the bench's source and clock, picks the first attempt before the block is laid out.
        The sizing ranks on worst-corner THD built from the 0.1 V pedestal curve, and the fault stays open until the row passes.
-     - The scan decks kept under ``tests/cases/``, with their results on this page.
-       The sizing in use is still the plain gate, with 0.45 dummies.
-       Open as ``unagate:scan:sky130``, ``tgth_sky130:spec:thd`` and ``unagate:faults:sky130:pmos_quarter_thd``.
+     - The scan, which runs the generated benches on its schematic cells, with its results on this page.
+       The ``thd`` bench, which ``una::bench`` types out from ``benches/tg/thd.sp``, and its post script ``benches/tg/thd.tcl``, whose known answers are in ``tests/thd.test``, in sign-off on both kits.
+       The extracted SKY130 switch reads −46.90 dBc at ``ff_hot`` and the SG13G2 switch −55.90 dBc at ``ss_hot`` (``signoff run signoff/tgth_KIT.toml``).
+       The sizing in use is still the plain gate, with dummies of 0.58 and 0.54 of the main widths on SKY130.
+       Open as ``unagate:size:sky130``, ``tgth_sky130:spec:thd``, ``tgth_sg13g2:spec:thd`` and ``unagate:faults:sky130:pmos_quarter_thd``.
    * - R10, margins below the proof tolerance
      - Sizing to 522 ohm with a 25 % proof tolerance lets the bench reach 652 ohm.
        Pedestal and droop also rise 11 to 12 % at the low capacitor corner, and the extracted gate-to-strip fringe adds about 0.3 mV of pedestal.
@@ -113,6 +115,7 @@ The figures in this first table are the review's own, from its probe decks, and 
      - The specification benches carry no noise source, and a separate ``ktc`` bench with a 1.7 ns step carries kT/C.
        The dummy ratios are solved by minimax, THD is evaluated only for candidates that pass the cheaper rows, and a timed ``make test`` on two cores is recorded.
      - ``una::predict::minimax`` solves the two dummy ratios as one linear programme over every corner's pedestal grid, and ``una::size`` predicts in full, THD included, at most 24 candidates that pass the cheap rows.
+       The ``thd`` deck carries no noise source. The ``ktc`` deck's ``trnoise`` steps every 1.7238 ns, a little longer than the 1.7 ns of the plan, since at 1.7 ns some steps fell on the clock's breakpoints and the default solver stopped on a timestep too small in a hold edge of the SKY130 schematic. On the extracted SKY130 switch the ``ktc`` deck took 518 s at ``tt`` (CI budget, Solvers on the extracted switch), and its row runs at ``tt`` only.
        The CI budget record (CI budget, in ``doc/``) times each stage of ``make test`` on two cores, and every stage that is built stays within its line.
        The proof's stage is not built yet and is open as ``unagate:proof:sky130`` and ``unagate:proof:sg13g2``.
 
@@ -120,11 +123,11 @@ Topology scan
 -------------
 
 Before the block is laid out, the best candidate of each topology on each kit is simulated as a schematic (design-review finding R9).
-``tclsh tests/cases/scan/run.tcl`` makes the cells from the sizings in ``tests/cases/scan/TOPOLOGY/TAG/tgth.size.tcl`` (each written by ``tclsh bin/una size KIT -topology TOPOLOGY -best -into tests/cases/scan/TOPOLOGY``) and runs the decks in ``tests/cases/TAG/scan/`` at ``tt``, ``ss_hot`` and ``ff_cold``.
-The decks use the testbench's 50 ohm source, ideal 100 ps clock edges, an ideal 1 pF hold capacitor and the finger coupling of ``char/TAG/fingers.tsv`` as capacitors, and they print the pedestal on the 0.1 V grid, the THD of 64 held samples, the droop both ways and the feedthrough at three input levels.
+``tclsh tests/cases/scan/run.tcl`` makes the schematic cells from the sizings in ``tests/cases/scan/TOPOLOGY/TAG/tgth.size.tcl`` (each written by ``tclsh bin/una size KIT -topology TOPOLOGY -best -into tests/cases/scan/TOPOLOGY``) into ``tests/cases/TAG/scan/``, and runs on them the generated ``pedestal``, ``thd``, ``droop`` and ``feedthrough`` decks of ``tests/cases/TAG/``, which sign-off runs on the extracted switch, at ``tt``, ``ss_hot`` and ``ff_cold``.
+The decks use the testbench's 50 ohm source, ideal 100 ps clock edges and the kit's MIM device at 1 pF nominal, the cells carry the finger coupling of ``char/TAG/fingers.tsv`` as a capacitor, and the decks print the pedestal on the 0.1 V grid, the THD of 64 held samples, the droop both ways and the feedthrough at three input levels.
 The feedthrough is also run with the kit table's 6.9 fF routing allowance from ``in`` to ``out``.
-One run of all 72 decks took 271 s with six workers. An earlier run, before the finger tables were drawn through the switch cell's layout layer, gave the same figures to the last digit when it was repeated.
-The bulk-switched gate ties its bodies to ``in`` 10 ns after the track edge and returns them to the rails 1 ns before the hold edge.
+The run below of all 90 decks took 357 s with six workers (``UNA_JOBS=6 tclsh tests/cases/scan/run.tcl``).
+The generated decks drive only ``phi`` and ``phib``, so the bulk-switched gate ties its bodies to ``in`` while ``phi`` is high and to their rails while ``phib`` is high, and they switch on the main gate's own edges.
 The T-switch opens both of its gates on the same edge, and its clamp holds the middle node at ``vss``.
 
 .. list-table::
@@ -173,7 +176,7 @@ SKY130:
    * - plain
      - tt
      - +18.22 at 1.70 / -5.66 at 1.20
-     - -2.92, +18.22 / +1.92, +2.69
+     - -2.93, +18.22 / +1.92, +2.69
      - -46.5 / -47.7
      - +0.0190 / +0.0118
      - -0.0049 / -0.0036
@@ -181,76 +184,76 @@ SKY130:
      - -43.2 / -39.3 at 0.90
    * - plain
      - ss_hot
-     - +15.02 at 1.52 / -8.48 at 1.52
-     - -1.05, +15.02 / +7.18, -8.48
+     - +15.42 at 1.52 / -8.48 at 1.52
+     - -1.64, +15.42 / +7.18, -8.48
      - -44.4 / -54.5
-     - +0.0195 / +0.0119
-     - -0.0070 / -0.0105
-     - -51.8 / -48.8 at 0.81
-     - -43.2 / -40.2 at 0.81
+     - +0.0179 / +0.0119
+     - -0.0065 / -0.0105
+     - -52.4 / -48.8 at 0.81
+     - -43.9 / -40.2 at 0.81
    * - plain
      - ff_cold
-     - +23.36 at 1.88 / +10.11 at 1.80
-     - -5.11, +23.36 / +3.03, +9.85
-     - -46.3 / -45.3
-     - +0.0213 / +0.0148
-     - -0.0056 / -0.0045
-     - -51.7 / -46.8 at 0.99
-     - -43.1 / -38.3 at 0.99
+     - +21.69 at 1.88 / +10.11 at 1.80
+     - -3.80, +21.69 / +3.03, +9.85
+     - -46.9 / -45.3
+     - +0.0235 / +0.0148
+     - -0.0060 / -0.0045
+     - -51.0 / -46.8 at 0.99
+     - -42.5 / -38.3 at 0.99
    * - bulk
      - tt
-     - +10.17 at 1.00 / -0.96 at 0.30
-     - -0.45, -0.54 / -0.53, -0.11
-     - -45.7 / -63.9
-     - +0.0017 / +0.0009
+     - +22.82 at 0.10 / -0.96 at 0.30
+     - +22.82, -6.05 / -0.53, -0.11
+     - -49.4 / -63.9
+     - refused (start +23.9) / +0.0009
      - -0.0007 / -0.0003
      - -64.1 / -63.3 at 0.90
      - -43.3 / -42.5 at 0.90
    * - bulk
      - ss_hot
-     - +10.23 at 0.80 / -1.55 at 1.52
-     - +1.37, -1.08 / +0.08, -1.55
-     - -45.2 / -62.3
-     - +0.0037 / +0.0012
-     - -0.0027 / -0.0045
-     - -64.1 / -64.2 at 0.81
-     - -43.2 / -43.4 at 0.10
+     - +21.27 at 0.10 / -1.55 at 1.52
+     - +21.27, -6.18 / +0.08, -1.55
+     - -49.2 / -62.3
+     - refused (start +22.1) / +0.0012
+     - -0.0024 / -0.0045
+     - -65.0 / -64.2 at 0.81
+     - -44.2 / -43.4 at 0.10
    * - bulk
      - ff_cold
-     - +7.96 at 1.10 / -1.76 at 0.40
-     - -1.40, +0.24 / -0.73, +1.37
-     - -48.2 / -63.0
-     - +0.0019 / +0.0010
-     - -0.0007 / -0.0004
-     - -64.1 / -62.2 at 0.99
-     - -43.3 / -41.5 at 0.99
+     - +25.01 at 0.10 / -1.76 at 0.40
+     - +25.01, -5.31 / -0.73, +1.37
+     - -49.2 / -63.0
+     - refused (start +26.3) / +0.0010
+     - -0.0008 / -0.0004
+     - -63.1 / -62.2 at 0.99
+     - -42.3 / -41.5 at 0.99
    * - tswitch
      - tt
-     - -119.38 at 0.10 / -13.50 at 0.50
-     - -119.38, +89.77 / +2.80, +6.77
+     - -119.41 at 0.10 / -13.50 at 0.50
+     - -119.41, +89.74 / +2.80, +6.77
      - -35.7 / -39.7
      - refused (start -119.4) / +0.0232
-     - refused (start +89.8) / -0.0156
+     - refused (start +89.7) / -0.0156
      - -125.1 / -120.7 at 0.90
      - -47.2 / -113.8 at 0.10
    * - tswitch
      - ss_hot
-     - -89.80 at 0.10 / -8.09 at 0.50
-     - -89.80, +77.59 / +4.99, +0.83
-     - -34.4 / -41.5
-     - refused (start -89.8) / +0.0151
-     - refused (start +77.6) / -0.0316
-     - -122.4 / -117.1 at 0.81
-     - -46.9 / -110.3 at 0.81
+     - -85.34 at 0.10 / -8.09 at 0.50
+     - -85.34, +73.66 / +4.99, +0.83
+     - -34.7 / -41.5
+     - refused (start -85.3) / +0.0151
+     - refused (start +73.6) / -0.0316
+     - -123.1 / -117.1 at 0.81
+     - -47.6 / -110.3 at 0.81
    * - tswitch
      - ff_cold
-     - -152.65 at 0.10 / -30.01 at 0.40
-     - -152.65, +112.94 / -20.04, +27.46
-     - -37.3 / -40.3
-     - refused (start -152.6) / +0.0289
-     - refused (start +112.9) / -0.0195
-     - -128.6 / -123.3 at 0.99
-     - -47.4 / -116.5 at 0.99
+     - -159.45 at 0.10 / -30.01 at 0.40
+     - -159.45, +117.69 / -20.04, +27.46
+     - -37.1 / -40.3
+     - refused (start -159.4) / +0.0289
+     - refused (start +117.7) / -0.0195
+     - -127.9 / -123.3 at 0.99
+     - -46.7 / -116.5 at 0.99
 
 SG13G2:
 
@@ -277,53 +280,53 @@ SG13G2:
      - -43.6 / -43.1 at 1.00
    * - plain
      - ss_hot
-     - -0.24 at 0.88 / +0.30 at 0.20
-     - +0.10, -0.24 / +0.30, +0.09
-     - -56.5 / -56.2
-     - +0.1067 / +0.0495
-     - +0.0201 / +0.0074
-     - -77.1 / -78.8 at 0.20
-     - -43.5 / -44.0 at 0.20
+     - -0.22 at 0.88 / +0.30 at 0.20
+     - +0.08, -0.22 / +0.30, +0.09
+     - -55.8 / -56.2
+     - +0.0975 / +0.0495
+     - +0.0184 / +0.0074
+     - -77.9 / -78.8 at 0.20
+     - -44.3 / -44.0 at 0.20
    * - plain
      - ff_cold
-     - -0.30 at 0.80 / +0.34 at 1.12
-     - -0.17, -0.20 / -0.26, +0.34
-     - -70.7 / -70.5
-     - +0.0553 / +0.0010
-     - -0.0090 / -0.0006
-     - -78.6 / -77.2 at 1.12
-     - -43.6 / -42.2 at 1.12
+     - -0.33 at 0.80 / +0.34 at 1.12
+     - -0.11, -0.24 / -0.26, +0.34
+     - -71.1 / -70.5
+     - +0.0610 / +0.0010
+     - -0.0100 / -0.0006
+     - -77.7 / -77.2 at 1.12
+     - -42.7 / -42.2 at 1.12
    * - bulk
      - tt
-     - -0.84 at 1.00 / +0.08 at 0.60
-     - +0.70, -0.84 / -0.04, +0.04
-     - -58.6 / -64.1
-     - +0.0066 / +0.0002
+     - +2.74 at 0.20 / +0.08 at 0.60
+     - +2.74, -1.96 / -0.04, +0.04
+     - -63.2 / -64.1
+     - +0.0065 / +0.0002
      - -0.0017 / -0.0001
      - -84.4 / -84.1 at 0.60
      - -43.4 / -43.2 at 1.00
    * - bulk
      - ss_hot
-     - +1.42 at 0.20 / +0.11 at 0.40
-     - +1.42, -1.06 / +0.10, +0.01
-     - -55.7 / -59.7
-     - +0.0540 / +0.0247
-     - +0.0102 / +0.0038
-     - -83.2 / -84.8 at 0.20
-     - -43.4 / -44.0 at 0.20
+     - +2.68 at 0.20 / +0.11 at 0.40
+     - +2.68, -1.71 / +0.10, +0.01
+     - -58.7 / -59.7
+     - +0.0491 / +0.0247
+     - +0.0093 / +0.0038
+     - -84.0 / -84.8 at 0.20
+     - -44.2 / -44.0 at 0.20
    * - bulk
      - ff_cold
-     - -0.61 at 1.12 / -0.24 at 0.20
-     - +0.30, -0.61 / -0.24, +0.11
-     - -62.6 / -69.9
-     - +0.0280 / +0.0005
-     - -0.0053 / -0.0003
-     - -84.4 / -83.2 at 1.12
-     - -43.5 / -42.3 at 1.12
+     - +2.60 at 0.20 / -0.24 at 0.20
+     - +2.60, -2.18 / -0.24, +0.11
+     - -65.2 / -69.9
+     - +0.0307 / +0.0005
+     - -0.0059 / -0.0003
+     - -83.5 / -83.2 at 1.12
+     - -42.6 / -42.3 at 0.66
    * - tswitch
      - tt
-     - -3.60 at 0.20 / -0.39 at 1.00
-     - -3.60, +3.60 / -0.04, -0.39
+     - -3.61 at 0.20 / -0.39 at 1.00
+     - -3.61, +3.59 / -0.04, -0.39
      - -55.8 / -62.7
      - -0.0859 / +0.0008
      - -0.2222 / -0.0004
@@ -331,25 +334,25 @@ SG13G2:
      - -43.8 / -135.7 at 0.20
    * - tswitch
      - ss_hot
-     - -1.83 at 0.20 / -0.64 at 0.88
-     - -1.83, +1.54 / +0.33, -0.64
-     - -52.8 / -55.0
-     - -1.1375 / +0.0867
-     - -2.5009 / +0.0096
-     - -125.3 / -139.5 at 0.20
-     - -43.8 / -131.2 at 0.20
+     - -1.68 at 0.20 / -0.64 at 0.88
+     - -1.68, +1.43 / +0.33, -0.64
+     - -52.5 / -55.0
+     - -1.0402 / +0.0867
+     - -2.2846 / +0.0096
+     - -126.1 / -139.5 at 0.20
+     - -44.6 / -131.2 at 0.20
    * - tswitch
      - ff_cold
-     - -7.13 at 0.20 / -0.77 at 0.40
-     - -7.13, +5.38 / -0.48, +0.11
-     - -55.4 / -65.7
-     - +0.0479 / +0.0017
-     - -0.0396 / -0.0007
-     - -146.7 / -146.2 at 0.20
-     - -43.8 / -138.0 at 0.20
+     - -7.75 at 0.20 / -0.77 at 0.40
+     - -7.75, +5.85 / -0.48, +0.11
+     - -54.7 / -65.7
+     - +0.0531 / +0.0017
+     - -0.0437 / -0.0007
+     - -145.8 / -146.2 at 0.20
+     - -43.0 / -138.0 at 0.66
 
-Counting the pedestal, THD, droop both ways and feedthrough at the three corners, the SKY130 plain and bulk-switched gates each miss 6 rows (9 with routing) and the T-switch 12 (15).
-On SG13G2 the plain gate misses 1 (the THD at ``ss_hot``, −56.5 dBc), the bulk-switched gate 2 and the T-switch 7, and the routing allowance adds a feedthrough miss at every corner of every topology.
+Counting the pedestal, THD, droop both ways and feedthrough at the three corners, on SKY130 the plain gate misses 6 rows (9 with routing), the bulk-switched gate 9 (12) and the T-switch 12 (15).
+On SG13G2 the plain gate misses 1 (the THD at ``ss_hot``, −55.8 dBc), the bulk-switched gate 1 (the THD at ``ss_hot``, −58.7 dBc) and the T-switch 7, and the routing allowance adds a feedthrough miss at every corner of every topology.
 The plain gate therefore scans best on both kits and is the first attempt.
 On SG13G2 its sizing (staggered fingers, L 0.35/0.13 um, W 8/12 um in 2 um fingers) is committed in ``design/sg13g2/tgth.size.tcl`` and drawn as ``tgth_switch`` with the kit's own transistor, guard ring and via generators.
 It is clean in DRC and LVS, and its extracted peak Ron is within 4 % of the prediction at every corner (``signoff run signoff/tgth_sg13g2.toml --only drc,lvs,pex,spec``).
@@ -417,9 +420,9 @@ It also finds 19.49 fF from ``out`` to ``phi`` and 14.95 fF to ``phib``, mostly 
 Their difference alone would move the held value by about −8 mV for 1.8 V edges into 1 pF, and it is open as ``unagate:predict:sky130:clock_wiring``.
 The bulk-switched gate and the T-switch are recorded here as the second and third attempts on both kits.
 
-Sign-off now runs the ``settle``, ``pedestal``, ``droop`` and ``feedthrough`` benches beside ``ron`` on both extracted switches, at every corner, with the pedestal's 30 mismatch samples at ``tt``.
+Sign-off now runs the ``settle``, ``pedestal``, ``droop``, ``feedthrough`` and ``thd`` benches beside ``ron`` on both extracted switches, at every corner, with the pedestal's 30 mismatch samples at ``tt``, and ``noise`` and ``ktc`` at ``tt``.
 Each bench holds ``out`` with the kit's MIM device at 1 pF nominal, so the capacitor corners apply.
-The worst figures below come from ``make test`` (``signoff run signoff/tgth_KIT.toml``).
+The worst figures below come from ``make signoff KIT=sky130`` and ``make signoff KIT=ihp-sg13g2`` (``signoff run signoff/tgth_KIT.toml``).
 
 .. list-table::
    :header-rows: 1
@@ -448,6 +451,24 @@ The worst figures below come from ``make test`` (``signoff run signoff/tgth_KIT.
      - −50 dB
      - −40.88 dB at ``ff_hot`` (missed at every corner)
      - −55.62 dB at ``ff_hot``
+   * - ``thd``
+     - −60 dBc
+     - −46.90 dBc at ``ff_hot`` (missed at every corner, −50.58 dBc at best); tracked −73.95 dBc there
+     - −55.90 dBc at ``ss_hot`` (missed there only); tracked −56.08 dBc there
+   * - ``hold_noise``, a goal
+     - none; sqrt(kT/C) is 64 uV
+     - 57.52 uV at ``tt``
+     - 71.46 uV at ``tt``
+   * - ``ktc_spread``, a goal
+     - none; sqrt(kT/C) is 64 uV
+     - 53.35 uV at ``tt``, one draw
+     - 67.43 uV at ``tt``, one draw
+
+The THD of the tracked output, sampled just before each hold edge, tells the two kits apart.
+On SKY130 the held samples carry 27 dB more distortion than the tracked ones at ``ff_hot``, so the charge that the hold edge leaves sets the THD.
+On SG13G2 the two are within 0.2 dB at ``ss_hot``, so the on-resistance in track sets it, and a wider or shorter switch is the remedy there.
+The output noise lies 12 % above sqrt(kT/C) at 1 pF on SG13G2 and 10 % below it on SKY130, both within the 35 % that the specification compares them with.
+These runs do not tell how much of the gap comes from the switch's own capacitance on ``out``, from its noise model's excess over a resistor's and from flicker noise above 1 kHz.
 
 On SKY130 the extracted switch leaves +4.31 mV at 1.7 V at ``tt`` (``signoff sim signoff/tgth_sky130.toml pedestal --corner tt``), where the schematic of the same sizing leaves +16.54 mV (``tclsh bin/una run tests/cases/sky130/pedestal.sp -corner tt``).
 The extracted netlist adds, among other things, the 19.49 fF from ``out`` to ``phi`` and 14.95 fF to ``phib`` quoted above, so the schematic pedestal does not stand for this layout's.
@@ -455,19 +476,20 @@ SG13G2 meets every row that these benches measure, though its droop at ``ff_hot`
 
 The scan shows where the model is wrong, and each such case is open in ``signoff/pending`` under ``unagate:predict:*``:
 
-- The T-switch leaves 90 to 153 mV on SKY130 and up to 7.1 mV on SG13G2, against the predicted 8 to 30 mV and 0.8 mV.
+- The T-switch leaves 85 to 159 mV on SKY130 and up to 7.75 mV on SG13G2, against the predicted 8 to 30 mV and 0.77 mV.
   Its in-side gate has no dummies and opens together with the out-side gate, so its charge reaches ``out`` through a gate that is still partly on.
   The prediction assumes the out-side gate opens first, then the in-side gate and the clamp, and no clock generator makes those phases yet.
   A run in that order at ``tt``, not kept in the tree, left −10.5 and +4.4 mV at the ends on SKY130 and 1.0 mV on SG13G2, the latter with the earlier SG13G2 candidate's dummies of 0.38/0.18.
   The clamp also makes the out-side nMOS leak with the middle node at 0 V, which the droop prediction leaves out, and the prediction puts the routing allowance on the path from ``in`` to the middle node rather than from ``in`` to ``out``.
-- The bulk-switched gate's body return 1 ns before the hold edge is too late on SKY130 and leaves about 10 mV, for which the model has no term, so its THD reads −45 to −48 dBc against a predicted −62 to −64 dBc.
-  Runs at ``tt`` with the return 3, 5 and 10 ns before the edge, not kept in the tree, moved the worst pedestal from +9.8 mV to +5.4, +2.9 and −1.29 mV.
-  Its body junctions stay under 0.3 V of forward bias in these runs (at most 211 mV on SKY130 and 150 mV on SG13G2).
-- The plain SKY130 pedestal residual has the wrong sign at most ends and reaches +15 to +23 mV at the top of the range, where −8.5 to +9.9 mV was predicted.
+- The bulk-switched gate's bodies return to their rails on the hold edge itself in the scan, and on SKY130 that leaves +21 to +25 mV at the bottom of the range, for which the model has no term, so its THD reads −49.2 to −49.4 dBc against a predicted −62.3 to −63.9 dBc.
+  Its droop up is refused at every corner, the first reading lying 22 to 26 mV off the tracked level.
+  An earlier scan, on decks of its own that returned the bodies 1 ns before the hold edge, left about 10 mV, and runs at ``tt`` with the return 3, 5 and 10 ns before the edge, not kept in the tree, moved the worst pedestal from +9.8 mV to +5.4, +2.9 and −1.29 mV.
+  Those decks also kept the body junctions under 0.3 V of forward bias (at most 211 mV on SKY130 and 150 mV on SG13G2). The generated benches do not measure it.
+- The plain SKY130 pedestal residual has the wrong sign at most ends and reaches +15 to +22 mV at the top of the range, where −8.5 to +9.9 mV was predicted.
   With the dummies' clocks 200 or 500 ps after the main ones (``tests/cases/sky130/scan/pedestal_dummies.sp`` at ``tt``, ``-params "delay 2e-10"``), the 0.1 V end goes from −2.92 to +0.81 mV, near the predicted +1.92 mV, but the 1.7 V end only from +18.22 to +15.06 mV, against +2.69 mV.
   The dummies' timing is therefore not the main cause at the top of the range.
   The split fixture drives each device at its reference width (50/100 um) from 50 ohm into 1 pF, while the 100/284 um switch shares the one source and capacitor, and that is the next suspect.
-- On SG13G2 the predicted droop is up to 55 times too small, because the dummies' well junctions, which the prediction leaves out, dominate the leakage there.
+- On SG13G2 the predicted droop is up to 61 times too small, because the dummies' well junctions, which the prediction leaves out, dominate the leakage there.
   A run without the dummies at ``tt``, not kept in the tree, gave +0.00049 mV against the predicted +0.00046 mV.
 - The plain SG13G2 pedestal has the wrong sign at most points, though every value is under 0.35 mV.
 

@@ -24,7 +24,7 @@ namespace eval scan {
 
     # Figures each deck must print
     variable required {
-        pedestal {pedestal_mv pedestal_at_v pedestal_lo_mv pedestal_hi_mv pedestal_points}
+        pedestal {pedestal_mv pedestal_worst_mv pedestal_at_v pedestal_lo_mv pedestal_hi_mv pedestal_points}
         thd {thd_samples}
         droop {droop_up_mv droop_up_start_mv droop_down_mv droop_down_start_mv droop_mv}
         feedthrough {feedthrough_db feedthrough_at_v}
@@ -229,7 +229,7 @@ proc scan::table {results} {
             set bare [dict get $row bare]
             set pedestal [dict get $predicted pedestal]
             set cells [list $topology $corner]
-            lappend cells "[format %+.2f [dict get $figures pedestal_mv]] at [format %.2f [dict get $figures pedestal_at_v]] / [format %+.2f [dict get $pedestal worst_mv]] at [format %.2f [dict get $pedestal at_v]]"
+            lappend cells "[format %+.2f [dict get $figures pedestal_worst_mv]] at [format %.2f [dict get $figures pedestal_at_v]] / [format %+.2f [dict get $pedestal worst_mv]] at [format %.2f [dict get $pedestal at_v]]"
             lappend cells "[format %+.2f [dict get $figures pedestal_lo_mv]], [format %+.2f [dict get $figures pedestal_hi_mv]] / [format %+.2f [dict get $pedestal low_mv]], [format %+.2f [dict get $pedestal high_mv]]"
             lappend cells [pair [dict get $figures thd_dbc] [dict get $predicted thd_dbc] %.1f]
             lappend cells [pair [dict get $figures hd2_dbc] [dict get $predicted hd2_dbc] %.1f]
@@ -276,7 +276,7 @@ proc scan::misses {figures} {
 proc scan::disagreements {topology corner figures predicted bare} {
     set pedestal [dict get $predicted pedestal]
     set linear [list \
-        "pedestal worst" [dict get $figures pedestal_mv] [dict get $pedestal worst_mv] \
+        "pedestal worst" [dict get $figures pedestal_worst_mv] [dict get $pedestal worst_mv] \
         "pedestal low end" [dict get $figures pedestal_lo_mv] [dict get $pedestal low_mv] \
         "pedestal high end" [dict get $figures pedestal_hi_mv] [dict get $pedestal high_mv]]
     foreach direction {up down} {

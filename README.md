@@ -175,12 +175,14 @@ tclsh bin/una size sky130 -topology plain -best -into build/size
 tclsh bin/una predict sky130 "kit sky130 topology plain style standard ln 0.17 lp 0.17 wn 50 wp 100 finger 5 kdn 0.56 kdp 0.56 driver 8"
 ```
 
-`tclsh tests/cases/scan/run.tcl` runs the topology scan: schematic decks of
-the best candidate of each topology (`tests/cases/scan/TOPOLOGY/TAG/`, made
+`tclsh tests/cases/scan/run.tcl` runs the topology scan: the generated
+`pedestal`, `thd`, `droop` and `feedthrough` decks of `tests/cases/TAG/` on a
+schematic of the best candidate of each topology (`tests/cases/scan/TOPOLOGY/TAG/`, made
 by `una size KIT -topology TOPOLOGY -best -into tests/cases/scan/TOPOLOGY`) at
-`tt`, `ss_hot` and `ff_cold`, with the testbench's 50 ohm source, 100 ps
-clock edges and the finger coupling as capacitors, and prints the simulated
-figures beside the predicted ones.
+`tt`, `ss_hot` and `ff_cold`, with the finger coupling as a capacitor, and
+once more for `feedthrough` with the kit table's routing allowance. It writes
+the schematics into `tests/cases/TAG/scan/` and prints the simulated figures
+beside the predicted ones.
 
 `una::predict` gives the same figures for any sizing. Ron comes from the fits
 and the finger table's series resistance. The pedestal comes from each
