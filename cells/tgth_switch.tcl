@@ -4,6 +4,27 @@ namespace eval tgth_switch {
     # between main device and dummy, and from devices to their ring
     variable gap 1.0
     variable clearance 1.0
+    # narrowest finger whose strips hold the split in and out buses
+    variable narrowest 1.42
+}
+
+# Why the cell cannot draw the finger groups of una::netlist::fingers, or
+# nothing when it can, for every group given. Each device needs two fingers for its two gate straps,
+# and each row's in and out buses share the strips' length, so each half must
+# hold a row of via1. una::size keeps only sizings that this passes.
+proc tgth_switch::fault {fingers} {
+    variable narrowest
+    foreach device [dict keys $fingers] {
+        set nf [dict get $fingers $device nf]
+        set w [dict get $fingers $device w]
+        if {$nf < 2} {
+            return "tgth_switch draws $device with $nf fingers, and it needs at least 2 for its two gate straps"
+        }
+        if {$w < $narrowest} {
+            return "tgth_switch draws $device in $w um fingers, and its split buses need at least $narrowest um"
+        }
+    }
+    return {}
 }
 
 proc tgth_switch::draw {sizing} {
@@ -24,15 +45,9 @@ proc tgth_switch::draw {sizing} {
         }
     }
 
-    # Each row's in and out buses share the strips' length, and each half
-    # must hold a row of via1.
-    foreach device {main_n dummy_n main_p dummy_p} {
-        if {[set nf_$device] < 2} {
-            error "tgth_switch draws $device with [set nf_$device] fingers, and it needs at least 2 for its two gate straps"
-        }
-        if {[set w_$device] < 1.42} {
-            error "tgth_switch draws $device in [set w_$device] um fingers, and its split buses need at least 1.42 um"
-        }
+    set fault [fault $fingers]
+    if {$fault ne ""} {
+        error $fault
     }
 
     # rows, main device on the in side, dummy on the out side

@@ -3,7 +3,7 @@ Characterisation
 
 The switch devices of both kits are characterised over the whole grid of L and finger width at the six corners of the specification (``make char KIT=sky130`` and ``make char KIT=ihp-sg13g2``, which run ``tclsh bin/una char KIT`` and ``tclsh bin/una fingers KIT``).
 The tables and fits are committed under ``char/``, and the Characterisation section of the README describes their columns.
-Every figure on this page was read from those committed files.
+Every figure on this page was read from those committed files, except the figures before the repair of the off current below, which were read from the tables as committed before it.
 
 Fitted models
 -------------
@@ -108,6 +108,66 @@ The channel charge per area (``cch``) at the longest L and ``tt`` is held to the
 SKY130 is within 30 %.
 On SG13G2 it is 0.62 (nMOS) and 0.60 (pMOS) of the oxide capacitance, and the gate capacitance in inversion (``cgg_on`` less ``cgg_off``) of the same table gives the same ratio, so the gap comes from the models and not from the charge fixture.
 Both SG13G2 cases are listed misses in ``signoff/pending``.
+
+Off current and the operating point
+-----------------------------------
+
+Each fixture of the device deck is a circuit of its own, but ngspice solves them as one, so a fixture whose operating point does not converge spoils the others' (``benches/char/device.sp``).
+The load side of each charge-split fixture met the rest of the circuit only through the channel.
+For the SKY130 nMOS at ``ff_cold`` and L 0.15 um, Newton, gmin stepping and source stepping all failed at the first point of every dc sweep, and ngspice took that point from its transient operating point.
+The tables of that device, corner and L then held an off current at 0.1 V, where both terminals of the fixture sit at 0.1 V and no channel current can flow, and ``una::size`` judged every L 0.15 um candidate on that leakage.
+Near the top of the range, where the channel is almost off, the load side converged within the default tolerance but away from the input: 0.20 V below it at 1.7 V in the SKY130 nMOS run at ``tt``, L 0.35 um, 10 um fingers, which moved the split charges there.
+An inductor of 1 H from each load to its near side now pins the load in dc and changes the split by under 1e-18 C, and every operating point of the deck converges.
+
+The four tables that were wrong, as committed before the repair and as ``make char KIT=sky130`` now writes them, at 0.1 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``char/sky130/nfet_01v8/ff_cold/``
+     - ``ioff_lo`` before
+     - ``ioff_lo`` after
+     - ``ioff_hi`` before
+     - ``ioff_hi`` after
+     - ``gds_weak_pos`` / ``gds_weak_neg`` before
+     - after
+   * - ``0.15_1.tsv``
+     - 2.40e-7 A
+     - -1.00e-13 A
+     - 3.19e-6 A
+     - -1.88e-12 A
+     - 1.01 / 2.22 mS
+     - 1.62 / 1.62 mS
+   * - ``0.15_2.tsv``
+     - 4.68e-7 A
+     - -1.00e-13 A
+     - 6.22e-6 A
+     - -1.88e-12 A
+     - 2.13 / 4.45 mS
+     - 3.29 / 3.29 mS
+   * - ``0.15_5.tsv``
+     - 1.07e-6 A
+     - -1.00e-13 A
+     - 1.59e-5 A
+     - -1.88e-12 A
+     - 5.92 / 11.20 mS
+     - 8.57 / 8.58 mS
+   * - ``0.15_10.tsv``
+     - 1.64e-6 A
+     - -1.00e-13 A
+     - 3.16e-5 A
+     - -1.88e-12 A
+     - 16.46 / 26.63 mS
+     - 21.56 / 21.57 mS
+
+At ``ff_cold`` what is left at that point is the current of ngspice's gmin (1e-12 S) at 0.1 V and 1.88 V, since the leakage at −40 °C lies far below it.
+``una::char`` now refuses a table whose ``ioff_lo`` at the first point exceeds 10 nA per um of finger width, with the device, corner, L and width named; over both kits' committed tables the largest is 0.13 nA per um (SG13G2 pMOS at ``ff_hot``, 10 um fingers).
+``char-ioff-bound-*`` in ``tests/char.test`` hold the bound just under and just over it, and plant the deck without its inductors (``tests/faults/char_no_load_tie.patch``), which gives the wrong table again and is refused.
+``char-ioff-op-*`` compare the 10 um table's ``ioff_lo`` and ``ioff_hi`` at the first, the middle and the last point with an operating point of one finger at the same bias (``tests/cases/char/ioff_op.sp``), within a factor of 2.
+
+With the repaired tables ``make size KIT=sky130`` moves the nMOS of its best compromise from L 0.17 to 0.15 um and its dummies from 0.58 to 0.57 of the main width.
+It also proposed 1 um fingers at first, which the switch cell cannot draw, since each half of a finger's strips must hold a row of via1 under the split buses.
+``una::size`` now keeps only sizings that the cell's own rule (``tgth_switch::fault`` in ``cells/tgth_switch.tcl``) passes, and ``size-drawable-*`` in ``tests/size.test`` hold that rule at 1.41 and 1.42 um and at one and two fingers.
 
 Finger styles
 -------------

@@ -34,7 +34,7 @@ The figures in this first table are the review's own, from its probe decks, and 
      - The range is covered now.
        The ``ron`` deck takes both ends from ``{vdd}``, and ``bench-ron-rise-top-*`` and ``bench-ron-rise-bottom-*`` check that the sweep reaches VDD − 0.1 V and 0.1 V at ``tt``, ``ss_hot`` and ``ff_cold``.
        The off current is characterised at the hold bias (``ioff_lo`` and ``ioff_hi`` in every table), and ``char-ioff-droop-*`` in ``tests/char.test`` holds it within 10 % of a droop run at ``ss_hot`` on both kits.
-       The ``droop`` bench holds each end of the range with the input at the other end, at every corner, and sign-off's droop row passes on both extracted switches, with 0.046 mV on SKY130 and 0.476 mV on SG13G2 at ``ff_hot`` (``signoff run signoff/tgth_KIT.toml``).
+       The ``droop`` bench holds each end of the range with the input at the other end, at every corner, and sign-off's droop row passes on both extracted switches, with 0.103 mV on SKY130 and 0.476 mV on SG13G2 at ``ff_hot`` (``signoff run signoff/tgth_KIT.toml``).
    * - R3, finger width in a loop
      - The sizing chose the finger width that the characterisation had to run at, and only one device at one L was characterised.
        At ``ss_hot`` the same total width gives 505 ohm in 50 um fingers and 351 ohm in 1 um fingers.
@@ -52,7 +52,7 @@ The figures in this first table are the review's own, from its probe decks, and 
        The sizing predicts on the same grid, and the proof compares the value, sign and place of the worst point.
      - The ``pedestal`` bench, which ``una::bench`` types out from ``benches/tg/pedestal.sp``, and its Monte Carlo in sign-off on both kits.
        ``bench-pedestal-bump-up`` and ``bench-pedestal-bump-down`` in ``tests/bench.test`` put a bump peaking at 0.63 V, between grid points, through the same deck, which reads it at 0.6 V within 0.5 % of the hand value, once positive and once negative. Five points would have read two thirds of it at 0.5 V.
-       SG13G2 meets both rows (0.33 mV at ``ff_cold``, 0.40 mV in the worst of 30 samples). SKY130 misses both, with 14.89 mV at ``ff_hot`` and 4.76 mV in its worst sample, open as ``tgth_sky130:spec:pedestal`` and ``tgth_sky130:spec:pedestal_mc``.
+       SG13G2 meets both rows (0.33 mV at ``ff_cold``, 0.40 mV in the worst of 30 samples). SKY130 misses both, with 14.04 mV at ``ff_hot`` and 5.50 mV in its worst sample, open as ``tgth_sky130:spec:pedestal`` and ``tgth_sky130:spec:pedestal_mc``.
    * - R5, ``pmos_gate_strap`` uncatchable
      - The pMOS fingers had a gate strap at each end, so removing one strap left every finger on ``phib`` through the other.
        The extracted netlist did not change and LVS could not fail.
@@ -68,16 +68,16 @@ The figures in this first table are the review's own, from its probe decks, and 
      - The bench measures at the bottom, middle and top of the range and reports the worst.
        The rail-referenced range of R2 moves the above-rail case to the crossings, and the off conductance near zero Vds enters the feedthrough prediction.
      - The ``feedthrough`` bench at three levels, with known-answer capacitive dividers whose worst level comes first once and last once (``bench-feedthrough-bottom`` and ``bench-feedthrough-top`` in ``tests/bench.test``, within 0.05 dB of the hand value).
-       On the extracted switches SG13G2 meets the row (−55.62 dB at ``ff_hot``) and SKY130 misses it (−40.88 dB at ``ff_hot``), open as ``tgth_sky130:spec:feedthrough``.
+       On the extracted switches SG13G2 meets the row (−55.62 dB at ``ff_hot``) and SKY130 misses it (−40.47 dB at ``ff_hot``), open as ``tgth_sky130:spec:feedthrough``.
    * - R7, no feedthrough budget
      - The schematic switch couples nothing from ``in`` to ``out``, but Magic extracts 0.153 fF per um of width between facing source and drain strips on SKY130 (0.267 fF/um on SG13G2).
        Against the 3.2 fF that −50 dB into 1 pF allows, the 50/100 um switch carries 23 fF (about −33 dB) and a 12/12 um SG13G2 switch 6.4 fF (about −44 dB).
      - Serious
      - Peak Ron times off capacitance is the switch's figure of merit, at most 1.9 fs on SKY130 and 4.7 fs on SG13G2.
        ``una::char`` extracts a finger pair of each finger style for its coupling and series resistance, feedthrough becomes a predicted row, and the sizing also ranks low-coupling fingers and the T-switch (with its clamp step counted in the pedestal).
-     - The ``feedthrough`` bench on the extracted ``tgth_switch`` in sign-off, which reads −40.88 dB on SKY130 and −55.62 dB on SG13G2 at ``ff_hot``.
+     - The ``feedthrough`` bench on the extracted ``tgth_switch`` in sign-off, which reads −40.47 dB on SKY130 and −55.62 dB on SG13G2 at ``ff_hot``.
        Both committed compromises are drawn with staggered fingers.
-       ``signoff extract signoff/tgth_sky130.toml tgth_switch`` puts 13.09 fF of wiring capacitance between ``in`` and ``out`` of the SKY130 cell, where the 50/100 um starting point with standard fingers had 29.9 fF, and ``signoff extract signoff/tgth_sg13g2.toml tgth_switch`` puts 1.20 fF on SG13G2.
+       ``signoff extract signoff/tgth_sky130.toml tgth_switch`` puts 13.17 fF of wiring capacitance between ``in`` and ``out`` of the SKY130 cell, where the 50/100 um starting point with standard fingers had 29.9 fF, and ``signoff extract signoff/tgth_sg13g2.toml tgth_switch`` puts 1.20 fF on SG13G2.
        ``tclsh bin/una fingers KIT`` extracts a finger pair of each style into ``char/TAG/fingers.tsv`` (0.153 to 0.155 fF/um standard and under 0.012 fF/um staggered on SKY130, 0.127 to 0.145 and under 0.0071 fF/um on SG13G2), and ``tests/fingers.test`` holds the standard coupling to a parallel-strip estimate from the kit's Magic sidewall coefficients.
        Open as ``tgth_sky130:spec:feedthrough``.
    * - R8, proof tolerance on a cancelled residual
@@ -96,8 +96,8 @@ The figures in this first table are the review's own, from its probe decks, and 
        The sizing ranks on worst-corner THD built from the 0.1 V pedestal curve, and the fault stays open until the row passes.
      - The scan, which runs the generated benches on its schematic cells, with its results on this page.
        The ``thd`` bench, which ``una::bench`` types out from ``benches/tg/thd.sp``, and its post script ``benches/tg/thd.tcl``, whose known answers are in ``tests/thd.test``, in sign-off on both kits.
-       The extracted SKY130 switch reads −46.90 dBc at ``ff_hot`` and the SG13G2 switch −55.90 dBc at ``ss_hot`` (``signoff run signoff/tgth_KIT.toml``).
-       The sizing in use is still the plain gate, with dummies of 0.58 and 0.54 of the main widths on SKY130.
+       The extracted SKY130 switch reads −47.33 dBc at ``ff_hot`` and the SG13G2 switch −55.90 dBc at ``ss_hot`` (``signoff run signoff/tgth_KIT.toml``).
+       The sizing in use is still the plain gate, with dummies of 0.57 and 0.54 of the main widths on SKY130.
        Open as ``unagate:size:sky130``, ``tgth_sky130:spec:thd``, ``tgth_sg13g2:spec:thd`` and ``unagate:faults:sky130:pmos_quarter_thd``.
    * - R10, margins below the proof tolerance
      - Sizing to 522 ohm with a 25 % proof tolerance lets the bench reach 652 ohm.
@@ -383,9 +383,10 @@ It is clean in DRC and LVS, and its extracted peak Ron is within 4 % of the pred
      - 500.2 ohm at 0.66 V
 
 Magic's SG13G2 rules give diffusion no sheet resistance, so these extracted figures leave out the diffusion beyond each staggered strip's kept contact (``unagate:char:sg13g2:finger_resistance``).
-On SKY130 the plain candidate (staggered fingers, L 0.17/0.25 um, W 100/284 um in 2 um fingers) is committed in ``design/sky130/tgth.size.tcl`` and drawn as ``tgth_switch``.
+On SKY130 the plain gate is committed in ``design/sky130/tgth.size.tcl`` and drawn as ``tgth_switch``: staggered fingers, L 0.15/0.25 um, W 100/284 um in 2 um fingers, dummies of 0.57 and 0.54 of the main widths.
+The scan's candidate had L 0.17 um for the nMOS, and ``make size`` moved it to 0.15 um once the off current of the L 0.15 um tables at ``ff_cold`` was repaired (Characterisation, Off current and the operating point).
 The cell contacts each out strip of the main devices over its top third and each in strip over its bottom third, under the out and in buses, and leaves the dummies' strips whole.
-It is clean in DRC and LVS, and the ron bench on its extracted netlist gives the figures below (``signoff run signoff/tgth_sky130.toml --only drc,lvs,pex,spec``, beside ``tclsh bin/una size sky130 -topology plain -best``).
+It is clean in DRC and LVS, and the ron bench on its extracted netlist gives the figures below (``make signoff KIT=sky130``, beside ``tclsh bin/una size sky130 -topology plain -best``).
 
 .. list-table::
    :header-rows: 1
@@ -394,29 +395,29 @@ It is clean in DRC and LVS, and the ron bench on its extracted netlist gives the
      - Predicted peak Ron
      - Extracted peak Ron
    * - ``tt``
-     - 362 ohm at 1.00 V
-     - 373.0 ohm at 1.00 V
+     - 297 ohm at 1.02 V
+     - 313.4 ohm at 1.02 V
    * - ``ss_hot``
-     - 324 ohm at 0.86 V
-     - 335.2 ohm at 0.86 V
+     - 295 ohm at 0.86 V
+     - 311.3 ohm at 0.88 V
    * - ``ff_cold``
-     - 207 ohm at 1.14 V
-     - 215.1 ohm at 1.14 V
+     - 154 ohm at 1.16 V
+     - 160.1 ohm at 1.16 V
    * - ``ff_hot``
-     - 47 ohm at 1.18 V
-     - 62.9 ohm at 1.24 V
+     - 44 ohm at 1.20 V
+     - 60.2 ohm at 1.28 V
    * - ``sf``
-     - 422 ohm at 1.06 V
-     - 440.1 ohm at 1.06 V
+     - 341 ohm at 1.06 V
+     - 355.4 ohm at 1.06 V
    * - ``fs``
-     - 304 ohm at 0.96 V
-     - 317.6 ohm at 0.96 V
+     - 263 ohm at 0.96 V
+     - 275.0 ohm at 0.96 V
 
-The extracted switch adds 8 to 18 ohm at every corner, which is the resistance of the buses and strips that the finger table leaves out.
-At ``ff_hot`` that is 34 % of the predicted figure, and the miss is open as ``unagate:predict:sky130:ron_wiring``.
+The extracted switch adds 6 to 16 ohm at every corner, which is the resistance of the buses and strips that the finger table leaves out.
+At ``ff_hot`` that is 37 % of the predicted figure, and the miss is open as ``unagate:predict:sky130:ron_wiring``.
 The out bus takes the row's full height past the main devices, where it carries the whole current, and that took 4 to 5 ohm off every corner.
-Between ``in`` and ``out`` ``signoff extract`` finds 13.09 fF of wiring, against 29.9 fF on the starting sizing's standard fingers and about 11 fF in the prediction.
-It also finds 19.49 fF from ``out`` to ``phi`` and 14.95 fF to ``phib``, mostly strips beside gates, which the pedestal prediction leaves out.
+Between ``in`` and ``out`` ``signoff extract`` finds 13.17 fF of wiring, against 29.9 fF on the starting sizing's standard fingers and about 11 fF in the prediction.
+It also finds 19.37 fF from ``out`` to ``phi`` and 14.74 fF to ``phib``, mostly strips beside gates, which the pedestal prediction leaves out.
 Their difference alone would move the held value by about −8 mV for 1.8 V edges into 1 pF, and it is open as ``unagate:predict:sky130:clock_wiring``.
 The bulk-switched gate and the T-switch are recorded here as the second and third attempts on both kits.
 
@@ -433,45 +434,45 @@ The worst figures below come from ``make signoff KIT=sky130`` and ``make signoff
      - SG13G2
    * - ``settling``
      - 40 ns
-     - 1.49 ns at ``ss_hot``
+     - 1.48 ns at ``ss_hot``
      - 3.95 ns at ``ss_hot``
    * - ``pedestal``
      - 3 mV
-     - 14.89 mV at ``ff_hot`` (missed at every corner, 4.12 mV at best)
+     - 14.04 mV at ``ff_hot`` (missed at every corner, 4.61 mV at best)
      - 0.33 mV at ``ff_cold``
    * - ``pedestal_mc``
      - 3 mV
-     - 4.76 mV in sample 25 (missed in all 30)
+     - 5.50 mV in sample 13 (missed in all 30)
      - 0.40 mV in sample 19
    * - ``droop``
      - 0.5 mV
-     - 0.046 mV at ``ff_hot``
+     - 0.103 mV at ``ff_hot``
      - 0.476 mV at ``ff_hot``
    * - ``feedthrough``
      - −50 dB
-     - −40.88 dB at ``ff_hot`` (missed at every corner)
+     - −40.47 dB at ``ff_hot`` (missed at every corner)
      - −55.62 dB at ``ff_hot``
    * - ``thd``
      - −60 dBc
-     - −46.90 dBc at ``ff_hot`` (missed at every corner, −50.58 dBc at best); tracked −73.95 dBc there
+     - −47.33 dBc at ``ff_hot`` (missed at every corner, −51.14 dBc at best); tracked −73.81 dBc there
      - −55.90 dBc at ``ss_hot`` (missed there only); tracked −56.08 dBc there
    * - ``hold_noise``, a goal
      - none; sqrt(kT/C) is 64 uV
-     - 57.52 uV at ``tt``
+     - 57.92 uV at ``tt``
      - 71.46 uV at ``tt``
    * - ``ktc_spread``, a goal
      - none; sqrt(kT/C) is 64 uV
-     - 53.35 uV at ``tt``, one draw
+     - 53.28 uV at ``tt``, one draw
      - 67.43 uV at ``tt``, one draw
 
 The THD of the tracked output, sampled just before each hold edge, tells the two kits apart.
-On SKY130 the held samples carry 27 dB more distortion than the tracked ones at ``ff_hot``, so the charge that the hold edge leaves sets the THD.
+On SKY130 the held samples carry 26 dB more distortion than the tracked ones at ``ff_hot``, so the charge that the hold edge leaves sets the THD.
 On SG13G2 the two are within 0.2 dB at ``ss_hot``, so the on-resistance in track sets it, and a wider or shorter switch is the remedy there.
-The output noise lies 12 % above sqrt(kT/C) at 1 pF on SG13G2 and 10 % below it on SKY130, both within the 35 % that the specification compares them with.
+The output noise lies 11 % above sqrt(kT/C) at 1 pF on SG13G2 and 10 % below it on SKY130, both within the 35 % that the specification compares them with.
 These runs do not tell how much of the gap comes from the switch's own capacitance on ``out``, from its noise model's excess over a resistor's and from flicker noise above 1 kHz.
 
-On SKY130 the extracted switch leaves +4.31 mV at 1.7 V at ``tt`` (``signoff sim signoff/tgth_sky130.toml pedestal --corner tt``), where the schematic of the same sizing leaves +16.54 mV (``tclsh bin/una run tests/cases/sky130/pedestal.sp -corner tt``).
-The extracted netlist adds, among other things, the 19.49 fF from ``out`` to ``phi`` and 14.95 fF to ``phib`` quoted above, so the schematic pedestal does not stand for this layout's.
+On SKY130 the extracted switch leaves +3.74 mV at 1.7 V at ``tt`` (``make signoff KIT=sky130``), where the schematic of the same sizing leaves +16.13 mV (``tclsh bin/una run tests/cases/sky130/pedestal.sp -corner tt``).
+The extracted netlist adds, among other things, the 19.37 fF from ``out`` to ``phi`` and 14.74 fF to ``phib`` quoted above, so the schematic pedestal does not stand for this layout's.
 SG13G2 meets every row that these benches measure, though its droop at ``ff_hot`` leaves only 5 % of margin.
 
 The scan shows where the model is wrong, and each such case is open in ``signoff/pending`` under ``unagate:predict:*``:
@@ -526,7 +527,7 @@ and the track-edge junction current 51 µA at 0.719 V where a DC run at that bia
    * - 3
      - The plan stopped the input range at 1.7 V (1.0 V on SG13G2) when VDD is 10 % high, so the top 0.18 V (0.12 V) was never tested.
      - ``c3_pedestal.sp -corner ff_cold`` gives a plain-gate pedestal of +50.0 mV at 1.7 V and +65.1 mV at 1.88 V (+11.1 and +13.8 mV with dummies), and ``c3_droop.sp -corner ff_hot`` a droop of +0.055 mV with 1.7 V in and +2.60 mV with 1.88 V in, five times the 0.5 mV limit.
-     - Fixed in the ``ron`` bench, which sweeps from 0.1 V to VDD − 0.1 V at every corner, and held by the project's own row ``ron_range`` (the gap between the swept and the specified ends, at most 1 mV). Every bench that ``una::bench`` writes takes both ends from ``{vdd}`` in the same way. On the committed switch, whose pMOS is 0.25 um long, the ``droop`` bench reads 0.046 mV at ``ff_hot`` on SKY130, which meets the row.
+     - Fixed in the ``ron`` bench, which sweeps from 0.1 V to VDD − 0.1 V at every corner, and held by the project's own row ``ron_range`` (the gap between the swept and the specified ends, at most 1 mV). Every bench that ``una::bench`` writes takes both ends from ``{vdd}`` in the same way. On the committed switch, whose pMOS is 0.25 um long, the ``droop`` bench reads 0.103 mV at ``ff_hot`` on SKY130, which meets the row.
    * - 4
      - A droop bench that moves the input before both gates are off lets ``out`` follow it, and then measures the small leakage of a switch with almost no voltage across it.
      - ``c4_droop_order.sp -corner ff_hot``, with the input stepping to 1.88 V: moving it 0.3 ns after ``clk`` falls, with the gates opening 0.8 ns after it, leaves ``out`` 1.78 V from its tracked level and reads +0.004 mV of droop. Moving it after the gates are off reads +2.60 mV. At ``ss_hot`` and ``tt`` the same deck reads under 0.03 mV in both orders, so there the order changes no verdict (these two runs are not part of ``tests/review.test``).

@@ -245,6 +245,45 @@ test size-infeasible "with nothing meeting every row, una::size fails and writes
     unreach $saved
 } -result {1 1 {}}
 
+# The switch cell's rule of what it can draw, which una::size applies: two
+# fingers a device and fingers of at least 1.42 um. In 2 um fingers a main
+# device of 4.26 um has three fingers of 1.42 um, and its dummy at 0.6667 of
+# it two fingers of 1.42 um.
+proc drawn {wn wp kdn kdp {topology plain}} {
+    una::kit sky130
+    una::size::undrawable [dict create kit sky130 topology $topology style staggered ln 0.17 lp 0.25 \
+        wn $wn wp $wp finger 2 kdn $kdn kdp $kdp driver 8]
+}
+
+test size-drawable-at-limit "fingers of 1.42 um on every device can be drawn" -body {
+    drawn 4.26 4.26 0.6667 0.6667
+} -result {}
+
+test size-drawable-main-n "nMOS fingers of 1.41 um, just under the cell's limit, are refused" -body {
+    drawn 4.23 4.26 0.6667 0.6667
+} -result {tgth_switch draws main_n in 1.41 um fingers, and its split buses need at least 1.42 um}
+
+test size-drawable-main-p "pMOS fingers of 1.41 um, just under the cell's limit, are refused" -body {
+    drawn 4.26 4.23 0.6667 0.6667
+} -result {tgth_switch draws main_p in 1.41 um fingers, and its split buses need at least 1.42 um}
+
+test size-drawable-dummy "an nMOS dummy in fingers of 1.41 um is refused" -body {
+    drawn 4.26 4.26 0.662 0.6667
+} -result {tgth_switch draws dummy_n in 1.41 um fingers, and its split buses need at least 1.42 um}
+
+test size-drawable-one-finger "a device of one finger is refused" -body {
+    drawn 2 4.26 0.6667 0.6667
+} -result {tgth_switch draws main_n with 1 fingers, and it needs at least 2 for its two gate straps}
+
+test size-drawable-tswitch "a T-switch, which the cell does not draw, is not held to its rule" -body {
+    drawn 2 2 0.5 0.5 tswitch
+} -result {}
+
+test size-drawable-garbled "a sizing without its finger width is refused" -body {
+    una::kit sky130
+    una::size::undrawable {kit sky130 topology plain style staggered ln 0.17 lp 0.25 wn 2.84 wp 2.84 kdn 1 kdp 1 driver 8}
+} -returnCodes error -match glob -result {*finger*}
+
 test size-best "with -best, una::size writes the best compromise and says so" -setup {
     una::kit sky130
     set saved [reach]

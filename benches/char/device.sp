@@ -69,6 +69,20 @@ vn3 m3 n3 0
 vf3 f3 l3 0
 cl3 l3 0 {cload}
 
+* In dc the load side of each split fixture met the rest of the circuit only
+* through the channel. With the SKY130 nMOS at ff_cold and 50 um of
+* reference width, Newton, gmin stepping and source stepping then all failed
+* at the first point of every dc sweep and at some points of the ac and
+* transient runs, and ngspice took those points from its transient operating
+* point. That left microamps in the held terminals of the off-current
+* fixture, where both sit at the same voltage, and an asymmetric weak-drive
+* conductance. An inductor of 1 H from each load to the near side pins the
+* load in dc, and with up to 0.3 V across it carries under 1e-18 C over the
+* 2.4 ns of a split run.
+ltie1 l1 n1 1
+ltie2 l2 n2 1
+ltie3 l3 n3 1
+
 .control
 option numdgt=12
 setplot new

@@ -4,12 +4,12 @@ set sizing {
     kit sky130
     topology plain
     style staggered
-    ln 0.17
+    ln 0.15
     lp 0.25
     wn 100
     wp 284
     finger 2
-    kdn 0.58
+    kdn 0.57
     kdp 0.54
     driver 8
 }

@@ -10,6 +10,14 @@ namespace eval una::char {
     variable weak 0.1
     variable source 50
 
+    # Largest off current per um of finger width into a held terminal at the
+    # first point of the range, where both terminals sit at the bottom of the
+    # range and no channel current flows (A/um). What flows there is the
+    # junction's reverse current and gmin's: the committed tables of both kits
+    # hold at most 0.13 nA/um (SG13G2 pMOS at ff_hot). A DC point that did not
+    # converge put 164 to 240 nA/um there.
+    variable ioff_bound 1e-8
+
     # Columns of a table, after vin
     variable columns {
         gds_pos gds_neg gds_weak_pos gds_weak_neg cgg_on cgg_off cov qch ioff_lo ioff_hi
@@ -100,12 +108,18 @@ proc una::char::run {plans} {
     }
     set results [una::run::batch $jobs]
 
-    set written {}
+    # Every table is made before any is written, so a refused one leaves the
+    # committed tables as they were.
+    set texts {}
     foreach result $results table $tables {
         dict with table {
-            una::util::write $path [table $result $device $model $type $length $width $corner]
+            lappend texts [table $result $device $model $type $length $width $corner]
         }
-        lappend written $path
+    }
+    set written {}
+    foreach table $tables text $texts {
+        una::util::write [dict get $table path] $text
+        lappend written [dict get $table path]
     }
 
     # Fits need the other device's table of the same corner, L and width,
@@ -258,6 +272,7 @@ proc una::char::table {result device model type length width corner} {
     set kit [una::kit::current]
     set folder [dict get $result folder]
     set data [read_data [file join $folder table.txt]]
+    check_ioff [lindex $data 0] $device $length $width $corner
     set fingers [fingers $type $width]
     if {$type eq "nmos"} {
         set swing [expr {-[dict get $corner vdd]}]
@@ -301,6 +316,20 @@ proc una::char::table {result device model type length width corner} {
         append text [join $line \t] \n
     }
     return $text
+}
+
+# Refuses a first row whose ioff_lo, with both terminals at the same voltage,
+# lies above the bound
+proc una::char::check_ioff {row device length width corner} {
+    variable ioff_bound
+    if {![dict exists $row ioff_lo]} {
+        error "una::char: the table of $device at [dict get $corner name], L [una::util::decimal $length] um, W [una::util::decimal $width] um has no ioff_lo column"
+    }
+    set current [dict get $row ioff_lo]
+    set bound [expr {$ioff_bound * $width}]
+    if {!(abs($current) <= $bound)} {
+        error "una::char: $device at [dict get $corner name], L [una::util::decimal $length] um, W [una::util::decimal $width] um: ioff_lo at the first point, [format %.4g [dict get $row vin]] V on both terminals, is [format %.4g $current] A, above the bound of [format %.4g $bound] A ([format %.3g $ioff_bound] A per um of width), so that point is no DC solution"
+    }
 }
 
 # Columns that ngspice's wrdata wrote, by name. The scale comes first and again

@@ -20,6 +20,21 @@ namespace eval una::size {
     variable kept 24
 }
 
+# The switch cell's own rule of what it can draw, so that the sizing
+# proposes only a plain gate that can be laid out and signed off
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] cells tgth_switch.tcl]
+
+# Why the switch cell cannot draw the DEVICES of SIZING, or nothing. Only the
+# plain gate is drawn, so the other topologies, which only the scan
+# simulates, pass.
+proc una::size::undrawable {sizing {devices {main_n dummy_n main_p dummy_p}}} {
+    if {[dict get $sizing topology] ne "plain"} {
+        return {}
+    }
+    set fingers [una::netlist::fingers $sizing]
+    return [tgth_switch::fault [dict filter $fingers script {device groups} {expr {$device in $devices}}]]
+}
+
 proc una::size {block args} {
     if {$block ne "tg"} {
         error "una::size: unknown block \"$block\": the only block is tg"
@@ -340,6 +355,13 @@ proc una::size::complete {root sizing limits} {
 proc una::size::pick {root candidates limits} {
     variable kept
     set evaluated {}
+    # The dummies' fingers are known only once their ratios are solved, so
+    # the main devices are held to the cell's rule here and the dummies
+    # after the full prediction.
+    set candidates [lmap candidate $candidates {
+        if {[undrawable [lindex $candidate 2] {main_n main_p}] ne ""} continue
+        set candidate
+    }]
     set passing [lmap candidate $candidates {
         if {[badness [dict values [lindex $candidate 1]]] > 0.0} continue
         set candidate
@@ -350,6 +372,9 @@ proc una::size::pick {root candidates limits} {
     foreach candidate [lrange $passing 0 [expr {$kept - 1}]] {
         lassign $candidate area score sizing
         lassign [complete $root $sizing $limits] sizing figures
+        if {[undrawable $sizing] ne ""} {
+            continue
+        }
         set scores [scores $figures $limits]
         lappend evaluated [list $area $scores $sizing $figures]
         if {[badness [dict values $scores]] == 0.0} {

@@ -28,6 +28,7 @@ kit's own MIM capacitor.
 | KLayout | the kit's DRC deck, called by `signoff` |
 | tclsh 8.6 with tcllib | the package itself (`json`, `tcltest`, `math::optimize`, `math::linearalgebra`, `math::statistics`) |
 | python3 3.11 or later | reads TOML through `tomllib` |
+| GNU patch | plants the device deck's test bug in a copy, in `tests/char.test` |
 
 The process kits are read from `$PDK_ROOT` (`sky130A` and `ihp-sg13g2`).
 `signoff` is a separate, tested command that this project runs and never
@@ -115,7 +116,13 @@ The split fixture drives the near terminal from the testbench's 50 ohm source
 and loads the far one with the hold capacitance scaled to its width. It is
 built from as many fingers as come nearest the kit's reference switch (50 um
 nMOS and 100 um pMOS on SKY130, 12 um each on SG13G2), and its charges are
-divided back to one finger.
+divided back to one finger. An inductor of 1 H from the load to the near side
+pins the load in dc, so that every operating point of the deck converges.
+
+At the first point both terminals of the off-current fixture sit at the bottom
+of the range, so `ioff_lo` there holds only junction and gmin current.
+`una::char` refuses a table in which it exceeds 10 nA per um of finger width,
+and names the device, corner, L and width, and then writes no table of the run.
 
 `una::fit` fits equation (1) of Fayomi and Roberts (Section 2), with a
 body-effect term, mobility reduction and a smooth transition below threshold,
