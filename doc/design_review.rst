@@ -123,10 +123,10 @@ Topology scan
 -------------
 
 Before the block is laid out, the best candidate of each topology on each kit is simulated as a schematic (design-review finding R9).
-``tclsh tests/cases/scan/run.tcl`` makes the schematic cells from the sizings in ``tests/cases/scan/TOPOLOGY/TAG/tgth.size.tcl`` (each written by ``tclsh bin/una size KIT -topology TOPOLOGY -best -into tests/cases/scan/TOPOLOGY``) into ``tests/cases/TAG/scan/``, and runs on them the generated ``pedestal``, ``thd``, ``droop`` and ``feedthrough`` decks of ``tests/cases/TAG/``, which sign-off runs on the extracted switch, at ``tt``, ``ss_hot`` and ``ff_cold``.
+``tclsh tests/cases/scan/run.tcl`` makes the schematic cells from the sizings in ``tests/cases/scan/TOPOLOGY/TAG/tgth.size.tcl`` (each written by ``tclsh bin/una size KIT -topology TOPOLOGY -best -into tests/cases/scan/TOPOLOGY`` before the repair of the off current in the characterisation, so that the SKY130 plain candidate keeps the L 0.17 um nMOS that the committed switch has replaced with 0.15 um) into ``tests/cases/TAG/scan/``, and runs on them the generated ``pedestal``, ``thd``, ``droop`` and ``feedthrough`` decks of ``tests/cases/TAG/``, which sign-off runs on the extracted switch, at ``tt``, ``ss_hot`` and ``ff_cold``.
 The decks use the testbench's 50 ohm source, ideal 100 ps clock edges and the kit's MIM device at 1 pF nominal, the cells carry the finger coupling of ``char/TAG/fingers.tsv`` as a capacitor, and the decks print the pedestal on the 0.1 V grid, the THD of 64 held samples, the droop both ways and the feedthrough at three input levels.
 The feedthrough is also run with the kit table's 6.9 fF routing allowance from ``in`` to ``out``.
-The run below of all 90 decks took 357 s with six workers (``UNA_JOBS=6 tclsh tests/cases/scan/run.tcl``).
+The run below of all 90 decks took 291 s with six workers (``UNA_JOBS=6 tclsh tests/cases/scan/run.tcl``).
 The generated decks drive only ``phi`` and ``phib``, so the bulk-switched gate ties its bodies to ``in`` while ``phi`` is high and to their rails while ``phib`` is high, and they switch on the main gate's own edges.
 The T-switch opens both of its gates on the same edge, and its clamp holds the middle node at ``vss``.
 
@@ -175,81 +175,81 @@ SKY130:
      - Feedthrough, with routing (dB)
    * - plain
      - tt
-     - +18.22 at 1.70 / -5.66 at 1.20
-     - -2.93, +18.22 / +1.92, +2.69
-     - -46.5 / -47.7
+     - +18.22 at 1.70 / -5.62 at 1.20
+     - -2.93, +18.22 / +1.23, +2.75
+     - -46.5 / -47.8
      - +0.0190 / +0.0118
      - -0.0049 / -0.0036
      - -51.7 / -47.8 at 0.90
      - -43.2 / -39.3 at 0.90
    * - plain
      - ss_hot
-     - +15.42 at 1.52 / -8.48 at 1.52
-     - -1.64, +15.42 / +7.18, -8.48
-     - -44.4 / -54.5
+     - +15.42 at 1.52 / -8.33 at 1.52
+     - -1.64, +15.42 / +6.32, -8.33
+     - -44.4 / -55.2
      - +0.0179 / +0.0119
      - -0.0065 / -0.0105
      - -52.4 / -48.8 at 0.81
      - -43.9 / -40.2 at 0.81
    * - plain
      - ff_cold
-     - +21.69 at 1.88 / +10.11 at 1.80
-     - -3.80, +21.69 / +3.03, +9.85
-     - -46.9 / -45.3
+     - +21.69 at 1.88 / +10.18 at 1.80
+     - -3.80, +21.69 / +1.99, +9.89
+     - -46.9 / -45.5
      - +0.0235 / +0.0148
      - -0.0060 / -0.0045
      - -51.0 / -46.8 at 0.99
      - -42.5 / -38.3 at 0.99
    * - bulk
      - tt
-     - +22.82 at 0.10 / -0.96 at 0.30
-     - +22.82, -6.05 / -0.53, -0.11
-     - -49.4 / -63.9
+     - +22.82 at 0.10 / -1.02 at 0.30
+     - +22.82, -6.05 / -0.65, -0.10
+     - -49.4 / -63.8
      - refused (start +23.9) / +0.0009
      - -0.0007 / -0.0003
      - -64.1 / -63.3 at 0.90
      - -43.3 / -42.5 at 0.90
    * - bulk
      - ss_hot
-     - +21.27 at 0.10 / -1.55 at 1.52
-     - +21.27, -6.18 / +0.08, -1.55
-     - -49.2 / -62.3
+     - +21.27 at 0.10 / -1.52 at 1.52
+     - +21.27, -6.18 / -0.05, -1.52
+     - -49.2 / -62.1
      - refused (start +22.1) / +0.0012
      - -0.0024 / -0.0045
      - -65.0 / -64.2 at 0.81
      - -44.2 / -43.4 at 0.10
    * - bulk
      - ff_cold
-     - +25.01 at 0.10 / -1.76 at 0.40
-     - +25.01, -5.31 / -0.73, +1.37
-     - -49.2 / -63.0
+     - +25.01 at 0.10 / -1.84 at 0.40
+     - +25.01, -5.31 / -0.92, +1.38
+     - -49.2 / -63.2
      - refused (start +26.3) / +0.0010
      - -0.0008 / -0.0004
      - -63.1 / -62.2 at 0.99
      - -42.3 / -41.5 at 0.99
    * - tswitch
      - tt
-     - -119.41 at 0.10 / -13.50 at 0.50
-     - -119.41, +89.74 / +2.80, +6.77
-     - -35.7 / -39.7
+     - -119.41 at 0.10 / -13.51 at 0.50
+     - -119.41, +89.74 / +2.16, +6.82
+     - -35.7 / -39.9
      - refused (start -119.4) / +0.0232
      - refused (start +89.7) / -0.0156
      - -125.1 / -120.7 at 0.90
      - -47.2 / -113.8 at 0.10
    * - tswitch
      - ss_hot
-     - -85.34 at 0.10 / -8.09 at 0.50
-     - -85.34, +73.66 / +4.99, +0.83
-     - -34.7 / -41.5
+     - -85.34 at 0.10 / -8.08 at 0.50
+     - -85.34, +73.66 / +4.04, +1.15
+     - -34.7 / -41.8
      - refused (start -85.3) / +0.0151
      - refused (start +73.6) / -0.0316
      - -123.1 / -117.1 at 0.81
      - -47.6 / -110.3 at 0.81
    * - tswitch
      - ff_cold
-     - -159.45 at 0.10 / -30.01 at 0.40
-     - -159.45, +117.69 / -20.04, +27.46
-     - -37.1 / -40.3
+     - -159.45 at 0.10 / -30.44 at 0.40
+     - -159.45, +117.69 / -21.13, +27.55
+     - -37.1 / -40.6
      - refused (start -159.4) / +0.0289
      - refused (start +117.7) / -0.0195
      - -127.9 / -123.3 at 0.99
@@ -280,8 +280,8 @@ SG13G2:
      - -43.6 / -43.1 at 1.00
    * - plain
      - ss_hot
-     - -0.22 at 0.88 / +0.30 at 0.20
-     - +0.08, -0.22 / +0.30, +0.09
+     - -0.22 at 0.88 / +0.29 at 0.20
+     - +0.08, -0.22 / +0.29, +0.09
      - -55.8 / -56.2
      - +0.0975 / +0.0495
      - +0.0184 / +0.0074
@@ -335,7 +335,7 @@ SG13G2:
    * - tswitch
      - ss_hot
      - -1.68 at 0.20 / -0.64 at 0.88
-     - -1.68, +1.43 / +0.33, -0.64
+     - -1.68, +1.43 / +0.32, -0.64
      - -52.5 / -55.0
      - -1.0402 / +0.0867
      - -2.2846 / +0.0096
@@ -482,12 +482,12 @@ The scan shows where the model is wrong, and each such case is open in ``signoff
   The prediction assumes the out-side gate opens first, then the in-side gate and the clamp, and no clock generator makes those phases yet.
   A run in that order at ``tt``, not kept in the tree, left −10.5 and +4.4 mV at the ends on SKY130 and 1.0 mV on SG13G2, the latter with the earlier SG13G2 candidate's dummies of 0.38/0.18.
   The clamp also makes the out-side nMOS leak with the middle node at 0 V, which the droop prediction leaves out, and the prediction puts the routing allowance on the path from ``in`` to the middle node rather than from ``in`` to ``out``.
-- The bulk-switched gate's bodies return to their rails on the hold edge itself in the scan, and on SKY130 that leaves +21 to +25 mV at the bottom of the range, for which the model has no term, so its THD reads −49.2 to −49.4 dBc against a predicted −62.3 to −63.9 dBc.
+- The bulk-switched gate's bodies return to their rails on the hold edge itself in the scan, and on SKY130 that leaves +21 to +25 mV at the bottom of the range, for which the model has no term, so its THD reads −49.2 to −49.4 dBc against a predicted −62.1 to −63.8 dBc.
   Its droop up is refused at every corner, the first reading lying 22 to 26 mV off the tracked level.
   An earlier scan, on decks of its own that returned the bodies 1 ns before the hold edge, left about 10 mV, and runs at ``tt`` with the return 3, 5 and 10 ns before the edge, not kept in the tree, moved the worst pedestal from +9.8 mV to +5.4, +2.9 and −1.29 mV.
   Those decks also kept the body junctions under 0.3 V of forward bias (at most 211 mV on SKY130 and 150 mV on SG13G2). The generated benches do not measure it.
-- The plain SKY130 pedestal residual has the wrong sign at most ends and reaches +15 to +22 mV at the top of the range, where −8.5 to +9.9 mV was predicted.
-  With the dummies' clocks 200 or 500 ps after the main ones (``tests/cases/sky130/scan/pedestal_dummies.sp`` at ``tt``, ``-params "delay 2e-10"``), the 0.1 V end goes from −2.92 to +0.81 mV, near the predicted +1.92 mV, but the 1.7 V end only from +18.22 to +15.06 mV, against +2.69 mV.
+- The plain SKY130 pedestal residual has the wrong sign at most ends and reaches +15 to +22 mV at the top of the range, where −8.3 to +9.9 mV was predicted.
+  With the dummies' clocks 200 or 500 ps after the main ones (``tests/cases/sky130/scan/pedestal_dummies.sp`` at ``tt``, ``-params "delay 2e-10"``), the 0.1 V end goes from −2.92 to +0.81 mV, near the predicted +1.23 mV, but the 1.7 V end only from +18.22 to +15.06 mV, against +2.75 mV.
   The dummies' timing is therefore not the main cause at the top of the range.
   The split fixture drives each device at its reference width (50/100 um) from 50 ohm into 1 pF, while the 100/284 um switch shares the one source and capacitor, and that is the next suspect.
 - On SG13G2 the predicted droop is up to 61 times too small, because the dummies' well junctions, which the prediction leaves out, dominate the leakage there.
