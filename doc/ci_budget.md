@@ -2,43 +2,68 @@
 
 CI must end within 60 minutes on a two-core machine. The table below is one
 timed run of the commands that `make test` runs, one after the other, in a
-fresh clone of main with an empty HOME, held to two cores of an eight-core
-machine with `taskset -c 0,1` (so `nproc`, and with it the test, ngspice and
-sign-off workers, read 2). The apt-get steps of `.ci/run` are left out.
-Nothing else ran on the machine meanwhile.
+fresh clone of main (commit 1d21093) with an empty HOME, held to two cores of
+an eight-core machine with `taskset -c 0,1` (so `nproc`, and with it the
+test, ngspice and sign-off workers, read 2). `make signoff KIT=...` is timed
+in its three parts: `make views`, `make rebuilt` (the short characterisation
+grid, the finger pairs and the decks, which sign-off's `[[rebuilt]]` holds
+to the committed copies) and `tclsh bin/una signoff KIT`. The apt-get steps
+of `.ci/run` are left out. During the test stage a topology scan ran on the
+other six cores, and during the rest nothing else ran.
 
 | Stage | Command | Budget | Measured |
 |---|---|---|---|
-| unit tests, known-answer benches, rule tests | `tclsh tests/all.tcl` | 3 min | 155 s |
-| characterisation of both kits, short grid | `tclsh bin/una char KIT -short -into build/char`, then `tclsh bin/una fingers KIT -into build/char`, for both kits | 4 min | 68 s |
-| decks of both kits | `tclsh bin/una bench KIT -into build/cases`, for both kits | in the line below | 1 s |
-| netlists, layouts and sign-off of SKY130 with its faults | `make signoff KIT=sky130` | 3 min + 18 min | 1003 s |
-| netlist, layout and sign-off of SG13G2 with its faults | `make signoff KIT=ihp-sg13g2` | 15 min | 23 s |
-| proof, both kits | not built yet | 6 min | - |
+| unit tests, known-answer benches, rule tests | `tclsh tests/all.tcl` | 3 min | 179 s |
+| SKY130 netlist and layout | `make views KIT=sky130` | 3 min, with the line for SG13G2 | 1.6 s |
+| SKY130 short grid, finger pairs and decks | `make rebuilt KIT=sky130` | 4 min, with the line for SG13G2 | 41.8 s |
+| SKY130 sign-off with its faults | `tclsh bin/una signoff sky130` | 21 min, with the proof | 987 s |
+| SG13G2 netlist and layout | `make views KIT=ihp-sg13g2` | in the 3 min above | 0.9 s |
+| SG13G2 short grid, finger pairs and decks | `make rebuilt KIT=ihp-sg13g2` | in the 4 min above | 22.7 s |
+| SG13G2 sign-off with its faults | `tclsh bin/una signoff ihp-sg13g2` | 18 min, with the proof | 38 s |
+| proof, both kits | not built yet | in the sign-off lines | - |
 
-The whole run took 1250 s, about 21 minutes, and every stage passed. Of the
-SKY130 sign-off, 951 s went to the specification's benches at six corners and
-the pedestal's 30 mismatch samples, and 49 s to the four faults.
+The whole run took 1271 s, about 21 minutes, and every stage passed. Of the
+SKY130 sign-off, 935 s went to the specification's eight benches at their
+corners and the pedestal's 30 mismatch samples, and 52 s to the four faults.
+The test stage stands at its line: the next test or bench that it takes
+needs the stage reworked first. The longest files, each run alone on the two
+cores in an earlier run of the same kind, are `review.test` (73 s),
+`bench.test` (71 s) and `size.test` (51 s); `review.test` runs its decks one
+at a time.
+
+The run before this one, with the same commands on commit 08536df, before
+the repair of the characterisation and the redrawn SKY130 switch, took 174 s
+for the tests, 46 s to build the SKY130 views and rebuilt files, 1123 s for
+the SKY130 sign-off and 64 s for the SG13G2 stages; other jobs ran on the
+other six cores throughout.
 
 ## Benches on the extracted switch
 
 Each bench's run at `tt` in the same sign-off run, from its run folder's deck
-to the end of its log, with two runs side by side on the two cores:
+to the end of its log (file times, to the second), with other runs beside it
+on the two cores:
 
 | Bench | SKY130 | SG13G2 |
 |---|---|---|
-| `ron` | 5.2 s | 3.4 s |
-| `settle` | 55.0 s | 2.3 s |
-| `pedestal` | 42.6 s | 0.4 s |
-| `droop` | 13.6 s | 0.3 s |
-| `feedthrough` | 1.8 s | 0.2 s |
+| `ron` | 6 s | 2 s |
+| `settle` | 13 s | 2 s |
+| `pedestal` | 10 s | under 1 s |
+| `droop` | 4 s | 1 s |
+| `feedthrough` | 2 s | 1 s |
+| `thd` | 71 s | 3 s |
+| `noise` | 3 s | under 1 s |
+| `ktc` | 438 s | 5 s |
+
+`ktc` runs at `tt` only, and on SKY130 it is the longest single run of the
+stage; the other benches share the second core with it.
 
 The SKY130 switch is extracted with its resistance (`parasitics = "rc"`), and
-its netlist holds 9,142 resistors around 298 device instances. Every Newton
-iteration then costs about 8 ms in ngspice's default solver, so the pedestal's 36 runs of 17
-transients each take 1,421 s of the stage's run time, of which the 30 mismatch
-samples take 1,166 s. The SG13G2 netlist is small and its benches take
-seconds.
+its netlist in the run above holds 9,125 resistors around 298 device
+instances. In an earlier run, with the default solver and the switch as
+first drawn, every Newton iteration cost about 8 ms, and the pedestal's 36
+runs of 17 transients each took 1,421 s of the stage's run time, of which the
+30 mismatch samples took 1,166 s. The SG13G2 netlist is small and its
+benches take seconds.
 
 The transient decks now take ngspice's KLU solver, and the `ron` deck keeps
 the default solver: its DC sweep on the same netlist needed gmin stepping at
