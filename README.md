@@ -13,9 +13,9 @@ track-and-hold with its dummies, drawn on each kit from
 `design/KIT/tgth.size.tcl`. Each sizing is the best compromise of `una::size`
 for the plain gate, since no sizing meets every row yet. On SG13G2 the cell
 is drawn with the kit's own transistor, guard ring and via generators.
-Sign-off measures the extracted cell of each kit with five benches (`ron`,
-`settle`, `pedestal`, `droop` and `feedthrough`), which hold `out` with the
-kit's own MIM capacitor.
+Sign-off measures the extracted cell of each kit with eight benches (`ron`,
+`settle`, `pedestal`, `droop`, `feedthrough`, `thd`, `noise` and `ktc`),
+which hold `out` with the kit's own MIM capacitor.
 
 ## Tools
 
@@ -169,7 +169,9 @@ driver. Its bounds are the rows of the locked limits file, with margins of
 feedthrough. The cheap rows (peak Ron, droop, feedthrough) are predicted for
 every candidate, and at most 24 candidates, smallest gate area first, get the
 full prediction, in which the two dummy ratios are solved by minimax over
-every corner and the driver is the smallest that meets the skew row. The
+every corner and the driver is the smallest that meets the skew row. A plain
+gate that `tgth_switch` cannot draw (a device of one finger, or fingers under
+1.42 um, which cannot hold the split buses) is left out. The
 first that meets every row is written to `design/TAG/tgth.size.tcl` with its
 predictions in `design/TAG/tgth.predict.md`. When none does, the command says
 which rows bind, prints the best candidate for each row and the front of peak
