@@ -8,10 +8,11 @@ namespace eval tgth_switch {
     variable narrowest 1.42
 }
 
-# Why the cell cannot draw the finger groups of una::netlist::fingers, or
-# nothing when it can, for every group given. Each device needs two fingers for its two gate straps,
-# and each row's in and out buses share the strips' length, so each half must
-# hold a row of via1. una::size keeps only sizings that this passes.
+# Why the cell cannot draw the finger groups given, as una::netlist::fingers
+# returns them, or nothing when it can. Each device needs two fingers for its
+# two gate straps, and each row's in and out buses share the strips' length,
+# so each half must hold a row of via1. una::size keeps only sizings that this
+# passes.
 proc tgth_switch::fault {fingers} {
     variable narrowest
     foreach device [dict keys $fingers] {

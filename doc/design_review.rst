@@ -59,8 +59,7 @@ The figures in this first table are the review's own, from its probe decks, and 
      - Serious
      - The fault patch opens the strap so that a group of pMOS fingers loses its gate connection to ``phib`` at every point where it had one.
        Both straps stay in the design.
-     - SKY130 sign-off (``signoff run signoff/tgth_sky130.toml``), whose ``faults`` check plants the patch and sees ``lvs`` fail, while ``lvs`` passes on the clean copy.
-       The SG13G2 copy is open as ``unagate:faults:sg13g2:pmos_gate_strap``.
+     - The sign-off of each kit (``signoff run signoff/tgth_KIT.toml``), whose ``faults`` check plants the patch (``tests/faults/pmos_gate_strap.patch`` on SKY130, ``tests/faults/sg13g2_pmos_gate_strap.patch`` on SG13G2) and sees ``lvs`` fail, while ``lvs`` passes on the clean copy.
    * - R6, feedthrough at mid-range only
      - In hold at ``ss_hot`` the plain switch gives −105.9 dB at 0.9 V, but −61.6 dB at 0.1 V and −37.1 dB with 1.7 V on ``in`` above the 1.62 V rail, against −50 dB.
        A longer channel does not help (−42.6 dB at L 1 um).

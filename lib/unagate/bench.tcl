@@ -120,9 +120,8 @@ proc una::bench::distortion {folder} {
     set figures {}
     foreach {kind suffix} {held {} tracked _track} {
         set result [una::dft::analyse [dict get $record $kind] $cycles]
-        foreach name {thd_dbc hd2_dbc hd3_dbc sndr_db} {
-            regexp {^(.*)_(dbc|db)$} $name -> stem unit
-            dict set figures ${stem}${suffix}_$unit [dict get $result $name]
+        foreach {stem unit} {thd dbc hd2 dbc hd3 dbc sndr db} {
+            dict set figures ${stem}${suffix}_$unit [dict get $result ${stem}_$unit]
         }
     }
     return $figures

@@ -22,7 +22,7 @@ namespace eval una::size {
 
 # The switch cell's own rule of what it can draw, so that the sizing
 # proposes only a plain gate that can be laid out and signed off
-source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] cells tgth_switch.tcl]
+source [una::util::path cells/tgth_switch.tcl]
 
 # Why the switch cell cannot draw the DEVICES of SIZING, or nothing. Only the
 # plain gate is drawn, so the other topologies, which only the scan

@@ -11,10 +11,6 @@ namespace eval scan {
     variable corners {tt ss_hot ff_cold}
     variable benches {pedestal thd droop feedthrough}
 
-    # THD record: input bin and sample count, as in the thd bench
-    variable bin 7
-    variable samples 64
-
     # Droop is refused when its first reading is further than this from the
     # tracked level (mV)
     variable start_limit 20.0
