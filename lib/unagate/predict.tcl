@@ -248,7 +248,10 @@ proc una::predict::figures {sizing root} {
     return $result
 }
 
-proc una::predict::at_corner {sizing root corner} {
+# WIRING gives the capacitance in F from in to out beyond the strips and
+# from out to each clock (in_out, out_phi, out_phib). By default it is the
+# kit's wiring terms scaled for the sizing.
+proc una::predict::at_corner {sizing root corner {wiring {}}} {
     variable source
     variable window
     set kit [una::kit::current]
@@ -285,25 +288,38 @@ proc una::predict::at_corner {sizing root corner} {
         }
     }
 
-    # Off capacitance from in to out: strips of every finger, and routing
+    # Off capacitance from in to out: strips of every finger, and wiring
+    if {$wiring eq ""} {
+        set wiring [una::wiring::scaled $sizing]
+    }
     set strips [expr {[dict get $row c_sd_fF_per_um] * 1e-15 * ([dict get $sizing wn] + [dict get $sizing wp])}]
-    set routing [expr {[dict get $kit routing] * 1e-15}]
-    set coff [expr {$strips + $routing}]
+    set coff [expr {$strips + [dict get $wiring in_out]}]
 
-    # Pedestal terms, linear in the dummy ratios
+    # Pedestal terms, linear in the dummy ratios. The wiring from out to the
+    # clocks adds to the main term: phi falls and phib rises by VDD.
     set slew [edge $sizing $root $name]
+    set clocks [expr {([dict get $wiring out_phib] - [dict get $wiring out_phi]) * $vdd / $hold}]
     set terms {}
     foreach vin [pedestal_grid $low $high] {
-        lappend terms [list $vin {*}[charges $sizing $tableN $tableP $countN $countP $vin $vdd $slew $hold $strips]]
+        set term [charges $sizing $tableN $tableP $countN $countP $vin $vdd $slew $hold $strips]
+        lset term 0 [expr {[lindex $term 0] + $clocks}]
+        lappend terms [list $vin {*}$term]
     }
     set pedestal [pedestal $terms [dict get $sizing kdn] [dict get $sizing kdp]]
 
     # Settling to 0.1 % of a full-range step, through the source
     set settle [expr {($peak + $source) * $hold * log(1000.0) + $slew}]
 
-    # Droop from the off current at the hold bias, both ways
-    set up [expr {($countN * [at $tableN ioff_lo $high] + $countP * [at $tableP ioff_lo $high]) * $window / $hold}]
-    set down [expr {($countN * [at $tableN ioff_hi $low] + $countP * [at $tableP ioff_hi $low]) * $window / $hold}]
+    # Droop from the off current at the hold bias, both ways. The main
+    # devices carry the channel's off current and the junction of their out
+    # terminal. A dummy has both terminals on out, so it adds two junctions,
+    # each the off current where both terminals sit at the held level.
+    set junctionsN [expr {2.0 * [dict get $sizing kdn] * $countN}]
+    set junctionsP [expr {2.0 * [dict get $sizing kdp] * $countP}]
+    set up [expr {($countN * [at $tableN ioff_lo $high] + $countP * [at $tableP ioff_lo $high]
+        + $junctionsN * [at $tableN ioff_lo $low] + $junctionsP * [at $tableP ioff_lo $low]) * $window / $hold}]
+    set down [expr {($countN * [at $tableN ioff_hi $low] + $countP * [at $tableP ioff_hi $low]
+        + $junctionsN * [at $tableN ioff_hi $high] + $junctionsP * [at $tableP ioff_hi $high]) * $window / $hold}]
 
     # Feedthrough at the bottom, middle and top of the range
     set worst {}
@@ -327,6 +343,7 @@ proc una::predict::at_corner {sizing root corner} {
         feedthrough_db $worst feedthrough_at_v $worstAt coff_ff [expr {$coff * 1e15}] \
         ron_coff_ps [expr {$peak * $coff * 1e12}] \
         thd_dbc [dict get $thd thd_dbc] hd2_dbc [dict get $thd hd2_dbc] hd3_dbc [dict get $thd hd3_dbc] \
+        thd_track_dbc [dict get $thd thd_track_dbc] \
         skew_ps [expr {1e12 * [skew $sizing $root $name]}] \
         hold_f $hold]
 }
@@ -395,14 +412,17 @@ proc una::predict::skew {sizing root corner} {
 }
 
 # Charge into out at VIN: the main devices' far share and overlap, then the
-# dummies' charge per unit ratio. nMOS shares are negative, pMOS positive.
+# dummies' charge per unit ratio, then the main nMOS and pMOS shares apart
+# (for the proof's cases). nMOS shares are negative, pMOS positive.
 proc una::predict::charges {sizing tableN tableP countN countP vin vdd slew hold strips} {
-    set main 0.0
+    set parts {}
     foreach {columns count sign} [list $tableN $countN -1.0 $tableP $countP 1.0] {
         set far [share $columns $vin $slew]
         set cov [at $columns cov $vin]
-        set main [expr {$main + $count * ($far + $sign * $cov * $vdd)}]
+        lappend parts [expr {$count * ($far + $sign * $cov * $vdd)}]
     }
+    lassign $parts mainN mainP
+    set main [expr {$mainN + $mainP}]
     set dummyN [expr {$countN * (-[at $tableN qch $vin] + 2.0 * [at $tableN cov $vin] * $vdd)}]
     set dummyP [expr {$countP * (-[at $tableP qch $vin] - 2.0 * [at $tableP cov $vin] * $vdd)}]
 
@@ -411,7 +431,8 @@ proc una::predict::charges {sizing tableN tableP countN countP vin vdd slew hold
     if {[dict get $sizing topology] eq "tswitch"} {
         set main [expr {$main - $strips * $vin}]
     }
-    return [list [expr {$main / $hold}] [expr {$dummyN / $hold}] [expr {$dummyP / $hold}]]
+    return [list [expr {$main / $hold}] [expr {$dummyN / $hold}] [expr {$dummyP / $hold}] \
+        [expr {$mainN / $hold}] [expr {$mainP / $hold}]]
 }
 
 # Far-side channel charge of one finger at VIN, between the characterised slews
@@ -514,6 +535,7 @@ proc una::predict::distortion {sizing fitN fitP countN countP series stages hold
     set omega [expr {2.0 * acos(-1.0) * $bin / ($samples * $period)}]
     set curve [pedestal $terms [dict get $sizing kdn] [dict get $sizing kdp]]
     set values {}
+    set tracked {}
     for {set index 0} {$index < $samples} {incr index} {
         set phase [expr {2.0 * acos(-1.0) * $bin * $index / $samples}]
         set vin [expr {$middle + $amplitude * sin($phase)}]
@@ -528,8 +550,13 @@ proc una::predict::distortion {sizing fitN fitP countN countP series stages hold
         set shift [expr {$open - $lag}]
         set held [expr {$middle + $amplitude * sin($phase + $omega * $shift)}]
         lappend values [expr {$held + [interpolate [dict get $curve curve] $held]}]
+
+        # The tracked output lags the input through the switch and the source.
+        lappend tracked [expr {$middle + $amplitude * sin($phase - $omega * $lag)}]
     }
-    return [una::dft::analyse $values $bin]
+    set result [una::dft::analyse $values $bin]
+    dict set result thd_track_dbc [dict get [una::dft::analyse $tracked $bin] thd_dbc]
+    return $result
 }
 
 proc una::predict::interpolate {curve vin} {

@@ -185,7 +185,7 @@ proc una::run::pool {jobs numbered} {
 # The deck, header and .spiceinit of one run, and what its log is read for
 proc una::run::prepare {deck args} {
     set options [una::util::options una::run::deck $args \
-        {-corner tt -cells {} -params {} -name {} -require {}}]
+        {-corner tt -cells {} -params {} -name {} -require {} -header {}}]
     set path [una::util::path $deck]
     set where [una::util::relative $path]
     if {![file isfile $path]} {
@@ -230,20 +230,33 @@ proc una::run::prepare {deck args} {
     lassign [edit $body $parameters] body missing
 
     # The supply goes into the header when the deck does not set it itself.
+    # A header file given with -header, such as sign-off's, brings the
+    # models, the temperature and the supply of its corner in place of ours.
     set header {}
+    set given [dict get $options -header]
+    if {$given ne ""} {
+        set given [una::util::path $given]
+        if {![file isfile $given]} {
+            error "header file \"[una::util::relative $given]\" does not exist"
+        }
+        append header ".include \"$given\"\n"
+    } else {
+        if {"vdd" in $missing} {
+            append header ".param vdd=[una::util::decimal [dict get $parameters vdd]]\n"
+        }
+        append header ".temp [una::util::decimal [dict get $corner temp]]\n"
+        append header ".lib \"[una::kit::get model]\" [una::kit::section [dict get $corner process]]\n"
+        foreach kind {res cap} {
+            set line [dict get [una::kit::get passives] $kind [dict get $corner $kind]]
+            switch -- [lindex $line 0] {
+                include {append header ".include \"[lindex $line 1]\"\n"}
+                lib {append header ".lib \"[lindex $line 1]\" [lindex $line 2]\n"}
+            }
+        }
+    }
     foreach parameter $missing {
         if {$parameter ne "vdd"} {
             error "deck \"$where\" has no parameter \"$parameter\" in its top-level .param lines"
-        }
-        append header ".param vdd=[una::util::decimal [dict get $parameters vdd]]\n"
-    }
-    append header ".temp [una::util::decimal [dict get $corner temp]]\n"
-    append header ".lib \"[una::kit::get model]\" [una::kit::section [dict get $corner process]]\n"
-    foreach kind {res cap} {
-        set line [dict get [una::kit::get passives] $kind [dict get $corner $kind]]
-        switch -- [lindex $line 0] {
-            include {append header ".include \"[lindex $line 1]\"\n"}
-            lib {append header ".lib \"[lindex $line 1]\" [lindex $line 2]\n"}
         }
     }
     append header ".include \"$cells\"\n"

@@ -255,6 +255,10 @@ proc una::size::widths {root topology style ln lp finger limits} {
     set series [expr {2.0 * [dict get $row r_series_ohm]}]
     set stages [expr {$topology eq "tswitch" ? 2 : 1}]
 
+    # In-to-out wiring per main finger. This screen does not know the
+    # dummies yet, so it counts the main fingers only.
+    set wiringPerFinger [dict get [una::wiring::terms] in_out_ff_per_finger]
+
     # Per finger conductance and off figures at each corner's grid
     set corners {}
     foreach name [una::kit::corners] {
@@ -306,7 +310,7 @@ proc una::size::widths {root topology style ln lp finger limits} {
                 }
             }
             set strips [expr {[dict get $row c_sd_fF_per_um] * ($wn + $wp)}]
-            set coff [expr {($strips + [dict get $kit routing]) * 1e-15}]
+            set coff [expr {($strips + $wiringPerFinger * ($wn + $wp) / $finger) * 1e-15}]
             set ratio [expr {$coff / [dict get $kit hold]}]
             if {$topology eq "tswitch"} {
                 set feedthrough -120.0
