@@ -5,7 +5,7 @@ TAG := $(if $(filter ihp-sg13g2,$(KIT)),sg13g2,$(KIT))
 UNA := tclsh bin/una
 SUDO := $(if $(filter 0,$(shell id -u)),,sudo)
 
-.PHONY: all views netlist layout decks rebuilt signoff char size test deps clean
+.PHONY: all views netlist layout decks rebuilt signoff char size proof wiring test deps clean
 
 all: signoff
 
@@ -41,6 +41,20 @@ char: deps
 # topology scan puts the plain gate first on both kits.
 size: deps
 	$(UNA) size $(KIT) -topology plain -best
+
+# The proof outside sign-off: the predictions held to the benches on
+# schematic netlists at every corner of the proof, and the wiring terms to a
+# fresh extraction of the committed switch, into doc/proof_TAG.md. It ends
+# non-zero on a miss that signoff/pending does not list.
+proof: views
+	signoff extract --out build/signoff/extract_$(TAG) --to build/extracted/$(TAG) signoff/tgth_$(TAG).toml tgth_switch
+	$(UNA) proof $(KIT) -netlist build/extracted/$(TAG)/tgth_switch.spice
+
+# The wiring terms per finger from the extraction of the committed switch,
+# after make size and make views have drawn it
+wiring: views
+	signoff extract --out build/signoff/extract_$(TAG) --to build/extracted/$(TAG) signoff/tgth_$(TAG).toml tgth_switch
+	$(UNA) wiring $(KIT) build/extracted/$(TAG)/tgth_switch.spice
 
 # Each kit's sign-off through the same target that make runs alone
 test: deps

@@ -2,8 +2,8 @@
 # The capacitor factors are cap_wcs and cap_bcs of the kit's cornerCAP.lib.
 # The MIM device of the benches follows capacitors_mod.lib, with 1.5 fF/um2
 # of area and 0.04 fF/um of perimeter.
-# The routing allowance is still the SKY130 one, not yet requoted from the
-# drawn SG13G2 switch.
+# The wiring of the drawn switch is not here: una::wiring fits it per finger
+# from the extraction into design/sg13g2/tgth.wiring.tcl.
 # The IHP models take w and l in metres and need the kit's .spiceinit, which
 # loads the PSP OSDI modules through $PDK_ROOT and $PDK.
 namespace eval una::kits::sg13g2 {
@@ -49,7 +49,6 @@ namespace eval una::kits::sg13g2 {
             }
         }
         testbench {source 50 clock 10e6 edge 100e-12}
-        routing 6.9
         points 33
         lmin 0.13
         vdd 1.2

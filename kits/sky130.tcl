@@ -4,11 +4,10 @@
 # device follows models_capacitors.spice, which grows each side by 0.15 um
 # at nominal and has no sidewall term. A passive corner loads the kit's
 # parameter files after the process section, whose nominal values they
-# replace. The routing allowance is the in-to-out capacitance that signoff
-# extract found on the first drawn tgth_switch (29.9 fF) less the 23 fF of
-# its source and drain strips (0.153 fF/um over 150 um), in fF. The kit's
-# models take no drain and source areas of their own, so each finger is
-# given half of a shared strip (strip um wide) on either side.
+# replace. The kit's models take no drain and source areas of their own, so
+# each finger is given half of a shared strip (strip um wide) on either
+# side. The wiring of the drawn switch is not here: una::wiring fits it per
+# finger from the extraction into design/sky130/tgth.wiring.tcl.
 namespace eval una::kits::sky130 {
     variable table {
         name sky130
@@ -52,7 +51,6 @@ namespace eval una::kits::sky130 {
             }
         }
         testbench {source 50 clock 10e6 edge 100e-12}
-        routing 6.9
         points 33
         lmin 0.15
         vdd 1.8

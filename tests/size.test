@@ -352,7 +352,7 @@ test predict-starting "una::predict gives every figure at every corner" -body {
     una::kit sky130
     set figures [una::predict::figures [una::predict::check $starting] $char]
     list [dict keys $figures] [lsort [dict keys [dict get $figures tt]]]
-} -result {{tt ss_hot ff_cold ff_hot sf fs} {coff_ff droop_down_mv droop_mv droop_up_mv edge_s feedthrough_at_v feedthrough_db hd2_dbc hd3_dbc hold_f pedestal ron_coff_ps ron_min_ohm ron_peak_at_v ron_peak_ohm ron_ratio settle_ns skew_ps terms thd_dbc}}
+} -result {{tt ss_hot ff_cold ff_hot sf fs} {coff_ff droop_down_mv droop_mv droop_up_mv edge_s feedthrough_at_v feedthrough_db hd2_dbc hd3_dbc hold_f pedestal ron_coff_ps ron_min_ohm ron_peak_at_v ron_peak_ohm ron_ratio settle_ns skew_ps terms thd_dbc thd_track_dbc}}
 
 file delete -force -- $scratch
 cleanupTests

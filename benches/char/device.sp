@@ -30,6 +30,17 @@ ecoff1 cdx 0 sweep 0 1
 vcov cd2 cdx 0
 ecoff2 cs2 0 sweep 0 1
 
+* capacitance that the hold node sees: one terminal of an off device, the
+* other terminal and the gate still; and both terminals of an on device
+* joined, as a dummy sits in hold, whose dc current is its leakage there
+xcoff cdo goff cso bulk dut
+ecoff3 cdox 0 sweep 0 1
+vcoff cdo cdox dc 0 ac 1
+ecoff4 cso 0 sweep 0 1
+xcjoin cj gon cj bulk dut
+ecjoin cjx 0 sweep 0 1
+vcjoin cj cjx dc 0 ac 1
+
 * off current into a held terminal, at either end of the range
 xlow hl goff il bulk dut
 vheldlo hl 0 {lo}
@@ -69,6 +80,31 @@ vn3 m3 n3 0
 vf3 f3 l3 0
 cl3 l3 0 {cload}
 
+* the same three slews into twice the load, since the far share grows with
+* the capacitance on the far side, and a switch's own devices and wiring add
+* to its hold capacitor
+xs4 f4 g4 n4 bulk ref
+vg4 g4 0 pulse({von} {voff} {edge} {slew1} {slew1} 1 2)
+es4 e4 0 sweep 0 1
+rs4 e4 m4 {rsource}
+vn4 m4 n4 0
+vf4 f4 l4 0
+cl4 l4 0 {2*cload}
+xs5 f5 g5 n5 bulk ref
+vg5 g5 0 pulse({von} {voff} {edge} {slew2} {slew2} 1 2)
+es5 e5 0 sweep 0 1
+rs5 e5 m5 {rsource}
+vn5 m5 n5 0
+vf5 f5 l5 0
+cl5 l5 0 {2*cload}
+xs6 f6 g6 n6 bulk ref
+vg6 g6 0 pulse({von} {voff} {edge} {slew3} {slew3} 1 2)
+es6 e6 0 sweep 0 1
+rs6 e6 m6 {rsource}
+vn6 m6 n6 0
+vf6 f6 l6 0
+cl6 l6 0 {2*cload}
+
 * In dc the load side of each split fixture met the rest of the circuit only
 * through the channel. With the SKY130 nMOS at ff_cold and 50 um of
 * reference width, Newton, gmin stepping and source stepping then all failed
@@ -82,6 +118,9 @@ cl3 l3 0 {cload}
 ltie1 l1 n1 1
 ltie2 l2 n2 1
 ltie3 l3 n3 1
+ltie4 l4 n4 1
+ltie5 l5 n5 1
+ltie6 l6 n6 1
 
 .control
 option numdgt=12
@@ -100,6 +139,7 @@ dc vsweep $&lo $&stop $&step
 set result = $curplot
 setplot $table
 let zero = {$result}.i(vforce)
+let ileak_on = {$result}.i(vcjoin)
 let ioff_lo = {$result}.i(vheldlo)
 let ioff_hi = {$result}.i(vheldhi)
 destroy $result
@@ -136,6 +176,8 @@ destroy $result
 let cgg_on = vector(count)
 let cgg_off = vector(count)
 let cov = vector(count)
+let cout_off = vector(count)
+let cout_on = vector(count)
 let qch = vector(count)
 let qfar1 = vector(count)
 let qnear1 = vector(count)
@@ -143,6 +185,9 @@ let qfar2 = vector(count)
 let qnear2 = vector(count)
 let qfar3 = vector(count)
 let qnear3 = vector(count)
+let qfar4 = vector(count)
+let qfar5 = vector(count)
+let qfar6 = vector(count)
 let omega = 2*pi*1e6
 let k = 0
 while k < count
@@ -153,6 +198,8 @@ while k < count
   let cgg_on[k] = -imag({$result}.i(vacon))/omega
   let cgg_off[k] = -imag({$result}.i(vacoff))/omega
   let cov[k] = imag({$result}.i(vcov))/omega
+  let cout_off[k] = -imag({$result}.i(vcoff))/omega
+  let cout_on[k] = -imag({$result}.i(vcjoin))/omega
   destroy $result
 
   tran 2p $&tstop 0 5p
@@ -165,6 +212,9 @@ while k < count
   let near2 = integ(-i(vn2))
   let far3 = integ(i(vf3))
   let near3 = integ(-i(vn3))
+  let far4 = integ(i(vf4))
+  let far5 = integ(i(vf5))
+  let far6 = integ(i(vf6))
   setplot $table
   let qch[k] = {$result}.charge[{$result}.last]
   let qfar1[k] = {$result}.far1[{$result}.last]
@@ -173,13 +223,16 @@ while k < count
   let qnear2[k] = {$result}.near2[{$result}.last]
   let qfar3[k] = {$result}.far3[{$result}.last]
   let qnear3[k] = {$result}.near3[{$result}.last]
+  let qfar4[k] = {$result}.far4[{$result}.last]
+  let qfar5[k] = {$result}.far5[{$result}.last]
+  let qfar6[k] = {$result}.far6[{$result}.last]
   destroy $result
   let k = k + 1
 end
 
 set wr_vecnames
 set wr_singlescale
-wrdata table.txt vin gds_pos gds_neg gds_weak_pos gds_weak_neg cgg_on cgg_off cov qch ioff_lo ioff_hi qfar1 qnear1 qfar2 qnear2 qfar3 qnear3
+wrdata table.txt vin gds_pos gds_neg gds_weak_pos gds_weak_neg cgg_on cgg_off cov qch ioff_lo ioff_hi qfar1 qnear1 qfar2 qnear2 qfar3 qnear3 qfar4 qfar5 qfar6 cout_off cout_on ileak_on
 print count
 .endc
 

@@ -22,6 +22,7 @@ namespace eval una::char {
     variable columns {
         gds_pos gds_neg gds_weak_pos gds_weak_neg cgg_on cgg_off cov qch ioff_lo ioff_hi
         qfar_50ps qnear_50ps qfar_100ps qnear_100ps qfar_200ps qnear_200ps
+        qfar2x_50ps qfar2x_100ps qfar2x_200ps cout_off cout_on ileak_on
     }
 }
 
@@ -284,15 +285,17 @@ proc una::char::table {result device model type length width corner} {
     foreach row $data {
         set cov [dict get $row cov]
         set values [list vin [dict get $row vin]]
-        foreach column {gds_pos gds_neg gds_weak_pos gds_weak_neg cgg_on cgg_off cov ioff_lo ioff_hi} {
+        foreach column {gds_pos gds_neg gds_weak_pos gds_weak_neg cgg_on cgg_off cov ioff_lo ioff_hi cout_off cout_on ileak_on} {
             dict set values $column [dict get $row $column]
         }
         dict set values qch [expr {[dict get $row qch] - 2.0 * $cov * $swing}]
-        foreach slew $slews index {1 2 3} {
+        foreach slew $slews index {1 2 3} double {4 5 6} {
             foreach side {far near} {
                 dict set values q${side}_${slew}ps \
                     [expr {([dict get $row q$side$index] - $fingers * $cov * $swing) / $fingers}]
             }
+            dict set values qfar2x_${slew}ps \
+                [expr {([dict get $row qfar$double] - $fingers * $cov * $swing) / $fingers}]
         }
         lappend rows $values
     }

@@ -58,7 +58,6 @@ proc una::kit {args} {
     dict set kit mim [kit::mim $name [dict get $table mim]]
     dict set kit testbench [kit::testbench $name [dict get $table testbench]]
     dict set kit passives [kit::passives $name $pdk [dict get $table passives]]
-    dict set kit routing [una::util::number [dict get $table routing] "kit $name routing"]
     set factors {}
     dict for {corner factor} [dict get $table capacitor] {
         dict set factors $corner [una::util::number $factor "kit $name capacitor $corner"]
@@ -152,7 +151,7 @@ proc una::kit::table {tag} {
         interp delete $child
     }
     foreach key {name tag devices nmos pmos units model sections spiceinit
-            environment magicrc lengths fingers short reference hold capacitor routing points
+            environment magicrc lengths fingers short reference hold capacitor points
             crossings fingerparam strip mim passives testbench
             lmin vdd margin} {
         if {![dict exists $table $key]} {

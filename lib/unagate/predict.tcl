@@ -240,18 +240,19 @@ proc una::predict::corner {name} {
 # Predictions
 
 # Every figure at every corner, as a dict by corner
-proc una::predict::figures {sizing root} {
+proc una::predict::figures {sizing root {wiring {}}} {
     set result {}
     foreach name [una::kit::corners] {
-        dict set result $name [at_corner $sizing $root [corner $name]]
+        dict set result $name [at_corner $sizing $root [corner $name] $wiring]
     }
     return $result
 }
 
 # WIRING gives the capacitance in F from in to out beyond the strips and
-# from out to each clock (in_out, out_phi, out_phib). By default it is the
-# kit's wiring terms scaled for the sizing.
-proc una::predict::at_corner {sizing root corner {wiring {}}} {
+# from out to each clock (in_out, out_phi, out_phib), and strips 0 where the
+# strips are left out too. By default it is the kit's wiring terms scaled for
+# the sizing. EDGE is the gate edge, by default the driver's.
+proc una::predict::at_corner {sizing root corner {wiring {}} {edge {}}} {
     variable source
     variable window
     set kit [una::kit::current]
@@ -295,44 +296,52 @@ proc una::predict::at_corner {sizing root corner {wiring {}}} {
     set strips [expr {[dict get $row c_sd_fF_per_um] * 1e-15 * ([dict get $sizing wn] + [dict get $sizing wp])}]
     set coff [expr {$strips + [dict get $wiring in_out]}]
 
-    # Pedestal terms, linear in the dummy ratios. The wiring from out to the
-    # clocks adds to the main term: phi falls and phib rises by VDD.
-    set slew [edge $sizing $root $name]
-    set clocks [expr {([dict get $wiring out_phib] - [dict get $wiring out_phi]) * $vdd / $hold}]
+    set context [context $sizing $root $corner $wiring $edge]
+    set slew [dict get $context slew]
+
+    # Pedestal terms, linear in the dummy ratios about the sizing's own
     set terms {}
     foreach vin [pedestal_grid $low $high] {
-        set term [charges $sizing $tableN $tableP $countN $countP $vin $vdd $slew $hold $strips]
-        lset term 0 [expr {[lindex $term 0] + $clocks}]
-        lappend terms [list $vin {*}$term]
+        lappend terms [list $vin {*}[charges $context $vin]]
     }
     set pedestal [pedestal $terms [dict get $sizing kdn] [dict get $sizing kdp]]
 
-    # Settling to 0.1 % of a full-range step, through the source
-    set settle [expr {($peak + $source) * $hold * log(1000.0) + $slew}]
+    # Settling to 0.1 % of a full-range step, through the source, into the
+    # hold node as it is while the switch tracks
+    set tracked 0.0
+    foreach vin [list $low [expr {($low + $high) / 2.0}] $high] {
+        set tracked [expr {max($tracked, [tracking $context $vin])}]
+    }
+    set settle [expr {($peak + $source) * $tracked * log(1000.0) + $slew}]
 
-    # Droop from the off current at the hold bias, both ways. The main
-    # devices carry the channel's off current and the junction of their out
-    # terminal. A dummy has both terminals on out, so it adds two junctions,
-    # each the off current where both terminals sit at the held level.
-    set junctionsN [expr {2.0 * [dict get $sizing kdn] * $countN}]
-    set junctionsP [expr {2.0 * [dict get $sizing kdp] * $countP}]
+    # Droop from the off current at the hold bias, both ways, into the hold
+    # node after the hold edge. The main devices carry the channel's off
+    # current and the junction of their out terminal. The dummies are on in
+    # hold with both terminals on out, and carry their leakage there.
+    set all {n p dn dp}
+    set leakN [expr {[dict get $sizing kdn] * $countN}]
+    set leakP [expr {[dict get $sizing kdp] * $countP}]
     set up [expr {($countN * [at $tableN ioff_lo $high] + $countP * [at $tableP ioff_lo $high]
-        + $junctionsN * [at $tableN ioff_lo $low] + $junctionsP * [at $tableP ioff_lo $low]) * $window / $hold}]
+        + $leakN * [at $tableN ileak_on $low] + $leakP * [at $tableP ileak_on $low]) * $window
+        / [held_capacitance $context $low $all]}]
     set down [expr {($countN * [at $tableN ioff_hi $low] + $countP * [at $tableP ioff_hi $low]
-        + $junctionsN * [at $tableN ioff_hi $high] + $junctionsP * [at $tableP ioff_hi $high]) * $window / $hold}]
+        + $leakN * [at $tableN ileak_on $high] + $leakP * [at $tableP ileak_on $high]) * $window
+        / [held_capacitance $context $high $all]}]
 
-    # Feedthrough at the bottom, middle and top of the range
+    # Feedthrough at the bottom, middle and top of the range, into the hold
+    # node after the hold edge, which holds the off capacitance too
     set worst {}
     foreach vin [list $low [expr {($low + $high) / 2.0}] $high] {
-        set db [feedthrough $sizing $tableN $tableP $countN $countP $vin $low $high $coff $strips $hold $fitN $vdd]
+        set node [expr {[held_capacitance $context $vin $all] - $coff}]
+        set db [feedthrough $sizing $tableN $tableP $countN $countP $vin $low $high $coff $strips $node $fitN $vdd]
         if {$worst eq "" || $db > $worst} {
             set worst $db
             set worstAt $vin
         }
     }
 
-    # Held THD from 64 predicted samples
-    set thd [distortion $sizing $fitN $fitP $countN $countP $series $stages $hold $vdd $slew $terms]
+    # Held and tracked THD from 64 predicted samples
+    set thd [distortion $context $fitN $fitP $series $stages $terms]
 
     return [dict create \
         ron_peak_ohm $peak ron_peak_at_v $where ron_min_ohm $least ron_ratio [expr {$peak / $least}] \
@@ -411,18 +420,99 @@ proc una::predict::skew {sizing root corner} {
     return [expr {0.69 * $resistance * abs($phi - $phib)}]
 }
 
-# Charge into out at VIN: the main devices' far share and overlap, then the
-# dummies' charge per unit ratio, then the main nMOS and pMOS shares apart
-# (for the proof's cases). nMOS shares are negative, pMOS positive.
-proc una::predict::charges {sizing tableN tableP countN countP vin vdd slew hold strips} {
-    set parts {}
-    foreach {columns count sign} [list $tableN $countN -1.0 $tableP $countP 1.0] {
-        set far [share $columns $vin $slew]
-        set cov [at $columns cov $vin]
-        lappend parts [expr {$count * ($far + $sign * $cov * $vdd)}]
+# What the hold node's figures need at a corner: the tables, the finger
+# counts, the supply, the gate edge, the capacitor, the wiring and the
+# capacitance that it and the strips put on out. The schematics of the
+# proof's parts carry no strips either, which WIRING says with strips 0.
+# EDGE is the gate edge in s, by default the one that the driver gives.
+proc una::predict::context {sizing root corner wiring {edge {}}} {
+    if {$edge eq ""} {
+        set edge [edge $sizing $root [dict get $corner name]]
     }
-    lassign $parts mainN mainP
-    set main [expr {$mainN + $mainP}]
+    set kit [una::kit::current]
+    set name [dict get $corner name]
+    set finger [dict get $sizing finger]
+    set row [una::predict::finger $root [dict get $sizing style] $finger]
+    set strips [expr {[dict get $row c_sd_fF_per_um] * 1e-15 * ([dict get $sizing wn] + [dict get $sizing wp])}]
+    set wired [expr {[dict get $wiring in_out] + [dict get $wiring out_phi] + [dict get $wiring out_phib]}]
+    if {![dict exists $wiring strips] || [dict get $wiring strips]} {
+        set wired [expr {$wired + $strips}]
+    }
+    return [dict create sizing $sizing \
+        tableN [table $root [dict get $kit nmos] $name [dict get $sizing ln] $finger] \
+        tableP [table $root [dict get $kit pmos] $name [dict get $sizing lp] $finger] \
+        countN [expr {[dict get $sizing wn] / $finger}] countP [expr {[dict get $sizing wp] / $finger}] \
+        vdd [dict get $corner vdd] slew $edge hold [dict get $corner hold] \
+        wired $wired wiring $wiring strips $strips]
+}
+
+# Capacitance of the hold node after the hold edge at VIN: the capacitor,
+# the wiring, and the devices of PRESENT on out (n and p the main devices,
+# off; dn and dp the dummies, on with both terminals on out)
+proc una::predict::held_capacitance {context vin present} {
+    dict with context {}
+    set total [expr {$hold + $wired}]
+    foreach group $present {
+        switch -- $group {
+            n {set total [expr {$total + $countN * [at $tableN cout_off $vin]}]}
+            p {set total [expr {$total + $countP * [at $tableP cout_off $vin]}]}
+            dn {set total [expr {$total + [dict get $sizing kdn] * $countN * [at $tableN cout_on $vin]}]}
+            dp {set total [expr {$total + [dict get $sizing kdp] * $countP * [at $tableP cout_on $vin]}]}
+            default {error "unknown device group \"$group\""}
+        }
+    }
+    return $total
+}
+
+# Capacitance of the hold node while the switch tracks at VIN: the main
+# devices are on, and half of their channel sits on out, and each dummy is
+# off with both terminals on out
+proc una::predict::tracking {context vin} {
+    dict with context {}
+    return [expr {$hold + $wired
+        + 0.5 * ($countN * [at $tableN cout_on $vin] + $countP * [at $tableP cout_on $vin])
+        + 2.0 * ([dict get $sizing kdn] * $countN * [at $tableN cout_off $vin]
+            + [dict get $sizing kdp] * $countP * [at $tableP cout_off $vin])}]
+}
+
+# Charge in C that each group of SWITCHING puts into out at VIN: the main
+# devices their far share, at the hold node's own capacitance, and their
+# overlap; the dummies their channel and both overlaps; the wiring to the
+# clocks, as phi falls and phib rises by VDD. nMOS charges are negative,
+# pMOS positive.
+proc una::predict::charge {context vin node group} {
+    dict with context {}
+    switch -- $group {
+        n {return [expr {$countN * ([share $tableN $vin $slew $node $hold] - [at $tableN cov $vin] * $vdd)}]}
+        p {return [expr {$countP * ([share $tableP $vin $slew $node $hold] + [at $tableP cov $vin] * $vdd)}]}
+        dn {return [expr {[dict get $sizing kdn] * $countN * (-[at $tableN qch $vin] + 2.0 * [at $tableN cov $vin] * $vdd)}]}
+        dp {return [expr {[dict get $sizing kdp] * $countP * (-[at $tableP qch $vin] - 2.0 * [at $tableP cov $vin] * $vdd)}]}
+        clocks {return [expr {([dict get $wiring out_phib] - [dict get $wiring out_phi]) * $vdd}]}
+        default {error "unknown device group \"$group\""}
+    }
+}
+
+# Pedestal in V at VIN with the groups of PRESENT on out and those of
+# SWITCHING switching at the hold edge, as in the proof's cases
+proc una::predict::held {context vin present switching} {
+    set node [held_capacitance $context $vin $present]
+    set total 0.0
+    foreach group $switching {
+        set total [expr {$total + [charge $context $vin $node $group]}]
+    }
+    return [expr {$total / $node}]
+}
+
+# Pedestal terms at VIN over the hold node with every device present: the
+# main term, then the dummies' per unit ratio, then the main nMOS and pMOS
+# shares apart. The terms are linear in the dummy ratios about the sizing's
+# own, at whose dummies the node capacitance is taken.
+proc una::predict::charges {context vin} {
+    dict with context {}
+    set node [held_capacitance $context $vin {n p dn dp}]
+    set mainN [charge $context $vin $node n]
+    set mainP [charge $context $vin $node p]
+    set main [expr {$mainN + $mainP + [charge $context $vin $node clocks]}]
     set dummyN [expr {$countN * (-[at $tableN qch $vin] + 2.0 * [at $tableN cov $vin] * $vdd)}]
     set dummyP [expr {$countP * (-[at $tableP qch $vin] - 2.0 * [at $tableP cov $vin] * $vdd)}]
 
@@ -431,21 +521,30 @@ proc una::predict::charges {sizing tableN tableP countN countP vin vdd slew hold
     if {[dict get $sizing topology] eq "tswitch"} {
         set main [expr {$main - $strips * $vin}]
     }
-    return [list [expr {$main / $hold}] [expr {$dummyN / $hold}] [expr {$dummyP / $hold}] \
-        [expr {$mainN / $hold}] [expr {$mainP / $hold}]]
+    return [list [expr {$main / $node}] [expr {$dummyN / $node}] [expr {$dummyP / $node}] \
+        [expr {$mainN / $node}] [expr {$mainP / $node}]]
 }
 
-# Far-side channel charge of one finger at VIN, between the characterised slews
-proc una::predict::share {columns vin slew} {
+# Far-side channel charge of one finger at VIN, between the characterised
+# slews, at a far-side capacitance NODE. The split fixtures load the
+# reference width with the hold capacitor REFERENCE and with twice it, and
+# the share is taken along the line through both.
+proc una::predict::share {columns vin slew node reference} {
     set slews {50 100 200}
     set ps [expr {$slew * 1e12}]
+    set load [expr {$node / $reference - 1.0}]
     for {set index 1} {$index < [llength $slews]} {incr index} {
         set high [lindex $slews $index]
         if {$ps <= $high || $index == [llength $slews] - 1} {
             set low [lindex $slews [expr {$index - 1}]]
             set share [expr {min(max(($ps - $low) / double($high - $low), 0.0), 1.0)}]
-            set a [at $columns qfar_${low}ps $vin]
-            set b [at $columns qfar_${high}ps $vin]
+            set values {}
+            foreach at [list $low $high] {
+                set one [at $columns qfar_${at}ps $vin]
+                set two [at $columns qfar2x_${at}ps $vin]
+                lappend values [expr {$one + $load * ($two - $one)}]
+            }
+            lassign $values a b
             return [expr {$a + $share * ($b - $a)}]
         }
     }
@@ -523,11 +622,12 @@ proc una::predict::off {columns vin low high} {
 
 # Held samples of the coherent sine: each is the input at its effective
 # sampling instant plus the pedestal there
-proc una::predict::distortion {sizing fitN fitP countN countP series stages hold vdd slew terms} {
+proc una::predict::distortion {context fitN fitP series stages terms} {
     variable samples
     variable bin
     variable period
     variable source
+    dict with context {}
     set kit [una::kit::current]
     set swing [expr {[dict get $kit vdd] - 2.0 * [dict get $kit margin]}]
     set amplitude [expr {$swing / 2.0}]
@@ -540,7 +640,7 @@ proc una::predict::distortion {sizing fitN fitP countN countP series stages hold
         set phase [expr {2.0 * acos(-1.0) * $bin * $index / $samples}]
         set vin [expr {$middle + $amplitude * sin($phase)}]
         set ron [expr {$stages * [resistance $sizing $fitN $fitP $countN $countP $series $vin $vdd]}]
-        set lag [expr {($ron + $source) * $hold}]
+        set lag [expr {($ron + $source) * [tracking $context $vin]}]
 
         # The nMOS opens once its gate falls to vin + Vth, the pMOS once its
         # gate rises to vin - |Vth|, and the later of the two samples.

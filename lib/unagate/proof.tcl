@@ -106,23 +106,24 @@ proc una::proof::all {kit args} {
     return $comparisons
 }
 
-# The exit status of make proof: 1 when a figure misses and no row of
-# signoff/pending lists that figure's row on the kit
-proc una::proof::unlisted {figures} {
+# The exit status of make proof: 1 when a figure misses and no row of the
+# pending list lists that figure's row on the kit
+proc una::proof::unlisted {figures {pending signoff/pending}} {
     set tag [una::kit::get tag]
-    set path [una::util::path signoff/pending]
+    set path [una::util::path $pending]
+    if {![file isfile $path]} {
+        error "una::proof: there is no pending list [una::util::relative $path]"
+    }
     set keys {}
-    if {[file isfile $path]} {
-        foreach line [split [una::util::contents $path] \n] {
-            if {[regexp {^\s*(\S+)} $line -> key]} {
-                lappend keys $key
-            }
+    foreach line [split [una::util::contents $path] \n] {
+        if {[regexp {^\s*(\S+)} $line -> key]} {
+            lappend keys $key
         }
     }
     set status 0
     foreach {figure row} {proof_sign_misses proof_sign proof_misses proof proof_wiring_misses proof_wiring} {
         if {[dict get $figures $figure] > 0 && "tgth_$tag:spec:$row" ni $keys} {
-            puts stderr "una proof: $figure is [dict get $figures $figure], and signoff/pending does not list tgth_$tag:spec:$row"
+            puts stderr "una proof: $figure is [dict get $figures $figure], and [una::util::relative $path] does not list tgth_$tag:spec:$row"
             set status 1
         }
     }
@@ -136,12 +137,15 @@ proc una::proof::wiring {sizing netlist corner} {
     set scaled [una::wiring::scaled $sizing]
     dict set scaled in_out [expr {[dict get $scaled in_out] + 1e-15 * [una::wiring::strips $sizing]}]
     set result {}
+    set share $una::wiring::tolerance
     foreach {key label} {in_out "in to out" out_phi "out to phi" out_phib "out to phib"} {
-        set entry [relative committed "wiring $label (fF)" [expr {1e15 * [dict get $scaled $key]}] \
-            [dict get $found $key] $una::wiring::tolerance]
-        dict set entry kind wiring
-        dict set entry corner $corner
-        lappend result $entry
+        set terms [expr {1e15 * [dict get $scaled $key]}]
+        set value [dict get $found $key]
+        set met [expr {abs($value - $terms) <= $share * $terms}]
+        set comparison [entry committed "wiring $label (fF)" $terms $value \
+            "[format %g [expr {100 * $share}]] % of the terms" [expr {$met ? "met" : "missed"}] wiring]
+        dict set comparison corner $corner
+        lappend result $comparison
     }
     return $result
 }
@@ -298,30 +302,40 @@ proc una::proof::droop {job} {
 # Predicted figures of every case at CORNER
 proc una::proof::predicted {sizing root corner} {
     set facts [una::predict::corner $corner]
-    set committed [una::predict::at_corner $sizing $root $facts]
+
+    # The benches drive the gates with the testbench's edges, as no clock
+    # generator is drawn yet, so the predictions take that edge and not the
+    # driver's.
+    set edge [dict get [una::kit::get testbench] edge]
+    set committed [una::predict::at_corner $sizing $root $facts {} $edge]
 
     # The parts carry no wiring, as their schematics carry none.
-    set none {in_out 0.0 out_phi 0.0 out_phib 0.0}
-    set parts [una::predict::at_corner $sizing $root $facts $none]
-    set bare [una::predict::at_corner [dict merge $sizing {kdn 0.0 kdp 0.0}] $root $facts $none]
+    set none {in_out 0.0 out_phi 0.0 out_phib 0.0 strips 0}
+    set bare [una::predict::at_corner [dict merge $sizing {kdn 0.0 kdp 0.0}] $root $facts $none $edge]
+    set context [una::predict::context $sizing $root $facts $none $edge]
     set result {}
 
-    foreach case {nmos pmos gate dummies committed} {
-        set terms [dict get [expr {$case eq "committed" ? $committed : $parts}] terms]
+    # Devices on out, and those that switch at the hold edge
+    set groups {
+        nmos {{n} {n}}
+        pmos {{p} {p}}
+        gate {{n p} {n p}}
+        dummies {{n p dn dp} {dn dp}}
+    }
+    dict for {case pair} $groups {
+        lassign $pair present switching
         set curve {}
-        foreach term $terms {
-            lassign $term vin main dummyN dummyP mainN mainP
-            switch -- $case {
-                nmos {set value $mainN}
-                pmos {set value $mainP}
-                gate {set value $main}
-                dummies {set value [expr {[dict get $sizing kdn] * $dummyN + [dict get $sizing kdp] * $dummyP}]}
-                committed {set value [expr {$main + [dict get $sizing kdn] * $dummyN + [dict get $sizing kdp] * $dummyP}]}
-            }
-            lappend curve $vin [expr {1e3 * $value}]
+        foreach vin [una::predict::pedestal_grid [dict get $facts low] [dict get $facts high]] {
+            lappend curve $vin [expr {1e3 * [una::predict::held $context $vin $present $switching]}]
         }
         dict set result $case pedestal $curve
     }
+    set curve {}
+    foreach {vin value} [dict get $committed pedestal curve] {
+        lappend curve $vin [expr {1e3 * $value}]
+    }
+    dict set result committed pedestal $curve
+
     foreach case {nmos pmos} {
         dict set result $case ron_curve [device_curve $sizing $root $facts $case]
     }

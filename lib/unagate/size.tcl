@@ -18,6 +18,9 @@ namespace eval una::size {
 
     # Candidates fully predicted when nothing meets every cheap row
     variable kept 24
+
+    # Rounds of the dummy ratios' minimax, each on terms taken at the last
+    variable rounds 3
 }
 
 # The switch cell's own rule of what it can draw, so that the sizing
@@ -330,18 +333,24 @@ proc una::size::widths {root topology style ln lp finger limits} {
 }
 
 # Full predictions of a candidate with its dummy ratios solved by minimax
-# over every corner, and the smallest driver that meets the skew row
+# over every corner, and the smallest driver that meets the skew row. The
+# dummies add to the hold node's capacitance, so the terms are linear in the
+# ratios only about the ratios they were taken at, and the minimax is solved
+# again on terms taken at its last answer, a fixed count of rounds.
 proc una::size::complete {root sizing limits} {
     variable drivers
-    set terms {}
-    foreach name [una::kit::corners] {
-        set corner [una::predict::corner $name]
-        set figures [una::predict::at_corner $sizing $root $corner]
-        lappend terms {*}[dict get $figures terms]
+    variable rounds
+    for {set round 0} {$round < $rounds} {incr round} {
+        set terms {}
+        foreach name [una::kit::corners] {
+            set corner [una::predict::corner $name]
+            set figures [una::predict::at_corner $sizing $root $corner]
+            lappend terms {*}[dict get $figures terms]
+        }
+        lassign [una::predict::minimax $terms] kdn kdp
+        dict set sizing kdn [expr {min(round($kdn * 100.0) / 100.0, 0.95)}]
+        dict set sizing kdp [expr {min(round($kdp * 100.0) / 100.0, 0.95)}]
     }
-    lassign [una::predict::minimax $terms] kdn kdp
-    dict set sizing kdn [expr {min(round($kdn * 100.0) / 100.0, 0.95)}]
-    dict set sizing kdp [expr {min(round($kdp * 100.0) / 100.0, 0.95)}]
     foreach driver $drivers {
         dict set sizing driver $driver
         set figures [una::predict::figures $sizing $root]
@@ -508,6 +517,8 @@ proc una::size::write {sizing figures limits command found into} {
     if {!$found} {
         append text "# No sizing met every row with its margin, and this is the best compromise (-best).\n"
     }
+    set terms [una::wiring::terms]
+    append text "# Its wiring terms came from [dict get $terms extraction] through design/[una::kit::get tag]/tgth.wiring.tcl.\n"
     append text "set sizing \{\n"
     foreach key $una::predict::keys {
         set value [dict get $sizing $key]

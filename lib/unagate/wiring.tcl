@@ -104,11 +104,15 @@ proc una::wiring::coupling {path} {
     return $sums
 }
 
-# Fingers that the drawn switch of a sizing holds, mains and dummies
+# Fingers that the drawn switch of a sizing holds, mains and dummies, split
+# as una::netlist splits them
 proc una::wiring::fingers {sizing} {
     set total 0
-    dict for {group values} [una::netlist::fingers $sizing] {
-        incr total [dict get $values nf]
+    set finger [dict get $sizing finger]
+    foreach {width ratio length} [list [dict get $sizing wn] [dict get $sizing kdn] [dict get $sizing ln] \
+            [dict get $sizing wp] [dict get $sizing kdp] [dict get $sizing lp]] {
+        incr total [dict get [una::netlist::group $width $finger $length] nf]
+        incr total [dict get [una::netlist::group [expr {$ratio * $width}] $finger $length] nf]
     }
     return $total
 }

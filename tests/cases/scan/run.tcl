@@ -75,9 +75,9 @@ proc scan::gate {sizing suffix a b bodyN bodyP dummies} {
     return $text
 }
 
-# The schematic of a sizing, with the routing allowance from in to out when
-# ROUTING is not zero (fF)
-proc scan::cells {sizing source {routing 0}} {
+# The schematic of a sizing, with the wiring of the drawn switch scaled to
+# the sizing when WIRED is 1
+proc scan::cells {sizing source {wired 0}} {
     variable script
     set topology [dict get $sizing topology]
     set finger [dict get $sizing finger]
@@ -116,25 +116,23 @@ proc scan::cells {sizing source {routing 0}} {
             error "no schematic for topology \"$topology\""
         }
     }
-    if {$routing != 0} {
-        append text "* the kit table's routing allowance\nCROUTING in out [una::util::decimal $routing]f\n"
+    if {$wired} {
+        append text "* wiring of the drawn switch, scaled from its extraction\n"
+        dict for {pair value} [una::wiring::scaled $sizing] {
+            lassign [split $pair _] a b
+            append text "CWIRE[string toupper $pair] $a $b [format %.4f [expr {$value * 1e15}]]f\n"
+        }
     }
     append text ".ends tgth_switch\n"
     return $text
 }
 
-# Predictions at every corner, as returned and with the routing allowance
-# left out, since the schematic has no routing
+# Predictions at every corner, as returned and without the wiring, since
+# the schematic has none
 proc scan::predictions {sizing} {
     set char [una::util::path char]
     set routed [una::predict::figures $sizing $char]
-    set saved $una::kit::state
-    try {
-        dict set una::kit::state routing 0.0
-        set bare [una::predict::figures $sizing $char]
-    } finally {
-        set una::kit::state $saved
-    }
+    set bare [una::predict::figures $sizing $char {in_out 0.0 out_phi 0.0 out_phib 0.0}]
     return [list $routed $bare]
 }
 
@@ -212,7 +210,7 @@ proc scan::droop_cell {figures predicted direction} {
 
 proc scan::table {results} {
     variable corners
-    set text "| topology | corner | pedestal worst (mV) at V | pedestal ends (mV) | THD (dBc) | HD2 (dBc) | HD3 (dBc) | SNDR (dB) | droop up (mV) | droop down (mV) | feedthrough, schematic (dB) | feedthrough, +routing (dB) | Ron peak, predicted (ohm) |\n"
+    set text "| topology | corner | pedestal worst (mV) at V | pedestal ends (mV) | THD (dBc) | HD2 (dBc) | HD3 (dBc) | SNDR (dB) | droop up (mV) | droop down (mV) | feedthrough, schematic (dB) | feedthrough, +wiring (dB) | Ron peak, predicted (ohm) |\n"
     append text "|---|---|---|---|---|---|---|---|---|---|---|---|---|\n"
     dict for {topology byCorner} $results {
         foreach corner $corners {
@@ -223,16 +221,16 @@ proc scan::table {results} {
             set figures [dict get $row figures]
             set predicted [dict get $row routed]
             set bare [dict get $row bare]
-            set pedestal [dict get $predicted pedestal]
+            set pedestal [dict get $bare pedestal]
             set cells [list $topology $corner]
             lappend cells "[format %+.2f [dict get $figures pedestal_worst_mv]] at [format %.2f [dict get $figures pedestal_at_v]] / [format %+.2f [dict get $pedestal worst_mv]] at [format %.2f [dict get $pedestal at_v]]"
             lappend cells "[format %+.2f [dict get $figures pedestal_lo_mv]], [format %+.2f [dict get $figures pedestal_hi_mv]] / [format %+.2f [dict get $pedestal low_mv]], [format %+.2f [dict get $pedestal high_mv]]"
-            lappend cells [pair [dict get $figures thd_dbc] [dict get $predicted thd_dbc] %.1f]
-            lappend cells [pair [dict get $figures hd2_dbc] [dict get $predicted hd2_dbc] %.1f]
-            lappend cells [pair [dict get $figures hd3_dbc] [dict get $predicted hd3_dbc] %.1f]
+            lappend cells [pair [dict get $figures thd_dbc] [dict get $bare thd_dbc] %.1f]
+            lappend cells [pair [dict get $figures hd2_dbc] [dict get $bare hd2_dbc] %.1f]
+            lappend cells [pair [dict get $figures hd3_dbc] [dict get $bare hd3_dbc] %.1f]
             lappend cells [format %.1f [dict get $figures sndr_db]]
-            lappend cells [droop_cell $figures $predicted up]
-            lappend cells [droop_cell $figures $predicted down]
+            lappend cells [droop_cell $figures $bare up]
+            lappend cells [droop_cell $figures $bare down]
             lappend cells "[pair [dict get $figures feedthrough_db] [dict get $bare feedthrough_db] %.1f] at [format %.2f [dict get $figures feedthrough_at_v]]"
             lappend cells "[pair [dict get $figures feedthrough_routed_db] [dict get $predicted feedthrough_db] %.1f] at [format %.2f [dict get $figures feedthrough_routed_at_v]]"
             lappend cells [format %.0f [dict get $predicted ron_peak_ohm]]
@@ -270,14 +268,14 @@ proc scan::misses {figures} {
 # Predictions off their simulation by more than a factor of 2 or by sign.
 # Figures in dB are held to 6 dB, the same factor on amplitude.
 proc scan::disagreements {topology corner figures predicted bare} {
-    set pedestal [dict get $predicted pedestal]
+    set pedestal [dict get $bare pedestal]
     set linear [list \
         "pedestal worst" [dict get $figures pedestal_worst_mv] [dict get $pedestal worst_mv] \
         "pedestal low end" [dict get $figures pedestal_lo_mv] [dict get $pedestal low_mv] \
         "pedestal high end" [dict get $figures pedestal_hi_mv] [dict get $pedestal high_mv]]
     foreach direction {up down} {
         if {![dict exists $figures droop_${direction}_refused]} {
-            lappend linear "droop $direction" [dict get $figures droop_${direction}_mv] [dict get $predicted droop_${direction}_mv]
+            lappend linear "droop $direction" [dict get $figures droop_${direction}_mv] [dict get $bare droop_${direction}_mv]
         }
     }
     set found {}
@@ -289,11 +287,11 @@ proc scan::disagreements {topology corner figures predicted bare} {
         }
     }
     foreach {name simulated guess} [list \
-            THD [dict get $figures thd_dbc] [dict get $predicted thd_dbc] \
-            HD2 [dict get $figures hd2_dbc] [dict get $predicted hd2_dbc] \
-            HD3 [dict get $figures hd3_dbc] [dict get $predicted hd3_dbc] \
+            THD [dict get $figures thd_dbc] [dict get $bare thd_dbc] \
+            HD2 [dict get $figures hd2_dbc] [dict get $bare hd2_dbc] \
+            HD3 [dict get $figures hd3_dbc] [dict get $bare hd3_dbc] \
             "feedthrough, schematic" [dict get $figures feedthrough_db] [dict get $bare feedthrough_db] \
-            "feedthrough, +routing" [dict get $figures feedthrough_routed_db] [dict get $predicted feedthrough_db]] {
+            "feedthrough, +wiring" [dict get $figures feedthrough_routed_db] [dict get $predicted feedthrough_db]] {
         if {abs($simulated - $guess) > 20.0 * log10(2.0)} {
             lappend found "$topology $corner $name: [format %.1f $simulated] dB simulated, [format %.1f $guess] dB predicted"
         }
@@ -316,7 +314,6 @@ proc scan::main {arguments} {
     foreach kit [dict get $options -kits] {
         una::kit $kit
         set tag [una::kit::get tag]
-        set routing [una::kit::get routing]
 
         # Cells, predictions and jobs, the longest decks first
         set jobs {}
@@ -331,7 +328,7 @@ proc scan::main {arguments} {
             set cells tests/cases/$tag/scan/$topology.spice
             una::util::write [una::util::path $cells] [cells $sizing $source]
             set routedCells tests/cases/$tag/scan/${topology}_routed.spice
-            una::util::write [una::util::path $routedCells] [cells $sizing $source $routing]
+            una::util::write [una::util::path $routedCells] [cells $sizing $source 1]
             dict set predictions $topology [predictions $sizing]
             foreach bench [concat $benches routed] {
                 foreach corner $corners {
@@ -392,9 +389,9 @@ proc scan::main {arguments} {
         }
 
         puts "## $kit\n"
-        puts "Each cell gives the simulated figure, then the prediction. The schematic feedthrough is set against the prediction without the routing allowance, and the +routing column against the prediction as returned ($routing fF of routing in both). [llength $jobs] runs took [format %.0f $seconds] s.\n"
+        puts "Each cell gives the simulated figure, then the prediction without wiring, as the schematic has none. The +wiring feedthrough runs on the schematic with the drawn switch's wiring scaled to each sizing (una::wiring::scaled), against the prediction as returned. [llength $jobs] runs took [format %.0f $seconds] s.\n"
         puts [table $results]
-        puts "Rows missed over the three corners (pedestal, THD, droop each way, feedthrough), counting the schematic feedthrough and then the one with routing:\n"
+        puts "Rows missed over the three corners (pedestal, THD, droop each way, feedthrough), counting the schematic feedthrough and then the one with wiring:\n"
         foreach topology [dict keys $results] {
             set rows [expr {[dict exists $missed $topology] ? [dict get $missed $topology] : {}}]
             set schematic [lsearch -all -inline -not -glob $rows *feedthrough_routed]

@@ -14,7 +14,7 @@ set fit {
     phi 0.3
     theta 1.60368e-09
     n 2.92201
-    cch 7.86988e-15
+    cch 7.87041e-15
     cov 5.75425e-16
     error 0.0379174
     points 21

@@ -14,7 +14,7 @@ set fit {
     phi 0.3
     theta 7.73115e-11
     n 2.73528
-    cch 7.56967e-15
+    cch 7.56998e-15
     cov 5.74556e-16
     error 0.071966
     points 22

@@ -14,7 +14,7 @@ set fit {
     phi 0.3
     theta 0.0698809
     n 2.34764
-    cch 9.67002e-15
+    cch 9.67027e-15
     cov 5.75425e-16
     error 0.0321238
     points 24

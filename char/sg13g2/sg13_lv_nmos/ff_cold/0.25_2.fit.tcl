@@ -14,7 +14,7 @@ set fit {
     phi 0.3
     theta 0.0410272
     n 2.12761
-    cch 9.36936e-15
+    cch 9.36949e-15
     cov 5.74556e-16
     error 0.0455028
     points 25

@@ -14,7 +14,7 @@ set fit {
     phi 0.3
     theta 0.148549
     n 2.31819
-    cch 9.46511e-15
+    cch 9.46534e-15
     cov 5.74036e-16
     error 0.0381295
     points 25

@@ -14,7 +14,7 @@ set fit {
     phi 0.3
     theta 0.0640604
     n 1.88915
-    cch 6.57997e-15
+    cch 6.58022e-15
     cov 5.69528e-16
     error 0.0236765
     points 24

@@ -14,7 +14,7 @@ set fit {
     phi 0.3
     theta 0.106001
     n 1.83984
-    cch 6.53072e-15
+    cch 6.53087e-15
     cov 5.68689e-16
     error 0.0208314
     points 24

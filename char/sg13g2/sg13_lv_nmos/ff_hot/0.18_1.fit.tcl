@@ -14,7 +14,7 @@ set fit {
     phi 0.300001
     theta 0.11934
     n 1.81816
-    cch 7.76159e-15
+    cch 7.76173e-15
     cov 5.69528e-16
     error 0.0238366
     points 26

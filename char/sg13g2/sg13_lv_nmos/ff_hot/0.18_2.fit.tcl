@@ -14,7 +14,7 @@ set fit {
     phi 0.3
     theta 0.136324
     n 1.7649
-    cch 7.70875e-15
+    cch 7.70882e-15
     cov 5.68689e-16
     error 0.0206276
     points 26

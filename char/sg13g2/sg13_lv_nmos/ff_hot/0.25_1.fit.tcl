@@ -14,7 +14,7 @@ set fit {
     phi 0.3
     theta 0.158356
     n 1.80858
-    cch 8.78451e-15
+    cch 8.7846e-15
     cov 5.69529e-16
     error 0.0177788
     points 27

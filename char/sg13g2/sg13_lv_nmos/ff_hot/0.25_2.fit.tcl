@@ -14,7 +14,7 @@ set fit {
     phi 0.418123
     theta 0.137142
     n 1.71931
-    cch 8.60608e-15
+    cch 8.60613e-15
     cov 5.6869e-16
     error 0.026052
     points 28

@@ -14,7 +14,7 @@ set fit {
     phi 0.3
     theta 0.166792
     n 1.72315
-    cch 9.37636e-15
+    cch 9.37641e-15
     cov 5.68192e-16
     error 0.0188933
     points 29

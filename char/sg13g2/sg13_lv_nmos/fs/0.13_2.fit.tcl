@@ -14,7 +14,7 @@ set fit {
     phi 0.300001
     theta 6.23091e-10
     n 1.98795
-    cch 6.92431e-15
+    cch 6.92465e-15
     cov 5.71074e-16
     error 0.0742882
     points 22

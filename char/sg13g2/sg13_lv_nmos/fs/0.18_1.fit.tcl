@@ -14,7 +14,7 @@ set fit {
     phi 0.3
     theta 1.29034e-08
     n 1.88344
-    cch 8.07156e-15
+    cch 8.07188e-15
     cov 5.71926e-16
     error 0.0381011
     points 23

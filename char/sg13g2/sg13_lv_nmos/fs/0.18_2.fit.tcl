@@ -14,7 +14,7 @@ set fit {
     phi 0.3
     theta 1.84795e-09
     n 1.81574
-    cch 7.84372e-15
+    cch 7.8439e-15
     cov 5.71074e-16
     error 0.0654396
     points 24

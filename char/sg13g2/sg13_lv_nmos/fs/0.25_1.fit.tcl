@@ -14,7 +14,7 @@ set fit {
     phi 0.3
     theta 2.55121e-10
     n 1.79484
-    cch 8.77075e-15
+    cch 8.77096e-15
     cov 5.71926e-16
     error 0.0485548
     points 25

@@ -14,7 +14,7 @@ set fit {
     phi 0.3
     theta 3.61726e-10
     n 1.97095
-    cch 7.08706e-15
+    cch 7.08784e-15
     cov 5.61386e-16
     error 0.0453982
     points 19

@@ -14,7 +14,7 @@ set fit {
     phi 0.3
     theta 1.10417e-09
     n 1.92254
-    cch 6.84589e-15
+    cch 6.84636e-15
     cov 5.60587e-16
     error 0.0783113
     points 20

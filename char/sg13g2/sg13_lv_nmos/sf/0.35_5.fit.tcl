@@ -14,7 +14,7 @@ set fit {
     phi 0.3
     theta 4.15857e-09
     n 1.7054
-    cch 8.9805e-15
+    cch 8.98053e-15
     cov 5.60108e-16
     error 0.0399736
     points 25

@@ -14,7 +14,7 @@ set fit {
     phi 0.3
     theta 6.2681e-11
     n 1.49422
-    cch 7.03391e-15
+    cch 7.03427e-15
     cov 5.5622e-16
     error 0.0339612
     points 22

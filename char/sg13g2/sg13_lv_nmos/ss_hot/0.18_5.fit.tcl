@@ -14,7 +14,7 @@ set fit {
     phi 0.3
     theta 3.07971e-11
     n 1.46809
-    cch 6.81314e-15
+    cch 6.81319e-15
     cov 5.54983e-16
     error 0.0552392
     points 24

@@ -14,7 +14,7 @@ set fit {
     phi 0.3
     theta 1.50387e-11
     n 1.49185
-    cch 8.30722e-15
+    cch 8.30734e-15
     cov 5.56221e-16
     error 0.045682
     points 26

@@ -14,7 +14,7 @@ set fit {
     phi 0.3
     theta 2.48062e-08
     n 1.5072
-    cch 8.26361e-15
+    cch 8.26367e-15
     cov 5.55447e-16
     error 0.0409128
     points 26

@@ -14,7 +14,7 @@ set fit {
     phi 0.3
     theta 4.54551e-09
     n 1.49979
-    cch 8.71543e-15
+    cch 8.71544e-15
     cov 5.54984e-16
     error 0.038965
     points 28

@@ -14,7 +14,7 @@ set fit {
     phi 0.3
     theta 7.10059e-09
     n 2.03739
-    cch 7.12958e-15
+    cch 7.13022e-15
     cov 5.6659e-16
     error 0.0432678
     points 20

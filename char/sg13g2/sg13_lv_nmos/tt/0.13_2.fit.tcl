@@ -14,7 +14,7 @@ set fit {
     phi 0.3
     theta 1.56704e-11
     n 1.9801
-    cch 6.88991e-15
+    cch 6.8903e-15
     cov 5.65765e-16
     error 0.0780383
     points 21

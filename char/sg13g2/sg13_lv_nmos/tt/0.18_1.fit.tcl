@@ -14,7 +14,7 @@ set fit {
     phi 0.3
     theta 1.1151e-09
     n 1.8848
-    cch 7.99484e-15
+    cch 7.9952e-15
     cov 5.6659e-16
     error 0.0403921
     points 22

@@ -14,7 +14,7 @@ set fit {
     phi 0.3
     theta 1.17647e-10
     n 1.81102
-    cch 8.66182e-15
+    cch 8.66205e-15
     cov 5.6659e-16
     error 0.0536137
     points 24

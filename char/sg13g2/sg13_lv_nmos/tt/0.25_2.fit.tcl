@@ -14,7 +14,7 @@ set fit {
     phi 0.3
     theta 1.76738e-10
     n 1.81169
-    cch 8.58266e-15
+    cch 8.58279e-15
     cov 5.65765e-16
     error 0.045468
     points 24

@@ -14,7 +14,7 @@ set fit {
     phi 0.3
     theta 0.0694327
     n 2.97977
-    cch 7.16804e-15
+    cch 7.16866e-15
     cov 4.36188e-16
     error 0.0132911
     points 20

@@ -14,7 +14,7 @@ set fit {
     phi 0.3
     theta 0.0978168
     n 3.00075
-    cch 7.20779e-15
+    cch 7.20829e-15
     cov 4.37987e-16
     error 0.012539
     points 19

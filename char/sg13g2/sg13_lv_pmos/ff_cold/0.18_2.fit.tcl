@@ -14,7 +14,7 @@ set fit {
     phi 0.3
     theta 0.20299
     n 3.43635
-    cch 9.18653e-15
+    cch 9.18667e-15
     cov 4.37987e-16
     error 0.00896377
     points 19

@@ -14,7 +14,7 @@ set fit {
     phi 0.3
     theta 0.276778
     n 3.49744
-    cch 1.01638e-14
+    cch 1.0164e-14
     cov 4.36188e-16
     error 0.00987366
     points 18

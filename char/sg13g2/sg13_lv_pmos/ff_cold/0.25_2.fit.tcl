@@ -14,7 +14,7 @@ set fit {
     phi 0.3
     theta 0.280347
     n 3.48996
-    cch 1.02376e-14
+    cch 1.02377e-14
     cov 4.37987e-16
     error 0.00995823
     points 18

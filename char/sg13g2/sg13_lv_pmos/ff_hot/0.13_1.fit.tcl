@@ -14,7 +14,7 @@ set fit {
     phi 0.3
     theta 0.216621
     n 2.57096
-    cch 6.64148e-15
+    cch 6.64164e-15
     cov 4.3139e-16
     error 0.00782129
     points 22

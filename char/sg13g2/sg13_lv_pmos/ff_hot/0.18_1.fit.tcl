@@ -14,7 +14,7 @@ set fit {
     phi 0.3
     theta 0.235003
     n 2.73462
-    cch 8.58624e-15
+    cch 8.58627e-15
     cov 4.3139e-16
     error 0.00645507
     points 21

@@ -14,7 +14,7 @@ set fit {
     phi 0.3
     theta 6.03179e-08
     n 1.99587
-    cch 6.49988e-15
+    cch 6.50106e-15
     cov 4.28235e-16
     error 0.00985402
     points 18

@@ -14,7 +14,7 @@ set fit {
     phi 0.3
     theta 0.0104393
     n 2.14252
-    cch 8.14496e-15
+    cch 8.14515e-15
     cov 4.28235e-16
     error 0.00797391
     points 17

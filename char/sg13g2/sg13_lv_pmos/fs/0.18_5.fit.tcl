@@ -14,7 +14,7 @@ set fit {
     phi 0.3
     theta 0.00914155
     n 2.14039
-    cch 8.17886e-15
+    cch 8.17887e-15
     cov 4.2927e-16
     error 0.00794718
     points 17

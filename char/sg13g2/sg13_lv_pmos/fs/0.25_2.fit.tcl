@@ -14,7 +14,7 @@ set fit {
     phi 0.3
     theta 0.0674287
     n 2.21379
-    cch 9.18616e-15
+    cch 9.18622e-15
     cov 4.28235e-16
     error 0.00756333
     points 17

@@ -14,7 +14,7 @@ set fit {
     phi 0.3
     theta 1.28122e-09
     n 2.13607
-    cch 6.65893e-15
+    cch 6.66061e-15
     cov 4.34985e-16
     error 0.0161752
     points 20

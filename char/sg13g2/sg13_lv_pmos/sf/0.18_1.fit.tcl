@@ -14,7 +14,7 @@ set fit {
     phi 0.3
     theta 2.85386e-08
     n 2.26003
-    cch 8.35415e-15
+    cch 8.35487e-15
     cov 4.34985e-16
     error 0.00999553
     points 19

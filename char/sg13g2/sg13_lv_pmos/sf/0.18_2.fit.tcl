@@ -14,7 +14,7 @@ set fit {
     phi 0.3
     theta 1.38183e-07
     n 2.24051
-    cch 8.39988e-15
+    cch 8.40001e-15
     cov 4.36774e-16
     error 0.0101938
     points 19

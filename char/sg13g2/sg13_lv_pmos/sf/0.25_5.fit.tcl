@@ -14,7 +14,7 @@ set fit {
     phi 0.3
     theta 0.114235
     n 2.442
-    cch 9.61277e-15
+    cch 9.61278e-15
     cov 4.37848e-16
     error 0.00854566
     points 18

@@ -14,7 +14,7 @@ set fit {
     phi 0.3
     theta 8.98815e-08
     n 1.78151
-    cch 7.61936e-15
+    cch 7.62015e-15
     cov 4.23442e-16
     error 0.0101262
     points 19

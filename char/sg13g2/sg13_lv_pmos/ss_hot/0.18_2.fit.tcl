@@ -14,7 +14,7 @@ set fit {
     phi 0.3
     theta 1.86992e-10
     n 1.77983
-    cch 7.66811e-15
+    cch 7.66818e-15
     cov 4.25143e-16
     error 0.00984317
     points 19

@@ -14,7 +14,7 @@ set fit {
     phi 0.3
     theta 1.67109e-11
     n 1.8113
-    cch 8.53268e-15
+    cch 8.53298e-15
     cov 4.23442e-16
     error 0.00658423
     points 18

@@ -14,7 +14,7 @@ set fit {
     phi 0.3
     theta 6.80222e-07
     n 1.83158
-    cch 9.50505e-15
+    cch 9.50506e-15
     cov 4.26164e-16
     error 0.00443322
     points 17

@@ -14,7 +14,7 @@ set fit {
     phi 0.3
     theta 0.001685
     n 2.18148
-    cch 8.18712e-15
+    cch 8.18814e-15
     cov 4.30703e-16
     error 0.00947718
     points 18

@@ -14,7 +14,7 @@ set fit {
     phi 0.3
     theta 0.0124795
     n 2.18146
-    cch 8.25055e-15
+    cch 8.25072e-15
     cov 4.32459e-16
     error 0.00927845
     points 18

@@ -14,7 +14,7 @@ set fit {
     phi 0.3
     theta 0.130562
     n 2.424
-    cch 9.48288e-15
+    cch 9.48289e-15
     cov 4.33513e-16
     error 0.00724363
     points 17

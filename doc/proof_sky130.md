@@ -6,107 +6,107 @@ Each prediction of una::predict for the committed sizing and its parts, held to 
 
 | case | corner | compared | predicted | simulated | bound | verdict |
 |---|---|---|---|---|---|---|
-| committed | tt | wiring in to out (fF) | 13.09 | 13.09 | 10 % | met |
-| committed | tt | wiring out to phi (fF) | 19.49 | 19.49 | 10 % | met |
-| committed | tt | wiring out to phib (fF) | 14.95 | 14.95 | 10 % | met |
+| committed | tt | wiring in to out (fF) | 13.09 | 13.09 | 10 % of the terms | met |
+| committed | tt | wiring out to phi (fF) | 19.49 | 19.49 | 10 % of the terms | met |
+| committed | tt | wiring out to phib (fF) | 14.95 | 14.95 | 10 % of the terms | met |
 | nmos | tt | peak Ron up to 1.02 V (ohm) | 794 | 823.4 | 10 % | met |
 | pmos | tt | peak Ron from 1.02 V (ohm) | 475.4 | 473.6 | 10 % | met |
-| nmos | tt | pedestal at the low end, 0.10 V (mV), sign | -109.1 | -105.1 | same sign | met |
-| nmos | tt | pedestal at the low end, 0.10 V (mV) | -109.1 | -105.1 | 35 % | met |
-| nmos | tt | pedestal at the high end, 1.70 V (mV), sign | -43.32 | -42.38 | same sign | met |
-| nmos | tt | pedestal at the high end, 1.70 V (mV) | -43.32 | -42.38 | 35 % | met |
-| pmos | tt | pedestal at the low end, 0.10 V (mV), sign | 34.43 | 33.64 | same sign | met |
-| pmos | tt | pedestal at the low end, 0.10 V (mV) | 34.43 | 33.64 | 35 % | met |
-| pmos | tt | pedestal at the high end, 1.70 V (mV), sign | 294.8 | 279.2 | same sign | met |
-| pmos | tt | pedestal at the high end, 1.70 V (mV) | 294.8 | 279.2 | 35 % | met |
+| nmos | tt | pedestal at the low end, 0.10 V (mV), sign | -103.1 | -105.1 | same sign | met |
+| nmos | tt | pedestal at the low end, 0.10 V (mV) | -103.1 | -105.1 | 35 % | met |
+| nmos | tt | pedestal at the high end, 1.70 V (mV), sign | -41.39 | -42.38 | same sign | met |
+| nmos | tt | pedestal at the high end, 1.70 V (mV) | -41.39 | -42.38 | 35 % | met |
+| pmos | tt | pedestal at the low end, 0.10 V (mV), sign | 32.07 | 33.64 | same sign | met |
+| pmos | tt | pedestal at the low end, 0.10 V (mV) | 32.07 | 33.64 | 35 % | met |
+| pmos | tt | pedestal at the high end, 1.70 V (mV), sign | 266.1 | 279.2 | same sign | met |
+| pmos | tt | pedestal at the high end, 1.70 V (mV) | 266.1 | 279.2 | 35 % | met |
 | gate | tt | peak Ron (ohm) | 297.4 | 300.7 | 10 % | met |
-| gate | tt | pedestal at the low end, 0.10 V (mV), sign | -74.63 | -63.85 | same sign | met |
-| gate | tt | pedestal at the low end, 0.10 V (mV) | -74.63 | -63.85 | 35 % | met |
-| gate | tt | pedestal at the high end, 1.70 V (mV), sign | 251.5 | 226.9 | same sign | met |
-| gate | tt | pedestal at the high end, 1.70 V (mV) | 251.5 | 226.9 | 35 % | met |
-| gate | tt | pedestal worst point (mV), sign | 251.5 | 226.9 | same sign | met |
-| gate | tt | pedestal worst point (mV) | 251.5 | 226.9 | 35 % | met |
+| gate | tt | pedestal at the low end, 0.10 V (mV), sign | -67.07 | -63.85 | same sign | met |
+| gate | tt | pedestal at the low end, 0.10 V (mV) | -67.07 | -63.85 | 35 % | met |
+| gate | tt | pedestal at the high end, 1.70 V (mV), sign | 218.9 | 226.9 | same sign | met |
+| gate | tt | pedestal at the high end, 1.70 V (mV) | 218.9 | 226.9 | 35 % | met |
+| gate | tt | pedestal worst point (mV), sign | 218.9 | 226.9 | same sign | met |
+| gate | tt | pedestal worst point (mV) | 218.9 | 226.9 | 35 % | met |
 | gate | tt | pedestal worst point (V) | 1.7 | 1.7 | 0.1 V | met |
-| gate | tt | THD held (dBc) | -26.26 | -27.11 | 4 dB | met |
-| gate | tt | THD tracked (dBc) | -67 | -62.94 | 4 dB | missed |
+| gate | tt | THD held (dBc) | -27.41 | -27.11 | 4 dB | met |
+| gate | tt | THD tracked (dBc) | -64.98 | -62.94 | 4 dB | met |
 | committed | tt | peak Ron (ohm) | 297.4 | 300.7 | 10 % | met |
-| committed | tt | pedestal at 0.10 V (mV) | -8.81 | -8.827 | 5.89 mV | met |
-| committed | tt | pedestal at 0.20 V (mV) | -10.31 | -7.932 | 5.89 mV | met |
-| committed | tt | pedestal at 0.30 V (mV) | -11.06 | -7.421 | 5.89 mV | met |
-| committed | tt | pedestal at 0.40 V (mV) | -11.07 | -6.865 | 5.89 mV | met |
-| committed | tt | pedestal at 0.50 V (mV) | -10.44 | -6.038 | 5.89 mV | met |
-| committed | tt | pedestal at 0.60 V (mV) | -9.278 | -4.876 | 5.89 mV | met |
-| committed | tt | pedestal at 0.70 V (mV) | -7.956 | -3.45 | 5.89 mV | met |
-| committed | tt | pedestal at 0.80 V (mV) | -7.122 | -2.466 | 5.89 mV | met |
-| committed | tt | pedestal at 0.90 V (mV) | -7.75 | -2.895 | 5.89 mV | met |
-| committed | tt | pedestal at 1.00 V (mV) | -10.2 | -3.905 | 5.89 mV | missed |
-| committed | tt | pedestal at 1.10 V (mV) | -13.07 | -4.526 | 5.89 mV | missed |
-| committed | tt | pedestal at 1.20 V (mV) | -14.19 | -3.661 | 5.89 mV | missed |
-| committed | tt | pedestal at 1.30 V (mV) | -13.4 | -1.104 | 5.89 mV | missed |
-| committed | tt | pedestal at 1.40 V (mV) | -11.02 | 2.187 | 5.89 mV | missed |
-| committed | tt | pedestal at 1.50 V (mV) | -8.543 | 5.405 | 5.89 mV | missed |
-| committed | tt | pedestal at 1.60 V (mV) | -6.69 | 8.313 | 5.89 mV | missed |
-| committed | tt | pedestal at 1.70 V (mV) | -6.307 | 11.81 | 5.89 mV | missed |
-| committed | tt | THD held (dBc) | -48.66 | -46.71 | 4 dB | met |
-| committed | tt | THD tracked (dBc) | -67 | -62.32 | 4 dB | missed |
-| dummies | tt | pedestal at the low end, 0.10 V (mV), sign | 74 | 54.17 | same sign | met |
-| dummies | tt | pedestal at the low end, 0.10 V (mV) | 74 | 54.17 | 35 % | missed |
-| dummies | tt | pedestal at the high end, 1.70 V (mV), sign | -249.6 | -145.9 | same sign | met |
-| dummies | tt | pedestal at the high end, 1.70 V (mV) | -249.6 | -145.9 | 35 % | missed |
-| committed | ss_hot | wiring in to out (fF) | 13.09 | 13.09 | 10 % | met |
-| committed | ss_hot | wiring out to phi (fF) | 19.49 | 19.49 | 10 % | met |
-| committed | ss_hot | wiring out to phib (fF) | 14.95 | 14.95 | 10 % | met |
+| committed | tt | pedestal at 0.10 V (mV) | -10.19 | -8.827 | 5.89 mV | met |
+| committed | tt | pedestal at 0.20 V (mV) | -10.38 | -7.932 | 5.89 mV | met |
+| committed | tt | pedestal at 0.30 V (mV) | -10.15 | -7.421 | 5.89 mV | met |
+| committed | tt | pedestal at 0.40 V (mV) | -9.498 | -6.865 | 5.89 mV | met |
+| committed | tt | pedestal at 0.50 V (mV) | -8.502 | -6.038 | 5.89 mV | met |
+| committed | tt | pedestal at 0.60 V (mV) | -7.254 | -4.876 | 5.89 mV | met |
+| committed | tt | pedestal at 0.70 V (mV) | -5.959 | -3.45 | 5.89 mV | met |
+| committed | tt | pedestal at 0.80 V (mV) | -5.199 | -2.466 | 5.89 mV | met |
+| committed | tt | pedestal at 0.90 V (mV) | -5.48 | -2.895 | 5.89 mV | met |
+| committed | tt | pedestal at 1.00 V (mV) | -6.9 | -3.905 | 5.89 mV | met |
+| committed | tt | pedestal at 1.10 V (mV) | -8.292 | -4.526 | 5.89 mV | met |
+| committed | tt | pedestal at 1.20 V (mV) | -8.238 | -3.661 | 5.89 mV | met |
+| committed | tt | pedestal at 1.30 V (mV) | -6.765 | -1.104 | 5.89 mV | met |
+| committed | tt | pedestal at 1.40 V (mV) | -4.196 | 2.187 | 5.89 mV | missed |
+| committed | tt | pedestal at 1.50 V (mV) | -1.126 | 5.405 | 5.89 mV | missed |
+| committed | tt | pedestal at 1.60 V (mV) | 2.08 | 8.313 | 5.89 mV | missed |
+| committed | tt | pedestal at 1.70 V (mV) | 5.129 | 11.81 | 5.89 mV | missed |
+| committed | tt | THD held (dBc) | -47.38 | -46.71 | 4 dB | met |
+| committed | tt | THD tracked (dBc) | -63.67 | -62.32 | 4 dB | met |
+| dummies | tt | pedestal at the low end, 0.10 V (mV), sign | 54.17 | 54.17 | same sign | met |
+| dummies | tt | pedestal at the low end, 0.10 V (mV) | 54.17 | 54.17 | 35 % | met |
+| dummies | tt | pedestal at the high end, 1.70 V (mV), sign | -145.9 | -145.9 | same sign | met |
+| dummies | tt | pedestal at the high end, 1.70 V (mV) | -145.9 | -145.9 | 35 % | met |
+| committed | ss_hot | wiring in to out (fF) | 13.09 | 13.09 | 10 % of the terms | met |
+| committed | ss_hot | wiring out to phi (fF) | 19.49 | 19.49 | 10 % of the terms | met |
+| committed | ss_hot | wiring out to phib (fF) | 14.95 | 14.95 | 10 % of the terms | met |
 | nmos | ss_hot | peak Ron up to 0.86 V (ohm) | 630.1 | 619.2 | 10 % | met |
 | pmos | ss_hot | peak Ron from 0.86 V (ohm) | 553.8 | 551.6 | 10 % | met |
-| committed | ss_hot | droop up (mV) | 0.02472 | 0.01664 | x1.5 | met |
-| committed | ss_hot | droop down (mV) | -0.02386 | -0.01395 | x1.5 | missed |
+| committed | ss_hot | droop up (mV) | 0.01767 | 0.01664 | x1.5 | met |
+| committed | ss_hot | droop down (mV) | -0.01392 | -0.01395 | x1.5 | met |
 | committed | ss_hot | peak Ron (ohm) | 294.7 | 292.6 | 10 % | met |
-| committed | ss_hot | pedestal at 0.10 V (mV) | -1.915 | -6.49 | 5.35 mV | met |
-| committed | ss_hot | pedestal at 0.20 V (mV) | -3.907 | -5.607 | 5.35 mV | met |
-| committed | ss_hot | pedestal at 0.30 V (mV) | -5.179 | -4.793 | 5.35 mV | met |
-| committed | ss_hot | pedestal at 0.40 V (mV) | -5.83 | -3.833 | 5.35 mV | met |
-| committed | ss_hot | pedestal at 0.50 V (mV) | -6.054 | -2.728 | 5.35 mV | met |
-| committed | ss_hot | pedestal at 0.60 V (mV) | -6.228 | -1.924 | 5.35 mV | met |
-| committed | ss_hot | pedestal at 0.70 V (mV) | -6.862 | -2.118 | 5.35 mV | met |
-| committed | ss_hot | pedestal at 0.80 V (mV) | -8.35 | -2.989 | 5.35 mV | missed |
-| committed | ss_hot | pedestal at 0.90 V (mV) | -10.46 | -3.823 | 5.35 mV | missed |
-| committed | ss_hot | pedestal at 1.00 V (mV) | -12.16 | -3.997 | 5.35 mV | missed |
-| committed | ss_hot | pedestal at 1.10 V (mV) | -12.72 | -2.935 | 5.35 mV | missed |
-| committed | ss_hot | pedestal at 1.20 V (mV) | -12.32 | -0.7619 | 5.35 mV | missed |
-| committed | ss_hot | pedestal at 1.30 V (mV) | -11.9 | 1.946 | 5.35 mV | missed |
-| committed | ss_hot | pedestal at 1.40 V (mV) | -12.41 | 4.959 | 5.35 mV | missed |
-| committed | ss_hot | pedestal at 1.50 V (mV) | -14.58 | 8.638 | 5.35 mV | missed |
-| committed | ss_hot | pedestal at 1.52 V (mV) | -15.21 | 9.515 | 5.35 mV | missed |
-| committed | ss_hot | THD held (dBc) | -56.99 | -45.15 | 4 dB | missed |
-| committed | ss_hot | THD tracked (dBc) | -65.35 | -61.16 | 4 dB | missed |
-| nmos | ss_hot | pedestal at the low end, 0.10 V (mV), sign | -79.26 | -82.32 | same sign | met |
-| nmos | ss_hot | pedestal at the low end, 0.10 V (mV) | -79.26 | -82.32 | 35 % | met |
-| nmos | ss_hot | pedestal at the high end, 1.52 V (mV), sign | -33.74 | -32.9 | same sign | met |
-| nmos | ss_hot | pedestal at the high end, 1.52 V (mV) | -33.74 | -32.9 | 35 % | met |
-| pmos | ss_hot | pedestal at the low end, 0.10 V (mV), sign | 27.14 | 26.51 | same sign | met |
-| pmos | ss_hot | pedestal at the low end, 0.10 V (mV) | 27.14 | 26.51 | 35 % | met |
-| pmos | ss_hot | pedestal at the high end, 1.52 V (mV), sign | 236.6 | 230.9 | same sign | met |
-| pmos | ss_hot | pedestal at the high end, 1.52 V (mV) | 236.6 | 230.9 | 35 % | met |
+| committed | ss_hot | pedestal at 0.10 V (mV) | -6.899 | -6.49 | 5.35 mV | met |
+| committed | ss_hot | pedestal at 0.20 V (mV) | -6.827 | -5.607 | 5.35 mV | met |
+| committed | ss_hot | pedestal at 0.30 V (mV) | -6.456 | -4.793 | 5.35 mV | met |
+| committed | ss_hot | pedestal at 0.40 V (mV) | -5.882 | -3.833 | 5.35 mV | met |
+| committed | ss_hot | pedestal at 0.50 V (mV) | -5.256 | -2.728 | 5.35 mV | met |
+| committed | ss_hot | pedestal at 0.60 V (mV) | -4.869 | -1.924 | 5.35 mV | met |
+| committed | ss_hot | pedestal at 0.70 V (mV) | -5.016 | -2.118 | 5.35 mV | met |
+| committed | ss_hot | pedestal at 0.80 V (mV) | -5.832 | -2.989 | 5.35 mV | met |
+| committed | ss_hot | pedestal at 0.90 V (mV) | -6.97 | -3.823 | 5.35 mV | met |
+| committed | ss_hot | pedestal at 1.00 V (mV) | -7.588 | -3.997 | 5.35 mV | met |
+| committed | ss_hot | pedestal at 1.10 V (mV) | -7.143 | -2.935 | 5.35 mV | met |
+| committed | ss_hot | pedestal at 1.20 V (mV) | -5.675 | -0.7619 | 5.35 mV | met |
+| committed | ss_hot | pedestal at 1.30 V (mV) | -3.53 | 1.946 | 5.35 mV | missed |
+| committed | ss_hot | pedestal at 1.40 V (mV) | -1.137 | 4.959 | 5.35 mV | missed |
+| committed | ss_hot | pedestal at 1.50 V (mV) | 1.278 | 8.638 | 5.35 mV | missed |
+| committed | ss_hot | pedestal at 1.52 V (mV) | 1.791 | 9.515 | 5.35 mV | missed |
+| committed | ss_hot | THD held (dBc) | -48.99 | -45.15 | 4 dB | met |
+| committed | ss_hot | THD tracked (dBc) | -62.1 | -61.16 | 4 dB | met |
+| nmos | ss_hot | pedestal at the low end, 0.10 V (mV), sign | -78.99 | -82.32 | same sign | met |
+| nmos | ss_hot | pedestal at the low end, 0.10 V (mV) | -78.99 | -82.32 | 35 % | met |
+| nmos | ss_hot | pedestal at the high end, 1.52 V (mV), sign | -32.28 | -32.9 | same sign | met |
+| nmos | ss_hot | pedestal at the high end, 1.52 V (mV) | -32.28 | -32.9 | 35 % | met |
+| pmos | ss_hot | pedestal at the low end, 0.10 V (mV), sign | 25.33 | 26.51 | same sign | met |
+| pmos | ss_hot | pedestal at the low end, 0.10 V (mV) | 25.33 | 26.51 | 35 % | met |
+| pmos | ss_hot | pedestal at the high end, 1.52 V (mV), sign | 218 | 230.9 | same sign | met |
+| pmos | ss_hot | pedestal at the high end, 1.52 V (mV) | 218 | 230.9 | 35 % | met |
 | gate | ss_hot | peak Ron (ohm) | 294.7 | 292.6 | 10 % | met |
-| gate | ss_hot | pedestal at the low end, 0.10 V (mV), sign | -52.13 | -49.36 | same sign | met |
-| gate | ss_hot | pedestal at the low end, 0.10 V (mV) | -52.13 | -49.36 | 35 % | met |
-| gate | ss_hot | pedestal at the high end, 1.52 V (mV), sign | 202.9 | 189.8 | same sign | met |
-| gate | ss_hot | pedestal at the high end, 1.52 V (mV) | 202.9 | 189.8 | 35 % | met |
-| gate | ss_hot | pedestal worst point (mV), sign | 202.9 | 189.8 | same sign | met |
-| gate | ss_hot | pedestal worst point (mV) | 202.9 | 189.8 | 35 % | met |
+| gate | ss_hot | pedestal at the low end, 0.10 V (mV), sign | -50.68 | -49.36 | same sign | met |
+| gate | ss_hot | pedestal at the low end, 0.10 V (mV) | -50.68 | -49.36 | 35 % | met |
+| gate | ss_hot | pedestal at the high end, 1.52 V (mV), sign | 181.3 | 189.8 | same sign | met |
+| gate | ss_hot | pedestal at the high end, 1.52 V (mV) | 181.3 | 189.8 | 35 % | met |
+| gate | ss_hot | pedestal worst point (mV), sign | 181.3 | 189.8 | same sign | met |
+| gate | ss_hot | pedestal worst point (mV) | 181.3 | 189.8 | 35 % | met |
 | gate | ss_hot | pedestal worst point (V) | 1.52 | 1.52 | 0.1 V | met |
-| gate | ss_hot | THD held (dBc) | -28.29 | -28.85 | 4 dB | met |
-| gate | ss_hot | THD tracked (dBc) | -65.35 | -62.07 | 4 dB | met |
-| dummies | ss_hot | pedestal at the low end, 0.10 V (mV), sign | 56.81 | 41.68 | same sign | met |
-| dummies | ss_hot | pedestal at the low end, 0.10 V (mV) | 56.81 | 41.68 | 35 % | missed |
-| dummies | ss_hot | pedestal at the high end, 1.52 V (mV), sign | -211.5 | -126.7 | same sign | met |
-| dummies | ss_hot | pedestal at the high end, 1.52 V (mV) | -211.5 | -126.7 | 35 % | missed |
-| committed | ff_hot | wiring in to out (fF) | 13.09 | 13.09 | 10 % | met |
-| committed | ff_hot | wiring out to phi (fF) | 19.49 | 19.49 | 10 % | met |
-| committed | ff_hot | wiring out to phib (fF) | 14.95 | 14.95 | 10 % | met |
-| committed | ff_hot | droop up (mV) | 0.1812 | 0.1123 | x1.5 | missed |
-| committed | ff_hot | droop down (mV) | -0.1764 | -0.1004 | x1.5 | missed |
+| gate | ss_hot | THD held (dBc) | -29.46 | -28.85 | 4 dB | met |
+| gate | ss_hot | THD tracked (dBc) | -63.34 | -62.07 | 4 dB | met |
+| dummies | ss_hot | pedestal at the low end, 0.10 V (mV), sign | 41.9 | 41.68 | same sign | met |
+| dummies | ss_hot | pedestal at the low end, 0.10 V (mV) | 41.9 | 41.68 | 35 % | met |
+| dummies | ss_hot | pedestal at the high end, 1.52 V (mV), sign | -126.5 | -126.7 | same sign | met |
+| dummies | ss_hot | pedestal at the high end, 1.52 V (mV) | -126.5 | -126.7 | 35 % | met |
+| committed | ff_hot | wiring in to out (fF) | 13.09 | 13.09 | 10 % of the terms | met |
+| committed | ff_hot | wiring out to phi (fF) | 19.49 | 19.49 | 10 % of the terms | met |
+| committed | ff_hot | wiring out to phib (fF) | 14.95 | 14.95 | 10 % of the terms | met |
+| committed | ff_hot | droop up (mV) | 0.125 | 0.1123 | x1.5 | met |
+| committed | ff_hot | droop down (mV) | -0.09422 | -0.1004 | x1.5 | met |
 
 - proof_sign_misses: 0
-- proof_misses: 28
+- proof_misses: 8
 - proof_wiring_misses: 0
