@@ -231,13 +231,18 @@ proc una::char::job {device model type length width corner} {
     set kit [una::kit::current]
     set fingers [fingers $type $width]
 
-    # Cells: one finger, and the split fixture's device
+    # Cells: one finger. The split fixtures stand for as many separate
+    # fingers in parallel as the switch's netlist and layout hold, which
+    # share the 50 ohm source and the load equally, so each runs one finger
+    # from the source times that count into the load over it. One device of
+    # as many fingers (nf) gave the SG13G2 nMOS at L 0.35 um 18 % less far
+    # charge per finger at 0.2 V than separate fingers.
     set cells "* device cells for una::char\n"
     append cells ".subckt dut d g s b\n"
     append cells "xm d g s b [device $model $width $length 1]\n"
     append cells ".ends\n"
     append cells ".subckt ref d g s b\n"
-    append cells "xm d g s b [device $model $width $length $fingers]\n"
+    append cells "xm d g s b [device $model $width $length 1]\n"
     append cells ".ends\n"
     set name char_[dict get $kit tag]_${device}_[dict get $corner name]_[una::util::decimal $length]_[una::util::decimal $width]
     set folder [una::util::folder $name-cells [dict create cells.spice $cells]]
@@ -250,13 +255,13 @@ proc una::char::job {device model type length width corner} {
     } else {
         set bias [list von 0 voff $vdd vbody $vdd]
     }
-    set load [expr {[dict get $kit hold] * $fingers * $width / [dict get $kit reference $type]}]
+    set load [expr {[dict get $kit hold] * $width / [dict get $kit reference $type]}]
     set parameters [list {*}$bias lo $margin hi [expr {$vdd - $margin}] \
         points [dict get $kit points] cload $load]
     foreach slew $slews index {1 2 3} {
         lappend parameters slew$index [expr {$slew * 1e-12}]
     }
-    lappend parameters vds $vds weak $weak rsource $source
+    lappend parameters vds $vds weak $weak rsource [expr {$source * $fingers}]
     return [list $deck -corner [dict create process [dict get $corner process] \
         vdd $vdd temp [dict get $corner temp]] \
         -cells [file join $folder cells.spice] -params $parameters -name $name]
@@ -281,6 +286,12 @@ proc una::char::table {result device model type length width corner} {
         set swing [dict get $corner vdd]
     }
 
+    # Each split fixture is one finger into its share of the load. The far
+    # charge that the fixture measures is what reached the load; the finger's
+    # own far terminal (its junction and overlap, cout_off) kept the rest, and
+    # a switch's hold node holds that too, so the far charge is scaled up by
+    # it. The near terminal returns to the source, so its charge all passes.
+    set load [expr {[dict get $kit hold] * $width / [dict get $kit reference $type]}]
     set rows {}
     foreach row $data {
         set cov [dict get $row cov]
@@ -289,13 +300,13 @@ proc una::char::table {result device model type length width corner} {
             dict set values $column [dict get $row $column]
         }
         dict set values qch [expr {[dict get $row qch] - 2.0 * $cov * $swing}]
+        set own [dict get $row cout_off]
         foreach slew $slews index {1 2 3} double {4 5 6} {
-            foreach side {far near} {
-                dict set values q${side}_${slew}ps \
-                    [expr {([dict get $row q$side$index] - $fingers * $cov * $swing) / $fingers}]
-            }
+            dict set values qfar_${slew}ps \
+                [expr {[dict get $row qfar$index] * (1.0 + $own / $load) - $cov * $swing}]
+            dict set values qnear_${slew}ps [expr {[dict get $row qnear$index] - $cov * $swing}]
             dict set values qfar2x_${slew}ps \
-                [expr {([dict get $row qfar$double] - $fingers * $cov * $swing) / $fingers}]
+                [expr {[dict get $row qfar$double] * (1.0 + $own / (2.0 * $load)) - $cov * $swing}]
         }
         lappend rows $values
     }
@@ -307,8 +318,8 @@ proc una::char::table {result device model type length width corner} {
         corner [dict get $corner name] process [dict get $corner process] \
         vdd [una::util::decimal [dict get $corner vdd]] temp [una::util::decimal [dict get $corner temp]] \
         l [una::util::decimal $length] w [una::util::decimal $width] \
-        split_fingers $fingers cload [format %.6g [expr {[dict get $kit hold] * $fingers * $width / [dict get $kit reference $type]}]] \
-        reference [dict get $kit reference] rsource $source vds $vds weak $weak slews_ps $slews]
+        split_fingers $fingers cload [format %.6g $load] \
+        reference [dict get $kit reference] rsource [format %.6g [expr {$source * $fingers}]] vds $vds weak $weak slews_ps $slews]
     append text "# $about\n"
     append text [join [list vin {*}$columns] \t] \n
     foreach row $rows {

@@ -659,18 +659,26 @@ proc una::predict::distortion {context fitN fitP series stages terms} {
     return $result
 }
 
+# The pedestal curve at VIN, linear between grid points and along the end
+# segments beyond the grid, which the THD sine leaves at corners whose
+# supply is low (0.01 to 1.61 V against a grid to 1.52 V at ss_hot on
+# SKY130)
 proc una::predict::interpolate {curve vin} {
     set points [dict keys $curve]
-    if {$vin <= [lindex $points 0]} {
+    if {[llength $points] < 2} {
         return [dict get $curve [lindex $points 0]]
     }
-    foreach low [lrange $points 0 end-1] high [lrange $points 1 end] {
-        if {$vin <= $high} {
-            set a [dict get $curve $low]
-            return [expr {$a + ($vin - $low) / ($high - $low) * ([dict get $curve $high] - $a)}]
+    set pairs [lmap low [lrange $points 0 end-1] high [lrange $points 1 end] {list $low $high}]
+    set chosen [lindex $pairs end]
+    foreach pair $pairs {
+        if {$vin <= [lindex $pair 1]} {
+            set chosen $pair
+            break
         }
     }
-    return [dict get $curve [lindex $points end]]
+    lassign $chosen low high
+    set a [dict get $curve $low]
+    return [expr {$a + ($vin - $low) / ($high - $low) * ([dict get $curve $high] - $a)}]
 }
 
 # Report

@@ -15,7 +15,8 @@ for the plain gate, since no sizing meets every row yet. On SG13G2 the cell
 is drawn with the kit's own transistor, guard ring and via generators.
 Sign-off measures the extracted cell of each kit with eight benches (`ron`,
 `settle`, `pedestal`, `droop`, `feedthrough`, `thd`, `noise` and `ktc`),
-which hold `out` with the kit's own MIM capacitor.
+which hold `out` with the kit's own MIM capacitor, and runs the proof, which
+holds the predictions of `una::predict` to the same benches.
 
 ## Tools
 
@@ -45,6 +46,8 @@ make test     # everything CI runs: tests/all.tcl, then make signoff for
 make char     # the whole characterisation grid of KIT (sky130 by default)
 make size     # the sizing of KIT, or its best compromise
 make decks    # the testbench decks of KIT, from benches/tg/
+make proof    # the predictions of KIT held to the benches, into doc/proof_TAG.md
+make wiring   # the wiring terms of KIT from a fresh extraction of its switch
 ```
 
 Each installs Debian's `tcllib` first when `tclsh` cannot load `json`,
@@ -70,6 +73,8 @@ tclsh bin/una char sky130        # char/sky130/ over the whole grid
 tclsh bin/una fingers sky130     # char/sky130/fingers.tsv
 tclsh bin/una bench sky130       # tests/cases/sky130/*.sp from benches/tg/
 tclsh bin/una signoff sky130     # signoff run signoff/tgth_sky130.toml
+tclsh bin/una proof sky130 -netlist build/extracted/sky130/tgth_switch.spice
+tclsh bin/una wiring sky130 build/extracted/sky130/tgth_switch.spice
 tclsh bin/una run DECK -corner ss_hot
 tclsh bin/una run DECK -corner "process ss vdd 1.62 temp -40" -params "vhold 0.2"
 ```
@@ -110,14 +115,23 @@ per finger and in SI units:
 | `cov` | gate to drain capacitance with the device off |
 | `qch` | channel charge, both terminals held at `vin`, with the overlap part (`2 cov` times the gate swing) taken out |
 | `ioff_lo`, `ioff_hi` | current into a terminal held at the bottom or top of the range, gate off, other terminal at `vin` |
-| `qfar_Sps`, `qnear_Sps` | channel charge that leaves through the far and the near terminal at turn-off, for gate edges of 50, 100 and 200 ps, overlap taken out |
+| `qfar_Sps`, `qnear_Sps` | channel charge that leaves through the far and the near terminal at turn-off, for gate edges of 50, 100 and 200 ps, overlap taken out, the far one with what the finger's own far terminal keeps |
+| `qfar2x_Sps` | the far charge again with twice the load on the far side |
+| `cout_off` | capacitance at 1 MHz of one terminal of the device off, the other terminal and the gate held, as a main device loads the hold node in hold |
+| `cout_on` | capacitance at 1 MHz of both terminals joined with the device on, as a dummy loads the hold node in hold |
+| `ileak_on` | dc current out of both terminals joined at `vin` with the device on, as a dummy leaks into the hold node in hold |
 
-The split fixture drives the near terminal from the testbench's 50 ohm source
-and loads the far one with the hold capacitance scaled to its width. It is
-built from as many fingers as come nearest the kit's reference switch (50 um
-nMOS and 100 um pMOS on SKY130, 12 um each on SG13G2), and its charges are
-divided back to one finger. An inductor of 1 H from the load to the near side
-pins the load in dc, so that every operating point of the deck converges.
+The split fixture stands for the kit's reference switch (50 um nMOS and
+100 um pMOS on SKY130, 12 um each on SG13G2) built from separate fingers, as
+the switch's netlist holds them, between the testbench's 50 ohm source and
+the hold capacitance, and once more into twice the hold capacitance.
+Identical fingers in parallel share the source and the load equally, so the
+fixture runs one finger from the source times the finger count into the
+load over it. What the load receives is scaled up by the finger's own
+capacitance at its far terminal (`cout_off`), which keeps the rest of the
+far charge, since a switch's hold node holds that capacitance too. An
+inductor of 1 H from the load to the near side pins the load in dc, so that
+every operating point of the deck converges.
 
 At the first point both terminals of the off-current fixture sit at the bottom
 of the range, so `ioff_lo` there holds only junction and gmin current.
@@ -171,7 +185,9 @@ every candidate, and at most 24 candidates, smallest gate area first, get the
 full prediction, in which the two dummy ratios are solved by minimax over
 every corner and the driver is the smallest that meets the skew row. A plain
 gate that `tgth_switch` cannot draw (a device of one finger, or fingers under
-1.42 um, which cannot hold the split buses) is left out. The
+1.42 um, which cannot hold the split buses) is left out, and so are the
+bulk-switched gate and the T-switch unless `-topology` names them, since the
+topology scan shows their predictions missing their benches. The
 first that meets every row is written to `design/TAG/tgth.size.tcl` with its
 predictions in `design/TAG/tgth.predict.md`. When none does, the command says
 which rows bind, prints the best candidate for each row and the front of peak
@@ -181,6 +197,7 @@ write the least bad candidate.
 ```
 make size KIT=sky130                 # tclsh bin/una size sky130 -topology plain -best
 tclsh bin/una size sky130 -topology plain -best -into build/size
+tclsh bin/una size sky130 -requote   # design/sky130/tgth.predict.md of the committed sizing
 tclsh bin/una predict sky130 "kit sky130 topology plain style standard ln 0.17 lp 0.17 wn 50 wp 100 finger 5 kdn 0.56 kdp 0.56 driver 8"
 ```
 
@@ -189,22 +206,72 @@ tclsh bin/una predict sky130 "kit sky130 topology plain style standard ln 0.17 l
 schematic of the best candidate of each topology (`tests/cases/scan/TOPOLOGY/TAG/`, made
 by `una size KIT -topology TOPOLOGY -best -into tests/cases/scan/TOPOLOGY`) at
 `tt`, `ss_hot` and `ff_cold`, with the finger coupling as a capacitor, and
-once more for `feedthrough` with the kit table's routing allowance. It writes
-the schematics into `tests/cases/TAG/scan/` and prints the simulated figures
-beside the predicted ones.
+once more for `feedthrough` with the drawn switch's wiring scaled to the
+candidate. It writes the schematics into `tests/cases/TAG/scan/` and prints
+the simulated figures beside the predicted ones.
 
 `una::predict` gives the same figures for any sizing. Ron comes from the fits
-and the finger table's series resistance. The pedestal comes from each
-table's far-side charge and overlap at the gate edge that the driver gives,
-no faster than the testbench clock's 100 ps, and the dummies' channel and
-overlap charge, over each corner's hold capacitance. Held THD puts 64
-predicted samples through `una::dft::analyse`, droop uses the off current at
-the hold bias, and feedthrough adds the finger coupling, the kit table's
-routing allowance and the off conductance. The T-switch's clamp step is the
-middle node's swing to vss times the second gate's strip coupling. Settling
-uses the peak Ron, skew a first-order RC of the driver into each phase's gate
-load, and droop leaves out the dummies' junction leakage, so these three are
-coarse.
+and the finger table's series resistance. The pedestal is the charge that
+each group of devices puts into the hold node over that node's capacitance
+after the hold edge: the hold capacitor at the corner, the wiring, each main
+device's off capacitance and each dummy's on capacitance (the tables'
+`cout_off` and `cout_on`). The main devices give their far-side charge and
+overlap at the gate edge that the driver gives, no faster than the testbench
+clock's 100 ps, taken along the line between the split fixtures into 1 pF
+and 2 pF at the node's own capacitance, since the far share grows with the
+load. The dummies give their channel and overlap charge, and the wiring from
+`out` to the clocks its share of the clock swing. Held THD puts 64 predicted
+samples through `una::dft::analyse`, and tracked THD the input delayed by
+the switch and the source into the node as it tracks. Droop uses the off
+current at the hold bias and each dummy's leakage with its channel on
+(`ileak_on`), and feedthrough the finger coupling, the wiring and the off
+conductance into the hold node. The T-switch's clamp step is the middle
+node's swing to vss times the second gate's strip coupling. Settling uses the
+peak Ron and skew a first-order RC of the driver into each phase's gate load,
+so these two are coarse.
+
+The wiring terms are the capacitance from `in` to `out` beyond the strips
+and from `out` to each clock, per finger of the drawn switch (mains and
+dummies), fitted by `una::wiring` from an extraction of the committed switch
+into `design/TAG/tgth.wiring.tcl`, which records the extraction it read.
+`una::size` scales them by each candidate's finger count and names the
+extraction in the sizing file. The proof holds a fresh extraction of the
+committed switch to them (design-review case T4).
+
+## Proof
+
+`una::proof` holds the predictions to the generated benches, run on
+schematic netlists that it writes for the committed sizing and its parts:
+each device alone, the plain gate without dummies, the dummies alone with
+the main devices held off (with 1 Mohm from `in` to `out`, so that `out`
+starts at the input level), and the committed switch with its wiring
+terms as capacitors. The `ron` and `pedestal` decks also write their whole
+curve into `curve.txt` in the run folder for it. The comparisons follow the
+plan's proof table (Proof: predictions against benches, in the architecture
+document), and the predictions take the testbench's 100 ps gate edge that
+the benches drive.
+
+| case | compared | corners | bound |
+|---|---|---|---|
+| nMOS alone, pMOS alone | peak Ron on the device's own side of the crossover, the first level where the nMOS alone is the weaker; pedestal at both ends, sign and size | `tt`, `ss_hot` | 10 %; same sign, 35 % |
+| plain gate without dummies | peak Ron; pedestal at both ends and at the worst point, sign, size and place; THD held and tracked | `tt`, `ss_hot` | 10 %; same sign, 35 %, one grid step; 4 dB |
+| dummies alone | pedestal at both ends, sign and size | `tt`, `ss_hot` | same sign, 35 % |
+| committed switch | peak Ron; pedestal at every grid point; THD held and tracked | `tt`, `ss_hot` | 10 %; 1 % of its channel charge over the hold capacitor at nominal; 4 dB |
+| committed switch | droop both ways | `ss_hot`, `ff_hot` | a factor of 1.5, not compared where both lie under the bench's 0.01 mV |
+| extracted switch | wiring from `in` to `out` and from `out` to each clock against the wiring terms | each | 10 % of the terms |
+
+It prints three figures: `proof_sign_misses`, the sign comparisons that
+miss where the terms do not cancel; `proof_wiring_misses`; and
+`proof_misses`, every other comparison that misses. Sign-off runs it as the
+bench `proof` with sign-off's header and the extracted switch at `tt`,
+`ss_hot` and `ff_hot`, and holds the first two figures at 0 and the third
+at 0 with its row listed in `signoff/pending` while the model misses. The
+fault `charge_sign_swap` swaps the main devices' charge signs in a copy of
+`lib/unagate/predict.tcl` and must fail the sign row. `make proof` extracts
+the committed switch and runs the same command at every corner of the
+proof, writes the table into `doc/proof_TAG.md` and ends non-zero on a miss
+whose row `signoff/pending` does not list. Its tests are in
+`tests/proof.test`.
 
 ## Testbenches
 

@@ -11,40 +11,40 @@ Each prediction of una::predict for the committed sizing and its parts, held to 
 | committed | tt | wiring out to phib (fF) | 1.118 | 1.118 | 10 % of the terms | met |
 | nmos | tt | peak Ron up to 0.66 V (ohm) | 1023 | 1023 | 10 % | met |
 | pmos | tt | peak Ron from 0.66 V (ohm) | 884.4 | 893.8 | 10 % | met |
-| nmos | tt | pedestal at the low end, 0.20 V (mV), sign | -12.89 | -14.43 | same sign | met |
-| nmos | tt | pedestal at the low end, 0.20 V (mV) | -12.89 | -14.43 | 35 % | met |
-| nmos | tt | pedestal at the high end, 1.00 V (mV), sign | -3.912 | -5.521 | same sign | met |
-| nmos | tt | pedestal at the high end, 1.00 V (mV) | -3.912 | -5.521 | 35 % | met |
-| pmos | tt | pedestal at the low end, 0.20 V (mV), sign | 5.185 | 6.416 | same sign | met |
-| pmos | tt | pedestal at the low end, 0.20 V (mV) | 5.185 | 6.416 | 35 % | met |
-| pmos | tt | pedestal at the high end, 1.00 V (mV), sign | 7.935 | 9.228 | same sign | met |
-| pmos | tt | pedestal at the high end, 1.00 V (mV) | 7.935 | 9.228 | 35 % | met |
+| nmos | tt | pedestal at the low end, 0.20 V (mV), sign | -14.64 | -14.43 | same sign | met |
+| nmos | tt | pedestal at the low end, 0.20 V (mV) | -14.64 | -14.43 | 35 % | met |
+| nmos | tt | pedestal at the high end, 1.00 V (mV), sign | -5.523 | -5.521 | same sign | met |
+| nmos | tt | pedestal at the high end, 1.00 V (mV) | -5.523 | -5.521 | 35 % | met |
+| pmos | tt | pedestal at the low end, 0.20 V (mV), sign | 6.413 | 6.416 | same sign | met |
+| pmos | tt | pedestal at the low end, 0.20 V (mV) | 6.413 | 6.416 | 35 % | met |
+| pmos | tt | pedestal at the high end, 1.00 V (mV), sign | 9.218 | 9.228 | same sign | met |
+| pmos | tt | pedestal at the high end, 1.00 V (mV) | 9.218 | 9.228 | 35 % | met |
 | gate | tt | peak Ron (ohm) | 476.2 | 478.8 | 10 % | met |
-| gate | tt | pedestal at the low end, 0.20 V (mV), sign | -7.649 | -7.711 | same sign | met |
-| gate | tt | pedestal at the low end, 0.20 V (mV) | -7.649 | -7.711 | 35 % | met |
-| gate | tt | pedestal at the high end, 1.00 V (mV), sign | 4.007 | 3.537 | same sign | met |
-| gate | tt | pedestal at the high end, 1.00 V (mV) | 4.007 | 3.537 | 35 % | met |
-| gate | tt | pedestal worst point (mV), sign | -7.649 | -7.711 | same sign | met |
-| gate | tt | pedestal worst point (mV) | -7.649 | -7.711 | 35 % | met |
+| gate | tt | pedestal at the low end, 0.20 V (mV), sign | -8.163 | -7.711 | same sign | met |
+| gate | tt | pedestal at the low end, 0.20 V (mV) | -8.163 | -7.711 | 35 % | met |
+| gate | tt | pedestal at the high end, 1.00 V (mV), sign | 3.687 | 3.537 | same sign | met |
+| gate | tt | pedestal at the high end, 1.00 V (mV) | 3.687 | 3.537 | 35 % | met |
+| gate | tt | pedestal worst point (mV), sign | -8.163 | -7.711 | same sign | met |
+| gate | tt | pedestal worst point (mV) | -8.163 | -7.711 | 35 % | met |
 | gate | tt | pedestal worst point (V) | 0.2 | 0.2 | 0.1 V | met |
-| gate | tt | THD held (dBc) | -54.33 | -54.64 | 4 dB | met |
+| gate | tt | THD held (dBc) | -54.22 | -54.64 | 4 dB | met |
 | gate | tt | THD tracked (dBc) | -64.53 | -64.22 | 4 dB | met |
 | committed | tt | peak Ron (ohm) | 476.2 | 478.8 | 10 % | met |
-| committed | tt | pedestal at 0.20 V (mV) | -0.06335 | -0.1112 | 0.21 mV | met |
-| committed | tt | pedestal at 0.30 V (mV) | -0.03053 | -0.1294 | 0.21 mV | met |
-| committed | tt | pedestal at 0.40 V (mV) | 0.03007 | -0.1475 | 0.21 mV | met |
-| committed | tt | pedestal at 0.50 V (mV) | 0.08146 | -0.1761 | 0.21 mV | missed |
-| committed | tt | pedestal at 0.60 V (mV) | 0.09385 | -0.241 | 0.21 mV | missed |
-| committed | tt | pedestal at 0.70 V (mV) | 0.07071 | -0.3402 | 0.21 mV | missed |
-| committed | tt | pedestal at 0.80 V (mV) | 0.03289 | -0.3788 | 0.21 mV | missed |
-| committed | tt | pedestal at 0.90 V (mV) | 0.03674 | -0.3684 | 0.21 mV | missed |
-| committed | tt | pedestal at 1.00 V (mV) | 0.06536 | -0.354 | 0.21 mV | missed |
-| committed | tt | THD held (dBc) | -63.25 | -63.41 | 4 dB | met |
+| committed | tt | pedestal at 0.20 V (mV) | -0.5589 | -0.1112 | 0.21 mV | missed |
+| committed | tt | pedestal at 0.30 V (mV) | -0.4973 | -0.1294 | 0.21 mV | missed |
+| committed | tt | pedestal at 0.40 V (mV) | -0.407 | -0.1475 | 0.21 mV | missed |
+| committed | tt | pedestal at 0.50 V (mV) | -0.3268 | -0.1761 | 0.21 mV | met |
+| committed | tt | pedestal at 0.60 V (mV) | -0.2876 | -0.241 | 0.21 mV | met |
+| committed | tt | pedestal at 0.70 V (mV) | -0.2881 | -0.3402 | 0.21 mV | met |
+| committed | tt | pedestal at 0.80 V (mV) | -0.3071 | -0.3788 | 0.21 mV | met |
+| committed | tt | pedestal at 0.90 V (mV) | -0.2874 | -0.3684 | 0.21 mV | met |
+| committed | tt | pedestal at 1.00 V (mV) | -0.2467 | -0.354 | 0.21 mV | met |
+| committed | tt | THD held (dBc) | -63.2 | -63.41 | 4 dB | met |
 | committed | tt | THD tracked (dBc) | -64.36 | -64 | 4 dB | met |
 | dummies | tt | pedestal at the low end, 0.20 V (mV), sign | 7.453 | 7.413 | same sign | met |
 | dummies | tt | pedestal at the low end, 0.20 V (mV) | 7.453 | 7.413 | 35 % | met |
-| dummies | tt | pedestal at the high end, 1.00 V (mV), sign | -3.746 | -3.713 | same sign | met |
-| dummies | tt | pedestal at the high end, 1.00 V (mV) | -3.746 | -3.713 | 35 % | met |
+| dummies | tt | pedestal at the high end, 1.00 V (mV), sign | -3.747 | -3.713 | same sign | met |
+| dummies | tt | pedestal at the high end, 1.00 V (mV) | -3.747 | -3.713 | 35 % | met |
 | committed | ss_hot | wiring in to out (fF) | 1.199 | 1.199 | 10 % of the terms | met |
 | committed | ss_hot | wiring out to phi (fF) | 1.21 | 1.21 | 10 % of the terms | met |
 | committed | ss_hot | wiring out to phib (fF) | 1.118 | 1.118 | 10 % of the terms | met |
@@ -53,36 +53,36 @@ Each prediction of una::predict for the committed sizing and its parts, held to 
 | committed | ss_hot | droop up (mV) | 0.09732 | 0.09706 | x1.5 | met |
 | committed | ss_hot | droop down (mV) | 0.01831 | 0.0184 | x1.5 | met |
 | committed | ss_hot | peak Ron (ohm) | 949.4 | 951.5 | 10 % | met |
-| committed | ss_hot | pedestal at 0.20 V (mV) | 0.1826 | -0.003833 | 0.16 mV | missed |
-| committed | ss_hot | pedestal at 0.30 V (mV) | 0.1752 | -0.04727 | 0.16 mV | missed |
-| committed | ss_hot | pedestal at 0.40 V (mV) | 0.167 | -0.09686 | 0.16 mV | missed |
-| committed | ss_hot | pedestal at 0.50 V (mV) | 0.1374 | -0.1594 | 0.16 mV | missed |
-| committed | ss_hot | pedestal at 0.60 V (mV) | 0.08088 | -0.2404 | 0.16 mV | missed |
-| committed | ss_hot | pedestal at 0.70 V (mV) | 0.02328 | -0.2959 | 0.16 mV | missed |
-| committed | ss_hot | pedestal at 0.80 V (mV) | 0.001412 | -0.3058 | 0.16 mV | missed |
-| committed | ss_hot | pedestal at 0.88 V (mV) | 0.005483 | -0.3077 | 0.16 mV | missed |
+| committed | ss_hot | pedestal at 0.20 V (mV) | -0.191 | -0.003833 | 0.16 mV | missed |
+| committed | ss_hot | pedestal at 0.30 V (mV) | -0.1773 | -0.04727 | 0.16 mV | met |
+| committed | ss_hot | pedestal at 0.40 V (mV) | -0.1656 | -0.09686 | 0.16 mV | met |
+| committed | ss_hot | pedestal at 0.50 V (mV) | -0.1776 | -0.1594 | 0.16 mV | met |
+| committed | ss_hot | pedestal at 0.60 V (mV) | -0.2115 | -0.2404 | 0.16 mV | met |
+| committed | ss_hot | pedestal at 0.70 V (mV) | -0.2643 | -0.2959 | 0.16 mV | met |
+| committed | ss_hot | pedestal at 0.80 V (mV) | -0.2747 | -0.3058 | 0.16 mV | met |
+| committed | ss_hot | pedestal at 0.88 V (mV) | -0.2615 | -0.3077 | 0.16 mV | met |
 | committed | ss_hot | THD held (dBc) | -55.83 | -55.75 | 4 dB | met |
 | committed | ss_hot | THD tracked (dBc) | -56.24 | -55.94 | 4 dB | met |
-| nmos | ss_hot | pedestal at the low end, 0.20 V (mV), sign | -9.098 | -10.41 | same sign | met |
-| nmos | ss_hot | pedestal at the low end, 0.20 V (mV) | -9.098 | -10.41 | 35 % | met |
-| nmos | ss_hot | pedestal at the high end, 0.88 V (mV), sign | -3.107 | -4.423 | same sign | met |
-| nmos | ss_hot | pedestal at the high end, 0.88 V (mV) | -3.107 | -4.423 | 35 % | met |
-| pmos | ss_hot | pedestal at the low end, 0.20 V (mV), sign | 4.128 | 5.144 | same sign | met |
-| pmos | ss_hot | pedestal at the low end, 0.20 V (mV) | 4.128 | 5.144 | 35 % | met |
-| pmos | ss_hot | pedestal at the high end, 0.88 V (mV), sign | 5.839 | 6.891 | same sign | met |
-| pmos | ss_hot | pedestal at the high end, 0.88 V (mV) | 5.839 | 6.891 | 35 % | met |
+| nmos | ss_hot | pedestal at the low end, 0.20 V (mV), sign | -10.49 | -10.41 | same sign | met |
+| nmos | ss_hot | pedestal at the low end, 0.20 V (mV) | -10.49 | -10.41 | 35 % | met |
+| nmos | ss_hot | pedestal at the high end, 0.88 V (mV), sign | -4.422 | -4.423 | same sign | met |
+| nmos | ss_hot | pedestal at the high end, 0.88 V (mV) | -4.422 | -4.423 | 35 % | met |
+| pmos | ss_hot | pedestal at the low end, 0.20 V (mV), sign | 5.133 | 5.144 | same sign | met |
+| pmos | ss_hot | pedestal at the low end, 0.20 V (mV) | 5.133 | 5.144 | 35 % | met |
+| pmos | ss_hot | pedestal at the high end, 0.88 V (mV), sign | 6.876 | 6.891 | same sign | met |
+| pmos | ss_hot | pedestal at the high end, 0.88 V (mV) | 6.876 | 6.891 | 35 % | met |
 | gate | ss_hot | peak Ron (ohm) | 949.4 | 952.1 | 10 % | met |
-| gate | ss_hot | pedestal at the low end, 0.20 V (mV), sign | -4.93 | -5.118 | same sign | met |
-| gate | ss_hot | pedestal at the low end, 0.20 V (mV) | -4.93 | -5.118 | 35 % | met |
-| gate | ss_hot | pedestal at the high end, 0.88 V (mV), sign | 2.724 | 2.382 | same sign | met |
-| gate | ss_hot | pedestal at the high end, 0.88 V (mV) | 2.724 | 2.382 | 35 % | met |
-| gate | ss_hot | pedestal worst point (mV), sign | -4.93 | -5.118 | same sign | met |
-| gate | ss_hot | pedestal worst point (mV) | -4.93 | -5.118 | 35 % | met |
+| gate | ss_hot | pedestal at the low end, 0.20 V (mV), sign | -5.318 | -5.118 | same sign | met |
+| gate | ss_hot | pedestal at the low end, 0.20 V (mV) | -5.318 | -5.118 | 35 % | met |
+| gate | ss_hot | pedestal at the high end, 0.88 V (mV), sign | 2.451 | 2.382 | same sign | met |
+| gate | ss_hot | pedestal at the high end, 0.88 V (mV) | 2.451 | 2.382 | 35 % | met |
+| gate | ss_hot | pedestal worst point (mV), sign | -5.318 | -5.118 | same sign | met |
+| gate | ss_hot | pedestal worst point (mV) | -5.318 | -5.118 | 35 % | met |
 | gate | ss_hot | pedestal worst point (V) | 0.2 | 0.2 | 0.1 V | met |
-| gate | ss_hot | THD held (dBc) | -53.13 | -53.12 | 4 dB | met |
+| gate | ss_hot | THD held (dBc) | -53.06 | -53.12 | 4 dB | met |
 | gate | ss_hot | THD tracked (dBc) | -56.41 | -56.11 | 4 dB | met |
-| dummies | ss_hot | pedestal at the low end, 0.20 V (mV), sign | 5.06 | 4.989 | same sign | met |
-| dummies | ss_hot | pedestal at the low end, 0.20 V (mV) | 5.06 | 4.989 | 35 % | met |
+| dummies | ss_hot | pedestal at the low end, 0.20 V (mV), sign | 5.061 | 4.989 | same sign | met |
+| dummies | ss_hot | pedestal at the low end, 0.20 V (mV) | 5.061 | 4.989 | 35 % | met |
 | dummies | ss_hot | pedestal at the high end, 0.88 V (mV), sign | -2.575 | -2.553 | same sign | met |
 | dummies | ss_hot | pedestal at the high end, 0.88 V (mV) | -2.575 | -2.553 | 35 % | met |
 | committed | ff_hot | wiring in to out (fF) | 1.199 | 1.199 | 10 % of the terms | met |
@@ -92,5 +92,5 @@ Each prediction of una::predict for the committed sizing and its parts, held to 
 | committed | ff_hot | droop down (mV) | -0.1252 | -0.1221 | x1.5 | met |
 
 - proof_sign_misses: 0
-- proof_misses: 14
+- proof_misses: 4
 - proof_wiring_misses: 0

@@ -11,48 +11,48 @@ Each prediction of una::predict for the committed sizing and its parts, held to 
 | committed | tt | wiring out to phib (fF) | 14.95 | 14.95 | 10 % of the terms | met |
 | nmos | tt | peak Ron up to 1.02 V (ohm) | 794 | 823.4 | 10 % | met |
 | pmos | tt | peak Ron from 1.02 V (ohm) | 475.4 | 473.6 | 10 % | met |
-| nmos | tt | pedestal at the low end, 0.10 V (mV), sign | -103.1 | -105.1 | same sign | met |
-| nmos | tt | pedestal at the low end, 0.10 V (mV) | -103.1 | -105.1 | 35 % | met |
-| nmos | tt | pedestal at the high end, 1.70 V (mV), sign | -41.39 | -42.38 | same sign | met |
-| nmos | tt | pedestal at the high end, 1.70 V (mV) | -41.39 | -42.38 | 35 % | met |
-| pmos | tt | pedestal at the low end, 0.10 V (mV), sign | 32.07 | 33.64 | same sign | met |
-| pmos | tt | pedestal at the low end, 0.10 V (mV) | 32.07 | 33.64 | 35 % | met |
-| pmos | tt | pedestal at the high end, 1.70 V (mV), sign | 266.1 | 279.2 | same sign | met |
-| pmos | tt | pedestal at the high end, 1.70 V (mV) | 266.1 | 279.2 | 35 % | met |
+| nmos | tt | pedestal at the low end, 0.10 V (mV), sign | -105.9 | -105.1 | same sign | met |
+| nmos | tt | pedestal at the low end, 0.10 V (mV) | -105.9 | -105.1 | 35 % | met |
+| nmos | tt | pedestal at the high end, 1.70 V (mV), sign | -42.35 | -42.38 | same sign | met |
+| nmos | tt | pedestal at the high end, 1.70 V (mV) | -42.35 | -42.38 | 35 % | met |
+| pmos | tt | pedestal at the low end, 0.10 V (mV), sign | 32.88 | 33.64 | same sign | met |
+| pmos | tt | pedestal at the low end, 0.10 V (mV) | 32.88 | 33.64 | 35 % | met |
+| pmos | tt | pedestal at the high end, 1.70 V (mV), sign | 277.7 | 279.2 | same sign | met |
+| pmos | tt | pedestal at the high end, 1.70 V (mV) | 277.7 | 279.2 | 35 % | met |
 | gate | tt | peak Ron (ohm) | 297.4 | 300.7 | 10 % | met |
-| gate | tt | pedestal at the low end, 0.10 V (mV), sign | -67.07 | -63.85 | same sign | met |
-| gate | tt | pedestal at the low end, 0.10 V (mV) | -67.07 | -63.85 | 35 % | met |
-| gate | tt | pedestal at the high end, 1.70 V (mV), sign | 218.9 | 226.9 | same sign | met |
-| gate | tt | pedestal at the high end, 1.70 V (mV) | 218.9 | 226.9 | 35 % | met |
-| gate | tt | pedestal worst point (mV), sign | 218.9 | 226.9 | same sign | met |
-| gate | tt | pedestal worst point (mV) | 218.9 | 226.9 | 35 % | met |
+| gate | tt | pedestal at the low end, 0.10 V (mV), sign | -68.76 | -63.85 | same sign | met |
+| gate | tt | pedestal at the low end, 0.10 V (mV) | -68.76 | -63.85 | 35 % | met |
+| gate | tt | pedestal at the high end, 1.70 V (mV), sign | 229 | 226.9 | same sign | met |
+| gate | tt | pedestal at the high end, 1.70 V (mV) | 229 | 226.9 | 35 % | met |
+| gate | tt | pedestal worst point (mV), sign | 229 | 226.9 | same sign | met |
+| gate | tt | pedestal worst point (mV) | 229 | 226.9 | 35 % | met |
 | gate | tt | pedestal worst point (V) | 1.7 | 1.7 | 0.1 V | met |
-| gate | tt | THD held (dBc) | -27.41 | -27.11 | 4 dB | met |
+| gate | tt | THD held (dBc) | -27.25 | -27.11 | 4 dB | met |
 | gate | tt | THD tracked (dBc) | -64.98 | -62.94 | 4 dB | met |
 | committed | tt | peak Ron (ohm) | 297.4 | 300.7 | 10 % | met |
-| committed | tt | pedestal at 0.10 V (mV) | -10.19 | -8.827 | 5.89 mV | met |
-| committed | tt | pedestal at 0.20 V (mV) | -10.38 | -7.932 | 5.89 mV | met |
-| committed | tt | pedestal at 0.30 V (mV) | -10.15 | -7.421 | 5.89 mV | met |
-| committed | tt | pedestal at 0.40 V (mV) | -9.498 | -6.865 | 5.89 mV | met |
-| committed | tt | pedestal at 0.50 V (mV) | -8.502 | -6.038 | 5.89 mV | met |
-| committed | tt | pedestal at 0.60 V (mV) | -7.254 | -4.876 | 5.89 mV | met |
-| committed | tt | pedestal at 0.70 V (mV) | -5.959 | -3.45 | 5.89 mV | met |
-| committed | tt | pedestal at 0.80 V (mV) | -5.199 | -2.466 | 5.89 mV | met |
-| committed | tt | pedestal at 0.90 V (mV) | -5.48 | -2.895 | 5.89 mV | met |
-| committed | tt | pedestal at 1.00 V (mV) | -6.9 | -3.905 | 5.89 mV | met |
-| committed | tt | pedestal at 1.10 V (mV) | -8.292 | -4.526 | 5.89 mV | met |
-| committed | tt | pedestal at 1.20 V (mV) | -8.238 | -3.661 | 5.89 mV | met |
-| committed | tt | pedestal at 1.30 V (mV) | -6.765 | -1.104 | 5.89 mV | met |
-| committed | tt | pedestal at 1.40 V (mV) | -4.196 | 2.187 | 5.89 mV | missed |
-| committed | tt | pedestal at 1.50 V (mV) | -1.126 | 5.405 | 5.89 mV | missed |
-| committed | tt | pedestal at 1.60 V (mV) | 2.08 | 8.313 | 5.89 mV | missed |
-| committed | tt | pedestal at 1.70 V (mV) | 5.129 | 11.81 | 5.89 mV | missed |
-| committed | tt | THD held (dBc) | -47.38 | -46.71 | 4 dB | met |
+| committed | tt | pedestal at 0.10 V (mV) | -11.2 | -8.827 | 5.89 mV | met |
+| committed | tt | pedestal at 0.20 V (mV) | -11.07 | -7.932 | 5.89 mV | met |
+| committed | tt | pedestal at 0.30 V (mV) | -10.55 | -7.421 | 5.89 mV | met |
+| committed | tt | pedestal at 0.40 V (mV) | -9.635 | -6.865 | 5.89 mV | met |
+| committed | tt | pedestal at 0.50 V (mV) | -8.378 | -6.038 | 5.89 mV | met |
+| committed | tt | pedestal at 0.60 V (mV) | -6.901 | -4.876 | 5.89 mV | met |
+| committed | tt | pedestal at 0.70 V (mV) | -5.398 | -3.45 | 5.89 mV | met |
+| committed | tt | pedestal at 0.80 V (mV) | -4.262 | -2.466 | 5.89 mV | met |
+| committed | tt | pedestal at 0.90 V (mV) | -3.99 | -2.895 | 5.89 mV | met |
+| committed | tt | pedestal at 1.00 V (mV) | -4.647 | -3.905 | 5.89 mV | met |
+| committed | tt | pedestal at 1.10 V (mV) | -5.191 | -4.526 | 5.89 mV | met |
+| committed | tt | pedestal at 1.20 V (mV) | -4.548 | -3.661 | 5.89 mV | met |
+| committed | tt | pedestal at 1.30 V (mV) | -2.596 | -1.104 | 5.89 mV | met |
+| committed | tt | pedestal at 1.40 V (mV) | 0.2001 | 2.187 | 5.89 mV | met |
+| committed | tt | pedestal at 1.50 V (mV) | 3.478 | 5.405 | 5.89 mV | met |
+| committed | tt | pedestal at 1.60 V (mV) | 6.859 | 8.313 | 5.89 mV | met |
+| committed | tt | pedestal at 1.70 V (mV) | 10.12 | 11.81 | 5.89 mV | met |
+| committed | tt | THD held (dBc) | -47.99 | -46.71 | 4 dB | met |
 | committed | tt | THD tracked (dBc) | -63.67 | -62.32 | 4 dB | met |
 | dummies | tt | pedestal at the low end, 0.10 V (mV), sign | 54.17 | 54.17 | same sign | met |
 | dummies | tt | pedestal at the low end, 0.10 V (mV) | 54.17 | 54.17 | 35 % | met |
-| dummies | tt | pedestal at the high end, 1.70 V (mV), sign | -145.9 | -145.9 | same sign | met |
-| dummies | tt | pedestal at the high end, 1.70 V (mV) | -145.9 | -145.9 | 35 % | met |
+| dummies | tt | pedestal at the high end, 1.70 V (mV), sign | -145.8 | -145.9 | same sign | met |
+| dummies | tt | pedestal at the high end, 1.70 V (mV) | -145.8 | -145.9 | 35 % | met |
 | committed | ss_hot | wiring in to out (fF) | 13.09 | 13.09 | 10 % of the terms | met |
 | committed | ss_hot | wiring out to phi (fF) | 19.49 | 19.49 | 10 % of the terms | met |
 | committed | ss_hot | wiring out to phib (fF) | 14.95 | 14.95 | 10 % of the terms | met |
@@ -61,41 +61,41 @@ Each prediction of una::predict for the committed sizing and its parts, held to 
 | committed | ss_hot | droop up (mV) | 0.01767 | 0.01664 | x1.5 | met |
 | committed | ss_hot | droop down (mV) | -0.01392 | -0.01395 | x1.5 | met |
 | committed | ss_hot | peak Ron (ohm) | 294.7 | 292.6 | 10 % | met |
-| committed | ss_hot | pedestal at 0.10 V (mV) | -6.899 | -6.49 | 5.35 mV | met |
-| committed | ss_hot | pedestal at 0.20 V (mV) | -6.827 | -5.607 | 5.35 mV | met |
-| committed | ss_hot | pedestal at 0.30 V (mV) | -6.456 | -4.793 | 5.35 mV | met |
-| committed | ss_hot | pedestal at 0.40 V (mV) | -5.882 | -3.833 | 5.35 mV | met |
-| committed | ss_hot | pedestal at 0.50 V (mV) | -5.256 | -2.728 | 5.35 mV | met |
-| committed | ss_hot | pedestal at 0.60 V (mV) | -4.869 | -1.924 | 5.35 mV | met |
-| committed | ss_hot | pedestal at 0.70 V (mV) | -5.016 | -2.118 | 5.35 mV | met |
-| committed | ss_hot | pedestal at 0.80 V (mV) | -5.832 | -2.989 | 5.35 mV | met |
-| committed | ss_hot | pedestal at 0.90 V (mV) | -6.97 | -3.823 | 5.35 mV | met |
-| committed | ss_hot | pedestal at 1.00 V (mV) | -7.588 | -3.997 | 5.35 mV | met |
-| committed | ss_hot | pedestal at 1.10 V (mV) | -7.143 | -2.935 | 5.35 mV | met |
-| committed | ss_hot | pedestal at 1.20 V (mV) | -5.675 | -0.7619 | 5.35 mV | met |
-| committed | ss_hot | pedestal at 1.30 V (mV) | -3.53 | 1.946 | 5.35 mV | missed |
-| committed | ss_hot | pedestal at 1.40 V (mV) | -1.137 | 4.959 | 5.35 mV | missed |
-| committed | ss_hot | pedestal at 1.50 V (mV) | 1.278 | 8.638 | 5.35 mV | missed |
-| committed | ss_hot | pedestal at 1.52 V (mV) | 1.791 | 9.515 | 5.35 mV | missed |
-| committed | ss_hot | THD held (dBc) | -48.99 | -45.15 | 4 dB | met |
+| committed | ss_hot | pedestal at 0.10 V (mV) | -7.375 | -6.49 | 5.35 mV | met |
+| committed | ss_hot | pedestal at 0.20 V (mV) | -6.902 | -5.607 | 5.35 mV | met |
+| committed | ss_hot | pedestal at 0.30 V (mV) | -6.248 | -4.793 | 5.35 mV | met |
+| committed | ss_hot | pedestal at 0.40 V (mV) | -5.371 | -3.833 | 5.35 mV | met |
+| committed | ss_hot | pedestal at 0.50 V (mV) | -4.416 | -2.728 | 5.35 mV | met |
+| committed | ss_hot | pedestal at 0.60 V (mV) | -3.639 | -1.924 | 5.35 mV | met |
+| committed | ss_hot | pedestal at 0.70 V (mV) | -3.331 | -2.118 | 5.35 mV | met |
+| committed | ss_hot | pedestal at 0.80 V (mV) | -3.662 | -2.989 | 5.35 mV | met |
+| committed | ss_hot | pedestal at 0.90 V (mV) | -4.323 | -3.823 | 5.35 mV | met |
+| committed | ss_hot | pedestal at 1.00 V (mV) | -4.578 | -3.997 | 5.35 mV | met |
+| committed | ss_hot | pedestal at 1.10 V (mV) | -4.019 | -2.935 | 5.35 mV | met |
+| committed | ss_hot | pedestal at 1.20 V (mV) | -2.619 | -0.7619 | 5.35 mV | met |
+| committed | ss_hot | pedestal at 1.30 V (mV) | -0.7443 | 1.946 | 5.35 mV | met |
+| committed | ss_hot | pedestal at 1.40 V (mV) | 1.635 | 4.959 | 5.35 mV | met |
+| committed | ss_hot | pedestal at 1.50 V (mV) | 4.083 | 8.638 | 5.35 mV | met |
+| committed | ss_hot | pedestal at 1.52 V (mV) | 4.582 | 9.515 | 5.35 mV | met |
+| committed | ss_hot | THD held (dBc) | -49.64 | -45.15 | 4 dB | missed |
 | committed | ss_hot | THD tracked (dBc) | -62.1 | -61.16 | 4 dB | met |
-| nmos | ss_hot | pedestal at the low end, 0.10 V (mV), sign | -78.99 | -82.32 | same sign | met |
-| nmos | ss_hot | pedestal at the low end, 0.10 V (mV) | -78.99 | -82.32 | 35 % | met |
-| nmos | ss_hot | pedestal at the high end, 1.52 V (mV), sign | -32.28 | -32.9 | same sign | met |
-| nmos | ss_hot | pedestal at the high end, 1.52 V (mV) | -32.28 | -32.9 | 35 % | met |
-| pmos | ss_hot | pedestal at the low end, 0.10 V (mV), sign | 25.33 | 26.51 | same sign | met |
-| pmos | ss_hot | pedestal at the low end, 0.10 V (mV) | 25.33 | 26.51 | 35 % | met |
-| pmos | ss_hot | pedestal at the high end, 1.52 V (mV), sign | 218 | 230.9 | same sign | met |
-| pmos | ss_hot | pedestal at the high end, 1.52 V (mV) | 218 | 230.9 | 35 % | met |
+| nmos | ss_hot | pedestal at the low end, 0.10 V (mV), sign | -80.86 | -82.32 | same sign | met |
+| nmos | ss_hot | pedestal at the low end, 0.10 V (mV) | -80.86 | -82.32 | 35 % | met |
+| nmos | ss_hot | pedestal at the high end, 1.52 V (mV), sign | -33.09 | -32.9 | same sign | met |
+| nmos | ss_hot | pedestal at the high end, 1.52 V (mV) | -33.09 | -32.9 | 35 % | met |
+| pmos | ss_hot | pedestal at the low end, 0.10 V (mV), sign | 26.05 | 26.51 | same sign | met |
+| pmos | ss_hot | pedestal at the low end, 0.10 V (mV) | 26.05 | 26.51 | 35 % | met |
+| pmos | ss_hot | pedestal at the high end, 1.52 V (mV), sign | 226 | 230.9 | same sign | met |
+| pmos | ss_hot | pedestal at the high end, 1.52 V (mV) | 226 | 230.9 | 35 % | met |
 | gate | ss_hot | peak Ron (ohm) | 294.7 | 292.6 | 10 % | met |
-| gate | ss_hot | pedestal at the low end, 0.10 V (mV), sign | -50.68 | -49.36 | same sign | met |
-| gate | ss_hot | pedestal at the low end, 0.10 V (mV) | -50.68 | -49.36 | 35 % | met |
-| gate | ss_hot | pedestal at the high end, 1.52 V (mV), sign | 181.3 | 189.8 | same sign | met |
-| gate | ss_hot | pedestal at the high end, 1.52 V (mV) | 181.3 | 189.8 | 35 % | met |
-| gate | ss_hot | pedestal worst point (mV), sign | 181.3 | 189.8 | same sign | met |
-| gate | ss_hot | pedestal worst point (mV) | 181.3 | 189.8 | 35 % | met |
+| gate | ss_hot | pedestal at the low end, 0.10 V (mV), sign | -51.65 | -49.36 | same sign | met |
+| gate | ss_hot | pedestal at the low end, 0.10 V (mV) | -51.65 | -49.36 | 35 % | met |
+| gate | ss_hot | pedestal at the high end, 1.52 V (mV), sign | 188.1 | 189.8 | same sign | met |
+| gate | ss_hot | pedestal at the high end, 1.52 V (mV) | 188.1 | 189.8 | 35 % | met |
+| gate | ss_hot | pedestal worst point (mV), sign | 188.1 | 189.8 | same sign | met |
+| gate | ss_hot | pedestal worst point (mV) | 188.1 | 189.8 | 35 % | met |
 | gate | ss_hot | pedestal worst point (V) | 1.52 | 1.52 | 0.1 V | met |
-| gate | ss_hot | THD held (dBc) | -29.46 | -28.85 | 4 dB | met |
+| gate | ss_hot | THD held (dBc) | -28.89 | -28.85 | 4 dB | met |
 | gate | ss_hot | THD tracked (dBc) | -63.34 | -62.07 | 4 dB | met |
 | dummies | ss_hot | pedestal at the low end, 0.10 V (mV), sign | 41.9 | 41.68 | same sign | met |
 | dummies | ss_hot | pedestal at the low end, 0.10 V (mV) | 41.9 | 41.68 | 35 % | met |
@@ -108,5 +108,5 @@ Each prediction of una::predict for the committed sizing and its parts, held to 
 | committed | ff_hot | droop down (mV) | -0.09422 | -0.1004 | x1.5 | met |
 
 - proof_sign_misses: 0
-- proof_misses: 8
+- proof_misses: 1
 - proof_wiring_misses: 0
