@@ -162,12 +162,59 @@ The four tables that were wrong, as committed before the repair and as ``make ch
 
 At ``ff_cold`` what is left at that point is the current of ngspice's gmin (1e-12 S) at 0.1 V and 1.88 V, since the leakage at −40 °C lies far below it.
 ``una::char`` now refuses a table whose ``ioff_lo`` at the first point exceeds 10 nA per um of finger width, with the device, corner, L and width named; over both kits' committed tables the largest is 0.13 nA per um (SG13G2 pMOS at ``ff_hot``, 10 um fingers).
-``char-ioff-bound-*`` in ``tests/char.test`` hold the bound just under and just over it, and plant the deck without its inductors (``tests/faults/char_no_load_tie.patch``), which gives the wrong table again and is refused.
+``char-ioff-bound-*`` in ``tests/char.test`` hold the bound just under and just over it, and plant the deck without its inductors (``tests/faults/char_no_load_tie.patch``).
+That planted deck gave the wrong table again and was refused until the split fixtures became single fingers (below): since then every operating point converges without the inductors too, the planted deck gives a clean table, and ``char-ioff-bound-planted`` is a listed miss in ``signoff/pending``.
 ``char-ioff-op-*`` compare the 10 um table's ``ioff_lo`` and ``ioff_hi`` at the first, the middle and the last point with an operating point of one finger at the same bias (``tests/cases/char/ioff_op.sp``), within a factor of 2.
 
 With the repaired tables ``make size KIT=sky130`` moves the nMOS of its best compromise from L 0.17 to 0.15 um and its dummies from 0.58 to 0.57 of the main width.
 It also proposed 1 um fingers at first, which the switch cell cannot draw, since each half of a finger's strips must hold a row of via1 under the split buses.
 ``una::size`` now keeps only sizings that the cell's own rule (``tgth_switch::fault`` in ``cells/tgth_switch.tcl``) passes, and ``size-drawable-*`` in ``tests/size.test`` hold that rule at 1.41 and 1.42 um and at one and two fingers.
+
+The hold node and the charge split
+----------------------------------
+
+The proof (``doc/proof_sky130.md`` and ``doc/proof_sg13g2.md``, written by ``make proof``) showed three gaps between the tables and a switch on its hold node, and the device deck was changed for each.
+Every table of both kits was written again by ``make char KIT=sky130`` and ``make char KIT=ihp-sg13g2`` after the change; the fits' conductance parameters and errors did not move, and the figures below are read from the tables as committed before and after.
+
+* The hold node is more than the hold capacitor.
+  After the hold edge the SKY130 switch's main devices (off) and dummies (on) add 0.36 pF at 0.1 V and 0.68 pF at 1.7 V, which a run of the dummies alone with 1 pF and with 2 pF of hold capacitance showed before any column existed (``tt``).
+  Two columns now give that capacitance per finger at 1 MHz: ``cout_off``, one terminal of an off device with the other terminal and the gate held, and ``cout_on``, both terminals of an on device joined.
+  For the committed SKY130 switch they add to 0.37 pF at 0.1 V and 0.71 pF at 1.7 V.
+* The far share grows with the load on the far side.
+  The plain SKY130 gate's pedestal times its node capacitance gave 264 fC at 1.7 V with 1 pF and 291 fC with 2 pF (``tt``).
+  The split fixtures run once more into twice the load (``qfar2x_Sps``), and the prediction takes the far share along the line through both at the node's own capacitance.
+* The fixture was not the switch.
+  It was one device of as many fingers as the reference switch (``nf``), where the switch's netlist and layout hold separate fingers, and it counted only the charge that reached its load, where the finger's own far terminal keeps a share that a hold node holds too.
+  The fixture now runs one finger from the source times the finger count into the load over it, which is what identical fingers in parallel see, and scales the far charge by one plus ``cout_off`` over that load.
+
+``qfar_100ps`` per 2 um finger at ``tt``, before and after:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Input
+     - Before
+     - After
+   * - ``char/sg13g2/sg13_lv_nmos/tt/0.35_2.tsv``
+     - 0.2 V
+     - -1.824 fC
+     - -2.264 fC
+   * - ``char/sg13g2/sg13_lv_nmos/tt/0.35_2.tsv``
+     - 0.975 V
+     - +0.308 fC
+     - -0.098 fC
+   * - ``char/sky130/nfet_01v8/tt/0.15_2.tsv``
+     - 0.1 V
+     - -1.287 fC
+     - -1.348 fC
+   * - ``char/sky130/pfet_01v8/tt/0.25_2.tsv``
+     - 1.65 V
+     - +1.687 fC
+     - +1.781 fC
+
+A dummy is on in hold with both terminals on ``out``, so its leakage there is not the off current of a main device: ``ileak_on`` gives the dc current out of both terminals joined with the device on.
+On SG13G2 it is 121 pA per 2 um nMOS finger at 0.2 V and ``tt``, where the gate sits 1 V above the channel, and with it the proof's droop comparisons at ``ss_hot`` and ``ff_hot`` come within 1 % on the committed SG13G2 switch, where the prediction had been 0.224 mV against 0.475 mV simulated up at ``ff_hot``.
 
 Finger styles
 -------------

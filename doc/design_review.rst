@@ -2,6 +2,7 @@ Design review
 =============
 
 The plan of the first release went through a design review before any circuit was drawn, and the review (Design review of the first release) found eleven serious faults, R1 to R11.
+A third review of the plan's changes after the switch cells and the sizing landed found five more, T1 to T5, of which T2 and T4 are built and have rows here.
 This page is our own table of them.
 Each row gives the case that failed, how the plan now avoids it, and the test or run that shows the fix.
 Where that test does not exist yet, the row names the key in ``signoff/pending`` that stands for it until the test lands.
@@ -23,7 +24,7 @@ The figures in this first table are the review's own, from its probe decks, and 
      - Characterisation and its fits are keyed by the specification's corners (process, VDD, temperature and passives) as read from the locked limits.
        A process name on ``-corners`` selects every corner of that process.
      - ``una::char`` writes one table a corner under ``char/TAG/DEVICE/CORNER/``, and ``char-corners-process`` in ``tests/char.test`` checks that ``ff`` selects both ``ff_cold`` and ``ff_hot``.
-       ``make proof``, which compares Ron and droop at ``ss_hot`` and ``ff_hot``, is open as ``unagate:proof:sky130`` and ``unagate:proof:sg13g2``.
+       The proof compares peak Ron at ``tt`` and ``ss_hot`` and droop at ``ss_hot`` and ``ff_hot`` on the committed switches' schematics: on SKY130 294.7 ohm predicted against 292.6 ohm simulated at ``ss_hot``, and droop +0.125 and −0.094 mV against +0.112 and −0.100 mV at ``ff_hot``; on SG13G2 949.4 against 951.5 ohm, and +0.479 and −0.125 mV against +0.475 and −0.122 mV (``tclsh bin/una proof KIT``, tables in ``doc/proof_sky130.md`` and ``doc/proof_sg13g2.md``).
    * - R2, droop with the input above the supply
      - At ``ss_hot`` the 50/100 um switch at L 0.17 um saw 1.7 V on ``in`` with a 1.62 V rail.
        The pMOS gate then sat 80 mV below its source and leaked 47 nA, so the held value moved +2.10 mV and −1.56 mV in 50 ns against a 0.5 mV limit.
@@ -43,7 +44,7 @@ The figures in this first table are the review's own, from its probe decks, and 
        ``una::char`` covers both devices over every corner, L and finger width of the grid, and ``una::size`` searches only that grid and fails with the name of any table it lacks.
      - ``make char`` covers both devices over every corner, L and finger width of each kit's grid, and the tables are committed under ``char/``.
        ``una::size`` searches only that grid, and ``size-one-table-missing`` in ``tests/size.test`` removes one fit and expects its name in the error.
-       The proof's Ron comparison at the committed finger is open as ``unagate:proof:sky130``.
+       The proof holds the peak Ron of each device alone, of the plain gate and of the committed switch, all at the committed finger, within 10 % at ``tt`` and ``ss_hot``, and every one of them is met on both kits (``doc/proof_sky130.md``, ``doc/proof_sg13g2.md``).
    * - R4, pedestal read at five points
      - With dummies tuned at five input levels, the pedestal curve at ``tt`` peaked at 2.11 mV at 0.8 V where the five points read 1.58 mV.
        With other ratios it peaked at −3.43 mV at 0.6 V while the five points read 3.11 mV.
@@ -85,8 +86,9 @@ The figures in this first table are the review's own, from its probe decks, and 
      - Serious
      - The proof binds where terms do not cancel (each device alone, the plain gate, the dummies alone, and tracked and held THD of the plain gate).
        The committed sizing is held to 10 % on Ron, a factor of 1.5 on droop and an absolute 1 % of the channel charge over 1 pF on pedestal, and a miss stays as a listed miss.
-     - ``make proof`` passing on a clean copy and printing ``pedestal sign`` under the swap patch.
-       Open as ``unagate:proof:sky130`` and ``unagate:faults:sky130:charge_sign_swap``.
+     - The proof (``una::proof``), which sign-off runs as the bench ``proof``, with the sign comparisons counted apart in ``proof_sign_misses`` (design-review case T2, below).
+       On the clean copies no sign comparison misses on either kit, and the fault ``charge_sign_swap`` fails the sign row in sign-off.
+       The committed sizing's pedestal is held to 1 % of its channel charge over 1 pF (5.89 mV on SKY130 and 0.21 mV on SG13G2 at ``tt``): SKY130 meets it at every grid point, and SG13G2 misses it at 0.2 to 0.4 V by up to 0.45 mV, listed in ``tgth_sg13g2:spec:proof``.
    * - R9, first attempt misses THD
      - The plain 50/100 um gate with its best common dummy ratios (0.59 and 0.58) meets the pedestal at 2.2 mV, but the shape of the residual curve gives −56.0 to −57.9 dBc against −60 dBc.
        While the THD row fails, ``pmos_quarter_thd`` cannot be caught.
@@ -105,8 +107,8 @@ The figures in this first table are the review's own, from its probe decks, and 
      - Predictions use each corner's capacitor value and the extracted finger terms.
        Every margin is at least the proof's tolerance plus the measured gap to extraction (25 % and 6 dB at first), and the Ron proof is held to 10 %.
      - ``una::predict`` takes each corner's hold capacitance from the kit's MIM corners (``capacitor`` in the kit table) and the finger coupling and series resistance from ``char/TAG/fingers.tsv``, and ``una::size`` applies 25 % and 6 dB.
-       ``design/sg13g2/tgth.predict.md`` holds the predictions of the committed SG13G2 sizing, but not yet the schematic and extracted figures beside them.
-       Open as ``unagate:size:sky130``, ``unagate:size:sg13g2`` and ``unagate:proof:sky130``.
+       ``design/KIT/tgth.predict.md`` holds the predictions of each committed sizing (``tclsh bin/una size KIT -requote``), and ``doc/proof_KIT.md`` the proof's schematic figures beside them, but no file yet sets the extracted figures beside both.
+       Open as ``unagate:size:sky130`` and ``unagate:size:sg13g2``.
    * - R11, CI over its budget
      - A ``trnoise`` step under a tenth of the 62 ps time constant stretched the THD deck from 21 s to 4 min 10 s per corner.
        A plain grid of 4×12×12×8×8×4 points at six corners took 19 minutes in Tcl for each kit and topology.
@@ -116,7 +118,26 @@ The figures in this first table are the review's own, from its probe decks, and 
      - ``una::predict::minimax`` solves the two dummy ratios as one linear programme over every corner's pedestal grid, and ``una::size`` predicts in full, THD included, at most 24 candidates that pass the cheap rows.
        The ``thd`` deck carries no noise source. The ``ktc`` deck's ``trnoise`` steps every 1.7238 ns, a little longer than the 1.7 ns of the plan, since at 1.7 ns some steps fell on the clock's breakpoints and the default solver stopped on a timestep too small in a hold edge of the SKY130 schematic. On the extracted SKY130 switch the ``ktc`` deck took 518 s at ``tt`` (CI budget, Solvers on the extracted switch), and its row runs at ``tt`` only.
        The CI budget record (CI budget, in ``doc/``) times each stage of ``make test`` on two cores, and every stage that is built stays within its line.
-       The proof's stage is not built yet and is open as ``unagate:proof:sky130`` and ``unagate:proof:sg13g2``.
+       The proof runs once, inside each kit's sign-off, as the bench ``proof`` at ``tt``, ``ss_hot`` and ``ff_hot`` (design-review case T5), and the CI budget record times it there.
+   * - T2, one proof figure would hide ``charge_sign_swap``
+     - The committed SKY130 pedestal at 1.70 V was +18.2 mV simulated against +2.69 mV predicted, outside the 1 % of the channel charge over 1 pF that the proof allows.
+       A single count of misses would then fail on a clean copy, and sign-off could never show the planted fault failing a row that passed.
+     - Serious
+     - The sign comparisons where terms do not cancel (each device alone, the plain gate without dummies, the dummies alone) count in their own figure, ``proof_sign_misses``, held at 0.
+       Every other comparison counts in ``proof_misses``, whose row stays listed while the model misses, and the wiring in ``proof_wiring_misses``.
+       The proof runs at ``tt`` and ``ss_hot``, and at ``ff_hot`` for droop, not with ``no_corners``.
+     - The bench ``proof`` in ``signoff/tgth_KIT.toml`` on both kits, whose rows ``proof_sign``, ``proof`` and ``proof_wiring`` sign-off judges at those corners, and the fault ``charge_sign_swap`` (``tests/faults/charge_sign_swap.patch``), which the faults check sees fail ``spec:proof_sign`` while the row passes on the clean copy.
+       ``proof-charge-sign-swap`` in ``tests/proof.test`` applies the patch to a copy of the package and sees the nMOS alone predicted with a positive pedestal, and the other cases of that file hold each bound just met and just missed, the worst point in either order, and a missing curve, a garbled prediction and an unknown kind, which fail.
+       The repaired model leaves 1 figure miss on SKY130 (held THD at ``ss_hot``, −49.64 dBc predicted against −45.15 dBc) and 4 on SG13G2 (the committed pedestal at 0.2 to 0.4 V), listed in ``tgth_sky130:spec:proof`` and ``tgth_sg13g2:spec:proof`` (``tclsh bin/una proof KIT``).
+   * - T4, wiring terms from the last extraction in a loop
+     - The in-to-out wiring of the drawn SKY130 cell, applied to every candidate as a constant, capped every candidate's feedthrough whatever its buses, so the search could never prefer shorter ones, and a committed extraction of an older layout could outlive the sizing it came from.
+     - Serious
+     - The wiring from ``in`` to ``out`` beyond the strips and from ``out`` to each clock is fitted per finger of the drawn switch (mains and dummies) from the extraction of the committed switch, and scaled by each candidate's finger count.
+       ``design/KIT/tgth.wiring.tcl`` and the sizing file name the extraction, and the proof fails when a fresh extraction differs from the terms by more than 10 %.
+     - ``una::wiring`` (``make wiring KIT=...``) writes ``design/KIT/tgth.wiring.tcl``: on SKY130 13.09 fF from ``in`` to ``out`` over 298 fingers, 4.08 fF of it strips, and 19.49 and 14.95 fF from ``out`` to ``phi`` and ``phib``; on SG13G2 1.20, 1.21 and 1.12 fF over 17 fingers.
+       Sign-off's ``proof`` bench holds the extraction that the same run has just made to these terms, in the row ``proof_wiring``, held at 0.
+       ``proof-wiring-tolerance`` in ``tests/proof.test`` puts extractions 9.9 % and 10.1 % off the terms through that comparison, and ``proof-wiring-sums`` sums a hand-made netlist against a sum by hand.
+       The kit tables' 6.9 fF routing allowance is gone.
 
 Topology scan
 -------------

@@ -36,6 +36,27 @@ proc misses {figures args} {
     return $missed
 }
 
+# The runs that do not hang on another run's figure go together onto the
+# machine's cores before the tests read them. The junction deck waits for
+# the bias that the track-edge run gives.
+proc prefetch {} {
+    set keys {}
+    set jobs {}
+    foreach {deck corner} [list c1_bulk_track_edge.sp tt c2_body_return.sp $::slowCold \
+            c2_ron.sp $::slowCold c2_ron.sp ss_hot c3_droop.sp ff_hot c3_leak.sp ff_hot \
+            c3_pedestal.sp ff_cold c3_pedestal_single.sp ff_cold c4_droop_order.sp ff_hot] {
+        lappend keys [list $deck $corner {}]
+        lappend jobs [list [file join $::folder $deck] -corner $corner -name review_[file rootname $deck]]
+    }
+    lappend keys [list ron.sp ss_hot]
+    lappend jobs [list [file join $una::root tests cases sky130 ron.sp] -corner ss_hot \
+        -name review_ron -cells $::starting]
+    foreach key $keys run [una::run::batch $jobs] {
+        set ::runs($key) [dict get $run figures]
+    }
+}
+prefetch
+
 # Each kind of figure in the design review is held to a second simulation.
 
 proc bench_ron {corner} {

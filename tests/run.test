@@ -456,7 +456,7 @@ test run-batch-option "a job with an unknown option starts nothing" -body {
         [job figures -params {load 1e-3} -name batch_first] \
         [job figures -cornr tt -name batch_second] \
         [job measures -name batch_third]]
-} -result {1 {job 2 of 3: una::run::deck: unknown option "-cornr": known options are -corner, -cells, -params, -name, -require} {}}
+} -result {1 {job 2 of 3: una::run::deck: unknown option "-cornr": known options are -corner, -cells, -params, -name, -require, -header} {}}
 
 test run-batch-no-deck "a job with a missing deck starts nothing" -body {
     pooled 2 [list \

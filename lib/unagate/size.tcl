@@ -66,7 +66,9 @@ proc una::size {block args} {
     # when asked for by name.
     set topologies [lmap topology $una::predict::topologies {
         if {[dict exists $size::untrusted $topology]} {
-            puts "una::size: leaves out the $topology topology, whose prediction misses its bench: [dict get $size::untrusted $topology]"
+            if {!$requote && [dict get $options -topology] eq ""} {
+                puts "una::size: leaves out the $topology topology, whose prediction misses its bench: [dict get $size::untrusted $topology]"
+            }
             continue
         }
         set topology
@@ -94,7 +96,7 @@ proc una::size {block args} {
         set command "una::size tg [join [lmap {option value} $rest {list $option $value}] { }] -requote"
         set sizing [una::predict::check [una::netlist::sizing]]
         set figures [una::predict::figures $sizing $root]
-        set met [expr {max(0.0, {*}[dict values [size::scores $figures $limits]]) <= 1.0}]
+        set met [expr {[tcl::mathfunc::max 0.0 {*}[dict values [size::scores $figures $limits]]] <= 1.0}]
         set path [file join [una::util::path [dict get $options -into]] [una::kit::get tag] tgth.predict.md]
         return [list [una::util::write $path [size::report $sizing $figures $limits $command $met]]]
     }
