@@ -128,13 +128,14 @@ The figures in this first table are the review's own, from its probe decks, and 
        The proof runs at ``tt`` and ``ss_hot``, and at ``ff_hot`` for droop, not with ``no_corners``.
      - The bench ``proof`` in ``signoff/tgth_KIT.toml`` on both kits, whose rows ``proof_sign``, ``proof`` and ``proof_wiring`` sign-off judges at those corners, and the fault ``charge_sign_swap`` (``tests/faults/charge_sign_swap.patch``), which the faults check sees fail ``spec:proof_sign`` while the row passes on the clean copy.
        ``proof-charge-sign-swap`` in ``tests/proof.test`` applies the patch to a copy of the package and sees the nMOS alone predicted with a positive pedestal, and the other cases of that file hold each bound just met and just missed, the worst point in either order, and a missing curve, a garbled prediction and an unknown kind, which fail.
-       The repaired model leaves 1 figure miss on SKY130 (held THD at ``ss_hot``, −49.64 dBc predicted against −45.15 dBc) and 4 on SG13G2 (the committed pedestal at 0.2 to 0.4 V), listed in ``tgth_sky130:spec:proof`` and ``tgth_sg13g2:spec:proof`` (``tclsh bin/una proof KIT``).
+       The repaired model leaves 1 figure miss on SKY130 (held THD at ``ss_hot``, −49.63 dBc predicted against −45.15 dBc) and 4 on SG13G2 (the committed pedestal at 0.2 to 0.4 V), listed in ``tgth_sky130:spec:proof`` and ``tgth_sg13g2:spec:proof`` (``tclsh bin/una proof KIT``).
    * - T4, wiring terms from the last extraction in a loop
      - The in-to-out wiring of the drawn SKY130 cell, applied to every candidate as a constant, capped every candidate's feedthrough whatever its buses, so the search could never prefer shorter ones, and a committed extraction of an older layout could outlive the sizing it came from.
      - Serious
      - The wiring from ``in`` to ``out`` beyond the strips and from ``out`` to each clock is fitted per finger of the drawn switch (mains and dummies) from the extraction of the committed switch, and scaled by each candidate's finger count.
        ``design/KIT/tgth.wiring.tcl`` and the sizing file name the extraction, and the proof fails when a fresh extraction differs from the terms by more than 10 %.
-     - ``una::wiring`` (``make wiring KIT=...``) writes ``design/KIT/tgth.wiring.tcl``: on SKY130 13.09 fF from ``in`` to ``out`` over 298 fingers, 4.08 fF of it strips, and 19.49 and 14.95 fF from ``out`` to ``phi`` and ``phib``; on SG13G2 1.20, 1.21 and 1.12 fF over 17 fingers.
+     - ``una::wiring`` (``make wiring KIT=...``) writes ``design/KIT/tgth.wiring.tcl``: on SKY130 13.17 fF from ``in`` to ``out`` over 298 fingers, 4.08 fF of it strips, and 19.37 and 14.74 fF from ``out`` to ``phi`` and ``phib``; on SG13G2 1.20, 1.21 and 1.12 fF over 17 fingers.
+       The extraction inside sign-off's own run differs from these by under 1 % on SKY130 (13.09, 19.49 and 14.95 fF) and not at all on SG13G2.
        Sign-off's ``proof`` bench holds the extraction that the same run has just made to these terms, in the row ``proof_wiring``, held at 0.
        ``proof-wiring-tolerance`` in ``tests/proof.test`` puts extractions 9.9 % and 10.1 % off the terms through that comparison, and ``proof-wiring-sums`` sums a hand-made netlist against a sum by hand.
        The kit tables' 6.9 fF routing allowance is gone.
@@ -145,8 +146,8 @@ Topology scan
 Before the block is laid out, the best candidate of each topology on each kit is simulated as a schematic (design-review finding R9).
 ``tclsh tests/cases/scan/run.tcl`` makes the schematic cells from the sizings in ``tests/cases/scan/TOPOLOGY/TAG/tgth.size.tcl`` (each written by ``tclsh bin/una size KIT -topology TOPOLOGY -best -into tests/cases/scan/TOPOLOGY`` before the repair of the off current in the characterisation, so that the SKY130 plain candidate keeps the L 0.17 um nMOS that the committed switch has replaced with 0.15 um) into ``tests/cases/TAG/scan/``, and runs on them the generated ``pedestal``, ``thd``, ``droop`` and ``feedthrough`` decks of ``tests/cases/TAG/``, which sign-off runs on the extracted switch, at ``tt``, ``ss_hot`` and ``ff_cold``.
 The decks use the testbench's 50 ohm source, ideal 100 ps clock edges and the kit's MIM device at 1 pF nominal, the cells carry the finger coupling of ``char/TAG/fingers.tsv`` as a capacitor, and the decks print the pedestal on the 0.1 V grid, the THD of 64 held samples, the droop both ways and the feedthrough at three input levels.
-The feedthrough is also run with the kit table's 6.9 fF routing allowance from ``in`` to ``out``.
-The run below of all 90 decks took 291 s with six workers (``UNA_JOBS=6 tclsh tests/cases/scan/run.tcl``).
+The feedthrough is also run with the drawn switch's wiring, as ``una::wiring`` fits it per finger from the extraction of the committed switch and scales it to each candidate's finger count.
+The run below of all 90 decks took 409 s on eight cores (``tclsh tests/cases/scan/run.tcl``), after the proof's repairs of the characterisation and the model (design-review case T2).
 The generated decks drive only ``phi`` and ``phib``, so the bulk-switched gate ties its bodies to ``in`` while ``phi`` is high and to their rails while ``phib`` is high, and they switch on the main gate's own edges.
 The T-switch opens both of its gates on the same edge, and its clamp holds the middle node at ``vss``.
 
@@ -175,8 +176,8 @@ The T-switch opens both of its gates on the same edge, and its clamp holds the m
      - tswitch
      - standard fingers of 10 um, L 0.35/0.13 um, W 10/20 um, dummies 0.46/0.36
 
-Each cell below gives the simulated figure and then the prediction of ``una::predict``.
-The schematic feedthrough is set against a prediction without the routing allowance, and the routed one against the prediction as ``una::size`` makes it.
+Each cell below gives the simulated figure and then the prediction of ``una::predict`` without wiring, as the schematic has none.
+The feedthrough with wiring is set against the prediction as ``una::size`` makes it.
 A droop run is refused when its first reading lies more than 20 mV from the tracked level.
 
 SKY130:
@@ -192,88 +193,88 @@ SKY130:
      - Droop up (mV)
      - Droop down (mV)
      - Feedthrough, schematic (dB)
-     - Feedthrough, with routing (dB)
+     - Feedthrough, with wiring (dB)
    * - plain
      - tt
-     - +18.22 at 1.70 / -5.62 at 1.20
-     - -2.93, +18.22 / +1.23, +2.75
+     - +18.22 at 1.70 / +15.29 at 1.70
+     - -2.93, +18.22 / -3.78, +15.29
      - -46.5 / -47.8
-     - +0.0190 / +0.0118
-     - -0.0049 / -0.0036
-     - -51.7 / -47.8 at 0.90
-     - -43.2 / -39.3 at 0.90
+     - +0.0190 / +0.0178
+     - -0.0049 / -0.0045
+     - -51.7 / -50.6 at 0.90
+     - -41.8 / -40.7 at 0.90
    * - plain
      - ss_hot
-     - +15.42 at 1.52 / -8.33 at 1.52
-     - -1.64, +15.42 / +6.32, -8.33
-     - -44.4 / -55.2
-     - +0.0179 / +0.0119
-     - -0.0065 / -0.0105
-     - -52.4 / -48.8 at 0.81
-     - -43.9 / -40.2 at 0.81
+     - +15.42 at 1.52 / +5.78 at 1.52
+     - -1.64, +15.42 / +1.81, +5.78
+     - -44.4 / -51.4
+     - +0.0179 / +0.0145
+     - -0.0065 / -0.0118
+     - -52.4 / -51.5 at 0.81
+     - -42.5 / -41.6 at 0.81
    * - plain
      - ff_cold
-     - +21.69 at 1.88 / +10.18 at 1.80
-     - -3.80, +21.69 / +1.99, +9.89
-     - -46.9 / -45.5
-     - +0.0235 / +0.0148
-     - -0.0060 / -0.0045
-     - -51.0 / -46.8 at 0.99
-     - -42.5 / -38.3 at 0.99
+     - +21.69 at 1.88 / +25.81 at 1.88
+     - -3.80, +21.69 / -6.54, +25.81
+     - -46.9 / -45.7
+     - +0.0235 / +0.0219
+     - -0.0060 / -0.0055
+     - -51.0 / -49.6 at 0.99
+     - -41.1 / -39.8 at 0.99
    * - bulk
      - tt
-     - +22.82 at 0.10 / -1.02 at 0.30
-     - +22.82, -6.05 / -0.65, -0.10
-     - -49.4 / -63.8
-     - refused (start +23.9) / +0.0009
-     - -0.0007 / -0.0003
-     - -64.1 / -63.3 at 0.90
-     - -43.3 / -42.5 at 0.90
+     - +22.82 at 0.10 / +1.70 at 1.70
+     - +22.82, -6.05 / -1.50, +1.70
+     - -49.4 / -62.7
+     - refused (start +23.9) / +0.0016
+     - -0.0007 / -0.0006
+     - -64.1 / -63.8 at 0.90
+     - -58.0 / -57.8 at 0.90
    * - bulk
      - ss_hot
-     - +21.27 at 0.10 / -1.52 at 1.52
-     - +21.27, -6.18 / -0.05, -1.52
-     - -49.2 / -62.1
-     - refused (start +22.1) / +0.0012
-     - -0.0024 / -0.0045
-     - -65.0 / -64.2 at 0.81
-     - -44.2 / -43.4 at 0.10
+     - +21.27 at 0.10 / -0.78 at 0.10
+     - +21.27, -6.18 / -0.78, +0.47
+     - -49.2 / -62.4
+     - refused (start +22.1) / +0.0002
+     - -0.0024 / -0.0062
+     - -65.0 / -64.8 at 0.81
+     - -59.0 / -58.7 at 0.81
    * - bulk
      - ff_cold
-     - +25.01 at 0.10 / -1.84 at 0.40
-     - +25.01, -5.31 / -0.92, +1.38
-     - -49.2 / -63.2
-     - refused (start +26.3) / +0.0010
-     - -0.0008 / -0.0004
-     - -63.1 / -62.2 at 0.99
-     - -42.3 / -41.5 at 0.99
+     - +25.01 at 0.10 / +3.40 at 1.88
+     - +25.01, -5.31 / -1.99, +3.40
+     - -49.2 / -60.9
+     - refused (start +26.3) / +0.0020
+     - -0.0008 / -0.0007
+     - -63.1 / -62.8 at 0.99
+     - -57.1 / -56.8 at 0.99
    * - tswitch
      - tt
-     - -119.41 at 0.10 / -13.51 at 0.50
-     - -119.41, +89.74 / +2.16, +6.82
-     - -35.7 / -39.9
-     - refused (start -119.4) / +0.0232
-     - refused (start +89.7) / -0.0156
-     - -125.1 / -120.7 at 0.90
-     - -47.2 / -113.8 at 0.10
+     - -119.41 at 0.10 / +20.34 at 1.70
+     - -119.41, +89.74 / -12.54, +20.34
+     - -35.7 / -47.2
+     - refused (start -119.4) / +0.0288
+     - refused (start +89.7) / -0.0180
+     - -125.1 / -124.2 at 0.90
+     - -37.7 / -111.1 at 0.10
    * - tswitch
      - ss_hot
-     - -85.34 at 0.10 / -8.08 at 0.50
-     - -85.34, +73.66 / +4.04, +1.15
-     - -34.7 / -41.8
+     - -85.34 at 0.10 / +11.86 at 1.52
+     - -85.34, +73.66 / -4.97, +11.86
+     - -34.7 / -48.5
      - refused (start -85.3) / +0.0151
-     - refused (start +73.6) / -0.0316
-     - -123.1 / -117.1 at 0.81
-     - -47.6 / -110.3 at 0.81
+     - refused (start +73.6) / -0.0355
+     - -123.1 / -120.7 at 0.81
+     - -38.1 / -107.5 at 0.81
    * - tswitch
      - ff_cold
-     - -159.45 at 0.10 / -30.44 at 0.40
-     - -159.45, +117.69 / -21.13, +27.55
-     - -37.1 / -40.6
-     - refused (start -159.4) / +0.0289
-     - refused (start +117.7) / -0.0195
-     - -127.9 / -123.3 at 0.99
-     - -46.7 / -116.5 at 0.99
+     - -159.45 at 0.10 / +38.20 at 1.88
+     - -159.45, +117.69 / -32.74, +38.20
+     - -37.1 / -47.3
+     - refused (start -159.4) / +0.0354
+     - refused (start +117.7) / -0.0218
+     - -127.9 / -127.0 at 0.99
+     - -37.3 / -113.9 at 0.99
 
 SG13G2:
 
@@ -288,91 +289,91 @@ SG13G2:
      - Droop up (mV)
      - Droop down (mV)
      - Feedthrough, schematic (dB)
-     - Feedthrough, with routing (dB)
+     - Feedthrough, with wiring (dB)
    * - plain
      - tt
-     - -0.27 at 0.80 / +0.21 at 0.60
-     - -0.01, -0.25 / +0.07, +0.17
-     - -63.4 / -63.6
-     - +0.0129 / +0.0005
-     - -0.0030 / -0.0003
-     - -78.6 / -78.1 at 1.00
-     - -43.6 / -43.1 at 1.00
+     - -0.27 at 0.80 / -0.45 at 0.20
+     - -0.01, -0.25 / -0.45, -0.14
+     - -63.4 / -63.2
+     - +0.0129 / +0.0128
+     - -0.0030 / -0.0030
+     - -78.6 / -78.5 at 1.00
+     - -58.9 / -58.8 at 1.00
    * - plain
      - ss_hot
-     - -0.22 at 0.88 / +0.29 at 0.20
-     - +0.08, -0.22 / +0.29, +0.09
-     - -55.8 / -56.2
-     - +0.0975 / +0.0495
-     - +0.0184 / +0.0074
-     - -77.9 / -78.8 at 0.20
-     - -44.3 / -44.0 at 0.20
+     - -0.22 at 0.88 / -0.19 at 0.80
+     - +0.08, -0.22 / -0.10, -0.17
+     - -55.8 / -55.9
+     - +0.0975 / +0.0976
+     - +0.0184 / +0.0184
+     - -77.9 / -79.2 at 0.20
+     - -59.6 / -59.6 at 0.20
    * - plain
      - ff_cold
-     - -0.33 at 0.80 / +0.34 at 1.12
-     - -0.11, -0.24 / -0.26, +0.34
-     - -71.1 / -70.5
-     - +0.0610 / +0.0010
-     - -0.0100 / -0.0006
-     - -77.7 / -77.2 at 1.12
-     - -42.7 / -42.2 at 1.12
+     - -0.33 at 0.80 / -0.95 at 0.20
+     - -0.11, -0.24 / -0.95, -0.01
+     - -71.1 / -69.9
+     - +0.0610 / +0.0607
+     - -0.0100 / -0.0101
+     - -77.7 / -77.6 at 1.12
+     - -58.0 / -57.9 at 1.12
    * - bulk
      - tt
-     - +2.74 at 0.20 / +0.08 at 0.60
-     - +2.74, -1.96 / -0.04, +0.04
-     - -63.2 / -64.1
-     - +0.0065 / +0.0002
-     - -0.0017 / -0.0001
-     - -84.4 / -84.1 at 0.60
-     - -43.4 / -43.2 at 1.00
+     - +2.74 at 0.20 / -0.30 at 0.20
+     - +2.74, -1.96 / -0.30, -0.12
+     - -63.2 / -63.9
+     - +0.0065 / +0.0064
+     - -0.0017 / -0.0018
+     - -84.4 / -84.3 at 0.60
+     - -64.3 / -64.2 at 1.00
    * - bulk
      - ss_hot
-     - +2.68 at 0.20 / +0.11 at 0.40
-     - +2.68, -1.71 / +0.10, +0.01
-     - -58.7 / -59.7
-     - +0.0491 / +0.0247
-     - +0.0093 / +0.0038
-     - -84.0 / -84.8 at 0.20
-     - -44.2 / -44.0 at 0.20
+     - +2.68 at 0.20 / -0.12 at 0.88
+     - +2.68, -1.71 / -0.10, -0.12
+     - -58.7 / -59.6
+     - +0.0491 / +0.0494
+     - +0.0093 / +0.0093
+     - -84.0 / -85.0 at 0.20
+     - -65.0 / -65.0 at 0.20
    * - bulk
      - ff_cold
-     - +2.60 at 0.20 / -0.24 at 0.20
-     - +2.60, -2.18 / -0.24, +0.11
-     - -65.2 / -69.9
-     - +0.0307 / +0.0005
-     - -0.0059 / -0.0003
-     - -83.5 / -83.2 at 1.12
-     - -42.6 / -42.3 at 0.66
+     - +2.60 at 0.20 / -0.58 at 0.20
+     - +2.60, -2.18 / -0.58, -0.07
+     - -65.2 / -69.6
+     - +0.0307 / +0.0306
+     - -0.0059 / -0.0060
+     - -83.5 / -83.4 at 1.12
+     - -63.4 / -63.3 at 0.66
    * - tswitch
      - tt
-     - -3.61 at 0.20 / -0.39 at 1.00
-     - -3.61, +3.59 / -0.04, -0.39
-     - -55.8 / -62.7
-     - -0.0859 / +0.0008
-     - -0.2222 / -0.0004
-     - -143.0 / -144.0 at 0.20
-     - -43.8 / -135.7 at 0.20
+     - -3.61 at 0.20 / -0.30 at 0.40
+     - -3.61, +3.59 / -0.19, -0.28
+     - -55.8 / -62.2
+     - -0.0859 / +0.0139
+     - -0.2222 / -0.0035
+     - -143.0 / -144.4 at 0.20
+     - -70.6 / -143.8 at 0.20
    * - tswitch
      - ss_hot
-     - -1.68 at 0.20 / -0.64 at 0.88
-     - -1.68, +1.43 / +0.32, -0.64
-     - -52.5 / -55.0
-     - -1.0402 / +0.0867
-     - -2.2846 / +0.0096
-     - -126.1 / -139.5 at 0.20
-     - -44.6 / -131.2 at 0.20
+     - -1.68 at 0.20 / -0.55 at 0.88
+     - -1.68, +1.43 / +0.21, -0.55
+     - -52.5 / -54.5
+     - -1.0402 / +0.1366
+     - -2.2846 / +0.0214
+     - -126.1 / -139.9 at 0.20
+     - -71.3 / -139.3 at 0.20
    * - tswitch
      - ff_cold
-     - -7.75 at 0.20 / -0.77 at 0.40
-     - -7.75, +5.85 / -0.48, +0.11
-     - -54.7 / -65.7
-     - +0.0531 / +0.0017
-     - -0.0437 / -0.0007
-     - -145.8 / -146.2 at 0.20
-     - -43.0 / -138.0 at 0.66
+     - -7.75 at 0.20 / -0.87 at 0.40
+     - -7.75, +5.85 / -0.71, +0.23
+     - -54.7 / -66.1
+     - +0.0531 / +0.0644
+     - -0.0437 / -0.0114
+     - -145.8 / -146.7 at 0.20
+     - -69.7 / -146.1 at 0.20
 
-Counting the pedestal, THD, droop both ways and feedthrough at the three corners, on SKY130 the plain gate misses 6 rows (9 with routing), the bulk-switched gate 9 (12) and the T-switch 12 (15).
-On SG13G2 the plain gate misses 1 (the THD at ``ss_hot``, −55.8 dBc), the bulk-switched gate 1 (the THD at ``ss_hot``, −58.7 dBc) and the T-switch 7, and the routing allowance adds a feedthrough miss at every corner of every topology.
+Counting the pedestal, THD, droop both ways and feedthrough at the three corners, on SKY130 the plain gate misses 6 rows (9 with wiring), the bulk-switched gate 9 (9) and the T-switch 12 (15).
+On SG13G2 the plain gate misses 1 (the THD at ``ss_hot``, −55.8 dBc), the bulk-switched gate 1 (the THD at ``ss_hot``, −58.7 dBc) and the T-switch 7, and the scaled wiring adds no miss there.
 The plain gate therefore scans best on both kits and is the first attempt.
 On SG13G2 its sizing (staggered fingers, L 0.35/0.13 um, W 8/12 um in 2 um fingers) is committed in ``design/sg13g2/tgth.size.tcl`` and drawn as ``tgth_switch`` with the kit's own transistor, guard ring and via generators.
 It is clean in DRC and LVS, and its extracted peak Ron is within 4 % of the prediction at every corner (``signoff run signoff/tgth_sg13g2.toml --only drc,lvs,pex,spec``).
@@ -436,9 +437,9 @@ It is clean in DRC and LVS, and the ron bench on its extracted netlist gives the
 The extracted switch adds 6 to 16 ohm at every corner, which is the resistance of the buses and strips that the finger table leaves out.
 At ``ff_hot`` that is 37 % of the predicted figure, and the miss is open as ``unagate:predict:sky130:ron_wiring``.
 The out bus takes the row's full height past the main devices, where it carries the whole current, and that took 4 to 5 ohm off every corner.
-Between ``in`` and ``out`` ``signoff extract`` finds 13.17 fF of wiring, against 29.9 fF on the starting sizing's standard fingers and about 11 fF in the prediction.
-It also finds 19.37 fF from ``out`` to ``phi`` and 14.74 fF to ``phib``, mostly strips beside gates, which the pedestal prediction leaves out.
-Their difference alone would move the held value by about −8 mV for 1.8 V edges into 1 pF, and it is open as ``unagate:predict:sky130:clock_wiring``.
+Between ``in`` and ``out`` ``signoff extract`` finds 13.17 fF of wiring, against 29.9 fF on the starting sizing's standard fingers and about 11 fF in the prediction of the time.
+It also finds 19.37 fF from ``out`` to ``phi`` and 14.74 fF to ``phib``, mostly strips beside gates, whose difference alone moves the held value by about −8 mV for 1.8 V edges into 1 pF.
+The predictions now take all three from the wiring terms that ``una::wiring`` fits to this extraction (design-review case T4).
 The bulk-switched gate and the T-switch are recorded here as the second and third attempts on both kits.
 
 Sign-off now runs the ``settle``, ``pedestal``, ``droop``, ``feedthrough`` and ``thd`` benches beside ``ron`` on both extracted switches, at every corner, with the pedestal's 30 mismatch samples at ``tt``, and ``noise`` and ``ktc`` at ``tt``.
@@ -495,24 +496,24 @@ On SKY130 the extracted switch leaves +3.74 mV at 1.7 V at ``tt`` (``make signof
 The extracted netlist adds, among other things, the 19.37 fF from ``out`` to ``phi`` and 14.74 fF to ``phib`` quoted above, so the schematic pedestal does not stand for this layout's.
 SG13G2 meets every row that these benches measure, though its droop at ``ff_hot`` leaves only 5 % of margin.
 
-The scan shows where the model is wrong, and each such case is open in ``signoff/pending`` under ``unagate:predict:*``:
+The scan shows where the model is still wrong, and each such case is open in ``signoff/pending``:
 
-- The T-switch leaves 85 to 159 mV on SKY130 and up to 7.75 mV on SG13G2, against the predicted 8 to 30 mV and 0.77 mV.
+- The T-switch leaves 85 to 159 mV on SKY130 and up to 7.75 mV on SG13G2, against the predicted 5 to 38 mV and 0.87 mV (``unagate:predict:tswitch``).
   Its in-side gate has no dummies and opens together with the out-side gate, so its charge reaches ``out`` through a gate that is still partly on.
-  The prediction assumes the out-side gate opens first, then the in-side gate and the clamp, and no clock generator makes those phases yet.
+  The prediction assumes the out-side gate opens first, then the in-side gate and the clamp, and no clock generator makes those phases yet (``unagate:tswitch:phases``).
   A run in that order at ``tt``, not kept in the tree, left −10.5 and +4.4 mV at the ends on SKY130 and 1.0 mV on SG13G2, the latter with the earlier SG13G2 candidate's dummies of 0.38/0.18.
-  The clamp also makes the out-side nMOS leak with the middle node at 0 V, which the droop prediction leaves out, and the prediction puts the routing allowance on the path from ``in`` to the middle node rather than from ``in`` to ``out``.
-- The bulk-switched gate's bodies return to their rails on the hold edge itself in the scan, and on SKY130 that leaves +21 to +25 mV at the bottom of the range, for which the model has no term, so its THD reads −49.2 to −49.4 dBc against a predicted −62.1 to −63.8 dBc.
-  Its droop up is refused at every corner, the first reading lying 22 to 26 mV off the tracked level.
+  The clamp also makes the out-side nMOS leak with the middle node at 0 V, which the droop prediction leaves out, and the prediction puts the wiring on the path from ``in`` to the middle node rather than from ``in`` to ``out``.
+  ``una::size`` leaves the T-switch out of its search unless ``-topology tswitch`` names it.
+- The bulk-switched gate's bodies return to their rails on the hold edge itself in the scan, and on SKY130 that leaves +21 to +25 mV at the bottom of the range (+2.6 to +2.7 mV on SG13G2), for which the model has no term, so its THD reads −49.2 to −49.4 dBc against a predicted −60.9 to −62.7 dBc (``unagate:predict:bulk``).
+  Its droop up is refused at every SKY130 corner, the first reading lying 22 to 26 mV off the tracked level.
   An earlier scan, on decks of its own that returned the bodies 1 ns before the hold edge, left about 10 mV, and runs at ``tt`` with the return 3, 5 and 10 ns before the edge, not kept in the tree, moved the worst pedestal from +9.8 mV to +5.4, +2.9 and −1.29 mV.
   Those decks also kept the body junctions under 0.3 V of forward bias (at most 211 mV on SKY130 and 150 mV on SG13G2). The generated benches do not measure it.
-- The plain SKY130 pedestal residual has the wrong sign at most ends and reaches +15 to +22 mV at the top of the range, where −8.3 to +9.9 mV was predicted.
-  With the dummies' clocks 200 or 500 ps after the main ones (``tests/cases/sky130/scan/pedestal_dummies.sp`` at ``tt``, ``-params "delay 2e-10"``), the 0.1 V end goes from −2.92 to +0.81 mV, near the predicted +1.23 mV, but the 1.7 V end only from +18.22 to +15.06 mV, against +2.75 mV.
-  The dummies' timing is therefore not the main cause at the top of the range.
-  The split fixture drives each device at its reference width (50/100 um) from 50 ohm into 1 pF, while the 100/284 um switch shares the one source and capacitor, and that is the next suspect.
-- On SG13G2 the predicted droop is up to 61 times too small, because the dummies' well junctions, which the prediction leaves out, dominate the leakage there.
-  A run without the dummies at ``tt``, not kept in the tree, gave +0.00049 mV against the predicted +0.00046 mV.
-- The plain SG13G2 pedestal has the wrong sign at most points, though every value is under 0.35 mV.
+  ``una::size`` leaves the bulk-switched gate out of its search unless ``-topology bulk`` names it.
+- The plain SKY130 candidate of the scan (L 0.17 um nMOS) is now predicted within 4.2 mV of its pedestal at the top of the range at ``tt`` (+15.29 mV against +18.22 mV) and ``ff_cold`` (+25.81 against +21.69 mV), but at ``ss_hot`` only +5.78 against +15.42 mV, which leaves its THD there 7 dB off (−51.4 predicted against −44.4 dBc).
+  The committed switch shows the same at ``ss_hot`` in the proof, where it is the one miss (``tgth_sky130:spec:proof``).
+- The plain SG13G2 candidate, which is the committed sizing, is predicted within 1.2 dB of its THD and within 1 % of its droop at every corner of the scan, but its pedestal of at most 0.33 mV is predicted up to 0.95 mV at ``ff_cold`` (``tgth_sg13g2:spec:proof`` lists the same at ``tt`` and ``ss_hot``).
+
+Before the proof's repairs (design-review case T2), the same scan had the plain SKY130 pedestal at 1.70 V predicted at +2.75 mV at ``tt`` and with the wrong sign at one end or both at every corner, and the SG13G2 droop predicted up to 61 times too small, because the dummies, which are on in hold, leak into ``out`` and the prediction had no term for it.
 
 Second review
 -------------
