@@ -147,7 +147,7 @@ Before the block is laid out, the best candidate of each topology on each kit is
 ``tclsh tests/cases/scan/run.tcl`` makes the schematic cells from the sizings in ``tests/cases/scan/TOPOLOGY/TAG/tgth.size.tcl`` (each written by ``tclsh bin/una size KIT -topology TOPOLOGY -best -into tests/cases/scan/TOPOLOGY`` before the repair of the off current in the characterisation, so that the SKY130 plain candidate keeps the L 0.17 um nMOS that the committed switch has replaced with 0.15 um) into ``tests/cases/TAG/scan/``, and runs on them the generated ``pedestal``, ``thd``, ``droop`` and ``feedthrough`` decks of ``tests/cases/TAG/``, which sign-off runs on the extracted switch, at ``tt``, ``ss_hot`` and ``ff_cold``.
 The decks use the testbench's 50 ohm source, ideal 100 ps clock edges and the kit's MIM device at 1 pF nominal, the cells carry the finger coupling of ``char/TAG/fingers.tsv`` as a capacitor, and the decks print the pedestal on the 0.1 V grid, the THD of 64 held samples, the droop both ways and the feedthrough at three input levels.
 The feedthrough is also run with the drawn switch's wiring, as ``una::wiring`` fits it per finger from the extraction of the committed switch and scales it to each candidate's finger count.
-The run below of all 90 decks took 409 s on eight cores (``tclsh tests/cases/scan/run.tcl``), after the proof's repairs of the characterisation and the model (design-review case T2).
+The run below of all 90 decks took 598 s on two cores (``UNA_JOBS=2 tclsh tests/cases/scan/run.tcl``), after the proof's repairs of the characterisation and the model (design-review case T2).
 The generated decks drive only ``phi`` and ``phib``, so the bulk-switched gate ties its bodies to ``in`` while ``phi`` is high and to their rails while ``phib`` is high, and they switch on the main gate's own edges.
 The T-switch opens both of its gates on the same edge, and its clamp holds the middle node at ``vss``.
 
@@ -211,7 +211,7 @@ SKY130:
      - +0.0179 / +0.0145
      - -0.0065 / -0.0118
      - -52.4 / -51.5 at 0.81
-     - -42.5 / -41.6 at 0.81
+     - -42.5 / -41.5 at 0.81
    * - plain
      - ff_cold
      - +21.69 at 1.88 / +25.81 at 1.88
@@ -220,7 +220,7 @@ SKY130:
      - +0.0235 / +0.0219
      - -0.0060 / -0.0055
      - -51.0 / -49.6 at 0.99
-     - -41.1 / -39.8 at 0.99
+     - -41.1 / -39.7 at 0.99
    * - bulk
      - tt
      - +22.82 at 0.10 / +1.70 at 1.70
@@ -229,7 +229,7 @@ SKY130:
      - refused (start +23.9) / +0.0016
      - -0.0007 / -0.0006
      - -64.1 / -63.8 at 0.90
-     - -58.0 / -57.8 at 0.90
+     - -58.0 / -57.7 at 0.90
    * - bulk
      - ss_hot
      - +21.27 at 0.10 / -0.78 at 0.10
@@ -247,7 +247,7 @@ SKY130:
      - refused (start +26.3) / +0.0020
      - -0.0008 / -0.0007
      - -63.1 / -62.8 at 0.99
-     - -57.1 / -56.8 at 0.99
+     - -57.0 / -56.7 at 0.99
    * - tswitch
      - tt
      - -119.41 at 0.10 / +20.34 at 1.70
@@ -256,7 +256,7 @@ SKY130:
      - refused (start -119.4) / +0.0288
      - refused (start +89.7) / -0.0180
      - -125.1 / -124.2 at 0.90
-     - -37.7 / -111.1 at 0.10
+     - -37.7 / -111.0 at 0.10
    * - tswitch
      - ss_hot
      - -85.34 at 0.10 / +11.86 at 1.52
@@ -265,7 +265,7 @@ SKY130:
      - refused (start -85.3) / +0.0151
      - refused (start +73.6) / -0.0355
      - -123.1 / -120.7 at 0.81
-     - -38.1 / -107.5 at 0.81
+     - -38.0 / -107.5 at 0.81
    * - tswitch
      - ff_cold
      - -159.45 at 0.10 / +38.20 at 1.88
@@ -274,7 +274,7 @@ SKY130:
      - refused (start -159.4) / +0.0354
      - refused (start +117.7) / -0.0218
      - -127.9 / -127.0 at 0.99
-     - -37.3 / -113.9 at 0.99
+     - -37.2 / -113.8 at 0.99
 
 SG13G2:
 

@@ -15,11 +15,40 @@ file mkdir $scratch
 
 # A committed bench deck of the current kit around a known-answer circuit in
 # place of the switch
-proc known {bench fixture {corner tt}} {
+proc known_job {bench fixture corner} {
     set tag [una::kit::get tag]
-    una::run::deck [file join $::cases $tag $bench.sp] -corner $corner \
-        -cells [file join $::known $fixture.spice] -name known_${tag}_${fixture}_$corner
+    return [list [file join $::cases $tag $bench.sp] -corner $corner \
+        -cells [file join $::known $fixture.spice] -name known_${tag}_${fixture}_$corner]
 }
+
+proc known {bench fixture {corner tt}} {
+    set key [list [una::kit::get tag] $bench $fixture $corner]
+    if {[info exists ::knownRuns($key)]} {
+        return $::knownRuns($key)
+    }
+    una::run::deck {*}[known_job $bench $fixture $corner]
+}
+
+# The runs that must pass go together onto the machine's cores first. The
+# ones that must fail still run alone, in their tests.
+proc prefetch {runs} {
+    set keys {}
+    set jobs {}
+    foreach {bench fixture corner} $runs {
+        lappend keys [list [una::kit::get tag] $bench $fixture $corner]
+        lappend jobs [known_job $bench $fixture $corner]
+    }
+    foreach key $keys run [una::run::batch $jobs] {
+        set ::knownRuns($key) [dict get $run figures]
+    }
+}
+
+set runs {}
+foreach corner {tt ss_hot ff_cold} {
+    lappend runs ron ron_500 $corner ron ron_rise_top $corner ron ron_rise_bottom $corner
+}
+lappend runs ron ron_peak_mid tt pedestal pedestal_bump_up tt pedestal pedestal_bump_down tt
+prefetch $runs
 
 proc ron {fixture corner} {
     known ron $fixture $corner
@@ -115,6 +144,9 @@ foreach {sign name} {1 up -1 down} {
 # 1.0 V at tt, the hold capacitor is the kit's MIM at its nominal 1 pF, and
 # the source is 50 ohm.
 una::kit ihp-sg13g2
+prefetch {settle settle_up_slow tt settle settle_down_slow tt droop droop_current tt
+    droop droop_to_vss tt droop droop_to_vdd tt feedthrough feedthrough_bottom tt
+    feedthrough feedthrough_top tt}
 set hold 1e-12
 set source 50.0
 set bottom 0.2

@@ -4,10 +4,7 @@ namespace import ::tcltest::*
 
 package require unagate
 
-# The proof's comparisons, its curve files and figures, the wiring terms
-# read from an extracted netlist, the runner's header option, and the
-# charge_sign_swap patch on a copy of the package. None of these runs
-# ngspice: the proof's own runs are sign-off's.
+# No ngspice here: the proof's own runs happen in sign-off.
 set root $una::root
 set scratch [file join $root build tests proof-[pid]]
 file mkdir $scratch

@@ -183,7 +183,7 @@ proc ron_only {ron} {
     return $limits
 }
 
-test size-reach "the best reachable peak Ron of the cut grid, predicted in full" -setup {
+test size-reach "the best reachable peak Ron of the cut grid" -setup {
     una::kit sky130
     set saved [reach]
 } -body {
@@ -192,8 +192,8 @@ test size-reach "the best reachable peak Ron of the cut grid, predicted in full"
         set sizing [lindex $candidate 2]
         set worst 0.0
         foreach corner [una::kit::corners] {
-            set figures [una::predict::at_corner $sizing $char [una::predict::corner $corner]]
-            set worst [expr {max($worst, [dict get $figures ron_peak_ohm])}]
+            set peak [lindex [una::predict::ron $sizing $char [una::predict::corner $corner]] 0]
+            set worst [expr {max($worst, $peak)}]
         }
         if {$best eq "" || $worst < $best} {
             set best $worst

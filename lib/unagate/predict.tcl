@@ -274,20 +274,7 @@ proc una::predict::at_corner {sizing root corner {wiring {}} {edge {}}} {
     set series [expr {2.0 * [dict get $row r_series_ohm]}]
     set stages [expr {[dict get $sizing topology] eq "tswitch" ? 2 : 1}]
 
-    # Ron over the ron bench's sweep
-    set peak 0.0
-    set least {}
-    set where {}
-    foreach vin [sweep $low $high 0.02] {
-        set ron [expr {$stages * [resistance $sizing $fitN $fitP $countN $countP $series $vin $vdd]}]
-        if {$ron > $peak} {
-            set peak $ron
-            set where $vin
-        }
-        if {$least eq "" || $ron < $least} {
-            set least $ron
-        }
-    }
+    lassign [ron $sizing $root $corner] peak where least
 
     # Off capacitance from in to out: strips of every finger, and wiring
     if {$wiring eq ""} {
@@ -300,10 +287,7 @@ proc una::predict::at_corner {sizing root corner {wiring {}} {edge {}}} {
     set slew [dict get $context slew]
 
     # Pedestal terms, linear in the dummy ratios about the sizing's own
-    set terms {}
-    foreach vin [pedestal_grid $low $high] {
-        lappend terms [list $vin {*}[charges $context $vin]]
-    }
+    set terms [terms_of $context $low $high]
     set pedestal [pedestal $terms [dict get $sizing kdn] [dict get $sizing kdp]]
 
     # Settling to 0.1 % of a full-range step, through the source, into the
@@ -355,6 +339,35 @@ proc una::predict::at_corner {sizing root corner {wiring {}} {edge {}}} {
         thd_track_dbc [dict get $thd thd_track_dbc] \
         skew_ps [expr {1e12 * [skew $sizing $root $name]}] \
         hold_f $hold]
+}
+
+# Peak Ron, where it peaks and the least Ron over the ron bench's sweep
+proc una::predict::ron {sizing root corner} {
+    set kit [una::kit::current]
+    set name [dict get $corner name]
+    set vdd [dict get $corner vdd]
+    set finger [dict get $sizing finger]
+    set fitN [fit $root [dict get $kit nmos] $name [dict get $sizing ln] $finger]
+    set fitP [fit $root [dict get $kit pmos] $name [dict get $sizing lp] $finger]
+    set row [una::predict::finger $root [dict get $sizing style] $finger]
+    set countN [expr {[dict get $sizing wn] / $finger}]
+    set countP [expr {[dict get $sizing wp] / $finger}]
+    set series [expr {2.0 * [dict get $row r_series_ohm]}]
+    set stages [expr {[dict get $sizing topology] eq "tswitch" ? 2 : 1}]
+    set peak 0.0
+    set least {}
+    set where {}
+    foreach vin [sweep [dict get $corner low] [dict get $corner high] 0.02] {
+        set value [expr {$stages * [resistance $sizing $fitN $fitP $countN $countP $series $vin $vdd]}]
+        if {$value > $peak} {
+            set peak $value
+            set where $vin
+        }
+        if {$least eq "" || $value < $least} {
+            set least $value
+        }
+    }
+    return [list $peak $where $least]
 }
 
 # On-resistance of one gate at VIN. The finger table's series resistance is
@@ -444,6 +457,21 @@ proc una::predict::context {sizing root corner wiring {edge {}}} {
         countN [expr {[dict get $sizing wn] / $finger}] countP [expr {[dict get $sizing wp] / $finger}] \
         vdd [dict get $corner vdd] slew $edge hold [dict get $corner hold] \
         wired $wired wiring $wiring strips $strips]
+}
+
+# Pedestal terms on the grid of one corner, without the other figures, for
+# the dummy ratios' minimax
+proc una::predict::terms {sizing root corner} {
+    set context [context $sizing $root $corner [una::wiring::scaled $sizing]]
+    return [terms_of $context [dict get $corner low] [dict get $corner high]]
+}
+
+proc una::predict::terms_of {context low high} {
+    set terms {}
+    foreach vin [pedestal_grid $low $high] {
+        lappend terms [list $vin {*}[charges $context $vin]]
+    }
+    return $terms
 }
 
 # Capacitance of the hold node after the hold edge at VIN: the capacitor,

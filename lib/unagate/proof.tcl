@@ -1,15 +1,10 @@
-# The proof: the predictions of una::predict held to the generated benches,
-# run on schematic netlists of the committed sizing and of its parts, after
-# the plan's proof table (Proof: predictions against benches, in the
-# architecture document)
+# Predictions held to the benches on schematics of the committed switch and its parts
 
 namespace eval una::proof {
-    # The parts of the committed switch that the proof runs apart: each
-    # device alone, the plain gate without dummies, the dummies alone with the
-    # main devices held off, and the committed switch itself
+    # Cases
     variable cases {nmos pmos gate dummies committed}
 
-    # Benches of each case, and the corners where each bench runs
+    # Benches of each case, and their corners
     variable plan {
         ron {nmos pmos gate committed}
         pedestal {nmos pmos gate dummies committed}
@@ -33,7 +28,7 @@ namespace eval una::proof {
     # about 0.01 mV. A droop under that on both sides is not compared.
     variable resolution 0.01
 
-    # Figures that each bench must print
+    # Figures each bench must print
     variable required {
         ron {ron_peak_ohm}
         pedestal {pedestal_points}

@@ -26,8 +26,8 @@ namespace eval una::size {
     # topology scan (tests/cases/scan/run.tcl). A search without -topology
     # leaves them out.
     variable untrusted {
-        bulk {the model has no term for the body return, and the scan's SKY130 pedestal at 0.1 V is +22.8 mV simulated against -1.0 mV predicted}
-        tswitch {the scan's T-switch opens both gates on one edge, where the prediction assumes the out side first, and its SKY130 pedestal is -119.4 mV simulated against -13.5 mV predicted}
+        bulk {the model has no term for the body return, and the scan's SKY130 pedestal at 0.1 V is +22.8 mV simulated against -1.5 mV predicted}
+        tswitch {the scan's T-switch opens both gates on one edge, where the prediction assumes the out side first, and its SKY130 pedestal at 0.1 V is -119.4 mV simulated against -12.5 mV predicted}
     }
 }
 
@@ -374,22 +374,25 @@ proc una::size::complete {root sizing limits} {
     for {set round 0} {$round < $rounds} {incr round} {
         set terms {}
         foreach name [una::kit::corners] {
-            set corner [una::predict::corner $name]
-            set figures [una::predict::at_corner $sizing $root $corner]
-            lappend terms {*}[dict get $figures terms]
+            lappend terms {*}[una::predict::terms $sizing $root [una::predict::corner $name]]
         }
         lassign [una::predict::minimax $terms] kdn kdp
         dict set sizing kdn [expr {min(round($kdn * 100.0) / 100.0, 0.95)}]
         dict set sizing kdp [expr {min(round($kdp * 100.0) / 100.0, 0.95)}]
     }
+    # Skew alone picks the driver, and the full figures follow once.
+    set limit [dict get $limits edge_skew]
     foreach driver $drivers {
         dict set sizing driver $driver
-        set figures [una::predict::figures $sizing $root]
-        if {[dict get [scores $figures $limits] edge_skew] <= 1.0} {
+        set worst 0.0
+        foreach name [una::kit::corners] {
+            set worst [expr {max($worst, [score $limit [expr {1e12 * [una::predict::skew $sizing $root $name]}]])}]
+        }
+        if {$worst <= 1.0} {
             break
         }
     }
-    return [list $sizing $figures]
+    return [list $sizing [una::predict::figures $sizing $root]]
 }
 
 # Smallest area that meets every row, from the candidates that meet the

@@ -1,7 +1,5 @@
-# Wiring terms of the predictions: the capacitance from in to out and from
-# out to each clock that the drawn switch adds to its devices, fitted per
-# finger from the extraction of the committed switch and scaled for each
-# sizing by its finger count, since the buses run along the row of fingers
+# Wiring of the drawn switch per finger, for the predictions. We scale it by
+# the finger count, since the buses run along the row of fingers.
 
 namespace eval una::wiring {
     # Net pairs that the predictions take from the drawn switch
