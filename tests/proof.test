@@ -235,6 +235,22 @@ test proof-wiring-committed-terms {the terms of the committed sizing give back t
         [format %.3f [expr {1e15 * [dict get $scaled out_phi]}]] [format %.3f [dict get $terms out_phi_ff]]
 } -result [list 1 [format %.3f [dict get [una::wiring::terms] out_phi_ff]] [format %.3f [dict get [una::wiring::terms] out_phi_ff]]]
 
+test proof-wiring-terms-garbled {wiring terms with a value that is not a number fail} -body {
+    set path [file join $scratch garbled.wiring.tcl]
+    una::util::write $path "set wiring {fingers 298 in_out_ff_per_finger 0.03x out_phi_ff_per_finger 0.06 out_phib_ff_per_finger 0.05}\n"
+    una::wiring::terms $path
+} -returnCodes error -match glob -result {*in_out_ff_per_finger: "0.03x" is not a finite number}
+
+test proof-wiring-terms-unset {a wiring file that sets no terms fails} -body {
+    set path [file join $scratch unset.wiring.tcl]
+    una::util::write $path "set other 1\n"
+    una::wiring::terms $path
+} -returnCodes error -match glob -result {wiring terms *unset.wiring.tcl: it does not set "wiring"}
+
+test proof-wiring-terms-missing {a missing wiring file fails} -body {
+    una::wiring::terms [file join $scratch none.wiring.tcl]
+} -returnCodes error -match glob -result {there are no wiring terms *none.wiring.tcl: run tclsh bin/una wiring sky130 on the extracted switch}
+
 # The exit status of make proof
 
 test proof-unlisted {a miss is unlisted unless the pending list names its row} -body {

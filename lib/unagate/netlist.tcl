@@ -45,19 +45,8 @@ proc una::netlist::read {path} {
         error "sizing \"$where\" does not exist"
     }
 
-    # The file is data, so it runs in a safe interpreter with a command budget.
-    set child [interp create -safe]
-    try {
-        interp limit $child command -value 10000
-        interp eval $child [una::util::contents $path]
-        if {![interp eval $child {info exists sizing}]} {
-            error "it does not set \"sizing\""
-        }
-        set sizing [interp eval $child {set sizing}]
-    } on error {message} {
-        error "sizing \"$where\": $message"
-    } finally {
-        interp delete $child
+    if {[catch {una::util::data $path sizing} sizing]} {
+        error "sizing \"$where\": $sizing"
     }
     return $sizing
 }

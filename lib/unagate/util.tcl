@@ -297,3 +297,19 @@ proc una::util::tail {path lines} {
     set text [string trimright [contents $path]]
     return [join [lrange [split $text \n] end-[expr {$lines - 1}] end] \n]
 }
+
+# The value of NAME that a data file sets. The file runs in a safe
+# interpreter with a command budget.
+proc una::util::data {path name} {
+    set child [interp create -safe]
+    try {
+        interp limit $child command -value 10000
+        interp eval $child [contents $path]
+        if {![interp eval $child [list info exists $name]]} {
+            error "it does not set \"$name\""
+        }
+        return [interp eval $child [list set $name]]
+    } finally {
+        interp delete $child
+    }
+}

@@ -121,10 +121,13 @@ proc una::wiring::strips {sizing} {
     return [expr {[dict get $row c_sd_fF_per_um] * ([dict get $sizing wn] + [dict get $sizing wp])}]
 }
 
-# The kit's terms, read from design/TAG/tgth.wiring.tcl
-proc una::wiring::terms {} {
+# The kit's terms, read from design/TAG/tgth.wiring.tcl or from PATH
+proc una::wiring::terms {{path {}}} {
     variable cache
-    set path [una::util::path design/[una::kit::get tag]/tgth.wiring.tcl]
+    if {$path eq ""} {
+        set path design/[una::kit::get tag]/tgth.wiring.tcl
+    }
+    set path [una::util::path $path]
     if {[dict exists $cache $path]} {
         return [dict get $cache $path]
     }
@@ -132,15 +135,8 @@ proc una::wiring::terms {} {
     if {![file isfile $path]} {
         error "there are no wiring terms $where: run tclsh bin/una wiring [una::kit::get name] on the extracted switch"
     }
-    set child [interp create -safe]
-    try {
-        interp limit $child command -value 1000
-        interp eval $child [una::util::contents $path]
-        set terms [interp eval $child {set wiring}]
-    } on error {message} {
-        error "wiring terms $where: $message"
-    } finally {
-        interp delete $child
+    if {[catch {una::util::data $path wiring} terms]} {
+        error "wiring terms $where: $terms"
     }
     foreach key {fingers in_out_ff_per_finger out_phi_ff_per_finger out_phib_ff_per_finger} {
         if {[catch {dict get $terms $key} value]} {

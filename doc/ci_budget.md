@@ -2,40 +2,48 @@
 
 CI must end within 60 minutes on a two-core machine. The table below is one
 timed run of the commands that `make test` runs, one after the other, in a
-fresh clone of main (commit 1d21093) with an empty HOME, held to two cores of
+fresh clone of main (commit 56cee40) with an empty HOME, held to two cores of
 an eight-core machine with `taskset -c 0,1` (so `nproc`, and with it the
 test, ngspice and sign-off workers, read 2). `make signoff KIT=...` is timed
 in its three parts: `make views`, `make rebuilt` (the short characterisation
 grid, the finger pairs and the decks, which sign-off's `[[rebuilt]]` holds
 to the committed copies) and `tclsh bin/una signoff KIT`. The apt-get steps
-of `.ci/run` are left out. During the test stage a topology scan ran on the
-other six cores, and during the rest nothing else ran.
+of `.ci/run` are left out. A `.ci/run` of the same commit ran on four of the
+other cores throughout, and a topology scan on two more for its first ten minutes.
+The test stage was reworked after this run and timed again alone, on commit
+TESTCOMMIT, with nothing else running (the second figure in its row).
 
 | Stage | Command | Budget | Measured |
 |---|---|---|---|
-| unit tests, known-answer benches, rule tests | `tclsh tests/all.tcl` | 3 min | 179 s |
-| SKY130 netlist and layout | `make views KIT=sky130` | 3 min, with the line for SG13G2 | 1.6 s |
-| SKY130 short grid, finger pairs and decks | `make rebuilt KIT=sky130` | 4 min, with the line for SG13G2 | 41.8 s |
-| SKY130 sign-off with its faults | `tclsh bin/una signoff sky130` | 21 min, with the proof | 987 s |
-| SG13G2 netlist and layout | `make views KIT=ihp-sg13g2` | in the 3 min above | 0.9 s |
-| SG13G2 short grid, finger pairs and decks | `make rebuilt KIT=ihp-sg13g2` | in the 4 min above | 22.7 s |
-| SG13G2 sign-off with its faults | `tclsh bin/una signoff ihp-sg13g2` | 18 min, with the proof | 38 s |
-| proof, both kits | not built yet | in the sign-off lines | - |
+| unit tests, known-answer benches, rule tests | `tclsh tests/all.tcl` | 3 min | 219 s, then TESTS s |
+| SKY130 netlist and layout | `make views KIT=sky130` | 3 min, with the line for SG13G2 | 1.8 s |
+| SKY130 short grid, finger pairs and decks | `make rebuilt KIT=sky130` | 4 min, with the line for SG13G2 | 46.2 s |
+| SKY130 sign-off with its faults and the proof | `tclsh bin/una signoff sky130` | 21 min | 1219 s |
+| SG13G2 netlist and layout | `make views KIT=ihp-sg13g2` | in the 3 min above | 1.1 s |
+| SG13G2 short grid, finger pairs and decks | `make rebuilt KIT=ihp-sg13g2` | in the 4 min above | 30.3 s |
+| SG13G2 sign-off with its faults and the proof | `tclsh bin/una signoff ihp-sg13g2` | 18 min | 58.5 s |
 
-The whole run took 1271 s, about 21 minutes, and every stage passed. Of the
-SKY130 sign-off, 935 s went to the specification's eight benches at their
-corners and the pedestal's 30 mismatch samples, and 52 s to the four faults.
-The test stage stands at its line: the next test or bench that it takes
-needs the stage reworked first. The longest files, each run alone on the two
-cores in an earlier run of the same kind, are `review.test` (73 s),
-`bench.test` (71 s) and `size.test` (51 s); `review.test` runs its decks one
-at a time.
+The whole run took 1576 s, about 26 minutes, and every stage passed. Of the
+SKY130 sign-off, 1060 s went to the specification's benches at their corners,
+the pedestal's 30 mismatch samples and the proof, and 159 s to the five
+faults. The proof's own command took 51 s at `tt`, 54 s at `ss_hot` and 4 s
+at `ff_hot` (its run folders' file times, with other runs beside it), and
+`charge_sign_swap` runs it again at `tt` and `ss_hot`, which took the faults
+from 52 s to 159 s. The SKY130 sign-off stands 41 s under its line, so the
+next bench or fault that it takes needs the stage reworked first.
 
-The run before this one, with the same commands on commit 08536df, before
-the repair of the characterisation and the redrawn SKY130 switch, took 174 s
-for the tests, 46 s to build the SKY130 views and rebuilt files, 1123 s for
-the SKY130 sign-off and 64 s for the SG13G2 stages; other jobs ran on the
-other six cores throughout.
+The first timing of the test stage on this commit took 219 s, past its
+line, mostly because the new predictions cost more in `size.test`. The
+rework ran the passing known-answer decks of `bench.test`, the review decks
+of `review.test` and the off-current operating points of `char.test`
+together on the two cores where they had run one at a time, picked the
+sizing's clock driver on skew alone, and predicted only Ron where
+`size-reach` needs nothing else.
+
+The run before this one, on commit 1d21093, before the proof, took 179 s for
+the tests, 43 s to build the SKY130 views and rebuilt files, 987 s for the
+SKY130 sign-off and 62 s for the SG13G2 stages, with a topology scan on the
+other six cores during the test stage.
 
 ## Benches on the extracted switch
 
