@@ -19,8 +19,9 @@ namespace eval una::size {
     # Candidates fully predicted when nothing meets every cheap row
     variable kept 24
 
-    # Rounds of the dummy ratios' minimax, each on terms taken at the last
-    variable rounds 3
+    # Rounds at most of the dummy ratios' minimax, each on terms taken at
+    # the last answer, until the ratios stay put to the hundredth
+    variable rounds 2
 
     # Topologies whose predictions miss their benches, and how, from the
     # topology scan (tests/cases/scan/run.tcl). A search without -topology
@@ -377,8 +378,13 @@ proc una::size::complete {root sizing limits} {
             lappend terms {*}[una::predict::terms $sizing $root [una::predict::corner $name]]
         }
         lassign [una::predict::minimax $terms] kdn kdp
-        dict set sizing kdn [expr {min(round($kdn * 100.0) / 100.0, 0.95)}]
-        dict set sizing kdp [expr {min(round($kdp * 100.0) / 100.0, 0.95)}]
+        set ratios [list [expr {min(round($kdn * 100.0) / 100.0, 0.95)}] [expr {min(round($kdp * 100.0) / 100.0, 0.95)}]]
+        if {$ratios eq [list [dict get $sizing kdn] [dict get $sizing kdp]]} {
+            break
+        }
+        lassign $ratios kdn kdp
+        dict set sizing kdn $kdn
+        dict set sizing kdp $kdp
     }
     # Skew alone picks the driver, and the full figures follow once.
     set limit [dict get $limits edge_skew]
