@@ -11,11 +11,11 @@ to the committed copies) and `tclsh bin/una signoff KIT`. The apt-get steps
 of `.ci/run` are left out. A `.ci/run` of the same commit ran on four of the
 other cores throughout, and a topology scan on two more for its first ten minutes.
 The test stage was reworked after this run and timed again alone, on commit
-TESTCOMMIT, with nothing else running (the second figure in its row).
+ff0938b, with nothing else running (the second figure in its row).
 
 | Stage | Command | Budget | Measured |
 |---|---|---|---|
-| unit tests, known-answer benches, rule tests | `tclsh tests/all.tcl` | 3 min | 219 s, then TESTS s |
+| unit tests, known-answer benches, rule tests | `tclsh tests/all.tcl` | 3 min | 219 s, then 175 s |
 | SKY130 netlist and layout | `make views KIT=sky130` | 3 min, with the line for SG13G2 | 1.8 s |
 | SKY130 short grid, finger pairs and decks | `make rebuilt KIT=sky130` | 4 min, with the line for SG13G2 | 46.2 s |
 | SKY130 sign-off with its faults and the proof | `tclsh bin/una signoff sky130` | 21 min | 1219 s |
@@ -32,13 +32,17 @@ at `ff_hot` (its run folders' file times, with other runs beside it), and
 from 52 s to 159 s. The SKY130 sign-off stands 41 s under its line, so the
 next bench or fault that it takes needs the stage reworked first.
 
-The first timing of the test stage on this commit took 219 s, past its
-line, mostly because the new predictions cost more in `size.test`. The
-rework ran the passing known-answer decks of `bench.test`, the review decks
-of `review.test` and the off-current operating points of `char.test`
+The first timing of the test stage took 219 s, past its line, with the
+`.ci/run` beside it. Alone on two cores `size.test` had grown from 51 s to
+69 s, since each prediction now takes the hold node's capacitance at every
+grid point and the minimax ran three rounds. The rework ran the
+passing known-answer decks of `bench.test`, the review decks of
+`review.test` and the operating points and droop runs of `char.test`
 together on the two cores where they had run one at a time, picked the
-sizing's clock driver on skew alone, and predicted only Ron where
-`size-reach` needs nothing else.
+sizing's clock driver on skew alone, stopped the dummy ratios' minimax
+after two rounds, and predicted only Ron where `size-reach` needs nothing
+else. At 175 s the stage stands 5 s under its line, so the next test needs
+more of that rework first.
 
 The run before this one, on commit 1d21093, before the proof, took 179 s for
 the tests, 43 s to build the SKY130 views and rebuilt files, 987 s for the
