@@ -137,7 +137,7 @@ The figures in this first table are the review's own, from its probe decks, and 
      - ``una::wiring`` (``make wiring KIT=...``) writes ``design/KIT/tgth.wiring.tcl``: on SKY130 13.17 fF from ``in`` to ``out`` over 298 fingers, 4.08 fF of it strips, and 19.37 and 14.74 fF from ``out`` to ``phi`` and ``phib``; on SG13G2 1.20, 1.21 and 1.12 fF over 17 fingers.
        The extraction inside sign-off's own run differs from these by under 1 % on SKY130 (13.09, 19.49 and 14.95 fF) and not at all on SG13G2.
        Sign-off's ``proof`` bench holds the extraction that the same run has just made to these terms, in the row ``proof_wiring``, held at 0.
-       ``proof-wiring-tolerance`` in ``tests/proof.test`` puts extractions 9.9 % and 10.1 % off the terms through that comparison, and ``proof-wiring-sums`` sums a hand-made netlist against a sum by hand.
+       ``proof-wiring-tolerance`` in ``tests/proof.test`` puts extractions 9.9 % and 10.1 % off the terms through that comparison, and ``proof-wiring-sums`` reads a small netlist written in the test against the sum of its capacitors.
        The kit tables' 6.9 fF routing allowance is gone.
 
 Topology scan

@@ -176,7 +176,7 @@ proc extracted {name lines} {
     return $path
 }
 
-test proof-wiring-sums {the coupling of every piece of a port counts for the port, summed by hand} -body {
+test proof-wiring-sums {the coupling of every piece of a port counts for the port, against the sum of its capacitors} -body {
     set path [extracted sums {
         {C0 in__label0xn1 out__label1xn2 1.5f}
         {C1 out__label1xn3 in 2.25e-15}
@@ -279,7 +279,7 @@ test proof-run-header-missing {a missing header file fails} -body {
     una::run::prepare tests/cases/sky130/ron.sp -header [file join $scratch noheader.spice]
 } -returnCodes error -match glob -result {header file "*noheader.spice" does not exist}
 
-# The hold node's capacitance at one point by hand from the tables
+# The hold node's capacitance at one point, summed again from the tables
 
 test proof-held-capacitance {the hold node after the edge is the capacitor and the devices' own capacitance} -body {
     set sizing [una::predict::check [una::netlist::sizing]]
@@ -290,11 +290,11 @@ test proof-held-capacitance {the hold node after the edge is the capacitor and t
     set tableP [dict get $context tableP]
     set countN [expr {[dict get $sizing wn] / [dict get $sizing finger]}]
     set countP [expr {[dict get $sizing wp] / [dict get $sizing finger]}]
-    set hand [expr {[dict get $facts hold] + $countN * [una::predict::at $tableN cout_off 0.9]
+    set sum [expr {[dict get $facts hold] + $countN * [una::predict::at $tableN cout_off 0.9]
         + $countP * [una::predict::at $tableP cout_off 0.9]
         + [dict get $sizing kdn] * $countN * [una::predict::at $tableN cout_on 0.9]
         + [dict get $sizing kdp] * $countP * [una::predict::at $tableP cout_on 0.9]}]
-    expr {abs([una::predict::held_capacitance $context 0.9 {n p dn dp}] - $hand) < 1e-20}
+    expr {abs([una::predict::held_capacitance $context 0.9 {n p dn dp}] - $sum) < 1e-20}
 } -result 1
 
 test proof-share-load {the far share at the reference load and at twice it is the table's, in either order of size} -body {

@@ -162,3 +162,30 @@ proc una::bench::record {path} {
     }
     return $record
 }
+
+# One run of the droop deck, JOB being una::run::deck's deck and options.
+# The deck fails when a first reading lies more than 20 mV from the tracked
+# level, which the sign-off row needs, after it has printed both directions.
+# The change over the window is still measured then, so a refused run's
+# figures are read from the end of the log that the failure quotes. Returns
+# the figures and the run folder, none for a refused run.
+proc una::bench::droop {job} {
+    if {![catch {una::run::deck {*}$job} figures]} {
+        return [dict create figures $figures folder $una::run::last]
+    }
+    if {[string first "droop: a first reading lies more than 20 mV from the tracked level" $figures] < 0} {
+        error $figures
+    }
+    set found {}
+    foreach line [split $figures \n] {
+        if {[regexp {^\s*(droop_\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            dict set found $name [una::util::number $value "refused droop run: $name"]
+        }
+    }
+    foreach name {droop_up_mv droop_up_start_mv droop_down_mv droop_down_start_mv} {
+        if {![dict exists $found $name]} {
+            error "una::bench: the refused droop run did not print $name before it ended"
+        }
+    }
+    return [dict create figures $found folder {}]
+}

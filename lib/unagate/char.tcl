@@ -201,6 +201,12 @@ proc una::char::fingers {type width} {
     return [expr {max(1, int(round($reference / $width)))}]
 }
 
+# Load of one finger in the split fixtures: its share of the hold capacitor
+# across the reference switch
+proc una::char::split_load {type width} {
+    return [expr {[una::kit::get hold] * $width / [dict get [una::kit::get reference] $type]}]
+}
+
 # Instance parameters of FINGERS fingers of WIDTH um. Where the kit's models
 # take no drain and source areas of their own, each finger gets half of a
 # shared strip on either side, as in a row of fingers.
@@ -255,7 +261,7 @@ proc una::char::job {device model type length width corner} {
     } else {
         set bias [list von 0 voff $vdd vbody $vdd]
     }
-    set load [expr {[dict get $kit hold] * $width / [dict get $kit reference $type]}]
+    set load [split_load $type $width]
     set parameters [list {*}$bias lo $margin hi [expr {$vdd - $margin}] \
         points [dict get $kit points] cload $load]
     foreach slew $slews index {1 2 3} {
@@ -291,7 +297,7 @@ proc una::char::table {result device model type length width corner} {
     # own far terminal (its junction and overlap, cout_off) kept the rest, and
     # a switch's hold node holds that too, so the far charge is scaled up by
     # it. The near terminal returns to the source, so its charge all passes.
-    set load [expr {[dict get $kit hold] * $width / [dict get $kit reference $type]}]
+    set load [split_load $type $width]
     set rows {}
     foreach row $data {
         set cov [dict get $row cov]

@@ -280,11 +280,10 @@ proc una::predict::at_corner {sizing root corner {wiring {}} {edge {}}} {
     if {$wiring eq ""} {
         set wiring [una::wiring::scaled $sizing]
     }
-    set strips [expr {[dict get $row c_sd_fF_per_um] * 1e-15 * ([dict get $sizing wn] + [dict get $sizing wp])}]
-    set coff [expr {$strips + [dict get $wiring in_out]}]
-
     set context [context $sizing $root $corner $wiring $edge]
     set slew [dict get $context slew]
+    set strips [dict get $context strips]
+    set coff [expr {$strips + [dict get $wiring in_out]}]
 
     # Pedestal terms, linear in the dummy ratios about the sizing's own
     set terms [terms_of $context $low $high]
@@ -513,11 +512,21 @@ proc una::predict::charge {context vin node group} {
     switch -- $group {
         n {return [expr {$countN * ([share $tableN $vin $slew $node $hold] - [at $tableN cov $vin] * $vdd)}]}
         p {return [expr {$countP * ([share $tableP $vin $slew $node $hold] + [at $tableP cov $vin] * $vdd)}]}
-        dn {return [expr {[dict get $sizing kdn] * $countN * (-[at $tableN qch $vin] + 2.0 * [at $tableN cov $vin] * $vdd)}]}
-        dp {return [expr {[dict get $sizing kdp] * $countP * (-[at $tableP qch $vin] - 2.0 * [at $tableP cov $vin] * $vdd)}]}
+        dn {return [expr {[dict get $sizing kdn] * [dummy $context $vin n]}]}
+        dp {return [expr {[dict get $sizing kdp] * [dummy $context $vin p]}]}
         clocks {return [expr {([dict get $wiring out_phib] - [dict get $wiring out_phi]) * $vdd}]}
         default {error "unknown device group \"$group\""}
     }
+}
+
+# Charge of the dummies of one side at a ratio of 1: their channel, which
+# forms from out, and both overlaps, as phib rises and phi falls
+proc una::predict::dummy {context vin side} {
+    dict with context {}
+    if {$side eq "n"} {
+        return [expr {$countN * (-[at $tableN qch $vin] + 2.0 * [at $tableN cov $vin] * $vdd)}]
+    }
+    return [expr {$countP * (-[at $tableP qch $vin] - 2.0 * [at $tableP cov $vin] * $vdd)}]
 }
 
 # Pedestal in V at VIN with the groups of PRESENT on out and those of
@@ -532,25 +541,25 @@ proc una::predict::held {context vin present switching} {
 }
 
 # Pedestal terms at VIN over the hold node with every device present: the
-# main term, then the dummies' per unit ratio, then the main nMOS and pMOS
-# shares apart. The terms are linear in the dummy ratios about the sizing's
-# own, at whose dummies the node capacitance is taken.
+# main term, then the dummies' per unit ratio. The terms are linear in the
+# dummy ratios about the sizing's own, at whose dummies the node
+# capacitance is taken.
 proc una::predict::charges {context vin} {
     dict with context {}
     set node [held_capacitance $context $vin {n p dn dp}]
-    set mainN [charge $context $vin $node n]
-    set mainP [charge $context $vin $node p]
-    set main [expr {$mainN + $mainP + [charge $context $vin $node clocks]}]
-    set dummyN [expr {$countN * (-[at $tableN qch $vin] + 2.0 * [at $tableN cov $vin] * $vdd)}]
-    set dummyP [expr {$countP * (-[at $tableP qch $vin] - 2.0 * [at $tableP cov $vin] * $vdd)}]
+    set main 0.0
+    foreach group {n p clocks} {
+        set main [expr {$main + [charge $context $vin $node $group]}]
+    }
+    set dummyN [dummy $context $vin n]
+    set dummyP [dummy $context $vin p]
 
     # The T-switch clamps its middle node to vss in hold, and that step
     # reaches out through the second gate's strips.
     if {[dict get $sizing topology] eq "tswitch"} {
         set main [expr {$main - $strips * $vin}]
     }
-    return [list [expr {$main / $node}] [expr {$dummyN / $node}] [expr {$dummyP / $node}] \
-        [expr {$mainN / $node}] [expr {$mainP / $node}]]
+    return [list [expr {$main / $node}] [expr {$dummyN / $node}] [expr {$dummyP / $node}]]
 }
 
 # Far-side channel charge of one finger at VIN, between the characterised

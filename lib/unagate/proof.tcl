@@ -185,13 +185,7 @@ proc una::proof::cells {sizing case} {
         # The committed switch carries the wiring that its prediction takes:
         # the strips and wiring from in to out, and out to each clock.
         set text [una::netlist::subcircuit [una::netlist::check $sizing]]
-        set wiring [una::wiring::scaled $sizing]
-        set inOut [expr {[dict get $wiring in_out] + 1e-15 * [una::wiring::strips $sizing]}]
-        set lines "* wiring of the drawn switch, scaled from its extraction\n"
-        foreach {name a b value} [list CWIREIO in out $inOut CWIREPHI out phi [dict get $wiring out_phi] \
-                CWIREPHIB out phib [dict get $wiring out_phib]] {
-            append lines "$name $a $b [format %.4f [expr {$value * 1e15}]]f\n"
-        }
+        set lines [una::wiring::capacitors $sizing 1]
         return [string map [list ".ends tgth_switch" "$lines.ends tgth_switch"] $text]
     }
     set text "\n.subckt tgth_switch in out phi phib vdd vss\n"
@@ -256,7 +250,7 @@ proc una::proof::simulate {sizing corner benches header folder} {
     set result {}
     foreach key $keys job $jobs {
         if {[lindex $key 1] eq "droop"} {
-            dict set result {*}$key [droop $job]
+            dict set result {*}$key [una::bench::droop $job]
         } else {
             lappend batch $key $job
         }
@@ -266,32 +260,6 @@ proc una::proof::simulate {sizing corner benches header folder} {
         dict set result {*}$key $run
     }
     return $result
-}
-
-# One droop run. The bench refuses a first reading more than 20 mV from the
-# tracked level, which the sign-off row needs, but the change over the
-# window that the proof compares is still measured, so the proof reads it
-# from the end of the log that the failure quotes.
-proc una::proof::droop {job} {
-    variable required
-    if {![catch {una::run::deck {*}$job} figures]} {
-        return [dict create figures $figures folder $una::run::last]
-    }
-    if {[string first "droop: a first reading lies more than 20 mV from the tracked level" $figures] < 0} {
-        error $figures
-    }
-    set found {}
-    foreach line [split $figures \n] {
-        if {[regexp {^\s*(droop_\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            dict set found $name [una::util::number $value "una::proof: droop run: $name"]
-        }
-    }
-    foreach name [dict get $required droop] {
-        if {![dict exists $found $name]} {
-            error "una::proof: the refused droop run did not print $name before it ended"
-        }
-    }
-    return [dict create figures $found folder {}]
 }
 
 # Predicted figures of every case at CORNER

@@ -65,19 +65,19 @@ proc una::size {block args} {
 
     # A topology whose prediction still misses its bench is searched only
     # when asked for by name.
-    set topologies [lmap topology $una::predict::topologies {
-        if {[dict exists $size::untrusted $topology]} {
-            if {!$requote && [dict get $options -topology] eq ""} {
-                puts "una::size: leaves out the $topology topology, whose prediction misses its bench: [dict get $size::untrusted $topology]"
-            }
-            continue
-        }
-        set topology
-    }]
     if {[dict get $options -topology] ne ""} {
         set topologies [dict get $options -topology]
         if {$topologies ni $una::predict::topologies} {
             error "una::size: unknown topology \"$topologies\": known topologies are [join $una::predict::topologies {, }]"
+        }
+    } else {
+        set topologies {}
+        foreach topology $una::predict::topologies {
+            if {![dict exists $size::untrusted $topology]} {
+                lappend topologies $topology
+            } elseif {!$requote} {
+                puts "una::size: leaves out the $topology topology, whose prediction misses its bench: [dict get $size::untrusted $topology]"
+            }
         }
     }
     set styles $una::predict::styles
@@ -368,7 +368,8 @@ proc una::size::widths {root topology style ln lp finger limits} {
 # over every corner, and the smallest driver that meets the skew row. The
 # dummies add to the hold node's capacitance, so the terms are linear in the
 # ratios only about the ratios they were taken at, and the minimax is solved
-# again on terms taken at its last answer, a fixed count of rounds.
+# again on terms taken at its last answer, for at most a fixed count of
+# rounds.
 proc una::size::complete {root sizing limits} {
     variable drivers
     variable rounds

@@ -158,3 +158,20 @@ proc una::wiring::scaled {sizing} {
     }
     return $result
 }
+
+# The scaled wiring of a sizing as capacitors inside tgth_switch, from in to
+# out with the strips' coupling when STRIPS is 1, for a schematic that has
+# no capacitor of its own for them
+proc una::wiring::capacitors {sizing {strips 0}} {
+    set wiring [scaled $sizing]
+    set inOut [dict get $wiring in_out]
+    if {$strips} {
+        set inOut [expr {$inOut + 1e-15 * [una::wiring::strips $sizing]}]
+    }
+    set text "* wiring of the drawn switch, scaled from its extraction\n"
+    foreach {name a b value} [list CWIREIO in out $inOut CWIREPHI out phi [dict get $wiring out_phi] \
+            CWIREPHIB out phib [dict get $wiring out_phib]] {
+        append text "$name $a $b [format %.4f [expr {$value * 1e15}]]f\n"
+    }
+    return $text
+}

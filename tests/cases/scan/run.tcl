@@ -25,9 +25,6 @@ namespace eval scan {
         droop {droop_up_mv droop_up_start_mv droop_down_mv droop_down_start_mv droop_mv}
         feedthrough {feedthrough_db feedthrough_at_v}
     }
-
-    # The droop deck's last line when a first reading lies too far off
-    variable refusal "droop: a first reading lies more than 20 mV from the tracked level"
 }
 
 # Sizing of a scan file
@@ -117,11 +114,7 @@ proc scan::cells {sizing source {wired 0}} {
         }
     }
     if {$wired} {
-        append text "* wiring of the drawn switch, scaled from its extraction\n"
-        dict for {pair value} [una::wiring::scaled $sizing] {
-            lassign [split $pair _] a b
-            append text "CWIRE[string toupper $pair] $a $b [format %.4f [expr {$value * 1e15}]]f\n"
-        }
+        append text [una::wiring::capacitors $sizing]
     }
     append text ".ends tgth_switch\n"
     return $text
@@ -167,32 +160,6 @@ proc scan::measured {runs corner} {
         }
     }
     return $figures
-}
-
-# A droop run. The deck fails when a first reading lies more than 20 mV off
-# the tracked level, after it has printed both directions, and the scan
-# reads those figures from the end of the log that the failure quotes.
-proc scan::droop {job} {
-    variable refusal
-    variable required
-    if {![catch {una::run::deck {*}$job} figures]} {
-        return [dict create figures $figures]
-    }
-    if {[string first $refusal $figures] < 0} {
-        error $figures
-    }
-    set found {}
-    foreach line [split $figures \n] {
-        if {[regexp {^\s*(droop_\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            dict set found $name [una::util::number $value "droop run [lindex $job end]: $name"]
-        }
-    }
-    foreach name [lrange [dict get $required droop] 0 3] {
-        if {![dict exists $found $name]} {
-            error "the refused droop run [lindex $job end] did not print $name before it ended"
-        }
-    }
-    return [dict create figures $found]
 }
 
 # Table cells
@@ -354,7 +321,7 @@ proc scan::main {arguments} {
         foreach index $order {
             lassign [lindex $keys $index] topology bench corner
             if {$bench eq "droop"} {
-                dict set byKey $topology $corner $bench [droop [lindex $jobs $index]]
+                dict set byKey $topology $corner $bench [una::bench::droop [lindex $jobs $index]]
             } else {
                 lappend batch $index
             }
