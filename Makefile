@@ -37,10 +37,12 @@ char: deps
 	$(UNA) char $(KIT)
 	$(UNA) fingers $(KIT)
 
-# The sizing, or the best compromise when nothing meets every row. The
-# topology scan puts the plain gate first on both kits.
+# The sizing, or the best compromise when nothing meets every row, with the
+# five best candidates held to the generated benches on their schematics.
+# The topology scan puts the plain gate first on both kits. CI reads the
+# committed sizing and never runs this.
 size: deps
-	$(UNA) size $(KIT) -topology plain -best
+	$(UNA) size $(KIT) -topology plain -best -verify 5
 
 # The proof outside sign-off: the predictions held to the benches on
 # schematic netlists at every corner of the proof, and the wiring terms to a

@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan of the first release went through a design review before any circuit was drawn, and the review (Design review of the first release) found eleven serious faults, R1 to R11.
-A third review of the plan's changes after the switch cells and the sizing landed found five more, T1 to T5, of which T2 and T4 are built and have rows here.
+A third review of the plan's changes after the switch cells and the sizing landed found five more, T1 to T5, which have rows here too.
 This page is our own table of them.
 Each row gives the case that failed, how the plan now avoids it, and the test or run that shows the fix.
 Where that test does not exist yet, the row names the key in ``signoff/pending`` that stands for it until the test lands.
@@ -24,7 +24,7 @@ The figures in this first table are the review's own, from its probe decks, and 
      - Characterisation and its fits are keyed by the specification's corners (process, VDD, temperature and passives) as read from the locked limits.
        A process name on ``-corners`` selects every corner of that process.
      - ``una::char`` writes one table a corner under ``char/TAG/DEVICE/CORNER/``, and ``char-corners-process`` in ``tests/char.test`` checks that ``ff`` selects both ``ff_cold`` and ``ff_hot``.
-       The proof compares peak Ron at ``tt`` and ``ss_hot`` and droop at ``ss_hot`` and ``ff_hot`` on the committed switches' schematics: on SKY130 294.7 ohm predicted against 292.6 ohm simulated at ``ss_hot``, and droop +0.125 and −0.094 mV against +0.112 and −0.100 mV at ``ff_hot``; on SG13G2 949.4 against 951.5 ohm, and +0.479 and −0.125 mV against +0.475 and −0.122 mV (``tclsh bin/una proof KIT``, tables in ``doc/proof_sky130.md`` and ``doc/proof_sg13g2.md``).
+       The proof compares peak Ron at ``tt`` and ``ss_hot`` and droop at ``ss_hot`` and ``ff_hot`` on the committed switches' schematics: on SKY130 426.3 ohm predicted against 427.5 ohm simulated at ``ss_hot``, and droop −0.012 and −0.026 mV against −0.014 and −0.026 mV at ``ff_hot``; on SG13G2 1117 against 1120 ohm, and +0.359 and −0.096 mV against +0.356 and −0.094 mV (``tclsh bin/una proof KIT``, tables in ``doc/proof_sky130.md`` and ``doc/proof_sg13g2.md``).
    * - R2, droop with the input above the supply
      - At ``ss_hot`` the 50/100 um switch at L 0.17 um saw 1.7 V on ``in`` with a 1.62 V rail.
        The pMOS gate then sat 80 mV below its source and leaked 47 nA, so the held value moved +2.10 mV and −1.56 mV in 50 ns against a 0.5 mV limit.
@@ -35,7 +35,7 @@ The figures in this first table are the review's own, from its probe decks, and 
      - The range is covered now.
        The ``ron`` deck takes both ends from ``{vdd}``, and ``bench-ron-rise-top-*`` and ``bench-ron-rise-bottom-*`` check that the sweep reaches VDD − 0.1 V and 0.1 V at ``tt``, ``ss_hot`` and ``ff_cold``.
        The off current is characterised at the hold bias (``ioff_lo`` and ``ioff_hi`` in every table), and ``char-ioff-droop-*`` in ``tests/char.test`` holds it within 10 % of a droop run at ``ss_hot`` on both kits.
-       The ``droop`` bench holds each end of the range with the input at the other end, at every corner, and sign-off's droop row passes on both extracted switches, with 0.103 mV on SKY130 and 0.476 mV on SG13G2 at ``ff_hot`` (``signoff run signoff/tgth_KIT.toml``).
+       The ``droop`` bench holds each end of the range with the input at the other end, at every corner, and sign-off's droop row passes on both extracted switches, with 0.024 mV on SKY130 and 0.356 mV on SG13G2 at ``ff_hot`` (``signoff run signoff/tgth_KIT.toml``).
    * - R3, finger width in a loop
      - The sizing chose the finger width that the characterisation had to run at, and only one device at one L was characterised.
        At ``ss_hot`` the same total width gives 505 ohm in 50 um fingers and 351 ohm in 1 um fingers.
@@ -53,7 +53,7 @@ The figures in this first table are the review's own, from its probe decks, and 
        The sizing predicts on the same grid, and the proof compares the value, sign and place of the worst point.
      - The ``pedestal`` bench, which ``una::bench`` types out from ``benches/tg/pedestal.sp``, and its Monte Carlo in sign-off on both kits.
        ``bench-pedestal-bump-up`` and ``bench-pedestal-bump-down`` in ``tests/bench.test`` put a bump peaking at 0.63 V, between grid points, through the same deck, which reads it at 0.6 V within 0.5 % of the hand value, once positive and once negative. Five points would have read two thirds of it at 0.5 V.
-       SG13G2 meets both rows (0.33 mV at ``ff_cold``, 0.40 mV in the worst of 30 samples). SKY130 misses both, with 14.04 mV at ``ff_hot`` and 5.50 mV in its worst sample, open as ``tgth_sky130:spec:pedestal`` and ``tgth_sky130:spec:pedestal_mc``.
+       Both kits meet both rows: SG13G2 with 0.22 mV at ``ff_cold`` and 0.23 mV in the worst of 30 samples, SKY130 with 2.79 mV at ``ff_hot`` and 1.82 mV in its worst sample.
    * - R5, ``pmos_gate_strap`` uncatchable
      - The pMOS fingers had a gate strap at each end, so removing one strap left every finger on ``phib`` through the other.
        The extracted netlist did not change and LVS could not fail.
@@ -68,16 +68,16 @@ The figures in this first table are the review's own, from its probe decks, and 
      - The bench measures at the bottom, middle and top of the range and reports the worst.
        The rail-referenced range of R2 moves the above-rail case to the crossings, and the off conductance near zero Vds enters the feedthrough prediction.
      - The ``feedthrough`` bench at three levels, with known-answer capacitive dividers whose worst level comes first once and last once (``bench-feedthrough-bottom`` and ``bench-feedthrough-top`` in ``tests/bench.test``, within 0.05 dB of the hand value).
-       On the extracted switches SG13G2 meets the row (−55.62 dB at ``ff_hot``) and SKY130 misses it (−40.47 dB at ``ff_hot``), open as ``tgth_sky130:spec:feedthrough``.
+       On the extracted switches SG13G2 meets the row (−57.40 dB at ``ff_hot``) and SKY130 misses it (−45.75 dB at ``ff_hot``), open as ``tgth_sky130:spec:feedthrough``.
    * - R7, no feedthrough budget
      - The schematic switch couples nothing from ``in`` to ``out``, but Magic extracts 0.153 fF per um of width between facing source and drain strips on SKY130 (0.267 fF/um on SG13G2).
        Against the 3.2 fF that −50 dB into 1 pF allows, the 50/100 um switch carries 23 fF (about −33 dB) and a 12/12 um SG13G2 switch 6.4 fF (about −44 dB).
      - Serious
      - Peak Ron times off capacitance is the switch's figure of merit, at most 1.9 fs on SKY130 and 4.7 fs on SG13G2.
        ``una::char`` extracts a finger pair of each finger style for its coupling and series resistance, feedthrough becomes a predicted row, and the sizing also ranks low-coupling fingers and the T-switch (with its clamp step counted in the pedestal).
-     - The ``feedthrough`` bench on the extracted ``tgth_switch`` in sign-off, which reads −40.47 dB on SKY130 and −55.62 dB on SG13G2 at ``ff_hot``.
+     - The ``feedthrough`` bench on the extracted ``tgth_switch`` in sign-off, which reads −45.75 dB on SKY130 and −57.40 dB on SG13G2 at ``ff_hot``.
        Both committed compromises are drawn with staggered fingers.
-       ``signoff extract signoff/tgth_sky130.toml tgth_switch`` puts 13.17 fF of wiring capacitance between ``in`` and ``out`` of the SKY130 cell, where the 50/100 um starting point with standard fingers had 29.9 fF, and ``signoff extract signoff/tgth_sg13g2.toml tgth_switch`` puts 1.20 fF on SG13G2.
+       ``signoff extract signoff/tgth_sky130.toml tgth_switch`` puts 6.27 fF of wiring capacitance between ``in`` and ``out`` of the SKY130 cell in 10 um fingers (13.17 fF in the earlier one of 2 um fingers, and 29.9 fF on the 50/100 um starting point with standard fingers), and ``signoff extract signoff/tgth_sg13g2.toml tgth_switch`` puts 1.09 fF on SG13G2.
        ``tclsh bin/una fingers KIT`` extracts a finger pair of each style into ``char/TAG/fingers.tsv`` (0.153 to 0.155 fF/um standard and under 0.012 fF/um staggered on SKY130, 0.127 to 0.145 and under 0.0071 fF/um on SG13G2), and ``tests/fingers.test`` holds the standard coupling to a parallel-strip estimate from the kit's Magic sidewall coefficients.
        Open as ``tgth_sky130:spec:feedthrough``.
    * - R8, proof tolerance on a cancelled residual
@@ -88,7 +88,7 @@ The figures in this first table are the review's own, from its probe decks, and 
        The committed sizing is held to 10 % on Ron, a factor of 1.5 on droop and an absolute 1 % of the channel charge over 1 pF on pedestal, and a miss stays as a listed miss.
      - The proof (``una::proof``), which sign-off runs as the bench ``proof``, with the sign comparisons counted apart in ``proof_sign_misses`` (design-review case T2, below).
        On the clean copies no sign comparison misses on either kit, and the fault ``charge_sign_swap`` fails the sign row in sign-off.
-       The committed sizing's pedestal is held to 1 % of its channel charge over 1 pF (5.89 mV on SKY130 and 0.21 mV on SG13G2 at ``tt``): SKY130 meets it at every grid point, and SG13G2 misses it at 0.2 to 0.4 V by up to 0.45 mV, listed in ``tgth_sg13g2:spec:proof``.
+       The committed sizing's pedestal is held to 1 % of its channel charge over 1 pF (4.36 mV on SKY130 and 0.12 mV on SG13G2 at ``tt``): SKY130 misses it at 0.2 to 0.5 V and at 1.6 and 1.7 V by up to 7.2 mV, and SG13G2 at 0.2 to 0.5 V by up to 0.47 mV, listed in ``tgth_sky130:spec:proof`` and ``tgth_sg13g2:spec:proof``.
    * - R9, first attempt misses THD
      - The plain 50/100 um gate with its best common dummy ratios (0.59 and 0.58) meets the pedestal at 2.2 mV, but the shape of the residual curve gives −56.0 to −57.9 dBc against −60 dBc.
        While the THD row fails, ``pmos_quarter_thd`` cannot be caught.
@@ -97,8 +97,8 @@ The figures in this first table are the review's own, from its probe decks, and 
        The sizing ranks on worst-corner THD built from the 0.1 V pedestal curve, and the fault stays open until the row passes.
      - The scan, which runs the generated benches on its schematic cells, with its results on this page.
        The ``thd`` bench, which ``una::bench`` types out from ``benches/tg/thd.sp``, and its post script ``benches/tg/thd.tcl``, whose known answers are in ``tests/thd.test``, in sign-off on both kits.
-       The extracted SKY130 switch reads −47.33 dBc at ``ff_hot`` and the SG13G2 switch −55.90 dBc at ``ss_hot`` (``signoff run signoff/tgth_KIT.toml``).
-       The sizing in use is still the plain gate, with dummies of 0.57 and 0.54 of the main widths on SKY130.
+       The extracted SKY130 switch reads −53.58 dBc and the SG13G2 switch −53.95 dBc, both at ``ss_hot`` (``signoff run signoff/tgth_KIT.toml``).
+       The sizing in use is still the plain gate, with dummies of 0.57 and 0.54 of the main widths on SKY130, after three attempts (Sizing on the benches, below).
        Open as ``unagate:size:sky130``, ``tgth_sky130:spec:thd``, ``tgth_sg13g2:spec:thd`` and ``unagate:faults:sky130:pmos_quarter_thd``.
    * - R10, margins below the proof tolerance
      - Sizing to 522 ohm with a 25 % proof tolerance lets the bench reach 652 ohm.
@@ -119,6 +119,16 @@ The figures in this first table are the review's own, from its probe decks, and 
        The ``thd`` deck carries no noise source. The ``ktc`` deck's ``trnoise`` steps every 1.7238 ns, a little longer than the 1.7 ns of the plan, since at 1.7 ns some steps fell on the clock's breakpoints and the default solver stopped on a timestep too small in a hold edge of the SKY130 schematic. On the extracted SKY130 switch the ``ktc`` deck took 518 s at ``tt`` (CI budget, Solvers on the extracted switch), and its row runs at ``tt`` only.
        The CI budget record (CI budget, in ``doc/``) times each stage of ``make test`` on two cores, and every stage that is built stays within its line.
        The proof runs once, inside each kit's sign-off, as the bench ``proof`` at ``tt``, ``ss_hot`` and ``ff_hot`` (design-review case T5), and the CI budget record times it there.
+   * - T1, ``-verify`` on a bare schematic sees none of the wiring that decides rows 3, 4 and 6
+     - The schematic switch read about −146 dB of feedthrough, while the drawn SKY130 cell's 13.09 fF gave about −38 dB.
+       Its 19.49 fF to ``phi`` and 14.95 fF to ``phib`` kept moving ``out`` after the gates opened, by about −2.7 mV at the ends of the range and −7 mV in the middle, so a curve trimmed to zero on the schematic would miss 3 mV after extraction.
+     - Serious
+     - ``-verify`` simulates each candidate on a schematic with the finger table's series resistance on both sides of each device group and the strips' and wiring capacitance scaled to its geometry, and the committed sizing is drawn, extracted and signed off.
+     - The committed sizings' verified figures beside the extracted ones (``make size`` or ``tclsh bin/una size KIT -requote -verify 1``, then ``make signoff KIT=...``).
+       SG13G2: THD −53.8 against −53.95 dBc at ``ss_hot``, droop 0.356 against 0.356 mV at ``ff_hot``, feedthrough −57.5 against −57.40 dB, pedestal 0.194 against 0.219 mV at ``ff_cold``, peak Ron 1120 against 1126 ohm.
+       SKY130: pedestal 2.19 against 2.79 mV at ``ff_hot``, THD −55.1 against −53.58 dBc at ``ss_hot``, feedthrough −45.7 against −45.75 dB, peak Ron 495 against 462 ohm at ``sf``.
+       A SKY130 switch of W 140/200 um, which ``make size`` proposed with the committed switch's wiring terms, read 2.71 mV and −54.0 dBc verified but 7.18 mV and −47.65 dBc extracted, and that gap is open as ``unagate:verify:sky130:layout_gap``.
+       The tests ``size-verify-*`` in ``tests/size.test`` stand in for the benches and hold the choice: a candidate that misses on its benches is dropped for the next, one that misses by prediction and meets its benches is kept, and the compromise is the one that misses least over every row, in either order.
    * - T2, one proof figure would hide ``charge_sign_swap``
      - The committed SKY130 pedestal at 1.70 V was +18.2 mV simulated against +2.69 mV predicted, outside the 1 % of the channel charge over 1 pF that the proof allows.
        A single count of misses would then fail on a clean copy, and sign-off could never show the planted fault failing a row that passed.
@@ -128,17 +138,40 @@ The figures in this first table are the review's own, from its probe decks, and 
        The proof runs at ``tt`` and ``ss_hot``, and at ``ff_hot`` for droop, not with ``no_corners``.
      - The bench ``proof`` in ``signoff/tgth_KIT.toml`` on both kits, whose rows ``proof_sign``, ``proof`` and ``proof_wiring`` sign-off judges at those corners, and the fault ``charge_sign_swap`` (``tests/faults/charge_sign_swap.patch``), which the faults check sees fail ``spec:proof_sign`` while the row passes on the clean copy.
        ``proof-charge-sign-swap`` in ``tests/proof.test`` applies the patch to a copy of the package and sees the nMOS alone predicted with a positive pedestal, and the other cases of that file hold each bound just met and just missed, the worst point in either order, and a missing curve, a garbled prediction and an unknown kind, which fail.
-       The repaired model leaves 1 figure miss on SKY130 (held THD at ``ss_hot``, −49.63 dBc predicted against −45.15 dBc) and 4 on SG13G2 (the committed pedestal at 0.2 to 0.4 V), listed in ``tgth_sky130:spec:proof`` and ``tgth_sg13g2:spec:proof`` (``tclsh bin/una proof KIT``).
+       The repaired model leaves 7 figure misses on SKY130 (the committed pedestal at six levels and its held THD at ``tt``) and 6 on SG13G2 (the committed pedestal at 0.2 to 0.5 V), listed in ``tgth_sky130:spec:proof`` and ``tgth_sg13g2:spec:proof`` (``tclsh bin/una proof KIT``).
+   * - T3, slow clock edges break skew and THD, and the dummy trim moves the edge
+     - In a 2 ns edge a 5 % strength difference between the driver's nMOS and pMOS at ``sf`` parts the 50 % points by about 125 ps against 20 ps, and the sampling instant moves with the input by about 1.1 ns/V, which gives HD3 near −56 dBc on SKY130.
+       A 0.1 change in ``kdp`` moves 13 % of the gate load on ``phi``, so the edge and the returned charge move after each trim.
+     - Serious
+     - The gate edge is a variable of the search, from the testbench's 100 ps up in steps of √2 to a bound set before the search.
+       The skew bound takes the driver's nMOS-to-pMOS strength ratio from the tables at L min and 1 um, which moves by 20 % on SKY130 and 16 % on SG13G2 at ``sf`` or ``fs``, so linear ramps matched at ``tt`` part their 50 % points by half the edge times that share; with the 25 % margin on 20 ps this gives 160 and 200 ps.
+       The THD bound puts a second harmonic of A ω t/(2 VDD) on the held sine when the sampling instant moves by t/VDD per volt, which at −66 dBc gives 328 and 438 ps.
+       The split fixtures stop at 200 ps, so no edge beyond it is searched.
+       The sizing file holds the edge, the driver is the smallest that reaches it into the gate loads and meets the skew row, and the generated benches drive the clocks with the committed sizing's edge until the clock generator is drawn.
+       ``-verify`` trims the dummy ratios on simulated pedestal curves, sizes the driver again and simulates the curves again, for two rounds.
+     - ``size-edges-sky130`` in ``tests/size.test`` holds the SKY130 bounds to the hand values above and the edges searched to 100, 141 and 160 ps.
+       ``size-trim-known`` trims made-up curves to the hand ratios, ``size-trim-zero-slope``, ``size-trim-not-finite`` and ``size-trim-missing-point`` are refused, and ``size-verify-trimmed`` brings a stand-in's pedestal to zero through ``una::size::verify``.
+       ``bench-edge-sizing`` and ``bench-edge-testbench`` in ``tests/bench.test`` check the decks' edge.
+       The committed SKY130 sizing takes 141 ps and the SG13G2 one 100 ps (``make size``).
+       The skew itself has no bench until ``tgth_clkgen`` is drawn, open as ``unagate:bench:skew``, and ``-verify`` keeps the skew row on its prediction.
    * - T4, wiring terms from the last extraction in a loop
      - The in-to-out wiring of the drawn SKY130 cell, applied to every candidate as a constant, capped every candidate's feedthrough whatever its buses, so the search could never prefer shorter ones, and a committed extraction of an older layout could outlive the sizing it came from.
      - Serious
      - The wiring from ``in`` to ``out`` beyond the strips and from ``out`` to each clock is fitted per finger of the drawn switch (mains and dummies) from the extraction of the committed switch, and scaled by each candidate's finger count.
        ``design/KIT/tgth.wiring.tcl`` and the sizing file name the extraction, and the proof fails when a fresh extraction differs from the terms by more than 10 %.
-     - ``una::wiring`` (``make wiring KIT=...``) writes ``design/KIT/tgth.wiring.tcl``: on SKY130 13.17 fF from ``in`` to ``out`` over 298 fingers, 4.08 fF of it strips, and 19.37 and 14.74 fF from ``out`` to ``phi`` and ``phib``; on SG13G2 1.20, 1.21 and 1.12 fF over 17 fingers.
-       The extraction inside sign-off's own run differs from these by under 1 % on SKY130 (13.09, 19.49 and 14.95 fF) and not at all on SG13G2.
+     - ``una::wiring`` (``make wiring KIT=...``) writes ``design/KIT/tgth.wiring.tcl``: on SKY130 6.27 fF from ``in`` to ``out`` over 47 fingers, 2.87 fF of it strips, and 10.07 and 7.88 fF from ``out`` to ``phi`` and ``phib``; on SG13G2 1.09, 1.16 and 0.91 fF over 15 fingers.
+       The earlier SKY130 switch in 2 um fingers gave 0.065 fF per finger from ``out`` to ``phi`` where this one in 10 um fingers gives 0.214 fF, so the terms hold for the committed finger width only, open as ``unagate:wiring:finger_width``.
        Sign-off's ``proof`` bench holds the extraction that the same run has just made to these terms, in the row ``proof_wiring``, held at 0.
        ``proof-wiring-tolerance`` in ``tests/proof.test`` puts extractions 9.9 % and 10.1 % off the terms through that comparison, and ``proof-wiring-sums`` reads a small netlist written in the test against the sum of its capacitors.
        The kit tables' 6.9 fF routing allowance is gone.
+   * - T5, the CI budget no longer closed
+     - ``-verify`` at five candidates was estimated at about 8 minutes per kit, and the proof was budgeted both as its own stage and inside sign-off, which summed to 63 minutes.
+     - Serious
+     - ``-verify`` runs only in ``make size``, CI reads the committed sizing and never searches, and the proof runs once, inside sign-off.
+     - The ``size`` target of the Makefile is the only caller of ``-verify``, and ``make test`` runs ``tests/all.tcl`` and the two sign-offs only.
+       ``make size KIT=ihp-sg13g2`` took 74 s with ``UNA_JOBS=2``, and ``make size KIT=sky130`` 6 min with ``UNA_JOBS=5``, each beside other runs on an eight-core machine.
+       The tests of ``-verify`` stand in for the benches with made-up figures and take under a second.
+       The CI budget record (CI budget, in ``doc/``) times ``make test`` on two cores.
 
 Topology scan
 -------------
@@ -375,75 +408,57 @@ SG13G2:
 Counting the pedestal, THD, droop both ways and feedthrough at the three corners, on SKY130 the plain gate misses 6 rows (9 with wiring), the bulk-switched gate 9 (9) and the T-switch 12 (15).
 On SG13G2 the plain gate misses 1 (the THD at ``ss_hot``, −55.8 dBc), the bulk-switched gate 1 (the THD at ``ss_hot``, −58.7 dBc) and the T-switch 7, and the scaled wiring adds no miss there.
 The plain gate therefore scans best on both kits and is the first attempt.
-On SG13G2 its sizing (staggered fingers, L 0.35/0.13 um, W 8/12 um in 2 um fingers) is committed in ``design/sg13g2/tgth.size.tcl`` and drawn as ``tgth_switch`` with the kit's own transistor, guard ring and via generators.
-It is clean in DRC and LVS, and its extracted peak Ron is within 4 % of the prediction at every corner (``signoff run signoff/tgth_sg13g2.toml --only drc,lvs,pex,spec``).
+Its committed sizings come from ``make size``, which holds the best candidates to these benches (Sizing on the benches, below), and both are drawn as ``tgth_switch``.
+On SG13G2 the switch has staggered 2 um fingers, L 0.25/0.13 um, W 6/12 um and dummies of 0.54 and 0.52 of the main widths, drawn with the kit's own transistor, guard ring and via generators.
+On SKY130 it has staggered 10 um fingers, L 0.15/0.25 um, W 100/200 um, dummies of 0.57 and 0.54 and a gate edge of 141 ps, and the cell contacts each out strip of the main devices over its top third and each in strip over its bottom third, under the out and in buses, and leaves the dummies' strips whole.
+Both are clean in DRC and LVS, and the ron bench on their extracted netlists gives the figures below (``make signoff KIT=...``, beside ``design/KIT/tgth.predict.md``).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Predicted peak Ron
-     - Extracted peak Ron
+     - SKY130 predicted
+     - SKY130 extracted
+     - SG13G2 predicted
+     - SG13G2 extracted
    * - ``tt``
-     - 476 ohm at 0.64 V
-     - 487.0 ohm at 0.64 V
+     - 418 ohm at 1.04 V
+     - 394.5 ohm at 1.06 V
+     - 557 ohm at 0.62 V
+     - 568.9 ohm at 0.62 V
    * - ``ss_hot``
-     - 949 ohm at 0.56 V
-     - 960.5 ohm at 0.56 V
+     - 426 ohm at 0.90 V
+     - 401.5 ohm at 0.92 V
+     - 1117 ohm at 0.56 V
+     - 1125.8 ohm at 0.56 V
    * - ``ff_cold``
-     - 243 ohm at 0.68 V
-     - 251.5 ohm at 0.72 V
+     - 264 ohm at 1.18 V
+     - 224.2 ohm at 1.20 V
+     - 282 ohm at 0.66 V
+     - 290.1 ohm at 0.66 V
    * - ``ff_hot``
-     - 303 ohm at 0.48 V
-     - 312.2 ohm at 0.46 V
+     - 147 ohm at 0.70 V
+     - 68.5 ohm at 1.30 V
+     - 313 ohm at 0.50 V
+     - 322.4 ohm at 0.46 V
    * - ``sf``
-     - 468 ohm at 0.60 V
-     - 477.7 ohm at 0.60 V
+     - 474 ohm at 1.08 V
+     - 462.1 ohm at 1.10 V
+     - 546 ohm at 0.60 V
+     - 556.8 ohm at 0.58 V
    * - ``fs``
-     - 490 ohm at 0.68 V
-     - 500.2 ohm at 0.66 V
+     - 374 ohm at 1.00 V
+     - 339.2 ohm at 1.02 V
+     - 574 ohm at 0.66 V
+     - 584.1 ohm at 0.66 V
 
-Magic's SG13G2 rules give diffusion no sheet resistance, so these extracted figures leave out the diffusion beyond each staggered strip's kept contact (``unagate:char:sg13g2:finger_resistance``).
-On SKY130 the plain gate is committed in ``design/sky130/tgth.size.tcl`` and drawn as ``tgth_switch``: staggered fingers, L 0.15/0.25 um, W 100/284 um in 2 um fingers, dummies of 0.57 and 0.54 of the main widths.
-The scan's candidate had L 0.17 um for the nMOS, and ``make size`` moved it to 0.15 um once the off current of the L 0.15 um tables at ``ff_cold`` was repaired (Characterisation, Off current and the operating point).
-The cell contacts each out strip of the main devices over its top third and each in strip over its bottom third, under the out and in buses, and leaves the dummies' strips whole.
-It is clean in DRC and LVS, and the ron bench on its extracted netlist gives the figures below (``make signoff KIT=sky130``, beside ``tclsh bin/una size sky130 -topology plain -best``).
+On SG13G2 the extracted switch lies 1 to 3 % above the prediction, and Magic's SG13G2 rules give diffusion no sheet resistance, so these extracted figures leave out the diffusion beyond each staggered strip's kept contact (``unagate:char:sg13g2:finger_resistance``).
+On SKY130 the prediction lies 2.5 to 15 % above the extracted switch, and 2.1 times above it at ``ff_hot``, where the finger table's 667 ohm of series resistance for a staggered pair of 10 um fingers outweighs the channel (``unagate:predict:sky130:ron_wiring``).
+Between ``in`` and ``out`` ``signoff extract`` finds 6.27 fF of wiring on SKY130, 2.87 fF of it strips, and 10.07 fF from ``out`` to ``phi`` and 7.88 fF to ``phib``, mostly strips beside gates.
+The predictions take all three from the wiring terms that ``una::wiring`` fits to this extraction (design-review case T4).
 
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Predicted peak Ron
-     - Extracted peak Ron
-   * - ``tt``
-     - 297 ohm at 1.02 V
-     - 313.4 ohm at 1.02 V
-   * - ``ss_hot``
-     - 295 ohm at 0.86 V
-     - 311.3 ohm at 0.88 V
-   * - ``ff_cold``
-     - 154 ohm at 1.16 V
-     - 160.1 ohm at 1.16 V
-   * - ``ff_hot``
-     - 44 ohm at 1.20 V
-     - 60.2 ohm at 1.28 V
-   * - ``sf``
-     - 341 ohm at 1.06 V
-     - 355.4 ohm at 1.06 V
-   * - ``fs``
-     - 263 ohm at 0.96 V
-     - 275.0 ohm at 0.96 V
-
-The extracted switch adds 6 to 16 ohm at every corner, which is the resistance of the buses and strips that the finger table leaves out.
-At ``ff_hot`` that is 37 % of the predicted figure, and the miss is open as ``unagate:predict:sky130:ron_wiring``.
-The out bus takes the row's full height past the main devices, where it carries the whole current, and that took 4 to 5 ohm off every corner.
-Between ``in`` and ``out`` ``signoff extract`` finds 13.17 fF of wiring, against 29.9 fF on the starting sizing's standard fingers and about 11 fF in the prediction of the time.
-It also finds 19.37 fF from ``out`` to ``phi`` and 14.74 fF to ``phib``, mostly strips beside gates, whose difference alone moves the held value by about −8 mV for 1.8 V edges into 1 pF.
-The predictions now take all three from the wiring terms that ``una::wiring`` fits to this extraction (design-review case T4).
-The bulk-switched gate and the T-switch are recorded here as the second and third attempts on both kits.
-
-Sign-off now runs the ``settle``, ``pedestal``, ``droop``, ``feedthrough`` and ``thd`` benches beside ``ron`` on both extracted switches, at every corner, with the pedestal's 30 mismatch samples at ``tt``, and ``noise`` and ``ktc`` at ``tt``.
-Each bench holds ``out`` with the kit's MIM device at 1 pF nominal, so the capacitor corners apply.
+Sign-off runs the ``settle``, ``pedestal``, ``droop``, ``feedthrough`` and ``thd`` benches beside ``ron`` on both extracted switches, at every corner, with the pedestal's 30 mismatch samples at ``tt``, and ``noise`` and ``ktc`` at ``tt``.
+Each bench holds ``out`` with the kit's MIM device at 1 pF nominal, so the capacitor corners apply, and drives the clocks with the committed sizing's edge.
 The worst figures below come from ``make signoff KIT=sky130`` and ``make signoff KIT=ihp-sg13g2`` (``signoff run signoff/tgth_KIT.toml``).
 
 .. list-table::
@@ -453,48 +468,48 @@ The worst figures below come from ``make signoff KIT=sky130`` and ``make signoff
      - Limit
      - SKY130
      - SG13G2
+   * - ``ron_peak``
+     - 600 ohm on SKY130, 1500 ohm on SG13G2
+     - 462.1 ohm at ``sf``
+     - 1125.8 ohm at ``ss_hot``
    * - ``settling``
      - 40 ns
-     - 1.48 ns at ``ss_hot``
-     - 3.95 ns at ``ss_hot``
+     - 1.43 ns at ``ss_hot``
+     - 4.15 ns at ``ss_hot``
    * - ``pedestal``
      - 3 mV
-     - 14.04 mV at ``ff_hot`` (missed at every corner, 4.61 mV at best)
-     - 0.33 mV at ``ff_cold``
+     - 2.79 mV at ``ff_hot``
+     - 0.22 mV at ``ff_cold``
    * - ``pedestal_mc``
      - 3 mV
-     - 5.50 mV in sample 13 (missed in all 30)
-     - 0.40 mV in sample 19
+     - 1.82 mV in sample 10
+     - 0.23 mV in sample 7
    * - ``droop``
      - 0.5 mV
-     - 0.103 mV at ``ff_hot``
-     - 0.476 mV at ``ff_hot``
+     - 0.024 mV at ``ff_hot``
+     - 0.356 mV at ``ff_hot``
    * - ``feedthrough``
      - −50 dB
-     - −40.47 dB at ``ff_hot`` (missed at every corner)
-     - −55.62 dB at ``ff_hot``
+     - −45.75 dB at ``ff_hot`` (missed at every corner, −47.65 dB at best)
+     - −57.40 dB at ``ff_hot``
    * - ``thd``
      - −60 dBc
-     - −47.33 dBc at ``ff_hot`` (missed at every corner, −51.14 dBc at best); tracked −73.81 dBc there
-     - −55.90 dBc at ``ss_hot`` (missed there only); tracked −56.08 dBc there
+     - −53.58 dBc at ``ss_hot`` (missed at every corner, −57.15 dBc at best); tracked −59.56 dBc there
+     - −53.95 dBc at ``ss_hot`` (missed there only, −61.4 to −61.7 dBc at ``tt``, ``sf`` and ``fs``); tracked −54.10 dBc there
    * - ``hold_noise``, a goal
      - none; sqrt(kT/C) is 64 uV
-     - 57.92 uV at ``tt``
-     - 71.46 uV at ``tt``
+     - 58.79 uV at ``tt``
+     - 72.95 uV at ``tt``
    * - ``ktc_spread``, a goal
      - none; sqrt(kT/C) is 64 uV
-     - 53.28 uV at ``tt``, one draw
-     - 67.43 uV at ``tt``, one draw
+     - 46.21 uV at ``tt``, one draw
+     - 68.43 uV at ``tt``, one draw
 
 The THD of the tracked output, sampled just before each hold edge, tells the two kits apart.
-On SKY130 the held samples carry 26 dB more distortion than the tracked ones at ``ff_hot``, so the charge that the hold edge leaves sets the THD.
-On SG13G2 the two are within 0.2 dB at ``ss_hot``, so the on-resistance in track sets it, and a wider or shorter switch is the remedy there.
-The output noise lies 11 % above sqrt(kT/C) at 1 pF on SG13G2 and 10 % below it on SKY130, both within the 35 % that the specification compares them with.
+On SKY130 the held samples carry 6 dB more distortion than the tracked ones at ``ss_hot`` and 19 dB more at ``ff_hot``, so the charge that the hold edge leaves sets the THD.
+On SG13G2 the two are within 0.2 dB at ``ss_hot``, so the on-resistance in track sets it, and a wider or shorter switch is the remedy there, which the droop row forbids (Sizing on the benches, below).
+The output noise lies 14 % above sqrt(kT/C) at 1 pF on SG13G2 and 8 % below it on SKY130, both within the 35 % that the specification compares them with.
 These runs do not tell how much of the gap comes from the switch's own capacitance on ``out``, from its noise model's excess over a resistor's and from flicker noise above 1 kHz.
-
-On SKY130 the extracted switch leaves +3.74 mV at 1.7 V at ``tt`` (``make signoff KIT=sky130``), where the schematic of the same sizing leaves +16.13 mV (``tclsh bin/una run tests/cases/sky130/pedestal.sp -corner tt``).
-The extracted netlist adds, among other things, the 19.37 fF from ``out`` to ``phi`` and 14.74 fF to ``phib`` quoted above, so the schematic pedestal does not stand for this layout's.
-SG13G2 meets every row that these benches measure, though its droop at ``ff_hot`` leaves only 5 % of margin.
 
 The scan shows where the model is still wrong, and each such case is open in ``signoff/pending``:
 
@@ -510,10 +525,136 @@ The scan shows where the model is still wrong, and each such case is open in ``s
   Those decks also kept the body junctions under 0.3 V of forward bias (at most 211 mV on SKY130 and 150 mV on SG13G2). The generated benches do not measure it.
   ``una::size`` leaves the bulk-switched gate out of its search unless ``-topology bulk`` names it.
 - The plain SKY130 candidate of the scan (L 0.17 um nMOS) is now predicted within 4.2 mV of its pedestal at the top of the range at ``tt`` (+15.29 mV against +18.22 mV) and ``ff_cold`` (+25.81 against +21.69 mV), but at ``ss_hot`` only +5.78 against +15.42 mV, which leaves its THD there 7 dB off (−51.4 predicted against −44.4 dBc).
-  The committed switch shows the same at ``ss_hot`` in the proof, where it is the one miss (``tgth_sky130:spec:proof``).
-- The plain SG13G2 candidate, which is the committed sizing, is predicted within 1.2 dB of its THD and within 1 % of its droop at every corner of the scan, but its pedestal of at most 0.33 mV is predicted up to 0.95 mV at ``ff_cold`` (``tgth_sg13g2:spec:proof`` lists the same at ``tt`` and ``ss_hot``).
+  The committed switch shows the same kind of miss in the proof, where the dummies cancel all but the model's few percent of error on the parts (``tgth_sky130:spec:proof``).
+- The plain SG13G2 candidate, which was the committed sizing until ``-verify``, is predicted within 1.2 dB of its THD and within 1 % of its droop at every corner of the scan, but its pedestal of at most 0.33 mV is predicted up to 0.95 mV at ``ff_cold`` (``tgth_sg13g2:spec:proof`` lists the same at ``tt`` and ``ss_hot``).
 
 Before the proof's repairs (design-review case T2), the same scan had the plain SKY130 pedestal at 1.70 V predicted at +2.75 mV at ``tt`` and with the wrong sign at one end or both at every corner, and the SG13G2 droop predicted up to 61 times too small, because the dummies, which are on in hold, leak into ``out`` and the prediction had no term for it.
+
+Sizing on the benches
+---------------------
+
+``make size`` holds the five best candidates of each kit to the generated benches on their schematics (``tclsh bin/una size KIT -topology plain -best -verify 5``), and ``design/KIT/tgth.predict.md`` gives every candidate's predicted and simulated figures, row by row and corner by corner.
+The schematic carries the finger table's series resistance and the strips' and wiring capacitance scaled to the candidate (design-review case T1), the dummy ratios are trimmed on simulated pedestal curves, and the pedestal and THD run at every corner.
+The short list is ranked without the pedestal row, since the trim sets the ratios that the candidate keeps.
+On both kits the trim moved the ratios by 0.02 to 0.06 from the model's answer, and on SKY130 the trimmed plain gates read 1.6 to 7.2 mV of pedestal where the model, at the same ratios, predicts 3 to 20 mV.
+
+SG13G2
+~~~~~~
+
+No plain SG13G2 gate meets every row with its margins.
+THD at ``ss_hot`` is set by the on-resistance in track and wants a wider switch, and the droop at ``ff_hot`` grows with the devices on ``out``.
+``make size KIT=ihp-sg13g2`` prints the front of the rows that bind and of those that trade with them, and these of its points show the trade (predicted figures at the worst corner):
+
+.. list-table::
+   :header-rows: 1
+
+   * - L n/p (um)
+     - W n/p (um), fingers
+     - THD at ``ss_hot``
+     - droop at ``ff_hot``
+     - peak Ron at ``ss_hot``
+   * - 0.25/0.18
+     - 16/34, 2 um
+     - −61.1 dBc
+     - 0.817 mV
+     - 429 ohm
+   * - 0.13/0.13
+     - 40/40, 5 um
+     - −60.5 dBc
+     - 0.901 mV
+     - 341 ohm
+   * - 0.25/0.18
+     - 12/24, 2 um
+     - −59.0 dBc
+     - 0.619 mV
+     - 591 ohm
+   * - 0.25/0.18
+     - 8/16, 2 um
+     - −55.9 dBc
+     - 0.425 mV
+     - 886 ohm
+   * - 0.25/0.13
+     - 6/12, 2 um (committed)
+     - −53.9 dBc
+     - 0.370 mV
+     - 1117 ohm
+   * - 0.25/0.18
+     - 6/12, 2 um
+     - −53.6 dBc
+     - 0.323 mV
+     - 1180 ohm
+
+Reaching −60 dBc at ``ss_hot`` takes 0.82 mV or more of droop at ``ff_hot`` against 0.5 mV, and the gates that keep the droop row's 25 % margin stay at −53.9 dBc or worse.
+The five candidates verified keep the droop row and miss THD, and the committed one misses least over every row: −53.8 dBc at ``ss_hot`` and 0.356 mV at ``ff_hot`` on its schematic, −53.95 dBc and 0.356 mV extracted.
+Its droop at ``ff_hot`` is 6.75 nA into 0.95 pF in the prediction's terms: 2.67 nA from the main pMOS, 1.72 nA from the nMOS dummies, 1.53 nA from the pMOS dummies and 0.82 nA from the main nMOS.
+The pMOS off current per 2 um finger at the hold bias falls from 0.45 nA at Lp 0.13 um to a floor of 0.27 nA from 0.25 um up, so the out-side diffusion rather than the channel sets it from there.
+The dummies, which are on in hold, carry half of the droop, and the nMOS dummies' leakage per finger grows with L (0.28 nA at 0.13 um, 1.06 nA at 0.25 um), which points to a current through the gate oxide, since it grows with the gate's area.
+Dummies at a shorter L than their main devices would cut it, and the search does not try that yet (``unagate:size:sg13g2``).
+
+SKY130
+~~~~~~
+
+``tclsh bin/una floor sky130`` finds the least channel charge that a plain gate meeting the peak Ron row at every corner must carry, from the characterised on-conductance and channel charge, whose product does not depend on the width.
+It is 0.074 pC in standard 10 um fingers at L 0.15/0.15 um (W 25.7/40.2 um) and 0.082 pC in staggered 2 um fingers (W 24.5/47.1 um).
+Over 1 pF that is 74 to 82 mV, which the dummies must cancel to 3 mV, or to 96 %.
+The far share of the channel charge at a 100 ps edge spreads by ±0.107 for the nMOS and ±0.055 for the pMOS around its middle over the range and the corners, so one fixed dummy ratio leaves 5.9 mV of the least charge, or 2.2 mV when each level's spread is weighted by its own charge.
+The measured split therefore does not put the pedestal out of reach, and the benches agree: the committed gate reads 2.19 mV on its schematic and 2.79 mV extracted, within the row.
+The least-charge gate's strips couple 0.76 fF from ``in`` to ``out`` in staggered fingers (10.1 fF in standard ones), under the 3.2 fF that −50 dB into 1 pF allows, but it needs the pMOS at L 0.15 um, which leaks far past the droop row at ``ff_hot`` (Characterisation, Off current and the operating point).
+With the pMOS at L 0.25 um, every plain gate that ``-verify`` ran with the drawn switch's wiring carries 5.5 fF or more from ``in`` to ``out``, and the committed one 6.27 fF extracted, so feedthrough and peak Ron pull the width apart, and THD follows the pedestal curve that the hold edge leaves.
+
+The three attempts, each held to the benches with ``-verify``, give these best figures of the rows that bind, each the worst corner of the best candidate for that row:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Command
+     - Pedestal
+     - THD
+     - Feedthrough
+     - Peak Ron
+   * - plain gate, committed (W 100/200 um in 10 um fingers)
+     - ``tclsh bin/una size sky130 -requote -verify 1``
+     - 2.19 mV
+     - −55.1 dBc
+     - −45.7 dB
+     - 495 ohm
+   * - plain gate, five candidates
+     - ``make size KIT=sky130``
+     - 2.90 mV (W 140/200 um)
+     - −54.0 dBc (W 140/200 um)
+     - −45.7 dB (W 100/200 um)
+     - met by all five
+   * - bulk-switched gate with its body return, three candidates in 5 um fingers
+     - ``tclsh bin/una size sky130 -topology bulk -best -verify 3``
+     - 15.8 mV
+     - −52.3 dBc
+     - −58.3 dB
+     - met by all three
+   * - T-switch with phased clocks, three candidates in 1 um fingers
+     - ``tclsh bin/una size sky130 -topology tswitch -best -verify 3``
+     - 7.4 mV
+     - −51.1 dBc
+     - −35.1 dB
+     - met by two
+
+The bulk-switched gate's bodies follow ``in`` through one finger of each type while ``phi`` is high and return to their rails in hold, and the trim drove its nMOS dummies to zero, since the body return's charge outweighs them.
+The T-switch opens its out-side gate on ``phi`` and ``phib`` and its in-side gate and clamp on the same clocks delayed by two inverters, and its droop runs were refused at every corner, the first reading lying more than 20 mV off.
+Its feedthrough carries the plain gate's wiring from ``in`` to ``out``, scaled by its fingers, where a drawn T-switch would keep most of it on the middle node, so that figure stands for the schematic only.
+These two attempts ran THD at two corners only, before it ran at every corner, and took the wiring terms of the earlier switch in 2 um fingers, whose scaling to other finger widths is open as ``unagate:wiring:finger_width``.
+No attempt meets THD or, with a pedestal inside the row, feedthrough, so both stay in ``signoff/pending`` with the committed figures and the attempts named (``tgth_sky130:spec:thd``, ``tgth_sky130:spec:feedthrough``, ``unagate:size:sky130``).
+
+``make size KIT=sky130`` ran three times as the drawn switch changed.
+With the wiring terms of the switch in 2 um fingers it proposed W 100/200 um, drawn in 10 um fingers, whose terms are three times the earlier ones per finger from ``out`` to the clocks.
+With those terms it proposed W 140/200 um, and with that switch's terms W 100/200 um again.
+The two are close on their schematics, but W 140/200 um drawn and extracted read 7.18 mV and −47.65 dBc, against 2.71 mV and −54.0 dBc verified (``unagate:verify:sky130:layout_gap``), so the committed sizing is W 100/200 um, and ``tclsh bin/una size sky130 -requote -verify 1`` wrote its predictions and verified figures as drawn.
+
+Low-threshold devices
+~~~~~~~~~~~~~~~~~~~~~
+
+The kit table lists ``nfet_01v8_lvt`` and ``pfet_01v8_lvt`` for this study only, and the block keeps the specified devices.
+Both are characterised at every corner in 5 um fingers, the nMOS at L 0.17 um and the pMOS at 0.35 um, its shortest model (``tclsh bin/una char sky130 -dev DEVICE -L L -corners "tt ss_hot ff_cold ff_hot sf fs" -w 5``, 16 s each).
+@LVT@
 
 Second review
 -------------

@@ -8,6 +8,9 @@
 # each finger is given half of a shared strip (strip um wide) on either
 # side. The wiring of the drawn switch is not here: una::wiring fits it per
 # finger from the extraction into design/sky130/tgth.wiring.tcl.
+# The low-threshold devices are listed for studies only, and the block keeps
+# the ones that nmos and pmos name. The models of pfet_01v8_lvt start at
+# L 0.35 um, so that device is characterised from 0.35 um up.
 namespace eval una::kits::sky130 {
     variable table {
         name sky130
@@ -15,6 +18,8 @@ namespace eval una::kits::sky130 {
         devices {
             nfet_01v8 {model sky130_fd_pr__nfet_01v8 type nmos}
             pfet_01v8 {model sky130_fd_pr__pfet_01v8 type pmos}
+            nfet_01v8_lvt {model sky130_fd_pr__nfet_01v8_lvt type nmos}
+            pfet_01v8_lvt {model sky130_fd_pr__pfet_01v8_lvt type pmos}
         }
         nmos nfet_01v8
         pmos pfet_01v8

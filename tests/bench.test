@@ -422,6 +422,37 @@ test bench-kit-no-edge "a testbench entry without the clock edge is refused" -bo
     }
 } -result {1 {kit sky130 testbench has no edge}}
 
+# The decks drive the clocks with the committed sizing's edge, and with the
+# testbench's in a project that has no sizing
+proc edge_in_deck {project} {
+    in_project $project {
+        una::kit sky130
+        set deck [lindex [una::bench tg -into [file join $project out] -benches pedestal] 0]
+        regexp {edge=(\S+)} [una::util::contents $deck] -> edge
+        return $edge
+    }
+}
+
+test bench-edge-sizing "the decks take the 141 ps edge of the committed sizing" -body {
+    set project [scratch_project edgesized {} {}]
+    file mkdir [file join $project design sky130]
+    una::util::write [file join $project design sky130 tgth.size.tcl] \
+        "set sizing {kit sky130 topology plain style staggered ln 0.15 lp 0.25 wn 140 wp 200 finger 10 kdn 0.57 kdp 0.55 driver 8 edge 141}\n"
+    edge_in_deck $project
+} -result 141p
+
+test bench-edge-testbench "with no sizing, the decks take the testbench's 100 ps edge" -body {
+    edge_in_deck [scratch_project edgebare {} {}]
+} -result 100p
+
+test bench-edge-garbled "a sizing whose edge is not a number is refused" -body {
+    set project [scratch_project edgegarbled {} {}]
+    file mkdir [file join $project design sky130]
+    una::util::write [file join $project design sky130 tgth.size.tcl] \
+        "set sizing {kit sky130 topology plain style staggered ln 0.15 lp 0.25 wn 140 wp 200 finger 10 kdn 0.57 kdp 0.55 driver 8 edge fast}\n"
+    edge_in_deck $project
+} -returnCodes error -match glob -result {*edge*fast*}
+
 test bench-template-placeholder "a template with an unknown placeholder is refused and no deck is written" -body {
     set project [scratch_project placeholder {} {} {droop.sp "wait=8n" "wait=@wait@"}]
     in_project $project {

@@ -504,5 +504,16 @@ test fit-read-title "a fit file that does not say una::fit generated it is refus
     una::fit::read [written title [string map {"una::fit on" "someone on" } $good]]
 } -returnCodes error -match glob -result {una::fit::read: */title.fit.tcl line 1 does not say that una::fit generated it}
 
+# Devices that the kit lists beside its own pair are no companions of it
+test fit-studied-sky130 "the SKY130 low-threshold devices are the study's, beside the kit's own pair" -body {
+    una::kit sky130
+    list [lsort [una::fit::studied sky130]] [una::fit::studied sg13g2]
+} -result {{nfet_01v8_lvt pfet_01v8_lvt} {}}
+
+test fit-studied-companion "the companion of a committed SKY130 nMOS table is the kit's own pMOS" -body {
+    una::kit sky130
+    file tail [file dirname [file dirname [una::fit::companion [file join $::una::root char sky130 nfet_01v8 tt 0.17_5.tsv] nmos]]]
+} -result pfet_01v8
+
 file delete -force -- $scratch
 cleanupTests

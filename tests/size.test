@@ -8,7 +8,7 @@ set scratch [file join $una::root build tests size-[pid]]
 file mkdir $scratch
 set char [una::util::path char]
 set problem {-vdd 1.8 -ch 1p -fclk 10meg -range {0.1 1.7} -thd -60}
-set starting {kit sky130 topology plain style standard ln 0.17 lp 0.17 wn 50 wp 100 finger 5 kdn 0.45 kdp 0.45 driver 8}
+set starting {kit sky130 topology plain style standard ln 0.17 lp 0.17 wn 50 wp 100 finger 5 kdn 0.45 kdp 0.45 driver 8 edge 100}
 
 # Figures of six corners where only KEY varies, with VALUES in corner order
 proc corners {key values} {
@@ -156,17 +156,20 @@ foreach {name values} {
 }
 
 # Ron limit just past the best reachable, on a grid cut down to keep the test
-# short: L 0.17 um, 5 and 10 um fingers, standard fingers, three widths
+# short: L 0.17 um, 5 and 10 um fingers, standard fingers, three widths, the
+# first edge and the bound only, and no neighbours for the front
 proc reach {} {
-    set saved [list $una::kit::state $una::size::factors]
+    set saved [list $una::kit::state $una::size::factors $una::size::ratio $una::size::spread]
     dict set una::kit::state lengths {0.17}
     dict set una::kit::state fingers {5.0 10.0}
     set una::size::factors {1.0 2.0 4.0}
+    set una::size::ratio 10.0
+    set una::size::spread {}
     return $saved
 }
 
 proc unreach {saved} {
-    lassign $saved una::kit::state una::size::factors
+    lassign $saved una::kit::state una::size::factors una::size::ratio una::size::spread
 }
 
 # Limits that only Ron can miss
@@ -211,7 +214,7 @@ test size-ron-just-under "a Ron bound just under the best reachable gives no siz
 } -body {
     set limits [ron_only [expr {$::reachable * 1.25 * 0.999}]]
     set candidates [una::size::cheap $char plain standard $limits]
-    dict get [una::size::pick $char $candidates $limits] found
+    dict get [una::size::pick $char $candidates $limits {100}] found
 } -cleanup {
     unreach $saved
 } -result 0
@@ -223,9 +226,9 @@ test size-ron-just-over "a Ron bound just over the best reachable gives a sizing
     set bound [expr {$::reachable * 1.25 * 1.001}]
     set limits [ron_only $bound]
     set candidates [una::size::cheap $char plain standard $limits]
-    set result [una::size::pick $char $candidates $limits]
+    set result [una::size::pick $char $candidates $limits {100}]
     set worst 0.0
-    dict for {corner figures} [dict get $result figures] {
+    dict for {corner figures} [lindex [dict get $result evaluated] 0 3] {
         set worst [expr {max($worst, [dict get $figures ron_peak_ohm])}]
     }
     list [dict get $result found] [expr {$worst * 1.25 <= $bound}]
@@ -239,7 +242,7 @@ test size-infeasible "with nothing meeting every row, una::size fails and writes
 } -body {
     set folder [file join $scratch infeasible]
     list [catch {una::size tg {*}$problem -topology plain -style standard -into $folder} message] \
-        [string match "una::size: no sizing of kit sky130 meets every row*rows that bind: *front of peak Ron*" $message] \
+        [string match "una::size: no sizing of kit sky130 meets every row*rows that bind: *front of *" $message] \
         [glob -nocomplain -directory $folder */*]
 } -cleanup {
     unreach $saved
@@ -310,7 +313,7 @@ test size-pedestal-plain "the plain gate's predicted pedestal at 0.1 V has the s
     set cells [una::util::write [file join $scratch empty.spice] "* no cells\n"]
     set simulated [dict get [una::run::deck tests/cases/sky130/pedestal_plain.sp -corner tt -cells $cells] pedestal_mv]
     set sizing [una::predict::check {kit sky130 topology plain style standard ln 0.15 lp 0.15
-        wn 30 wp 30 finger 10 kdn 0 kdp 0 driver 2}]
+        wn 30 wp 30 finger 10 kdn 0 kdp 0 driver 2 edge 100}]
     set predicted [dict get [una::predict::at_corner $sizing $char [una::predict::corner tt]] pedestal low_mv]
     set ratio [expr {$predicted / $simulated}]
     if {$ratio < 0.65 || $ratio > 1.35} {
@@ -353,6 +356,214 @@ test predict-starting "una::predict gives every figure at every corner" -body {
     set figures [una::predict::figures [una::predict::check $starting] $char]
     list [dict keys $figures] [lsort [dict keys [dict get $figures tt]]]
 } -result {{tt ss_hot ff_cold ff_hot sf fs} {coff_ff droop_down_mv droop_mv droop_up_mv edge_s feedthrough_at_v feedthrough_db hd2_dbc hd3_dbc hold_f pedestal ron_coff_ps ron_min_ohm ron_peak_at_v ron_peak_ohm ron_ratio settle_ns skew_ps terms thd_dbc thd_track_dbc}}
+
+# -verify, with the benches stood in for by made-up figures: each
+# candidate's figures by its nMOS width, and pedestal curves linear in the
+# dummy ratios (+1 mV without dummies, -2 mV per unit kdn, +0.5 mV per unit
+# kdp at every level)
+set benched {}
+proc benched {wn row value} {
+    dict set ::benched $wn $row $value
+}
+proc bench_stand_in {jobs folder} {
+    set result {}
+    foreach {key sizing bench corner} $jobs {
+        set wn [una::util::decimal [dict get $sizing wn]]
+        set figures [dict get $::benched $wn]
+        switch -- $bench {
+            pedestal {
+                set curve {}
+                foreach level [una::predict::pedestal_grid {*}[una::kit::range $corner]] {
+                    lappend curve $level [expr {1.0 - 2.0 * [dict get $sizing kdn] + 0.5 * [dict get $sizing kdp]}]
+                }
+                set worst [expr {abs([lindex $curve 1])}]
+                dict set result $key [dict create pedestal $worst curve $curve]
+            }
+            ron {dict set result $key [dict create ron_peak [dict get $figures ron_peak]]}
+            settle {dict set result $key [dict create settling 5.0]}
+            thd {dict set result $key [dict create thd [dict get $figures thd]]}
+            droop {dict set result $key [dict create droop [dict get $figures droop]]}
+            feedthrough {dict set result $key [dict create feedthrough -70.0]}
+        }
+    }
+    return $result
+}
+
+proc entry {wn} {
+    set sizing [dict merge [una::predict::check $::starting] [dict create wn $wn]]
+    list [expr {$wn * 0.17}] {} $sizing {}
+}
+
+proc verify_with_stand_in {entries count} {
+    rename una::size::verify::simulate una::size::verify::simulated
+    rename bench_stand_in una::size::verify::simulate
+    try {
+        return [una::size::verify $::char $entries [limits] $count [file join $::scratch verify]]
+    } finally {
+        rename una::size::verify::simulate bench_stand_in
+        rename una::size::verify::simulated una::size::verify::simulate
+    }
+}
+
+# 50 um meets every row on its benches and 40 um misses THD by 0.1 dB
+# with the margin
+benched 50 ron_peak 300.0
+benched 50 thd -66.1
+benched 50 droop 0.1
+benched 40 ron_peak 300.0
+benched 40 thd -65.9
+benched 40 droop 0.1
+
+test size-verify-drops-failing "a candidate that misses THD on its benches is dropped for the next, which meets every row" -body {
+    una::kit sky130
+    set result [verify_with_stand_in [list [entry 40] [entry 50]] 2]
+    list [dict get $result found] [dict get $result chosen sizing wn] [llength [dict get $result verified]] \
+        [format %.3f [dict get [lindex [dict get $result verified] 0] scores thd]]
+} -result [list 1 50 2 [format %.3f [expr {10.0 ** (0.1 / 20.0)}]]]
+
+test size-verify-first-meets "a first candidate that meets every row on its benches is kept without the second" -body {
+    una::kit sky130
+    set result [verify_with_stand_in [list [entry 50] [entry 40]] 2]
+    list [dict get $result found] [dict get $result chosen sizing wn] [llength [dict get $result verified]]
+} -result {1 50 1}
+
+test size-verify-count "with a count of one, the second candidate is never simulated" -body {
+    una::kit sky130
+    set result [verify_with_stand_in [list [entry 40] [entry 50]] 1]
+    list [dict get $result found] [dict get $result chosen sizing wn] [llength [dict get $result verified]]
+} -result {0 40 1}
+
+test size-verify-trimmed "the trim on the stand-in's curves brings the pedestal to zero" -body {
+    una::kit sky130
+    set sizing [dict get [verify_with_stand_in [list [entry 50]] 1] chosen sizing]
+    format %.2f [expr {1.0 - 2.0 * [dict get $sizing kdn] + 0.5 * [dict get $sizing kdp]}]
+} -result 0.00
+
+# a candidate that misses by prediction, such as the committed SKY130
+# compromise, is still kept when its benches meet every row
+test size-verify-predicted-miss "a candidate that misses by prediction and meets its benches is kept" -body {
+    una::kit sky130
+    set sizing [una::predict::check [dict merge $starting {wn 60 ln 0.15}]]
+    set scores [una::size::scores [una::predict::figures $sizing $char] [limits]]
+    benched 60 ron_peak 300.0
+    benched 60 thd -70.0
+    benched 60 droop 0.1
+    set result [verify_with_stand_in [list [list 1.0 $scores $sizing {}]] 1]
+    list [expr {[una::size::badness [dict values $scores]] > 0}] [dict get $result found]
+} -result {1 1}
+
+# 30 misses Ron by 3 % with the margin and THD by 0.6 dB, and 35 meets Ron
+# but misses THD by 7 dB: the least excess over every row is 30's
+benched 30 ron_peak 495.0
+benched 30 thd -65.4
+benched 30 droop 0.1
+benched 35 ron_peak 400.0
+benched 35 thd -59.0
+benched 35 droop 0.1
+
+foreach {name order} {first {30 35} last {35 30}} {
+    test size-verify-compromise-$name "the candidate that misses least over every row is kept, given $name" -body {
+        una::kit sky130
+        set result [verify_with_stand_in [lmap wn $order {entry $wn}] 2]
+        list [dict get $result found] [dict get $result chosen sizing wn]
+    } -result {0 30}
+}
+
+test size-verify-refused-droop "a droop run refused for its first reading fails the row" -body {
+    una::kit sky130
+    benched 45 ron_peak 300.0
+    benched 45 thd -70.0
+    benched 45 droop refused
+    set result [verify_with_stand_in [list [entry 45]] 1]
+    list [dict get $result found] [dict get $result chosen scores droop]
+} -result {0 Inf}
+
+# the trim
+proc flat {value} {
+    set curve {}
+    foreach level {0.1 0.5 0.9} {
+        lappend curve $level $value
+    }
+    return [dict create tt $curve]
+}
+
+test size-trim-known "curves of +1 mV falling 2 mV per unit kdn trim kdn to 0.5 with kdp at zero" -body {
+    una::size::verify::trim [flat 1.0] [flat 0.8] [flat 1.0000001] 0.0 0.0 0.1 0.1
+} -result {0.5 0.0}
+
+test size-trim-zero-slope "a trim whose kdn slope is zero is refused" -body {
+    una::size::verify::trim [flat 1.0] [flat 1.0] [flat 1.1] 0.5 0.5 0.1 0.1
+} -returnCodes error -result {the trim refuses the n-side slope 0 mV at 0.1 V at tt}
+
+test size-trim-not-finite "a trim whose kdp slope is not finite is refused" -body {
+    una::size::verify::trim [flat 1.0] [flat 0.8] [flat Inf] 0.5 0.5 0.1 0.1
+} -returnCodes error -match glob -result {the trim refuses the p-side slope *}
+
+test size-trim-missing-point "a trim whose n-side curve lacks a level of the base curve is refused" -body {
+    una::size::verify::trim [flat 1.0] [dict create tt {0.1 0.8 0.5 0.8}] [flat 1.1] 0.5 0.5 0.1 0.1
+} -returnCodes error -result {the trim has no n-side point at 0.9 V at tt}
+
+# worst simulated corner in both orders
+foreach {name values} {first {-60 -70} last {-70 -60}} {
+    test size-verify-worst-$name "the worst simulated THD is taken in the $name corner" -body {
+        una::kit sky130
+        set simulated {}
+        foreach corner {tt ss_hot} value $values {
+            dict set simulated $corner thd $value
+        }
+        foreach row {ron_peak settling pedestal droop feedthrough} {
+            dict set simulated tt $row 0.0
+        }
+        set scores [una::size::verify::scores [corners thd_dbc {-80 -80 -80 -80 -80 -80}] $simulated [limits]]
+        format %.4f [dict get $scores thd]
+    } -result [format %.4f [expr {10.0 ** ((-60 + 6 + 60) / 20.0)}]]
+}
+
+test size-verify-no-figure "a row with no simulated figure is an error" -body {
+    una::kit sky130
+    una::size::verify::scores [corners thd_dbc {-80 -80 -80 -80 -80 -80}] {tt {ron_peak 100.0}} [limits]
+} -returnCodes error -result {una::size -verify: no simulated figure for row settling}
+
+# bad input
+test size-verify-zero "-verify 0 is refused" -body {
+    una::kit sky130
+    una::size tg {*}$problem -verify 0
+} -returnCodes error -result {una::size -verify: "0" is not a count of candidates of 1 or more}
+
+test size-verify-word "-verify with a word is refused" -body {
+    una::kit sky130
+    una::size tg {*}$problem -verify five
+} -returnCodes error -result {una::size -verify: "five" is not a count of candidates of 1 or more}
+
+test size-verify-requote-count "-requote with -verify 2 is refused, since it holds the committed sizing alone" -body {
+    una::kit sky130
+    una::size tg {*}$problem -requote -verify 2
+} -returnCodes error -result {una::size: -requote holds the committed sizing alone to its benches, so it takes -verify 1, not -verify 2}
+
+test size-verify-no-benches "-verify with no benches generated names the first deck missing" -setup {
+    una::kit sky130
+    set saved $una::root
+    set una::root [file join $scratch nobenches]
+} -body {
+    una::size::verify::decks
+} -cleanup {
+    set una::root $saved
+} -returnCodes error -result {una::size -verify: there is no generated bench tests/cases/sky130/droop.sp: run tclsh bin/una bench sky130}
+
+test size-edge-default "a sizing written before the edge was searched takes the testbench's 100 ps" -body {
+    una::kit sky130
+    una::util::decimal [dict get [una::predict::check [dict remove [una::predict::check $starting] edge]] edge]
+} -result 100
+
+# the edge's bounds, by hand: THD 2 x 1.8 V x 10^(-66/20) / (0.8 V x 2 pi x
+# 1.09375 MHz) = 328 ps; skew 2 x 20 ps / 1.25 over the 20.0 % that the
+# driver's strength ratio moves at sf (tt 4.461, sf 5.353, from the tables
+# at L 0.15 um and 1 um)
+test size-edges-sky130 "the SKY130 edge bounds and the edges searched" -body {
+    una::kit sky130
+    set edges [una::size::edges $char [limits] {}]
+    list [format %.0f [dict get $edges thd_ps]] [format %.0f [dict get $edges skew_ps]] [dict get $edges edges]
+} -output {*} -match glob -result {328 160 {100 141 160}}
 
 file delete -force -- $scratch
 cleanupTests

@@ -4,12 +4,12 @@
 # per finger in fF that una::predict scales for each sizing.
 set wiring {
     extraction build/extracted/sg13g2/tgth_switch.spice
-    fingers 17
-    strips_ff 0.1242
-    in_out_ff 1.1985
-    out_phi_ff 1.2104
-    out_phib_ff 1.1179
-    in_out_ff_per_finger 0.063197
-    out_phi_ff_per_finger 0.071202
-    out_phib_ff_per_finger 0.065756
+    fingers 15
+    strips_ff 0.1117
+    in_out_ff 1.0856
+    out_phi_ff 1.1616
+    out_phib_ff 0.9136
+    in_out_ff_per_finger 0.064922
+    out_phi_ff_per_finger 0.077441
+    out_phib_ff_per_finger 0.060910
 }

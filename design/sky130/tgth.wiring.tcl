@@ -4,12 +4,12 @@
 # per finger in fF that una::predict scales for each sizing.
 set wiring {
     extraction build/extracted/sky130/tgth_switch.spice
-    fingers 298
-    strips_ff 4.0781
-    in_out_ff 13.1682
-    out_phi_ff 19.3657
-    out_phib_ff 14.7356
-    in_out_ff_per_finger 0.030504
-    out_phi_ff_per_finger 0.064986
-    out_phib_ff_per_finger 0.049448
+    fingers 47
+    strips_ff 2.8659
+    in_out_ff 6.2650
+    out_phi_ff 10.0693
+    out_phib_ff 7.8752
+    in_out_ff_per_finger 0.072320
+    out_phi_ff_per_finger 0.214241
+    out_phib_ff_per_finger 0.167557
 }

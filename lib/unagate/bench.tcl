@@ -51,9 +51,23 @@ proc una::bench::values {block} {
         @margin@ [una::util::decimal $margin] \
         @source@ [spice [dict get $testbench source]] \
         @period@ [spice [expr {1.0 / [dict get $testbench clock]}]] \
-        @edge@ [spice [dict get $testbench edge]] \
+        @edge@ [spice [edge]] \
         @amplitude@ [una::util::decimal [expr {[una::kit::get vdd] / 2.0 - $margin}]] \
         @hold@ [capacitor [una::kit::get mim] [una::kit::get hold] [una::kit::get units]]]
+}
+
+# The clock edge in s: the committed sizing's, which the clock generator
+# must make, or the testbench's in a project with no sizing yet
+proc una::bench::edge {} {
+    set path [una::util::path design/[una::kit::get tag]/tgth.size.tcl]
+    if {![file exists $path]} {
+        return [dict get [una::kit::get testbench] edge]
+    }
+    set sizing [una::netlist::check [una::netlist::read $path] [una::util::relative $path]]
+    if {![dict exists $sizing edge]} {
+        return [dict get [una::kit::get testbench] edge]
+    }
+    return [expr {[dict get $sizing edge] * 1e-12}]
 }
 
 # One deck from its template. A placeholder that is left over means that the

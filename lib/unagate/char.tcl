@@ -135,6 +135,15 @@ proc una::char::run {plans} {
             puts "no fit for [una::util::relative [dict get $table path]] yet: [una::util::relative $companion] is not characterised"
             continue
         }
+
+        # A device beside the kit's own pair, such as a low-threshold one, is
+        # fitted against the pair's device of the other type, named in its
+        # fit. That device keeps the fit it has with its own companion.
+        if {[dict get $table device] ne [dict get $kit [dict get $table type]]} {
+            una::fit [dict get $table path] -companion $companion
+            lappend written [file rootname [dict get $table path]].fit.tcl
+            continue
+        }
         foreach path [list [dict get $table path] $companion] {
             if {$path ni $fitted} {
                 una::fit $path

@@ -275,9 +275,10 @@ proc una::fit::companion {path type} {
     set device [file dirname $corner]
     set tag [file dirname $device]
     set wanted [expr {$type eq "nmos" ? "pmos" : "nmos"}]
+    set studied [studied [file tail $tag]]
     set found {}
     foreach folder [lsort [glob -nocomplain -type d -directory $tag *]] {
-        if {$folder eq $device} {
+        if {$folder eq $device || [file tail $folder] in $studied} {
             continue
         }
         set tables [lsort [glob -nocomplain -type f -directory $folder */*.tsv]]
@@ -302,6 +303,19 @@ proc una::fit::companion {path type} {
         error "una::fit: companion table \"[una::util::relative $other]\" does not exist"
     }
     return $other
+}
+
+# Devices that the selected kit lists beside its own pair when TAG is its
+# tag. Their tables sit beside the pair's but are no companions of them.
+proc una::fit::studied {tag} {
+    if {[catch {una::kit::current} kit] || [dict get $kit tag] ne $tag} {
+        return {}
+    }
+    set pair [list [dict get $kit nmos] [dict get $kit pmos]]
+    return [lmap device [dict keys [dict get $kit devices]] {
+        if {$device in $pair} continue
+        set device
+    }]
 }
 
 # Same kit, corner, L, finger width and sweep, other type

@@ -2,9 +2,9 @@ namespace eval una::netlist {
     variable keys {kit topology ln lp wn wp finger kdn kdp}
 
     # Keys that una::size writes and the schematic does not need: the finger
-    # style changes only the layout, and the driver belongs to the clock
-    # generator
-    variable optional {style driver}
+    # style changes only the layout, and the driver and the gate edge belong
+    # to the clock generator
+    variable optional {style driver edge}
 }
 
 proc una::netlist {kit {source {}} {target {}}} {
@@ -84,8 +84,10 @@ proc una::netlist::check {sizing {where sizing}} {
         }
         dict set checked style [dict get $sizing style]
     }
-    if {[dict exists $sizing driver]} {
-        dict set checked driver [una::util::number [dict get $sizing driver] "$where driver"]
+    foreach key {driver edge} {
+        if {[dict exists $sizing $key]} {
+            dict set checked $key [una::util::number [dict get $sizing $key] "$where $key"]
+        }
     }
     foreach key {ln lp wn wp finger kdn kdp} {
         dict set checked $key [una::util::number [dict get $sizing $key] "$where $key"]

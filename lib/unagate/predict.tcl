@@ -7,7 +7,7 @@ package require math::optimize
 namespace eval una::predict {
     variable topologies {plain bulk tswitch}
     variable styles {standard staggered}
-    variable keys {kit topology style ln lp wn wp finger kdn kdp driver}
+    variable keys {kit topology style ln lp wn wp finger kdn kdp driver edge}
 
     # Testbench facts: source resistance, hold window of the droop bench,
     # feedthrough frequency, clock period, THD record and its input bin
@@ -17,6 +17,9 @@ namespace eval una::predict {
     variable period 100e-9
     variable samples 64
     variable bin 7
+
+    # Gate edges of the split fixtures in ps
+    variable slews {50 100 200}
 
     # Tables, fits and finger rows already read, by path
     variable cache {}
@@ -42,6 +45,10 @@ proc una::predict::check {sizing} {
     if {[catch {dict size $sizing}]} {
         error "una::predict: sizing \"$sizing\" is not a dict"
     }
+    # A sizing from before the gate edge was searched takes the testbench's.
+    if {[dict exists $sizing kit] && ![dict exists $sizing edge]} {
+        dict set sizing edge [expr {[dict get [una::kit::get testbench] edge] * 1e12}]
+    }
     foreach key $keys {
         if {![dict exists $sizing $key]} {
             error "una::predict: sizing has no $key"
@@ -62,7 +69,7 @@ proc una::predict::check {sizing} {
     if {[dict get $sizing style] ni $styles} {
         error "una::predict: unknown finger style \"[dict get $sizing style]\": known styles are [join $styles {, }]"
     }
-    foreach key {ln lp wn wp finger kdn kdp driver} {
+    foreach key {ln lp wn wp finger kdn kdp driver edge} {
         dict set sizing $key [una::util::number [dict get $sizing $key] "una::predict $key"]
     }
     foreach key {ln lp} {
@@ -73,7 +80,7 @@ proc una::predict::check {sizing} {
     if {[grid_value [dict get $sizing finger] [dict get $kit fingers]] eq ""} {
         error "una::predict: finger [una::util::decimal [dict get $sizing finger]] is not in the kit's grid of finger widths"
     }
-    foreach key {wn wp driver} {
+    foreach key {wn wp driver edge} {
         if {[dict get $sizing $key] <= 0} {
             error "una::predict: $key [una::util::decimal [dict get $sizing $key]] must be above 0"
         }
@@ -251,7 +258,7 @@ proc una::predict::figures {sizing root {wiring {}}} {
 # WIRING gives the capacitance in F from in to out beyond the strips and
 # from out to each clock (in_out, out_phi, out_phib), and strips 0 where the
 # strips are left out too. By default it is the kit's wiring terms scaled for
-# the sizing. EDGE is the gate edge, by default the driver's.
+# the sizing. EDGE is the gate edge in s, by default the sizing's.
 proc una::predict::at_corner {sizing root corner {wiring {}} {edge {}}} {
     variable source
     variable window
@@ -386,13 +393,16 @@ proc una::predict::resistance {sizing fitN fitP countN countP series vin vdd} {
     return [expr {1.0 / (1.0 / $rn + 1.0 / $rp)}]
 }
 
-# Gate edge at the switch from the driver and its load. It is no faster than
-# the testbench clock's 100 ps edge that drives the clock generator, and it is
-# held to the slowest characterised slew.
+# Gate edge at the switch in s. The sizing gives it in ps, and the clock
+# generator must make it, so the driver is sized to reach it.
 proc una::predict::edge {sizing root corner} {
+    return [expr {[dict get $sizing edge] * 1e-12}]
+}
+
+# The edge that the driver gives into its load, 10 to 90 %
+proc una::predict::driven {sizing root corner} {
     lassign [loads $sizing $root $corner] phi phib resistance
-    set edge [expr {2.2 * $resistance * max($phi, $phib)}]
-    return [expr {min(max($edge, 100e-12), 200e-12)}]
+    return [expr {2.2 * $resistance * max($phi, $phib)}]
 }
 
 # Gate loads on phi and phib, and the driver's resistance. The driver is an
@@ -436,7 +446,7 @@ proc una::predict::skew {sizing root corner} {
 # counts, the supply, the gate edge, the capacitor, the wiring and the
 # capacitance that it and the strips put on out. The schematics of the
 # proof's parts carry no strips either, which WIRING says with strips 0.
-# EDGE is the gate edge in s, by default the one that the driver gives.
+# EDGE is the gate edge in s, by default the sizing's.
 proc una::predict::context {sizing root corner wiring {edge {}}} {
     if {$edge eq ""} {
         set edge [edge $sizing $root [dict get $corner name]]
@@ -567,7 +577,7 @@ proc una::predict::charges {context vin} {
 # reference width with the hold capacitor REFERENCE and with twice it, and
 # the share is taken along the line through both.
 proc una::predict::share {columns vin slew node reference} {
-    set slews {50 100 200}
+    variable slews
     set ps [expr {$slew * 1e12}]
     set load [expr {$node / $reference - 1.0}]
     for {set index 1} {$index < [llength $slews]} {incr index} {
@@ -608,25 +618,50 @@ proc una::predict::pedestal {terms kdn kdp} {
 # Dummy ratios that make the largest pedestal over every corner's grid least.
 # tcllib's simplex takes the standard form (A x <= b, x >= 0, b >= 0), so the
 # bound is written as t = top - s with top the largest pedestal without
-# dummies, which makes the origin feasible, and s is made greatest.
+# dummies, which makes the origin feasible, and s is made greatest. The
+# program is solved on the points that bind, starting from the largest
+# three and adding the worst point left out until none exceeds the bound,
+# which takes a few small programs in place of one with every point.
 proc una::predict::minimax {terms} {
     set top 0.0
+    set order {}
+    set index 0
     foreach term $terms {
         set top [expr {max($top, abs([lindex $term 1]))}]
+        lappend order [list [expr {abs([lindex $term 1])}] $index]
+        incr index
     }
-    set constraints {}
-    foreach term $terms {
-        lassign $term vin main dummyN dummyP
-        lappend constraints [list $dummyN $dummyP 1.0 [expr {$top - $main}]]
-        lappend constraints [list [expr {-$dummyN}] [expr {-$dummyP}] 1.0 [expr {$top + $main}]]
+    set active [lmap item [lrange [lsort -real -decreasing -index 0 $order] 0 2] {lindex $item 1}]
+    while 1 {
+        set constraints {}
+        foreach index $active {
+            lassign [lindex $terms $index] vin main dummyN dummyP
+            lappend constraints [list $dummyN $dummyP 1.0 [expr {$top - $main}]]
+            lappend constraints [list [expr {-$dummyN}] [expr {-$dummyP}] 1.0 [expr {$top + $main}]]
+        }
+        lappend constraints [list 1.0 0.0 0.0 0.95] [list 0.0 1.0 0.0 0.95]
+        set solution [math::optimize::solveLinearProgram {0.0 0.0 1.0} $constraints]
+        if {[llength $solution] != 3} {
+            error "the dummy ratios could not be solved: $solution"
+        }
+        lassign $solution kdn kdp slack
+        set bound [expr {$top - $slack}]
+        set worst {}
+        set index 0
+        foreach term $terms {
+            lassign $term vin main dummyN dummyP
+            set value [expr {abs($main + $kdn * $dummyN + $kdp * $dummyP)}]
+            if {$index ni $active && $value > $bound * (1.0 + 1e-9) + 1e-15
+                    && ($worst eq "" || $value > [lindex $worst 0])} {
+                set worst [list $value $index]
+            }
+            incr index
+        }
+        if {$worst eq ""} {
+            return [list $kdn $kdp]
+        }
+        lappend active [lindex $worst 1]
     }
-    lappend constraints [list 1.0 0.0 0.0 0.95] [list 0.0 1.0 0.0 0.95]
-    set solution [math::optimize::solveLinearProgram {0.0 0.0 1.0} $constraints]
-    if {[llength $solution] != 3} {
-        error "the dummy ratios could not be solved: $solution"
-    }
-    lassign $solution kdn kdp
-    return [list $kdn $kdp]
 }
 
 # Transfer from in to out in hold at 5 MHz, in dB. The T-switch's middle node

@@ -170,24 +170,28 @@ proc una::proof::benches {corner} {
     return $chosen
 }
 
-# The tgth_switch subcircuit of one case. The dummies alone keep the main
-# devices, with their gates held off, so that out carries the same devices'
-# capacitance as in the committed switch.
+# The tgth_switch subcircuit of one case. Each device group runs through the
+# finger table's series resistance on both sides, which the predictions
+# take. The dummies alone keep the main devices, with their gates held off,
+# so that out carries the same devices' capacitance as in the committed
+# switch.
 proc una::proof::cells {sizing case} {
     variable cases
     if {$case ni $cases} {
         error "una::proof: unknown case \"$case\": known cases are [join $cases {, }]"
     }
+
+    # The committed switch is -verify's schematic, with the wiring that its
+    # prediction takes: the strips and wiring from in to out, and out to
+    # each clock.
+    if {$case eq "committed"} {
+        return [una::size::verify::cells [una::netlist::check $sizing]]
+    }
     set nmos [una::kit::device [una::kit::get nmos]]
     set pmos [una::kit::device [una::kit::get pmos]]
     set fingers [una::netlist::fingers $sizing]
-    if {$case eq "committed"} {
-        # The committed switch carries the wiring that its prediction takes:
-        # the strips and wiring from in to out, and out to each clock.
-        set text [una::netlist::subcircuit [una::netlist::check $sizing]]
-        set lines [una::wiring::capacitors $sizing 1]
-        return [string map [list ".ends tgth_switch" "$lines.ends tgth_switch"] $text]
-    }
+    set row [una::predict::finger [una::util::path char] [dict get $sizing style] [dict get $sizing finger]]
+    set series [dict get $row r_series_ohm]
     set text "\n.subckt tgth_switch in out phi phib vdd vss\n"
     set gateN phi
     set gateP phib
@@ -196,10 +200,10 @@ proc una::proof::cells {sizing case} {
         set gateP vdd
     }
     if {$case in {nmos gate dummies}} {
-        append text [una::netlist::instances $fingers main_n XMN $nmos in $gateN out vss "main nMOS"]
+        append text [una::size::verify::group $fingers $series main_n XMN $nmos in out $gateN vss "main nMOS"]
     }
     if {$case in {pmos gate dummies}} {
-        append text [una::netlist::instances $fingers main_p XMP $pmos in $gateP out vdd "main pMOS"]
+        append text [una::size::verify::group $fingers $series main_p XMP $pmos in out $gateP vdd "main pMOS"]
     }
     if {$case eq "dummies"} {
         append text [una::netlist::instances $fingers dummy_n XMND $nmos out phib out vss "nMOS dummies"]
@@ -266,10 +270,9 @@ proc una::proof::simulate {sizing corner benches header folder} {
 proc una::proof::predicted {sizing root corner} {
     set facts [una::predict::corner $corner]
 
-    # The benches drive the gates with the testbench's edges, as no clock
-    # generator is drawn yet, so the predictions take that edge and not the
-    # driver's.
-    set edge [dict get [una::kit::get testbench] edge]
+    # The benches drive the gates with the sizing's edge themselves, as no
+    # clock generator is drawn yet.
+    set edge [una::bench::edge]
     set committed [una::predict::at_corner $sizing $root $facts {} $edge]
 
     # The parts carry no wiring, as their schematics carry none.

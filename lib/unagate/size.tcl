@@ -23,6 +23,14 @@ namespace eval una::size {
     # the last answer, until the ratios stay put to the hundredth
     variable rounds 2
 
+    # Gate edges tried, from the testbench's edge up in steps of this factor
+    # to the bound that the skew and THD rows set
+    variable ratio 1.41421356
+
+    # Candidates around the best ones, as factors of both widths, predicted
+    # in full so that the front shows where the binding rows trade
+    variable spread {0.5 0.707 1.41 2.0 2.83}
+
     # Topologies whose predictions miss their benches, and how, from the
     # topology scan (tests/cases/scan/run.tcl). A search without -topology
     # leaves them out.
@@ -55,13 +63,24 @@ proc una::size {block args} {
     lassign [una::char::flag -best $args] best rest
     lassign [una::char::flag -requote $rest] requote rest
     set options [una::util::options una::size $rest \
-        {-vdd {} -ch {} -fclk {} -range {} -thd {} -topology {} -style {} -root char -into design}]
+        {-vdd {} -ch {} -fclk {} -range {} -thd {} -topology {} -style {} -root char -into design -verify {}}]
     foreach option {-vdd -ch -fclk -range -thd} {
         if {[dict get $options $option] eq ""} {
             error "una::size: option $option is missing"
         }
     }
     set problem [size::problem $options]
+    set count [dict get $options -verify]
+    if {$count ne ""} {
+        if {![regexp {^[0-9]+$} $count] || [scan $count %d] < 1} {
+            error "una::size -verify: \"$count\" is not a count of candidates of 1 or more"
+        }
+        set count [scan $count %d]
+        if {$requote && $count != 1} {
+            error "una::size: -requote holds the committed sizing alone to its benches, so it takes -verify 1, not -verify $count"
+        }
+        size::verify::decks
+    }
 
     # A topology whose prediction still misses its bench is searched only
     # when asked for by name.
@@ -92,38 +111,117 @@ proc una::size {block args} {
     size::tables $root
 
     # With -requote the committed sizing is predicted again and only its
-    # predictions are written, as after a change of the model.
+    # predictions are written, as after a change of the model. With
+    # -verify 1 too, it runs on its benches as drawn, without a trim, since
+    # a trim would change the sizing that the layout holds.
     if {$requote} {
         set command "una::size tg [join [lmap {option value} $rest {list $option $value}] { }] -requote"
         set sizing [una::predict::check [una::netlist::sizing]]
         set figures [una::predict::figures $sizing $root]
         set met [expr {[tcl::mathfunc::max 0.0 {*}[dict values [size::scores $figures $limits]]] <= 1.0}]
+        set verified {}
+        if {$count ne ""} {
+            set entry [list 0.0 [size::scores $figures $limits] $sizing $figures]
+            set folder [una::util::path build/size/[una::kit::get tag]/verify-[pid]]
+            set verified [una::size::verify $root [list $entry] $limits 1 $folder 0]
+            dict set verified trimmed 0
+            set met [dict get $verified found]
+        }
         set path [file join [una::util::path [dict get $options -into]] [una::kit::get tag] tgth.predict.md]
-        return [list [una::util::write $path [size::report $sizing $figures $limits $command $met]]]
+        return [list [una::util::write $path [size::report $sizing $figures $limits $command $met {} $verified]]]
     }
 
     # Search
+    set edges [size::edges $root $limits $problem]
     set candidates [size::cheap $root $topologies $styles $limits]
-    set feasible [size::pick $root $candidates $limits]
+    set feasible [size::pick $root $candidates $limits [dict get $edges edges] [expr {$count eq "" ? 1 : $count}]]
 
     set command "una::size tg [join [lmap {option value} $rest {list $option $value}] { }]"
     if {$best} {
         append command " -best"
     }
-    if {[dict get $feasible found]} {
-        set chosen [dict get $feasible sizing]
-        set figures [dict get $feasible figures]
-    } else {
-        set message [size::infeasible [dict get $feasible evaluated] $limits]
-        if {!$best} {
+    set evaluated [dict get $feasible evaluated]
+    set found [dict get $feasible found]
+    if {!$found} {
+        set evaluated [size::ranked [concat $evaluated [size::around $root $evaluated $limits [dict get $edges edges]]] 1]
+        set message [size::infeasible $evaluated $limits]
+        if {!$best && $count eq ""} {
             error $message
         }
         puts $message
-        set chosen [dict get $feasible sizing]
-        set figures [dict get $feasible figures]
     }
-    return [size::write $chosen $figures $limits $command [dict get $feasible found] \
-        [una::util::path [dict get $options -into]]]
+    lassign [lindex $evaluated 0] area scores chosen figures
+    set verified {}
+    if {$count ne ""} {
+        # A folder of its own, since the attempts of each topology can run
+        # side by side
+        set folder [una::util::path build/size/[una::kit::get tag]/verify-[pid]]
+        # The short list is ranked without the pedestal row, since the trim
+        # on simulated curves sets the dummy ratios that the candidate
+        # keeps, in place of those that the model solves.
+        set shortlist [size::ranked [lmap entry $evaluated {
+            lassign $entry area scores sizing figures
+            list $area [dict remove $scores pedestal] $sizing $figures
+        }] 1]
+        set verified [una::size::verify $root $shortlist $limits $count $folder]
+        set found [dict get $verified found]
+        if {!$found && !$best} {
+            error "una::size: no candidate of the [llength [dict get $verified verified]] verified meets every row on its benches with the margins"
+        }
+        set chosen [dict get $verified chosen sizing]
+        set figures [dict get $verified chosen predicted]
+    }
+    return [size::write $chosen $figures $limits $command $found \
+        [una::util::path [dict get $options -into]] $edges $verified]
+}
+
+# Gate edges to search: from the testbench's edge up to the least of three
+# bounds. Skew: the driver's nMOS makes one clock's edge and its pMOS the
+# other's, matched at tt, so their strength ratio at sf and fs parts the
+# ramps' 50 % points by the edge times half the ratio's change. THD: the
+# sampling instant moves by about the edge over VDD per volt of input, which
+# puts a second harmonic of A w edge / (2 VDD) on a sine of amplitude A.
+# Split: the far share is characterised up to the fixtures' slowest slew.
+proc una::size::edges {root limits problem} {
+    variable ratio
+    set kit [una::kit::current]
+    set lmin [dict get $kit lmin]
+    set unit [lindex [dict get $kit fingers] 0]
+    set ratios {}
+    foreach corner {tt sf fs} {
+        set tableN [una::predict::table $root [dict get $kit nmos] $corner $lmin $unit]
+        set tableP [una::predict::table $root [dict get $kit pmos] $corner $lmin $unit]
+        set strengthN [expr {[lindex [dict get $tableN gds_pos] 0] + [lindex [dict get $tableN gds_neg] 0]}]
+        set strengthP [expr {[lindex [dict get $tableP gds_pos] end] + [lindex [dict get $tableP gds_neg] end]}]
+        dict set ratios $corner [expr {$strengthN / $strengthP}]
+    }
+    set change 0.0
+    foreach corner {sf fs} {
+        set change [expr {max($change, abs([dict get $ratios $corner] / [dict get $ratios tt] - 1.0))}]
+    }
+    set skew [dict get $limits edge_skew]
+    set skewBound [expr {2e-12 * [dict get $skew max] / [dict get $skew margin] / $change}]
+
+    set thd [dict get $limits thd]
+    set harmonic [expr {10.0 ** (([dict get $thd max] - [dict get $thd margin]) / 20.0)}]
+    set amplitude [expr {[dict get $kit vdd] / 2.0 - [dict get $kit margin]}]
+    set omega [expr {2.0 * acos(-1.0) * $una::predict::bin / ($una::predict::samples * $una::predict::period)}]
+    set thdBound [expr {2.0 * [dict get $kit vdd] * $harmonic / ($amplitude * $omega)}]
+
+    set slowest [expr {[lindex $una::predict::slews end] * 1e-12}]
+    set bound [expr {min($skewBound, $thdBound, $slowest)}]
+    set first [dict get $kit testbench edge]
+    set edges [list [expr {round($first * 1e12)}]]
+    for {set edge [expr {$first * $ratio}]} {$edge <= $bound * 1.000001} {set edge [expr {$edge * $ratio}]} {
+        lappend edges [expr {round($edge * 1e12)}]
+    }
+    if {$bound > $first && $bound - [lindex $edges end] * 1e-12 > 0.05 * $bound} {
+        lappend edges [expr {round($bound * 1e12)}]
+    }
+    puts [format "una::size: gate edges %s ps, bounded by skew at %.0f ps (driver strength ratio %.0f %% off at sf or fs), THD at %.0f ps and the split fixtures at %.0f ps" \
+        [join $edges {, }] [expr {$skewBound * 1e12}] [expr {100.0 * $change}] [expr {$thdBound * 1e12}] [expr {$slowest * 1e12}]]
+    return [dict create edges $edges skew_ps [expr {$skewBound * 1e12}] thd_ps [expr {$thdBound * 1e12}] \
+        split_ps [expr {$slowest * 1e12}] change $change]
 }
 
 # The design problem as given, checked against the kit and its limits
@@ -249,16 +347,19 @@ proc una::size::scores {figures limits} {
     dict for {name limit} $limits {
         set worst 0.0
         dict for {corner values} $figures {
-            if {$name eq "pedestal"} {
-                set value [dict get $values pedestal worst_mv]
-            } else {
-                set value [dict get $values [dict get $limit key]]
-            }
-            set worst [expr {max($worst, [score $limit $value])}]
+            set worst [expr {max($worst, [score $limit [value $values $name $limit]])}]
         }
         dict set result $name $worst
     }
     return $result
+}
+
+# The predicted figure of row NAME in one corner's VALUES
+proc una::size::value {values name limit} {
+    if {$name eq "pedestal"} {
+        return [dict get $values pedestal worst_mv]
+    }
+    return [dict get $values [dict get $limit key]]
 }
 
 # The cheap rows (peak Ron, droop, feedthrough) at every corner for every
@@ -318,7 +419,9 @@ proc una::size::widths {root topology style ln lp finger limits} {
             downN [una::predict::at $tableN ioff_hi $low] downP [una::predict::at $tableP ioff_hi $low]]
     }
 
+    # Factors that round to the same finger count give one candidate.
     set result {}
+    set seen {}
     foreach factorN $factors {
         set wn [expr {round([dict get $kit reference nmos] * $factorN / $finger) * $finger}]
         if {$wn < $finger} {
@@ -326,9 +429,10 @@ proc una::size::widths {root topology style ln lp finger limits} {
         }
         foreach factorP $factors {
             set wp [expr {round([dict get $kit reference pmos] * $factorP / $finger) * $finger}]
-            if {$wp < $finger} {
+            if {$wp < $finger || [list $wn $wp] in $seen} {
                 continue
             }
+            lappend seen [list $wn $wp]
             set countN [expr {$wn / $finger}]
             set countP [expr {$wp / $finger}]
             set ron 0.0
@@ -358,55 +462,77 @@ proc una::size::widths {root topology style ln lp finger limits} {
             set area [expr {$stages * ($wn * $ln + $wp * $lp)}]
             lappend result [list $area $score [dict create kit [dict get $kit name] \
                 topology $topology style $style ln $ln lp $lp wn $wn wp $wp finger $finger \
-                kdn 0.5 kdp 0.5 driver 8]]
+                kdn 0.5 kdp 0.5 driver 8 edge 100]]
         }
     }
     return $result
 }
 
-# Full predictions of a candidate with its dummy ratios solved by minimax
-# over every corner, and the smallest driver that meets the skew row. The
-# dummies add to the hold node's capacitance, so the terms are linear in the
-# ratios only about the ratios they were taken at, and the minimax is solved
-# again on terms taken at its last answer, for at most a fixed count of
-# rounds.
-proc una::size::complete {root sizing limits} {
-    variable drivers
+# Full predictions of a candidate at each gate edge, with its dummy ratios
+# solved by minimax over every corner and the smallest driver that reaches
+# the edge and meets the skew row. The dummies add to the hold node's
+# capacitance, so the terms are linear in the ratios only about the ratios
+# they were taken at, and the minimax is solved again on terms taken at its
+# last answer, for at most a fixed count of rounds. The edge that misses
+# least is kept, the faster one on a tie.
+proc una::size::complete {root sizing limits edges} {
     variable rounds
-    for {set round 0} {$round < $rounds} {incr round} {
-        set terms {}
-        foreach name [una::kit::corners] {
-            lappend terms {*}[una::predict::terms $sizing $root [una::predict::corner $name]]
+    set kept {}
+    foreach edge $edges {
+        dict set sizing edge $edge
+        for {set round 0} {$round < $rounds} {incr round} {
+            set terms {}
+            foreach name [una::kit::corners] {
+                lappend terms {*}[una::predict::terms $sizing $root [una::predict::corner $name]]
+            }
+            lassign [una::predict::minimax $terms] kdn kdp
+            set ratios [list [expr {min(round($kdn * 100.0) / 100.0, 0.95)}] [expr {min(round($kdp * 100.0) / 100.0, 0.95)}]]
+            if {$ratios eq [list [dict get $sizing kdn] [dict get $sizing kdp]]} {
+                break
+            }
+            lassign $ratios kdn kdp
+            dict set sizing kdn $kdn
+            dict set sizing kdp $kdp
         }
-        lassign [una::predict::minimax $terms] kdn kdp
-        set ratios [list [expr {min(round($kdn * 100.0) / 100.0, 0.95)}] [expr {min(round($kdp * 100.0) / 100.0, 0.95)}]]
-        if {$ratios eq [list [dict get $sizing kdn] [dict get $sizing kdp]]} {
-            break
-        }
-        lassign $ratios kdn kdp
-        dict set sizing kdn $kdn
-        dict set sizing kdp $kdp
-    }
-    # Skew alone picks the driver, and the full figures follow once.
-    set limit [dict get $limits edge_skew]
-    foreach driver $drivers {
-        dict set sizing driver $driver
-        set worst 0.0
-        foreach name [una::kit::corners] {
-            set worst [expr {max($worst, [score $limit [expr {1e12 * [una::predict::skew $sizing $root $name]}]])}]
-        }
-        if {$worst <= 1.0} {
-            break
+        set sizing [driver $root $sizing $limits]
+        set figures [una::predict::figures $sizing $root]
+        set badness [badness [dict values [scores $figures $limits]]]
+        if {$kept eq "" || $badness < [lindex $kept 0]} {
+            set kept [list $badness $sizing $figures]
         }
     }
-    return [list $sizing [una::predict::figures $sizing $root]]
+    return [lrange $kept 1 2]
 }
 
-# Smallest area that meets every row, from the candidates that meet the
-# cheap ones in order of area. When none does, the candidates that miss least
-# are predicted in full instead, and the one that misses least is the
-# compromise. Either way at most KEPT candidates are predicted in full.
-proc una::size::pick {root candidates limits} {
+# The smallest driver that reaches the sizing's edge into the gate loads and
+# meets the skew row at every corner, or the largest one
+proc una::size::driver {root sizing limits} {
+    variable drivers
+    set limit [dict get $limits edge_skew]
+    set edge [expr {[dict get $sizing edge] * 1e-12}]
+    foreach driver $drivers {
+        dict set sizing driver $driver
+        set met 1
+        foreach name [una::kit::corners] {
+            if {[score $limit [expr {1e12 * [una::predict::skew $sizing $root $name]}]] > 1.0
+                    || [una::predict::driven $sizing $root $name] > $edge} {
+                set met 0
+                break
+            }
+        }
+        if {$met} {
+            break
+        }
+    }
+    return $sizing
+}
+
+# Candidates predicted in full, best first, from those that meet the cheap
+# rows in order of area until WANTED of them meet every row. When none meets
+# the cheap rows, the candidates that miss least are predicted in full
+# instead. Either way at most KEPT candidates are predicted in full. Returns
+# found, whether the first meets every row, and the evaluated entries.
+proc una::size::pick {root candidates limits edges {wanted 1}} {
     variable kept
     set evaluated {}
     # The dummies' fingers are known only once their ratios are solved, so
@@ -423,20 +549,56 @@ proc una::size::pick {root candidates limits} {
     if {[llength $passing] == 0} {
         set passing [ranked $candidates 1]
     }
+    set met 0
     foreach candidate [lrange $passing 0 [expr {$kept - 1}]] {
         lassign $candidate area score sizing
-        lassign [complete $root $sizing $limits] sizing figures
+        lassign [complete $root $sizing $limits $edges] sizing figures
         if {[undrawable $sizing] ne ""} {
             continue
         }
         set scores [scores $figures $limits]
         lappend evaluated [list $area $scores $sizing $figures]
-        if {[badness [dict values $scores]] == 0.0} {
-            return [dict create found 1 sizing $sizing figures $figures evaluated $evaluated]
+        if {[badness [dict values $scores]] == 0.0 && [incr met] >= $wanted} {
+            break
         }
     }
-    lassign [lindex [ranked $evaluated 1] 0] area scores sizing figures
-    return [dict create found 0 sizing $sizing figures $figures evaluated $evaluated]
+    set evaluated [ranked $evaluated 1]
+    set found [expr {[llength $evaluated] > 0 && [badness [dict values [lindex $evaluated 0 1]]] == 0.0}]
+    return [dict create found $found evaluated $evaluated]
+}
+
+# The best candidates' neighbours: both widths scaled, predicted in full
+proc una::size::around {root evaluated limits edges} {
+    variable spread
+    set result {}
+    set seen [lmap entry $evaluated {geometry [lindex $entry 2]}]
+    foreach entry [lrange $evaluated 0 3] {
+        set base [lindex $entry 2]
+        set finger [dict get $base finger]
+        foreach factor $spread {
+            set sizing $base
+            foreach key {wn wp} {
+                dict set sizing $key [expr {max(1, round([dict get $base $key] * $factor / $finger)) * $finger}]
+            }
+            if {[geometry $sizing] in $seen || [undrawable $sizing {main_n main_p}] ne ""} {
+                continue
+            }
+            lappend seen [geometry $sizing]
+            lassign [complete $root $sizing $limits $edges] sizing figures
+            if {[undrawable $sizing] ne ""} {
+                continue
+            }
+            set stages [expr {[dict get $sizing topology] eq "tswitch" ? 2 : 1}]
+            set area [expr {$stages * ([dict get $sizing wn] * [dict get $sizing ln] + [dict get $sizing wp] * [dict get $sizing lp])}]
+            lappend result [list $area [scores $figures $limits] $sizing $figures]
+        }
+    }
+    return $result
+}
+
+# What sets a candidate apart before its dummies, driver and edge are solved
+proc una::size::geometry {sizing} {
+    return [lmap key {topology style ln lp wn wp finger} {dict get $sizing $key}]
 }
 
 # Entries ranked by how badly they miss the rows that at least one of them
@@ -472,8 +634,8 @@ proc una::size::ranked {entries index} {
     return [lmap item $sorted {lindex $item 3}]
 }
 
-# Which rows bind, the best candidate for each row, and the front of peak Ron
-# against pedestal and feedthrough
+# Which rows bind, the best candidate for each row, and the front of the
+# rows that bind
 proc una::size::infeasible {evaluated limits} {
     set kit [una::kit::current]
     set text "una::size: no sizing of kit [dict get $kit name] meets every row at every corner with its margin\n"
@@ -492,53 +654,87 @@ proc una::size::infeasible {evaluated limits} {
         append text [format "  best for %-11s %.2f of its bound: %s\n" $name [lindex $least 0] [brief [lindex $least 1]]]
     }
     append text "  rows that bind: [join $binding {, }]\n"
-    append text "  front of peak Ron (ohm), pedestal (mV) and feedthrough (dB), worst corner:\n"
-    foreach entry [front $evaluated] {
-        lassign $entry ron pedestal feedthrough sizing
-        append text [format "    %7.0f %8.2f %7.1f  %s\n" $ron $pedestal $feedthrough [brief $sizing]]
-    }
+    append text [front $evaluated $limits [fronted $evaluated $limits $binding]]
     return [string trimright $text]
 }
 
+# The rows of the front: those that bind and those that trade with them.
+# A row that one of the predicted candidates misses and another meets
+# trades with the binding rows, as droop does with THD on SG13G2.
+proc una::size::fronted {evaluated limits binding} {
+    set rows $binding
+    dict for {name limit} $limits {
+        if {$name in $rows} {
+            continue
+        }
+        set missed 0
+        foreach entry $evaluated {
+            if {[dict get [lindex $entry 1] $name] > 1.0} {
+                set missed 1
+            }
+        }
+        if {$missed} {
+            lappend rows $name
+        }
+    }
+    return $rows
+}
+
 proc una::size::brief {sizing} {
-    return [format "%s %s L %s/%s W %s/%s in %s um fingers, dummies %s/%s, driver %s um" \
+    return [format "%s %s L %s/%s W %s/%s in %s um fingers, dummies %s/%s, driver %s um, edge %s ps" \
         [dict get $sizing topology] [dict get $sizing style] \
         [una::util::decimal [dict get $sizing ln]] [una::util::decimal [dict get $sizing lp]] \
         [una::util::decimal [dict get $sizing wn]] [una::util::decimal [dict get $sizing wp]] \
         [una::util::decimal [dict get $sizing finger]] \
         [una::util::decimal [dict get $sizing kdn]] [una::util::decimal [dict get $sizing kdp]] \
-        [una::util::decimal [dict get $sizing driver]]]
+        [una::util::decimal [dict get $sizing driver]] [una::util::decimal [dict get $sizing edge]]]
 }
 
-# Candidates that no other one beats on all three of Ron, pedestal and feedthrough
-proc una::size::front {evaluated} {
+# The worst figure of a row over the corners, and that corner
+proc una::size::worst {figures limit name} {
+    set worst {}
+    dict for {corner values} $figures {
+        set value [value $values $name $limit]
+        set score [score $limit $value]
+        if {$worst eq "" || $score > [lindex $worst 0]} {
+            set worst [list $score $value $corner]
+        }
+    }
+    return [lrange $worst 1 2]
+}
+
+# Candidates that no other one beats on every row of ROWS, by their worst
+# share of the bound, as text with each row's worst figure and corner
+proc una::size::front {evaluated limits rows} {
+    if {[llength $rows] == 0} {
+        return {}
+    }
     set points {}
+    set seen {}
     foreach entry $evaluated {
         lassign $entry area scores sizing figures
-        set ron 0.0
-        set pedestal 0.0
-        set feedthrough -1e9
-        dict for {corner values} $figures {
-            set ron [expr {max($ron, [dict get $values ron_peak_ohm])}]
-            set pedestal [expr {max($pedestal, abs([dict get $values pedestal worst_mv]))}]
-            set feedthrough [expr {max($feedthrough, [dict get $values feedthrough_db])}]
-        }
-        lappend points [list $ron $pedestal $feedthrough $sizing]
-    }
-    set front {}
-    set seen {}
-    foreach point $points {
-        set sizing [lindex $point 3]
         if {$sizing in $seen} {
             continue
         }
         lappend seen $sizing
-        lassign $point ron pedestal feedthrough
+        lappend points [list [lmap name $rows {dict get $scores $name}] $sizing $figures]
+    }
+    set front {}
+    foreach point $points {
+        set mine [lindex $point 0]
         set beaten 0
         foreach other $points {
-            lassign $other r p f
-            if {$r <= $ron && $p <= $pedestal && $f <= $feedthrough
-                    && ($r < $ron || $p < $pedestal || $f < $feedthrough)} {
+            set theirs [lindex $other 0]
+            set better 0
+            set worse 0
+            foreach a $theirs b $mine {
+                if {$a < $b} {
+                    set better 1
+                } elseif {$a > $b} {
+                    set worse 1
+                }
+            }
+            if {$better && !$worse} {
                 set beaten 1
                 break
             }
@@ -547,16 +743,29 @@ proc una::size::front {evaluated} {
             lappend front $point
         }
     }
-    return [lsort -real -index 0 $front]
+    set text "  front of [join $rows {, }] (worst figure and corner of each):\n"
+    foreach point [lsort -real -index {0 0} $front] {
+        lassign $point scores sizing figures
+        set cells {}
+        foreach name $rows {
+            lassign [worst $figures [dict get $limits $name] $name] value corner
+            lappend cells "$name [shown $value] at $corner"
+        }
+        append text "    [join $cells {, }]: [brief $sizing]\n"
+    }
+    return $text
 }
 
 # Sizing and prediction files, each written whole or not at all
-proc una::size::write {sizing figures limits command found into} {
+proc una::size::write {sizing figures limits command found into edges verified} {
     set kit [una::kit::current]
     set tag [dict get $kit tag]
     set text "# generated by una::size ($command)\n"
     if {!$found} {
         append text "# No sizing met every row with its margin, and this is the best compromise (-best).\n"
+    }
+    if {$verified ne ""} {
+        append text "# -verify held it to the generated benches on its schematic, as design/$tag/tgth.predict.md gives.\n"
     }
     set terms [una::wiring::terms]
     append text "# Its wiring terms came from [dict get $terms extraction] through design/[una::kit::get tag]/tgth.wiring.tcl.\n"
@@ -571,23 +780,33 @@ proc una::size::write {sizing figures limits command found into} {
     append text "\}\n"
 
     set folder [file join $into $tag]
-    set report [report $sizing $figures $limits $command $found]
+    set report [report $sizing $figures $limits $command $found $edges $verified]
     set written [list [una::util::write [file join $folder tgth.size.tcl] $text] \
         [una::util::write [file join $folder tgth.predict.md] $report]]
     return $written
 }
 
-# The predictions file of a sizing: its figures at every corner and each
-# row's worst share of its bound with the margin
-proc una::size::report {sizing figures limits command found} {
+# The predictions file of a sizing: its figures at every corner, each row's
+# worst share of its bound with the margin, and with -verify the simulated
+# figures of every candidate verified
+proc una::size::report {sizing figures limits command found {edges {}} {verified {}}} {
     set kit [una::kit::current]
     set report "<!-- generated by una::size ($command) -->\n"
     append report "# Predicted figures of the [dict get $kit name] switch\n\n"
     append report "The sizing is [brief $sizing].\n"
     if {$found} {
-        append report "It meets every row at every corner with its margin.\n\n"
+        append report "It meets every row at every corner with its margin"
     } else {
-        append report "No sizing met every row with its margin, and this is the best compromise.\n\n"
+        append report "No sizing met every row with its margin, and this is the best compromise"
+    }
+    if {$verified ne ""} {
+        append report " on its benches"
+    }
+    append report ".\n\n"
+    if {$edges ne ""} {
+        append report [format "The gate edges searched were %s ps. The skew row bounds the edge at %.0f ps, since the driver's nMOS-to-pMOS strength ratio moves by %.0f %% at sf or fs, the THD row at %.0f ps, and the split fixtures are characterised up to %.0f ps.\n\n" \
+            [join [dict get $edges edges] {, }] [dict get $edges skew_ps] [expr {100.0 * [dict get $edges change]}] \
+            [dict get $edges thd_ps] [dict get $edges split_ps]]
     }
     append report [una::predict::report $sizing $figures] \n
     append report "| row | bound | margin | worst share of the bound |\n|---|---|---|---|\n"
@@ -597,5 +816,36 @@ proc una::size::report {sizing figures limits command found} {
             [expr {[dict get $limit kind] eq "ratio" ? "x [dict get $limit margin]" : "[dict get $limit margin] dB"}] \
             [dict get $scores $name]]
     }
+    if {$verified ne ""} {
+        append report "\n## Verified on the benches\n\n"
+        if {[dict exists $verified trimmed] && ![dict get $verified trimmed]} {
+            append report "The committed sizing ran on its schematic with the finger table's series resistance and the strips' and wiring capacitance scaled to it, with its dummy ratios as drawn. The skew row has no bench yet and stays predicted.\n"
+        } else {
+            append report "Each candidate ran on its schematic with the finger table's series resistance and the strips' and wiring capacitance scaled to it, its dummy ratios trimmed on simulated pedestal curves and its driver sized again after each trim. The skew row has no bench yet and stays predicted.\n"
+        }
+        set index 0
+        foreach result [dict get $verified verified] {
+            incr index
+            append report "\n### Candidate $index\n\n[brief [dict get $result sizing]]"
+            if {[dict get $result reason] ne ""} {
+                append report ", dropped: [dict get $result reason]\n"
+                continue
+            }
+            set met [expr {[badness [dict values [dict get $result scores]]] == 0.0}]
+            append report ", which [expr {$met ? "meets" : "misses"}] the rows on its benches.\n\n"
+            append report [verify::report $result $limits]
+        }
+    }
     return $report
+}
+
+# A figure to three places, or to the unit from 100 up
+proc una::size::shown {value} {
+    if {![string is double -strict $value]} {
+        return $value
+    }
+    if {abs($value) >= 100} {
+        return [format %.0f $value]
+    }
+    return [format %.3g $value]
 }

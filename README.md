@@ -11,7 +11,9 @@ specification. The first block is a transmission-gate track-and-hold for a
 The first cell is `tgth_switch`, the transmission gate of the
 track-and-hold with its dummies, drawn on each kit from
 `design/KIT/tgth.size.tcl`. Each sizing is the best compromise of `una::size`
-for the plain gate, since no sizing meets every row yet. On SG13G2 the cell
+for the plain gate, held to the benches on its schematic, since no sizing
+meets every row yet: THD binds on both kits and feedthrough on SKY130. On
+SG13G2 the cell
 is drawn with the kit's own transistor, guard ring and via generators.
 Sign-off measures the extracted cell of each kit with eight benches (`ron`,
 `settle`, `pedestal`, `droop`, `feedthrough`, `thd`, `noise` and `ktc`),
@@ -44,7 +46,7 @@ make          # sign-off of the SKY130 switch (make signoff KIT=sky130)
 make test     # everything CI runs: tests/all.tcl, then make signoff for
               # each kit
 make char     # the whole characterisation grid of KIT (sky130 by default)
-make size     # the sizing of KIT, or its best compromise
+make size     # the sizing of KIT, or its best compromise, held to its benches
 make decks    # the testbench decks of KIT, from benches/tg/
 make proof    # the predictions of KIT held to the benches, into doc/proof_TAG.md
 make wiring   # the wiring terms of KIT from a fresh extraction of its switch
@@ -75,6 +77,7 @@ tclsh bin/una bench sky130       # tests/cases/sky130/*.sp from benches/tg/
 tclsh bin/una signoff sky130     # signoff run signoff/tgth_sky130.toml
 tclsh bin/una proof sky130 -netlist build/extracted/sky130/tgth_switch.spice
 tclsh bin/una wiring sky130 build/extracted/sky130/tgth_switch.spice
+tclsh bin/una floor sky130       # the least channel charge that meets the Ron row
 tclsh bin/una run DECK -corner ss_hot
 tclsh bin/una run DECK -corner "process ss vdd 1.62 temp -40" -params "vhold 0.2"
 ```
@@ -95,7 +98,7 @@ and folder in job order, and a failed job stops new ones from starting.
 
 In Tcl, `lappend auto_path lib` and `package require unagate` give
 `una::kit`, `una::char`, `una::fit`, `una::fingers`, `una::predict`,
-`una::size`, `una::dft`, `una::netlist`, `una::bench`, `una::layout`,
+`una::size`, `una::floor`, `una::dft`, `una::netlist`, `una::bench`, `una::layout`,
 `una::signoff` and `una::run`.
 
 ## Characterisation
@@ -176,30 +179,63 @@ third and each in strip over the bottom third, under their own buses.
 ## Sizing
 
 `una::size tg` searches the topologies (`plain`, `bulk`, `tswitch`), both
-finger styles, Ln and Lp over the characterised grid of L, the finger width,
-Wn and Wp on a geometric grid around the kit's reference widths, and the clock
-driver. Its bounds are the rows of the locked limits file, with margins of
-25 % on Ron, settling, pedestal, droop and skew and 6 dB on THD and
-feedthrough. The cheap rows (peak Ron, droop, feedthrough) are predicted for
-every candidate, and at most 24 candidates, smallest gate area first, get the
-full prediction, in which the two dummy ratios are solved by minimax over
-every corner and the driver is the smallest that meets the skew row. A plain
-gate that `tgth_switch` cannot draw (a device of one finger, or fingers under
-1.42 um, which cannot hold the split buses) is left out, and so are the
-bulk-switched gate and the T-switch unless `-topology` names them, since the
-topology scan shows their predictions missing their benches. The
-first that meets every row is written to `design/TAG/tgth.size.tcl` with its
-predictions in `design/TAG/tgth.predict.md`. When none does, the command says
-which rows bind, prints the best candidate for each row and the front of peak
-Ron against pedestal and feedthrough, and fails, unless `-best` asks it to
+finger styles, Ln and Lp apart over the characterised grid of L, the finger
+width, Wn and Wp on a geometric grid around the kit's reference widths, the
+gate edge and the clock driver. Its bounds are the rows of the locked limits
+file, with margins of 25 % on Ron, settling, pedestal, droop and skew and 6 dB
+on THD and feedthrough. The cheap rows (peak Ron, droop, feedthrough) are
+predicted for every candidate, and at most 24 candidates, smallest gate area
+first, get the full prediction. In it the two dummy ratios are solved by
+minimax over every corner, at each gate edge from the testbench's 100 ps up
+in steps of √2 to a bound set before the search, and the driver is the
+smallest that reaches the edge and meets the skew row. The bound is the least
+of three: the skew row, since the driver's nMOS makes one clock's edge and its
+pMOS the other's, and their strength ratio moves by 20 % on SKY130 and 16 %
+on SG13G2 at `sf` or `fs` (160 and 200 ps); the THD row, since the sampling
+instant moves by about the edge over VDD per volt of input (328 and 438 ps);
+and the split fixtures' slowest slew (200 ps). A plain gate that
+`tgth_switch` cannot draw (a device of one finger, or fingers under 1.42 um,
+which cannot hold the split buses) is left out, and so are the bulk-switched
+gate and the T-switch unless `-topology` names them, since the topology scan
+shows their predictions missing their benches. The first that meets every row
+is written to `design/TAG/tgth.size.tcl` with its predictions in
+`design/TAG/tgth.predict.md`. When none does, the command says which rows
+bind, prints the best candidate for each row and the front of the rows that
+bind and of those that trade with them, and fails, unless `-best` asks it to
 write the least bad candidate.
 
+With `-verify N`, the N best candidates, ranked without the pedestal row, are
+run on the generated benches of `tests/cases/TAG/` on their schematics, until
+one meets every row with its margins. Each schematic carries the finger
+table's series resistance on both sides of each device group and the strips'
+and wiring capacitance scaled to the candidate (design-review case T1). The
+pedestal runs at every corner at the candidate's ratios and with each ratio
+moved by 0.1; the pedestal is linear in the ratios, so the three curves give
+the terms of the minimax, which is solved again on them. The trim moves the
+gate load on each clock, so the driver is sized again, and the trim runs for
+two rounds (case T3). THD then runs at every corner too, since its held
+samples follow the trimmed pedestal curve, and every other row at the two
+corners where its prediction is worst. The skew row has no bench until the clock generator is
+drawn and stays predicted. `design/TAG/tgth.predict.md` gains the predicted
+and simulated figures of every candidate verified, and when none meets every
+row the one that misses least on its benches is written. The runs go through
+`una::run::batch` on the machine's cores (`UNA_JOBS` caps them). `-verify`
+runs only in `make size`, and CI reads the committed sizing (case T5).
+
 ```
-make size KIT=sky130                 # tclsh bin/una size sky130 -topology plain -best
+make size KIT=sky130                 # tclsh bin/una size sky130 -topology plain -best -verify 5
 tclsh bin/una size sky130 -topology plain -best -into build/size
 tclsh bin/una size sky130 -requote   # design/sky130/tgth.predict.md of the committed sizing
-tclsh bin/una predict sky130 "kit sky130 topology plain style standard ln 0.17 lp 0.17 wn 50 wp 100 finger 5 kdn 0.56 kdp 0.56 driver 8"
+tclsh bin/una size sky130 -requote -verify 1   # the same, with the committed sizing on its benches as drawn
+tclsh bin/una predict sky130 "kit sky130 topology plain style standard ln 0.17 lp 0.17 wn 50 wp 100 finger 5 kdn 0.56 kdp 0.56 driver 8 edge 100"
 ```
+
+`tclsh bin/una floor KIT` prints the least channel charge that a plain gate
+meeting the peak Ron row at every corner must carry, what the measured spread
+of the charge split leaves of it over 1 pF, and its strips' coupling.
+`tclsh tests/cases/study/lvt.tcl` predicts plain gates of the SKY130
+low-threshold devices, which the kit table lists for that study only, and
+with `-verify 1` holds the best gate of each device pair to its benches.
 
 `tclsh tests/cases/scan/run.tcl` runs the topology scan: the generated
 `pedestal`, `thd`, `droop` and `feedthrough` decks of `tests/cases/TAG/` on a

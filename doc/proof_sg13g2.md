@@ -5,91 +5,91 @@ Each prediction of una::predict for the committed sizing and its parts, held to 
 
 | case | corner | compared | predicted | simulated | bound | verdict |
 |---|---|---|---|---|---|---|
-| committed | tt | wiring in to out (fF) | 1.199 | 1.199 | 10 % of the terms | met |
-| committed | tt | wiring out to phi (fF) | 1.21 | 1.21 | 10 % of the terms | met |
-| committed | tt | wiring out to phib (fF) | 1.118 | 1.118 | 10 % of the terms | met |
-| nmos | tt | peak Ron up to 0.66 V (ohm) | 1023 | 1023 | 10 % | met |
-| pmos | tt | peak Ron from 0.66 V (ohm) | 884.4 | 893.8 | 10 % | met |
-| nmos | tt | pedestal at the low end, 0.20 V (mV), sign | -14.64 | -14.43 | same sign | met |
-| nmos | tt | pedestal at the low end, 0.20 V (mV) | -14.64 | -14.43 | 35 % | met |
-| nmos | tt | pedestal at the high end, 1.00 V (mV), sign | -5.523 | -5.521 | same sign | met |
-| nmos | tt | pedestal at the high end, 1.00 V (mV) | -5.523 | -5.521 | 35 % | met |
+| committed | tt | wiring in to out (fF) | 1.086 | 1.086 | 10 % of the terms | met |
+| committed | tt | wiring out to phi (fF) | 1.162 | 1.162 | 10 % of the terms | met |
+| committed | tt | wiring out to phib (fF) | 0.9136 | 0.9136 | 10 % of the terms | met |
+| nmos | tt | peak Ron up to 0.64 V (ohm) | 1183 | 1189 | 10 % | met |
+| pmos | tt | peak Ron from 0.64 V (ohm) | 1047 | 1060 | 10 % | met |
+| nmos | tt | pedestal at the low end, 0.20 V (mV), sign | -8.558 | -8.33 | same sign | met |
+| nmos | tt | pedestal at the low end, 0.20 V (mV) | -8.558 | -8.33 | 35 % | met |
+| nmos | tt | pedestal at the high end, 1.00 V (mV), sign | -4.149 | -4.148 | same sign | met |
+| nmos | tt | pedestal at the high end, 1.00 V (mV) | -4.149 | -4.148 | 35 % | met |
 | pmos | tt | pedestal at the low end, 0.20 V (mV), sign | 6.413 | 6.416 | same sign | met |
 | pmos | tt | pedestal at the low end, 0.20 V (mV) | 6.413 | 6.416 | 35 % | met |
-| pmos | tt | pedestal at the high end, 1.00 V (mV), sign | 9.218 | 9.228 | same sign | met |
-| pmos | tt | pedestal at the high end, 1.00 V (mV) | 9.218 | 9.228 | 35 % | met |
-| gate | tt | peak Ron (ohm) | 476.2 | 478.8 | 10 % | met |
-| gate | tt | pedestal at the low end, 0.20 V (mV), sign | -8.163 | -7.711 | same sign | met |
-| gate | tt | pedestal at the low end, 0.20 V (mV) | -8.163 | -7.711 | 35 % | met |
-| gate | tt | pedestal at the high end, 1.00 V (mV), sign | 3.687 | 3.537 | same sign | met |
-| gate | tt | pedestal at the high end, 1.00 V (mV) | 3.687 | 3.537 | 35 % | met |
-| gate | tt | pedestal worst point (mV), sign | -8.163 | -7.711 | same sign | met |
-| gate | tt | pedestal worst point (mV) | -8.163 | -7.711 | 35 % | met |
-| gate | tt | pedestal worst point (V) | 0.2 | 0.2 | 0.1 V | met |
-| gate | tt | THD held (dBc) | -54.22 | -54.64 | 4 dB | met |
-| gate | tt | THD tracked (dBc) | -64.53 | -64.22 | 4 dB | met |
-| committed | tt | peak Ron (ohm) | 476.2 | 478.8 | 10 % | met |
-| committed | tt | pedestal at 0.20 V (mV) | -0.5589 | -0.1112 | 0.21 mV | missed |
-| committed | tt | pedestal at 0.30 V (mV) | -0.4973 | -0.1294 | 0.21 mV | missed |
-| committed | tt | pedestal at 0.40 V (mV) | -0.407 | -0.1475 | 0.21 mV | missed |
-| committed | tt | pedestal at 0.50 V (mV) | -0.3268 | -0.1761 | 0.21 mV | met |
-| committed | tt | pedestal at 0.60 V (mV) | -0.2876 | -0.241 | 0.21 mV | met |
-| committed | tt | pedestal at 0.70 V (mV) | -0.2881 | -0.3402 | 0.21 mV | met |
-| committed | tt | pedestal at 0.80 V (mV) | -0.3071 | -0.3788 | 0.21 mV | met |
-| committed | tt | pedestal at 0.90 V (mV) | -0.2874 | -0.3684 | 0.21 mV | met |
-| committed | tt | pedestal at 1.00 V (mV) | -0.2467 | -0.354 | 0.21 mV | met |
-| committed | tt | THD held (dBc) | -63.2 | -63.41 | 4 dB | met |
-| committed | tt | THD tracked (dBc) | -64.36 | -64 | 4 dB | met |
-| dummies | tt | pedestal at the low end, 0.20 V (mV), sign | 7.453 | 7.413 | same sign | met |
-| dummies | tt | pedestal at the low end, 0.20 V (mV) | 7.453 | 7.413 | 35 % | met |
-| dummies | tt | pedestal at the high end, 1.00 V (mV), sign | -3.747 | -3.713 | same sign | met |
-| dummies | tt | pedestal at the high end, 1.00 V (mV) | -3.747 | -3.713 | 35 % | met |
-| committed | ss_hot | wiring in to out (fF) | 1.199 | 1.199 | 10 % of the terms | met |
-| committed | ss_hot | wiring out to phi (fF) | 1.21 | 1.21 | 10 % of the terms | met |
-| committed | ss_hot | wiring out to phib (fF) | 1.118 | 1.118 | 10 % of the terms | met |
-| nmos | ss_hot | peak Ron up to 0.60 V (ohm) | 2174 | 2163 | 10 % | met |
-| pmos | ss_hot | peak Ron from 0.60 V (ohm) | 1597 | 1613 | 10 % | met |
-| committed | ss_hot | droop up (mV) | 0.09732 | 0.09706 | x1.5 | met |
-| committed | ss_hot | droop down (mV) | 0.01831 | 0.0184 | x1.5 | met |
-| committed | ss_hot | peak Ron (ohm) | 949.4 | 951.5 | 10 % | met |
-| committed | ss_hot | pedestal at 0.20 V (mV) | -0.191 | -0.003833 | 0.16 mV | missed |
-| committed | ss_hot | pedestal at 0.30 V (mV) | -0.1773 | -0.04727 | 0.16 mV | met |
-| committed | ss_hot | pedestal at 0.40 V (mV) | -0.1656 | -0.09686 | 0.16 mV | met |
-| committed | ss_hot | pedestal at 0.50 V (mV) | -0.1776 | -0.1594 | 0.16 mV | met |
-| committed | ss_hot | pedestal at 0.60 V (mV) | -0.2115 | -0.2404 | 0.16 mV | met |
-| committed | ss_hot | pedestal at 0.70 V (mV) | -0.2643 | -0.2959 | 0.16 mV | met |
-| committed | ss_hot | pedestal at 0.80 V (mV) | -0.2747 | -0.3058 | 0.16 mV | met |
-| committed | ss_hot | pedestal at 0.88 V (mV) | -0.2615 | -0.3077 | 0.16 mV | met |
-| committed | ss_hot | THD held (dBc) | -55.83 | -55.75 | 4 dB | met |
-| committed | ss_hot | THD tracked (dBc) | -56.24 | -55.94 | 4 dB | met |
-| nmos | ss_hot | pedestal at the low end, 0.20 V (mV), sign | -10.49 | -10.41 | same sign | met |
-| nmos | ss_hot | pedestal at the low end, 0.20 V (mV) | -10.49 | -10.41 | 35 % | met |
-| nmos | ss_hot | pedestal at the high end, 0.88 V (mV), sign | -4.422 | -4.423 | same sign | met |
-| nmos | ss_hot | pedestal at the high end, 0.88 V (mV) | -4.422 | -4.423 | 35 % | met |
+| pmos | tt | pedestal at the high end, 1.00 V (mV), sign | 9.218 | 9.225 | same sign | met |
+| pmos | tt | pedestal at the high end, 1.00 V (mV) | 9.218 | 9.225 | 35 % | met |
+| gate | tt | peak Ron (ohm) | 557.3 | 562.8 | 10 % | met |
+| gate | tt | pedestal at the low end, 0.20 V (mV), sign | -2.115 | -1.671 | same sign | met |
+| gate | tt | pedestal at the low end, 0.20 V (mV) | -2.115 | -1.671 | 35 % | met |
+| gate | tt | pedestal at the high end, 1.00 V (mV), sign | 5.064 | 4.95 | same sign | met |
+| gate | tt | pedestal at the high end, 1.00 V (mV) | 5.064 | 4.95 | 35 % | met |
+| gate | tt | pedestal worst point (mV), sign | 5.064 | 4.95 | same sign | met |
+| gate | tt | pedestal worst point (mV) | 5.064 | 4.95 | 35 % | met |
+| gate | tt | pedestal worst point (V) | 1 | 1 | 0.1 V | met |
+| gate | tt | THD held (dBc) | -59.64 | -60.28 | 4 dB | met |
+| gate | tt | THD tracked (dBc) | -62.51 | -62.27 | 4 dB | met |
+| committed | tt | peak Ron (ohm) | 557.3 | 562.8 | 10 % | met |
+| committed | tt | pedestal at 0.20 V (mV) | -0.4922 | -0.02127 | 0.12 mV | missed |
+| committed | tt | pedestal at 0.30 V (mV) | -0.4245 | -0.05341 | 0.12 mV | missed |
+| committed | tt | pedestal at 0.40 V (mV) | -0.3395 | -0.08464 | 0.12 mV | missed |
+| committed | tt | pedestal at 0.50 V (mV) | -0.2638 | -0.1168 | 0.12 mV | missed |
+| committed | tt | pedestal at 0.60 V (mV) | -0.2136 | -0.1566 | 0.12 mV | met |
+| committed | tt | pedestal at 0.70 V (mV) | -0.1816 | -0.1925 | 0.12 mV | met |
+| committed | tt | pedestal at 0.80 V (mV) | -0.1482 | -0.1755 | 0.12 mV | met |
+| committed | tt | pedestal at 0.90 V (mV) | -0.08573 | -0.1284 | 0.12 mV | met |
+| committed | tt | pedestal at 1.00 V (mV) | -0.01434 | -0.0688 | 0.12 mV | met |
+| committed | tt | THD held (dBc) | -61.57 | -61.57 | 4 dB | met |
+| committed | tt | THD tracked (dBc) | -62.35 | -62.11 | 4 dB | met |
+| dummies | tt | pedestal at the low end, 0.20 V (mV), sign | 1.866 | 1.86 | same sign | met |
+| dummies | tt | pedestal at the low end, 0.20 V (mV) | 1.866 | 1.86 | 35 % | met |
+| dummies | tt | pedestal at the high end, 1.00 V (mV), sign | -4.691 | -4.651 | same sign | met |
+| dummies | tt | pedestal at the high end, 1.00 V (mV) | -4.691 | -4.651 | 35 % | met |
+| committed | ss_hot | wiring in to out (fF) | 1.086 | 1.086 | 10 % of the terms | met |
+| committed | ss_hot | wiring out to phi (fF) | 1.162 | 1.162 | 10 % of the terms | met |
+| committed | ss_hot | wiring out to phib (fF) | 0.9136 | 0.9136 | 10 % of the terms | met |
+| nmos | ss_hot | peak Ron up to 0.58 V (ohm) | 2489 | 2479 | 10 % | met |
+| pmos | ss_hot | peak Ron from 0.58 V (ohm) | 1971 | 1984 | 10 % | met |
+| committed | ss_hot | droop up (mV) | 0.09288 | 0.09262 | x1.5 | met |
+| committed | ss_hot | droop down (mV) | 0.01954 | 0.01959 | x1.5 | met |
+| committed | ss_hot | peak Ron (ohm) | 1117 | 1120 | 10 % | met |
+| committed | ss_hot | pedestal at 0.20 V (mV) | -0.2384 | -0.01515 | 0.09 mV | missed |
+| committed | ss_hot | pedestal at 0.30 V (mV) | -0.2031 | -0.04943 | 0.09 mV | missed |
+| committed | ss_hot | pedestal at 0.40 V (mV) | -0.1723 | -0.08456 | 0.09 mV | met |
+| committed | ss_hot | pedestal at 0.50 V (mV) | -0.1601 | -0.1213 | 0.09 mV | met |
+| committed | ss_hot | pedestal at 0.60 V (mV) | -0.1652 | -0.157 | 0.09 mV | met |
+| committed | ss_hot | pedestal at 0.70 V (mV) | -0.1641 | -0.1656 | 0.09 mV | met |
+| committed | ss_hot | pedestal at 0.80 V (mV) | -0.1367 | -0.147 | 0.09 mV | met |
+| committed | ss_hot | pedestal at 0.88 V (mV) | -0.1027 | -0.1224 | 0.09 mV | met |
+| committed | ss_hot | THD held (dBc) | -53.92 | -53.85 | 4 dB | met |
+| committed | ss_hot | THD tracked (dBc) | -54.25 | -54 | 4 dB | met |
+| nmos | ss_hot | pedestal at the low end, 0.20 V (mV), sign | -6.165 | -6.061 | same sign | met |
+| nmos | ss_hot | pedestal at the low end, 0.20 V (mV) | -6.165 | -6.061 | 35 % | met |
+| nmos | ss_hot | pedestal at the high end, 0.88 V (mV), sign | -3.32 | -3.321 | same sign | met |
+| nmos | ss_hot | pedestal at the high end, 0.88 V (mV) | -3.32 | -3.321 | 35 % | met |
 | pmos | ss_hot | pedestal at the low end, 0.20 V (mV), sign | 5.133 | 5.144 | same sign | met |
 | pmos | ss_hot | pedestal at the low end, 0.20 V (mV) | 5.133 | 5.144 | 35 % | met |
-| pmos | ss_hot | pedestal at the high end, 0.88 V (mV), sign | 6.876 | 6.891 | same sign | met |
-| pmos | ss_hot | pedestal at the high end, 0.88 V (mV) | 6.876 | 6.891 | 35 % | met |
-| gate | ss_hot | peak Ron (ohm) | 949.4 | 952.1 | 10 % | met |
-| gate | ss_hot | pedestal at the low end, 0.20 V (mV), sign | -5.318 | -5.118 | same sign | met |
-| gate | ss_hot | pedestal at the low end, 0.20 V (mV) | -5.318 | -5.118 | 35 % | met |
-| gate | ss_hot | pedestal at the high end, 0.88 V (mV), sign | 2.451 | 2.382 | same sign | met |
-| gate | ss_hot | pedestal at the high end, 0.88 V (mV) | 2.451 | 2.382 | 35 % | met |
-| gate | ss_hot | pedestal worst point (mV), sign | -5.318 | -5.118 | same sign | met |
-| gate | ss_hot | pedestal worst point (mV) | -5.318 | -5.118 | 35 % | met |
-| gate | ss_hot | pedestal worst point (V) | 0.2 | 0.2 | 0.1 V | met |
-| gate | ss_hot | THD held (dBc) | -53.06 | -53.12 | 4 dB | met |
-| gate | ss_hot | THD tracked (dBc) | -56.41 | -56.11 | 4 dB | met |
-| dummies | ss_hot | pedestal at the low end, 0.20 V (mV), sign | 5.061 | 4.989 | same sign | met |
-| dummies | ss_hot | pedestal at the low end, 0.20 V (mV) | 5.061 | 4.989 | 35 % | met |
-| dummies | ss_hot | pedestal at the high end, 0.88 V (mV), sign | -2.575 | -2.553 | same sign | met |
-| dummies | ss_hot | pedestal at the high end, 0.88 V (mV) | -2.575 | -2.553 | 35 % | met |
-| committed | ff_hot | wiring in to out (fF) | 1.199 | 1.199 | 10 % of the terms | met |
-| committed | ff_hot | wiring out to phi (fF) | 1.21 | 1.21 | 10 % of the terms | met |
-| committed | ff_hot | wiring out to phib (fF) | 1.118 | 1.118 | 10 % of the terms | met |
-| committed | ff_hot | droop up (mV) | 0.4792 | 0.4749 | x1.5 | met |
-| committed | ff_hot | droop down (mV) | -0.1252 | -0.1221 | x1.5 | met |
+| pmos | ss_hot | pedestal at the high end, 0.88 V (mV), sign | 6.876 | 6.889 | same sign | met |
+| pmos | ss_hot | pedestal at the high end, 0.88 V (mV) | 6.876 | 6.889 | 35 % | met |
+| gate | ss_hot | peak Ron (ohm) | 1117 | 1121 | 10 % | met |
+| gate | ss_hot | pedestal at the low end, 0.20 V (mV), sign | -1.013 | -0.8027 | same sign | met |
+| gate | ss_hot | pedestal at the low end, 0.20 V (mV) | -1.013 | -0.8027 | 35 % | met |
+| gate | ss_hot | pedestal at the high end, 0.88 V (mV), sign | 3.553 | 3.504 | same sign | met |
+| gate | ss_hot | pedestal at the high end, 0.88 V (mV) | 3.553 | 3.504 | 35 % | met |
+| gate | ss_hot | pedestal worst point (mV), sign | 3.553 | 3.504 | same sign | met |
+| gate | ss_hot | pedestal worst point (mV) | 3.553 | 3.504 | 35 % | met |
+| gate | ss_hot | pedestal worst point (V) | 0.88 | 0.88 | 0.1 V | met |
+| gate | ss_hot | THD held (dBc) | -53.79 | -53.81 | 4 dB | met |
+| gate | ss_hot | THD tracked (dBc) | -54.39 | -54.14 | 4 dB | met |
+| dummies | ss_hot | pedestal at the low end, 0.20 V (mV), sign | 0.9899 | 0.9703 | same sign | met |
+| dummies | ss_hot | pedestal at the low end, 0.20 V (mV) | 0.9899 | 0.9703 | 35 % | met |
+| dummies | ss_hot | pedestal at the high end, 0.88 V (mV), sign | -3.356 | -3.329 | same sign | met |
+| dummies | ss_hot | pedestal at the high end, 0.88 V (mV) | -3.356 | -3.329 | 35 % | met |
+| committed | ff_hot | wiring in to out (fF) | 1.086 | 1.086 | 10 % of the terms | met |
+| committed | ff_hot | wiring out to phi (fF) | 1.162 | 1.162 | 10 % of the terms | met |
+| committed | ff_hot | wiring out to phib (fF) | 0.9136 | 0.9136 | 10 % of the terms | met |
+| committed | ff_hot | droop up (mV) | 0.359 | 0.3555 | x1.5 | met |
+| committed | ff_hot | droop down (mV) | -0.09595 | -0.09386 | x1.5 | met |
 
 - proof_sign_misses: 0
-- proof_misses: 4
+- proof_misses: 6
 - proof_wiring_misses: 0

@@ -5,107 +5,107 @@ Each prediction of una::predict for the committed sizing and its parts, held to 
 
 | case | corner | compared | predicted | simulated | bound | verdict |
 |---|---|---|---|---|---|---|
-| committed | tt | wiring in to out (fF) | 13.17 | 13.17 | 10 % of the terms | met |
-| committed | tt | wiring out to phi (fF) | 19.37 | 19.37 | 10 % of the terms | met |
-| committed | tt | wiring out to phib (fF) | 14.74 | 14.74 | 10 % of the terms | met |
-| nmos | tt | peak Ron up to 1.02 V (ohm) | 794 | 823.4 | 10 % | met |
-| pmos | tt | peak Ron from 1.02 V (ohm) | 475.4 | 473.6 | 10 % | met |
-| nmos | tt | pedestal at the low end, 0.10 V (mV), sign | -105.9 | -105.1 | same sign | met |
-| nmos | tt | pedestal at the low end, 0.10 V (mV) | -105.9 | -105.1 | 35 % | met |
-| nmos | tt | pedestal at the high end, 1.70 V (mV), sign | -42.35 | -42.38 | same sign | met |
-| nmos | tt | pedestal at the high end, 1.70 V (mV) | -42.35 | -42.38 | 35 % | met |
-| pmos | tt | pedestal at the low end, 0.10 V (mV), sign | 32.88 | 33.64 | same sign | met |
-| pmos | tt | pedestal at the low end, 0.10 V (mV) | 32.88 | 33.64 | 35 % | met |
-| pmos | tt | pedestal at the high end, 1.70 V (mV), sign | 277.7 | 279.2 | same sign | met |
-| pmos | tt | pedestal at the high end, 1.70 V (mV) | 277.7 | 279.2 | 35 % | met |
-| gate | tt | peak Ron (ohm) | 297.4 | 300.7 | 10 % | met |
-| gate | tt | pedestal at the low end, 0.10 V (mV), sign | -68.76 | -63.85 | same sign | met |
-| gate | tt | pedestal at the low end, 0.10 V (mV) | -68.76 | -63.85 | 35 % | met |
-| gate | tt | pedestal at the high end, 1.70 V (mV), sign | 229 | 226.9 | same sign | met |
-| gate | tt | pedestal at the high end, 1.70 V (mV) | 229 | 226.9 | 35 % | met |
-| gate | tt | pedestal worst point (mV), sign | 229 | 226.9 | same sign | met |
-| gate | tt | pedestal worst point (mV) | 229 | 226.9 | 35 % | met |
+| committed | tt | wiring in to out (fF) | 6.265 | 6.265 | 10 % of the terms | met |
+| committed | tt | wiring out to phi (fF) | 10.07 | 10.07 | 10 % of the terms | met |
+| committed | tt | wiring out to phib (fF) | 7.875 | 7.875 | 10 % of the terms | met |
+| nmos | tt | peak Ron up to 1.06 V (ohm) | 1124 | 1236 | 10 % | met |
+| pmos | tt | peak Ron from 1.06 V (ohm) | 649.9 | 652.3 | 10 % | met |
+| nmos | tt | pedestal at the low end, 0.10 V (mV), sign | -99.89 | -95.42 | same sign | met |
+| nmos | tt | pedestal at the low end, 0.10 V (mV) | -99.89 | -95.42 | 35 % | met |
+| nmos | tt | pedestal at the high end, 1.70 V (mV), sign | -42.36 | -42.35 | same sign | met |
+| nmos | tt | pedestal at the high end, 1.70 V (mV) | -42.36 | -42.35 | 35 % | met |
+| pmos | tt | pedestal at the low end, 0.10 V (mV), sign | 23.68 | 24.25 | same sign | met |
+| pmos | tt | pedestal at the low end, 0.10 V (mV) | 23.68 | 24.25 | 35 % | met |
+| pmos | tt | pedestal at the high end, 1.70 V (mV), sign | 191 | 185.1 | same sign | met |
+| pmos | tt | pedestal at the high end, 1.70 V (mV) | 191 | 185.1 | 35 % | met |
+| gate | tt | peak Ron (ohm) | 417.8 | 427.8 | 10 % | met |
+| gate | tt | pedestal at the low end, 0.10 V (mV), sign | -73.73 | -68.67 | same sign | met |
+| gate | tt | pedestal at the low end, 0.10 V (mV) | -73.73 | -68.67 | 35 % | met |
+| gate | tt | pedestal at the high end, 1.70 V (mV), sign | 144.3 | 137 | same sign | met |
+| gate | tt | pedestal at the high end, 1.70 V (mV) | 144.3 | 137 | 35 % | met |
+| gate | tt | pedestal worst point (mV), sign | 144.3 | 137 | same sign | met |
+| gate | tt | pedestal worst point (mV) | 144.3 | 137 | 35 % | met |
 | gate | tt | pedestal worst point (V) | 1.7 | 1.7 | 0.1 V | met |
-| gate | tt | THD held (dBc) | -27.25 | -27.11 | 4 dB | met |
-| gate | tt | THD tracked (dBc) | -64.98 | -62.94 | 4 dB | met |
-| committed | tt | peak Ron (ohm) | 297.4 | 300.7 | 10 % | met |
-| committed | tt | pedestal at 0.10 V (mV) | -11.3 | -8.92 | 5.89 mV | met |
-| committed | tt | pedestal at 0.20 V (mV) | -11.18 | -8.028 | 5.89 mV | met |
-| committed | tt | pedestal at 0.30 V (mV) | -10.66 | -7.521 | 5.89 mV | met |
-| committed | tt | pedestal at 0.40 V (mV) | -9.744 | -6.968 | 5.89 mV | met |
-| committed | tt | pedestal at 0.50 V (mV) | -8.488 | -6.142 | 5.89 mV | met |
-| committed | tt | pedestal at 0.60 V (mV) | -7.011 | -4.982 | 5.89 mV | met |
-| committed | tt | pedestal at 0.70 V (mV) | -5.508 | -3.556 | 5.89 mV | met |
-| committed | tt | pedestal at 0.80 V (mV) | -4.371 | -2.571 | 5.89 mV | met |
-| committed | tt | pedestal at 0.90 V (mV) | -4.098 | -2.996 | 5.89 mV | met |
-| committed | tt | pedestal at 1.00 V (mV) | -4.753 | -4.002 | 5.89 mV | met |
-| committed | tt | pedestal at 1.10 V (mV) | -5.293 | -4.62 | 5.89 mV | met |
-| committed | tt | pedestal at 1.20 V (mV) | -4.644 | -3.753 | 5.89 mV | met |
-| committed | tt | pedestal at 1.30 V (mV) | -2.688 | -1.195 | 5.89 mV | met |
-| committed | tt | pedestal at 1.40 V (mV) | 0.1096 | 2.097 | 5.89 mV | met |
-| committed | tt | pedestal at 1.50 V (mV) | 3.389 | 5.313 | 5.89 mV | met |
-| committed | tt | pedestal at 1.60 V (mV) | 6.771 | 8.227 | 5.89 mV | met |
-| committed | tt | pedestal at 1.70 V (mV) | 10.03 | 11.72 | 5.89 mV | met |
-| committed | tt | THD held (dBc) | -47.98 | -46.7 | 4 dB | met |
-| committed | tt | THD tracked (dBc) | -63.67 | -62.31 | 4 dB | met |
-| dummies | tt | pedestal at the low end, 0.10 V (mV), sign | 54.17 | 54.17 | same sign | met |
-| dummies | tt | pedestal at the low end, 0.10 V (mV) | 54.17 | 54.17 | 35 % | met |
-| dummies | tt | pedestal at the high end, 1.70 V (mV), sign | -145.8 | -145.9 | same sign | met |
-| dummies | tt | pedestal at the high end, 1.70 V (mV) | -145.8 | -145.9 | 35 % | met |
-| committed | ss_hot | wiring in to out (fF) | 13.17 | 13.17 | 10 % of the terms | met |
-| committed | ss_hot | wiring out to phi (fF) | 19.37 | 19.37 | 10 % of the terms | met |
-| committed | ss_hot | wiring out to phib (fF) | 14.74 | 14.74 | 10 % of the terms | met |
-| nmos | ss_hot | peak Ron up to 0.86 V (ohm) | 630.1 | 619.2 | 10 % | met |
-| pmos | ss_hot | peak Ron from 0.86 V (ohm) | 553.8 | 551.6 | 10 % | met |
-| committed | ss_hot | droop up (mV) | 0.01767 | 0.01664 | x1.5 | met |
-| committed | ss_hot | droop down (mV) | -0.01392 | -0.01394 | x1.5 | met |
-| committed | ss_hot | peak Ron (ohm) | 294.7 | 292.6 | 10 % | met |
-| committed | ss_hot | pedestal at 0.10 V (mV) | -7.463 | -6.569 | 5.35 mV | met |
-| committed | ss_hot | pedestal at 0.20 V (mV) | -6.991 | -5.688 | 5.35 mV | met |
-| committed | ss_hot | pedestal at 0.30 V (mV) | -6.337 | -4.877 | 5.35 mV | met |
-| committed | ss_hot | pedestal at 0.40 V (mV) | -5.461 | -3.92 | 5.35 mV | met |
-| committed | ss_hot | pedestal at 0.50 V (mV) | -4.506 | -2.809 | 5.35 mV | met |
-| committed | ss_hot | pedestal at 0.60 V (mV) | -3.728 | -2.01 | 5.35 mV | met |
-| committed | ss_hot | pedestal at 0.70 V (mV) | -3.419 | -2.201 | 5.35 mV | met |
-| committed | ss_hot | pedestal at 0.80 V (mV) | -3.748 | -3.071 | 5.35 mV | met |
-| committed | ss_hot | pedestal at 0.90 V (mV) | -4.407 | -3.902 | 5.35 mV | met |
-| committed | ss_hot | pedestal at 1.00 V (mV) | -4.659 | -4.074 | 5.35 mV | met |
-| committed | ss_hot | pedestal at 1.10 V (mV) | -4.098 | -3.01 | 5.35 mV | met |
-| committed | ss_hot | pedestal at 1.20 V (mV) | -2.695 | -0.8447 | 5.35 mV | met |
-| committed | ss_hot | pedestal at 1.30 V (mV) | -0.8197 | 1.872 | 5.35 mV | met |
-| committed | ss_hot | pedestal at 1.40 V (mV) | 1.561 | 4.887 | 5.35 mV | met |
-| committed | ss_hot | pedestal at 1.50 V (mV) | 4.01 | 8.568 | 5.35 mV | met |
-| committed | ss_hot | pedestal at 1.52 V (mV) | 4.509 | 9.445 | 5.35 mV | met |
-| committed | ss_hot | THD held (dBc) | -49.63 | -45.15 | 4 dB | missed |
-| committed | ss_hot | THD tracked (dBc) | -62.1 | -61.17 | 4 dB | met |
-| nmos | ss_hot | pedestal at the low end, 0.10 V (mV), sign | -80.86 | -82.32 | same sign | met |
-| nmos | ss_hot | pedestal at the low end, 0.10 V (mV) | -80.86 | -82.32 | 35 % | met |
-| nmos | ss_hot | pedestal at the high end, 1.52 V (mV), sign | -33.09 | -32.9 | same sign | met |
-| nmos | ss_hot | pedestal at the high end, 1.52 V (mV) | -33.09 | -32.9 | 35 % | met |
-| pmos | ss_hot | pedestal at the low end, 0.10 V (mV), sign | 26.05 | 26.51 | same sign | met |
-| pmos | ss_hot | pedestal at the low end, 0.10 V (mV) | 26.05 | 26.51 | 35 % | met |
-| pmos | ss_hot | pedestal at the high end, 1.52 V (mV), sign | 226 | 230.9 | same sign | met |
-| pmos | ss_hot | pedestal at the high end, 1.52 V (mV) | 226 | 230.9 | 35 % | met |
-| gate | ss_hot | peak Ron (ohm) | 294.7 | 292.6 | 10 % | met |
-| gate | ss_hot | pedestal at the low end, 0.10 V (mV), sign | -51.65 | -49.36 | same sign | met |
-| gate | ss_hot | pedestal at the low end, 0.10 V (mV) | -51.65 | -49.36 | 35 % | met |
-| gate | ss_hot | pedestal at the high end, 1.52 V (mV), sign | 188.1 | 189.8 | same sign | met |
-| gate | ss_hot | pedestal at the high end, 1.52 V (mV) | 188.1 | 189.8 | 35 % | met |
-| gate | ss_hot | pedestal worst point (mV), sign | 188.1 | 189.8 | same sign | met |
-| gate | ss_hot | pedestal worst point (mV) | 188.1 | 189.8 | 35 % | met |
+| gate | tt | THD held (dBc) | -30.41 | -30.71 | 4 dB | met |
+| gate | tt | THD tracked (dBc) | -64.97 | -63.47 | 4 dB | met |
+| committed | tt | peak Ron (ohm) | 417.8 | 427.8 | 10 % | met |
+| committed | tt | pedestal at 0.10 V (mV) | -2.615 | 0.6243 | 4.36 mV | met |
+| committed | tt | pedestal at 0.20 V (mV) | -3.8 | 0.9078 | 4.36 mV | missed |
+| committed | tt | pedestal at 0.30 V (mV) | -4.456 | 0.8403 | 4.36 mV | missed |
+| committed | tt | pedestal at 0.40 V (mV) | -4.56 | 0.6821 | 4.36 mV | missed |
+| committed | tt | pedestal at 0.50 V (mV) | -4.126 | 0.6149 | 4.36 mV | missed |
+| committed | tt | pedestal at 0.60 V (mV) | -3.214 | 0.6753 | 4.36 mV | met |
+| committed | tt | pedestal at 0.70 V (mV) | -1.973 | 0.8453 | 4.36 mV | met |
+| committed | tt | pedestal at 0.80 V (mV) | -0.7333 | 1 | 4.36 mV | met |
+| committed | tt | pedestal at 0.90 V (mV) | -0.08425 | 0.7021 | 4.36 mV | met |
+| committed | tt | pedestal at 1.00 V (mV) | -0.4399 | -0.2085 | 4.36 mV | met |
+| committed | tt | pedestal at 1.10 V (mV) | -1.163 | -1.17 | 4.36 mV | met |
+| committed | tt | pedestal at 1.20 V (mV) | -1.168 | -1.682 | 4.36 mV | met |
+| committed | tt | pedestal at 1.30 V (mV) | -0.09091 | -1.53 | 4.36 mV | met |
+| committed | tt | pedestal at 1.40 V (mV) | 1.653 | -1.075 | 4.36 mV | met |
+| committed | tt | pedestal at 1.50 V (mV) | 3.561 | -0.738 | 4.36 mV | met |
+| committed | tt | pedestal at 1.60 V (mV) | 5.27 | -0.6999 | 4.36 mV | missed |
+| committed | tt | pedestal at 1.70 V (mV) | 6.484 | -0.6802 | 4.36 mV | missed |
+| committed | tt | THD held (dBc) | -51.43 | -58.2 | 4 dB | missed |
+| committed | tt | THD tracked (dBc) | -63.92 | -62.53 | 4 dB | met |
+| dummies | tt | pedestal at the low end, 0.10 V (mV), sign | 65.49 | 65.27 | same sign | met |
+| dummies | tt | pedestal at the low end, 0.10 V (mV) | 65.49 | 65.27 | 35 % | met |
+| dummies | tt | pedestal at the high end, 1.70 V (mV), sign | -100.7 | -100.7 | same sign | met |
+| dummies | tt | pedestal at the high end, 1.70 V (mV) | -100.7 | -100.7 | 35 % | met |
+| committed | ss_hot | wiring in to out (fF) | 6.265 | 6.265 | 10 % of the terms | met |
+| committed | ss_hot | wiring out to phi (fF) | 10.07 | 10.07 | 10 % of the terms | met |
+| committed | ss_hot | wiring out to phib (fF) | 7.875 | 7.875 | 10 % of the terms | met |
+| nmos | ss_hot | peak Ron up to 0.90 V (ohm) | 914.1 | 923.2 | 10 % | met |
+| pmos | ss_hot | peak Ron from 0.90 V (ohm) | 798.8 | 796.2 | 10 % | met |
+| committed | ss_hot | droop up (mV) | -0.01042 | -0.01132 | x1.5 | met |
+| committed | ss_hot | droop down (mV) | -0.02192 | -0.02177 | x1.5 | met |
+| committed | ss_hot | peak Ron (ohm) | 426.3 | 427.5 | 10 % | met |
+| committed | ss_hot | pedestal at 0.10 V (mV) | -1.697 | 0.4567 | 4.00 mV | met |
+| committed | ss_hot | pedestal at 0.20 V (mV) | -2.24 | 0.6737 | 4.00 mV | met |
+| committed | ss_hot | pedestal at 0.30 V (mV) | -2.343 | 0.7071 | 4.00 mV | met |
+| committed | ss_hot | pedestal at 0.40 V (mV) | -2.062 | 0.7339 | 4.00 mV | met |
+| committed | ss_hot | pedestal at 0.50 V (mV) | -1.451 | 0.8346 | 4.00 mV | met |
+| committed | ss_hot | pedestal at 0.60 V (mV) | -0.7175 | 0.9569 | 4.00 mV | met |
+| committed | ss_hot | pedestal at 0.70 V (mV) | -0.2016 | 0.8189 | 4.00 mV | met |
+| committed | ss_hot | pedestal at 0.80 V (mV) | -0.2435 | 0.1593 | 4.00 mV | met |
+| committed | ss_hot | pedestal at 0.90 V (mV) | -0.8207 | -0.7294 | 4.00 mV | met |
+| committed | ss_hot | pedestal at 1.00 V (mV) | -1.319 | -1.481 | 4.00 mV | met |
+| committed | ss_hot | pedestal at 1.10 V (mV) | -1.228 | -1.796 | 4.00 mV | met |
+| committed | ss_hot | pedestal at 1.20 V (mV) | -0.513 | -1.649 | 4.00 mV | met |
+| committed | ss_hot | pedestal at 1.30 V (mV) | 0.6325 | -1.322 | 4.00 mV | met |
+| committed | ss_hot | pedestal at 1.40 V (mV) | 1.765 | -0.9859 | 4.00 mV | met |
+| committed | ss_hot | pedestal at 1.50 V (mV) | 2.736 | -0.4346 | 4.00 mV | met |
+| committed | ss_hot | pedestal at 1.52 V (mV) | 2.909 | -0.2554 | 4.00 mV | met |
+| committed | ss_hot | THD held (dBc) | -54.26 | -55.05 | 4 dB | met |
+| committed | ss_hot | THD tracked (dBc) | -62.15 | -61.24 | 4 dB | met |
+| nmos | ss_hot | pedestal at the low end, 0.10 V (mV), sign | -78.09 | -75.05 | same sign | met |
+| nmos | ss_hot | pedestal at the low end, 0.10 V (mV) | -78.09 | -75.05 | 35 % | met |
+| nmos | ss_hot | pedestal at the high end, 1.52 V (mV), sign | -33.1 | -32.89 | same sign | met |
+| nmos | ss_hot | pedestal at the high end, 1.52 V (mV) | -33.1 | -32.89 | 35 % | met |
+| pmos | ss_hot | pedestal at the low end, 0.10 V (mV), sign | 18.71 | 19.03 | same sign | met |
+| pmos | ss_hot | pedestal at the low end, 0.10 V (mV) | 18.71 | 19.03 | 35 % | met |
+| pmos | ss_hot | pedestal at the high end, 1.52 V (mV), sign | 158.5 | 155.8 | same sign | met |
+| pmos | ss_hot | pedestal at the high end, 1.52 V (mV) | 158.5 | 155.8 | 35 % | met |
+| gate | ss_hot | peak Ron (ohm) | 426.3 | 427.5 | 10 % | met |
+| gate | ss_hot | pedestal at the low end, 0.10 V (mV), sign | -57.45 | -53.78 | same sign | met |
+| gate | ss_hot | pedestal at the low end, 0.10 V (mV) | -57.45 | -53.78 | 35 % | met |
+| gate | ss_hot | pedestal at the high end, 1.52 V (mV), sign | 121.9 | 118.1 | same sign | met |
+| gate | ss_hot | pedestal at the high end, 1.52 V (mV) | 121.9 | 118.1 | 35 % | met |
+| gate | ss_hot | pedestal worst point (mV), sign | 121.9 | 118.1 | same sign | met |
+| gate | ss_hot | pedestal worst point (mV) | 121.9 | 118.1 | 35 % | met |
 | gate | ss_hot | pedestal worst point (V) | 1.52 | 1.52 | 0.1 V | met |
-| gate | ss_hot | THD held (dBc) | -28.89 | -28.85 | 4 dB | met |
-| gate | ss_hot | THD tracked (dBc) | -63.34 | -62.07 | 4 dB | met |
-| dummies | ss_hot | pedestal at the low end, 0.10 V (mV), sign | 41.9 | 41.68 | same sign | met |
-| dummies | ss_hot | pedestal at the low end, 0.10 V (mV) | 41.9 | 41.68 | 35 % | met |
-| dummies | ss_hot | pedestal at the high end, 1.52 V (mV), sign | -126.5 | -126.7 | same sign | met |
-| dummies | ss_hot | pedestal at the high end, 1.52 V (mV) | -126.5 | -126.7 | 35 % | met |
-| committed | ff_hot | wiring in to out (fF) | 13.17 | 13.17 | 10 % of the terms | met |
-| committed | ff_hot | wiring out to phi (fF) | 19.37 | 19.37 | 10 % of the terms | met |
-| committed | ff_hot | wiring out to phib (fF) | 14.74 | 14.74 | 10 % of the terms | met |
-| committed | ff_hot | droop up (mV) | 0.125 | 0.1123 | x1.5 | met |
-| committed | ff_hot | droop down (mV) | -0.09423 | -0.1003 | x1.5 | met |
+| gate | ss_hot | THD held (dBc) | -31.73 | -31.9 | 4 dB | met |
+| gate | ss_hot | THD tracked (dBc) | -63.11 | -62.19 | 4 dB | met |
+| dummies | ss_hot | pedestal at the low end, 0.10 V (mV), sign | 51.25 | 50.86 | same sign | met |
+| dummies | ss_hot | pedestal at the low end, 0.10 V (mV) | 51.25 | 50.86 | 35 % | met |
+| dummies | ss_hot | pedestal at the high end, 1.52 V (mV), sign | -89.08 | -88.82 | same sign | met |
+| dummies | ss_hot | pedestal at the high end, 1.52 V (mV) | -89.08 | -88.82 | 35 % | met |
+| committed | ff_hot | wiring in to out (fF) | 6.265 | 6.265 | 10 % of the terms | met |
+| committed | ff_hot | wiring out to phi (fF) | 10.07 | 10.07 | 10 % of the terms | met |
+| committed | ff_hot | wiring out to phib (fF) | 7.875 | 7.875 | 10 % of the terms | met |
+| committed | ff_hot | droop up (mV) | -0.0122 | -0.01371 | x1.5 | met |
+| committed | ff_hot | droop down (mV) | -0.02566 | -0.02571 | x1.5 | met |
 
 - proof_sign_misses: 0
-- proof_misses: 1
+- proof_misses: 7
 - proof_wiring_misses: 0
