@@ -624,7 +624,7 @@ The three attempts, each held to the benches with ``-verify``, give these best f
      - 2.90 mV (W 140/200 um)
      - −54.0 dBc (W 140/200 um)
      - −45.7 dB (W 100/200 um)
-     - met by all five
+     - met with the margin by four, and by W 100/200 um at 495 ohm without it
    * - bulk-switched gate with its body return, three candidates in 5 um fingers
      - ``tclsh bin/una size sky130 -topology bulk -best -verify 3``
      - 15.8 mV
@@ -636,7 +636,7 @@ The three attempts, each held to the benches with ``-verify``, give these best f
      - 7.4 mV
      - −51.1 dBc
      - −35.1 dB
-     - met by two
+     - met with the margin by two, and by the third at 486 ohm without it
 
 The bulk-switched gate's bodies follow ``in`` through one finger of each type while ``phi`` is high and return to their rails in hold, and the trim drove its nMOS dummies to zero, since the body return's charge outweighs them.
 The T-switch opens its out-side gate on ``phi`` and ``phib`` and its in-side gate and clamp on the same clocks delayed by two inverters, and its droop runs were refused at every corner, the first reading lying more than 20 mV off.
@@ -654,7 +654,12 @@ Low-threshold devices
 
 The kit table lists ``nfet_01v8_lvt`` and ``pfet_01v8_lvt`` for this study only, and the block keeps the specified devices.
 Both are characterised at every corner in 5 um fingers, the nMOS at L 0.17 um and the pMOS at 0.35 um, its shortest model (``tclsh bin/una char sky130 -dev DEVICE -L L -corners "tt ss_hot ff_cold ff_hot sf fs" -w 5``, 16 s each).
-@LVT@
+``UNA_JOBS=4 tclsh tests/cases/study/lvt.tcl -pairs "lvt standard mixed" -verify 1`` predicts 81 plain gates of each device pair in staggered 5 um fingers (nMOS 15 to 200 um, pMOS 25 to 400 um), with the dummy ratios, driver and edge that the search gives each, and holds the best of each pair to its benches (4 min 53 s).
+No gate of the low-threshold pair meets every row, with or without the margins.
+``pfet_01v8_lvt`` leaks about 0.48 uA per 5 um finger at ``ff_hot`` near the top of the range, so even its best gate (W 200/25 um) is predicted at 103 mV of droop and −18.3 dB of feedthrough there, and on its benches its droop run at ``ff_hot`` was refused and its feedthrough read −15.8 dB, with 8.8 to 11.7 mV of pedestal and −40.6 to −42.4 dBc.
+The only gain is on-resistance, 40 to 630 ohm against 140 to 2100 ohm for the standard pair on the same grid.
+The low-threshold nMOS with the standard pMOS at L 0.25 um comes closest: its best gate (W 35/70 um) reads 688 ohm at ``ss_hot``, 1.14 mV of pedestal, −56.0 dBc, 0.13 mV of droop and −49.1 dB on its benches, so it misses peak Ron, THD and feedthrough.
+A plain gate of the low-threshold devices therefore does not meet the rows, and the block keeps the specified devices.
 
 Second review
 -------------

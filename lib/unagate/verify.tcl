@@ -70,6 +70,11 @@ proc una::size::verify {root entries limits count folder {rounds {}}} {
         set result [verify::candidate $root $sizing $limits [file join $folder candidate_$index] $rounds]
         dict set result area $area
         lappend verified $result
+        if {[dict get $result reason] eq ""} {
+            puts [verify::report $result $limits]
+        } else {
+            puts "  dropped: [dict get $result reason]"
+        }
         if {[dict get $result reason] eq "" && [badness [dict values [dict get $result scores]]] == 0.0} {
             return [dict create found 1 chosen $result verified $verified]
         }
