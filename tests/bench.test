@@ -221,12 +221,14 @@ test bench-feedthrough-top "the worst feedthrough is the top level, the last of 
 
 # The hold capacitor of the decks, as a second simulation: an AC current
 # into the generated MIM line at each capacitor corner, against 1 pF times
-# the kit table's factor that the predictions use
+# the kit table's factor that the predictions use. A kit's three corners run
+# together.
 proc capacitance {kit corner} {
-    una::kit $kit
-    set line [una::bench::capacitor [una::kit::get mim] [una::kit::get hold] [una::kit::get units]]
-    set deck [file join $::scratch capacitance_[una::kit::get tag].sp]
-    una::util::write $deck "capacitance of the benches' hold capacitor
+    if {![info exists ::capacitances($kit)]} {
+        una::kit $kit
+        set line [una::bench::capacitor [una::kit::get mim] [una::kit::get hold] [una::kit::get units]]
+        set deck [file join $::scratch capacitance_[una::kit::get tag].sp]
+        una::util::write $deck "capacitance of the benches' hold capacitor
 $line
 vout out 0 dc 0 ac 1
 vground vss 0 0
@@ -237,11 +239,19 @@ echo \"hold_f = \$&farad\"
 .endc
 .end
 "
-    set factor [dict get [una::kit::get capacitor] [dict get [una::kit::corner $corner] cap]]
-
-    # The runner wants a cells file, and this deck uses none of its cells.
-    set farad [dict get [una::run::deck $deck -corner $corner -cells [file join $::known ron_500.spice] \
-        -name capacitance_[una::kit::get tag]_$corner] hold_f]
+        # The runner wants a cells file, and this deck uses none of its cells.
+        set corners {tt ss_hot ff_cold}
+        set runs [una::run::batch [lmap name $corners {
+            list $deck -corner $name -cells [file join $::known ron_500.spice] \
+                -name capacitance_[una::kit::get tag]_$name
+        }]]
+        foreach name $corners run $runs {
+            set factor [dict get [una::kit::get capacitor] [dict get [una::kit::corner $name] cap]]
+            set ::capacitances($kit) [dict merge [expr {[info exists ::capacitances($kit)] ? $::capacitances($kit) : {}}] \
+                [dict create $name [list [dict get $run figures hold_f] $factor]]]
+        }
+    }
+    lassign [dict get $::capacitances($kit) $corner] farad factor
     return [list [format %.4f [expr {$farad / 1e-12}]] [expr {abs($farad / (1e-12 * $factor) - 1) < 0.01}]]
 }
 

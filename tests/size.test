@@ -26,10 +26,14 @@ proc corners {key values} {
     return $figures
 }
 
+# The locked limits, read once, since each read goes through the TOML reader
 proc limits {} {
     una::kit sky130
-    return [una::size::limits [una::size::problem [dict create -vdd 1.8 -ch 1p -fclk 10meg \
-        -range {0.1 1.7} -thd -60]]]
+    if {![info exists ::limitsRead]} {
+        set ::limitsRead [una::size::limits [una::size::problem [dict create -vdd 1.8 -ch 1p -fclk 10meg \
+            -range {0.1 1.7} -thd -60]]]
+    }
+    return $::limitsRead
 }
 
 # bad input
@@ -306,12 +310,26 @@ test size-best "with -best, una::size writes the best compromise and says so" -s
     unreach $saved
 } -result {{tgth.size.tcl tgth.predict.md} 1 1 plain}
 
+# The second simulations below run together on the machine's cores: the
+# feasibility probe's plain gate, the ron bench on the starting sizing and
+# the review's droop deck
+proc second {index} {
+    if {![info exists ::secondRuns]} {
+        una::kit sky130
+        set cells [una::util::write [file join $::scratch empty.spice] "* no cells\n"]
+        set ::secondRuns [una::run::batch [list \
+            [list tests/cases/sky130/pedestal_plain.sp -corner tt -cells $cells] \
+            [list tests/cases/sky130/ron.sp -corner ss_hot -cells tests/cases/sky130/starting/tgth.spice] \
+            [list tests/cases/sky130/review/c3_droop.sp -corner ff_hot]]]
+    }
+    return [dict get [lindex $::secondRuns $index] figures]
+}
+
 # second simulation: the plain gate without dummies at 0.1 V, W 30/30 um at
 # L 0.15 um, against the feasibility probe rerun with the 50 ohm source
 test size-pedestal-plain "the plain gate's predicted pedestal at 0.1 V has the sign and, within 35 %, the size of a simulation" -body {
     una::kit sky130
-    set cells [una::util::write [file join $scratch empty.spice] "* no cells\n"]
-    set simulated [dict get [una::run::deck tests/cases/sky130/pedestal_plain.sp -corner tt -cells $cells] pedestal_mv]
+    set simulated [dict get [second 0] pedestal_mv]
     set sizing [una::predict::check {kit sky130 topology plain style standard ln 0.15 lp 0.15
         wn 30 wp 30 finger 10 kdn 0 kdp 0 driver 2 edge 100}]
     set predicted [dict get [una::predict::at_corner $sizing $char [una::predict::corner tt]] pedestal low_mv]
@@ -327,8 +345,7 @@ test size-pedestal-plain "the plain gate's predicted pedestal at 0.1 V has the s
 # input at the top of the range, held to the proof's factor of 1.5
 test size-ron-bench "the predicted peak Ron of the starting sizing at ss_hot is within 10 % of the ron bench" -body {
     una::kit sky130
-    set bench [dict get [una::run::deck tests/cases/sky130/ron.sp -corner ss_hot \
-        -cells tests/cases/sky130/starting/tgth.spice] ron_peak_ohm]
+    set bench [dict get [second 1] ron_peak_ohm]
     set predicted [dict get [una::predict::at_corner [una::predict::check $starting] $char \
         [una::predict::corner ss_hot]] ron_peak_ohm]
     if {abs($predicted / $bench - 1.0) > 0.1} {
@@ -339,8 +356,7 @@ test size-ron-bench "the predicted peak Ron of the starting sizing at ss_hot is 
 
 test size-droop-review "the predicted droop of the starting sizing at ff_hot is within a factor of 1.5 of the review's droop deck" -body {
     una::kit sky130
-    set simulated [dict get [una::run::deck tests/cases/sky130/review/c3_droop.sp -corner ff_hot] \
-        droop_mv_hold_0.1_far_1.88]
+    set simulated [dict get [second 2] droop_mv_hold_0.1_far_1.88]
     set predicted [dict get [una::predict::at_corner [una::predict::check $starting] $char \
         [una::predict::corner ff_hot]] droop_up_mv]
     set ratio [expr {$predicted / $simulated}]
