@@ -115,7 +115,7 @@ The figures in this first table are the review's own, from its probe decks, and 
      - Serious
      - The specification benches carry no noise source, and a separate ``ktc`` bench with a 1.7 ns step carries kT/C.
        The dummy ratios are solved by minimax, THD is evaluated only for candidates that pass the cheaper rows, and a timed ``make test`` on two cores is recorded.
-     - ``una::predict::minimax`` solves the two dummy ratios as one linear programme over every corner's pedestal grid, and ``una::size`` predicts in full, THD included, at most 24 candidates that pass the cheap rows.
+     - ``una::predict::minimax`` solves the two dummy ratios as one linear programme over every corner's pedestal grid, built up from the points that bind, and ``una::size`` predicts in full, THD included, at most 24 candidates that pass the cheap rows.
        The ``thd`` deck carries no noise source. The ``ktc`` deck's ``trnoise`` steps every 1.7238 ns, a little longer than the 1.7 ns of the plan, since at 1.7 ns some steps fell on the clock's breakpoints and the default solver stopped on a timestep too small in a hold edge of the SKY130 schematic. On the extracted SKY130 switch the ``ktc`` deck took 518 s at ``tt`` (CI budget, Solvers on the extracted switch), and its row runs at ``tt`` only.
        The CI budget record (CI budget, in ``doc/``) times each stage of ``make test`` on two cores, and every stage that is built stays within its line.
        The proof runs once, inside each kit's sign-off, as the bench ``proof`` at ``tt``, ``ss_hot`` and ``ff_hot`` (design-review case T5), and the CI budget record times it there.

@@ -2,52 +2,49 @@
 
 CI must end within 60 minutes on a two-core machine. The table below is one
 timed run of the commands that `make test` runs, one after the other, in a
-fresh clone of main (commit 56cee40) with an empty HOME, held to two cores of
+fresh clone of main (commit ab8cd34) with an empty HOME, held to two cores of
 an eight-core machine with `taskset -c 0,1` (so `nproc`, and with it the
-test, ngspice and sign-off workers, read 2). `make signoff KIT=...` is timed
-in its three parts: `make views`, `make rebuilt` (the short characterisation
-grid, the finger pairs and the decks, which sign-off's `[[rebuilt]]` holds
-to the committed copies) and `tclsh bin/una signoff KIT`. The apt-get steps
-of `.ci/run` are left out. A `.ci/run` of the same commit ran on four of the
-other cores throughout, and a topology scan on two more for its first ten minutes.
-The test stage was reworked after this run and timed again alone, on commit
-ff0938b, with nothing else running (the second figure in its row).
+test, ngspice and sign-off workers, read 2), with nothing else running.
+`make signoff KIT=...` is timed in its three parts: `make views`, `make
+rebuilt` (the short characterisation grid, the finger pairs and the decks,
+which sign-off's `[[rebuilt]]` holds to the committed copies) and `tclsh
+bin/una signoff KIT`. The apt-get steps of `.ci/run` are left out. The test
+stage was reworked after this run (commit 16bb08a) and timed again alone,
+back to back with the commit before this issue's work (88de234), which is
+the second figure in its row.
 
 | Stage | Command | Budget | Measured |
 |---|---|---|---|
-| unit tests, known-answer benches, rule tests | `tclsh tests/all.tcl` | 3 min | 219 s, then 175 s |
-| SKY130 netlist and layout | `make views KIT=sky130` | 3 min, with the line for SG13G2 | 1.8 s |
-| SKY130 short grid, finger pairs and decks | `make rebuilt KIT=sky130` | 4 min, with the line for SG13G2 | 46.2 s |
-| SKY130 sign-off with its faults and the proof | `tclsh bin/una signoff sky130` | 21 min | 1219 s |
-| SG13G2 netlist and layout | `make views KIT=ihp-sg13g2` | in the 3 min above | 1.1 s |
-| SG13G2 short grid, finger pairs and decks | `make rebuilt KIT=ihp-sg13g2` | in the 4 min above | 30.3 s |
-| SG13G2 sign-off with its faults and the proof | `tclsh bin/una signoff ihp-sg13g2` | 18 min | 58.5 s |
+| unit tests, known-answer benches, rule tests | `tclsh tests/all.tcl` | 3 min | 206 s, then 194 s (198 s for 88de234) |
+| SKY130 netlist and layout | `make views KIT=sky130` | 3 min, with the line for SG13G2 | 1.2 s |
+| SKY130 short grid, finger pairs and decks | `make rebuilt KIT=sky130` | 4 min, with the line for SG13G2 | 48.2 s |
+| SKY130 sign-off with its faults and the proof | `tclsh bin/una signoff sky130` | 21 min | 150 s |
+| SG13G2 netlist and layout | `make views KIT=ihp-sg13g2` | in the 3 min above | 1.3 s |
+| SG13G2 short grid, finger pairs and decks | `make rebuilt KIT=ihp-sg13g2` | in the 4 min above | 32.0 s |
+| SG13G2 sign-off with its faults and the proof | `tclsh bin/una signoff ihp-sg13g2` | 18 min | 55.1 s |
 
-The whole run took 1576 s, about 26 minutes, and every stage passed. Of the
-SKY130 sign-off, 1060 s went to the specification's benches at their corners,
-the pedestal's 30 mismatch samples and the proof, and 159 s to the five
-faults. The proof's own command took 51 s at `tt`, 54 s at `ss_hot` and 4 s
-at `ff_hot` (its run folders' file times, with other runs beside it), and
-`charge_sign_swap` runs it again at `tt` and `ss_hot`, which took the faults
-from 52 s to 159 s. The SKY130 sign-off stands 41 s under its line, so the
-next bench or fault that it takes needs the stage reworked first.
+The whole run took 494 s, about 8 minutes, and every stage but the tests
+stayed within its line. The SKY130 sign-off fell from 1219 s to 150 s,
+since the resized switch holds 47 fingers of 10 um where the earlier one
+held 298 of 2 um, and its extracted netlist 1,611 resistors where the
+earlier one held 9,125.
 
-The first timing of the test stage took 219 s, past its line, with the
-`.ci/run` beside it. Alone on two cores `size.test` had grown from 51 s to
-69 s, since each prediction now takes the hold node's capacitance at every
-grid point and the minimax ran three rounds. The rework ran the
-passing known-answer decks of `bench.test`, the review decks of
-`review.test` and the operating points and droop runs of `char.test`
-together on the two cores where they had run one at a time, picked the
-sizing's clock driver on skew alone, stopped the dummy ratios' minimax
-after two rounds, and predicted only Ron where `size-reach` needs nothing
-else. At 175 s the stage stands 5 s under its line, so the next test needs
-more of that rework first.
+The test stage stands over its line. On this machine on the day of the run
+the commit before this issue's work took 182 and 198 s in two runs of the
+same stage, against 175 s when it was first recorded, so the stage was over
+its line before this issue's tests were added. The rework ran the three
+second simulations of `size.test` and the three SKY130 capacitor corners of
+`bench.test` together on the two cores, and read the locked limits once in
+`size.test`, which took `size.test` from 36.8 s to 30.5 s and `bench.test`
+from 47.4 s to 40.7 s alone on two cores, more than the new tests of
+`-verify`, the floor, the gate edge and the study's fits add. Runs of the
+reworked stage took 183 to 194 s, so it needs more rework, open as
+`unagate:ci:test_stage`. Starting the files that run benches first, longest
+first, gave 198 s in one run and was not kept.
 
-The run before this one, on commit 1d21093, before the proof, took 179 s for
-the tests, 43 s to build the SKY130 views and rebuilt files, 987 s for the
-SKY130 sign-off and 62 s for the SG13G2 stages, with a topology scan on the
-other six cores during the test stage.
+-verify is not part of CI. `make size KIT=ihp-sg13g2` took 74 s with
+`UNA_JOBS=2` and `make size KIT=sky130` about 6 minutes with `UNA_JOBS=5`,
+each with other runs beside it on the eight cores.
 
 ## Benches on the extracted switch
 
@@ -57,25 +54,26 @@ on the two cores:
 
 | Bench | SKY130 | SG13G2 |
 |---|---|---|
-| `ron` | 6 s | 2 s |
-| `settle` | 13 s | 2 s |
-| `pedestal` | 10 s | under 1 s |
-| `droop` | 4 s | 1 s |
-| `feedthrough` | 2 s | 1 s |
-| `thd` | 71 s | 3 s |
-| `noise` | 3 s | under 1 s |
-| `ktc` | 438 s | 5 s |
+| `ron` | 1 s | 2 s |
+| `settle` | 2 s | under 1 s |
+| `pedestal` | 2 s | under 1 s |
+| `droop` | 1 s | 1 s |
+| `feedthrough` | 1 s | 1 s |
+| `thd` | 9 s | 3 s |
+| `noise` | under 1 s | under 1 s |
+| `ktc` | 32 s | 5 s |
 
 `ktc` runs at `tt` only, and on SKY130 it is the longest single run of the
 stage; the other benches share the second core with it.
 
 The SKY130 switch is extracted with its resistance (`parasitics = "rc"`), and
-its netlist in the run above holds 9,125 resistors around 298 device
-instances. In an earlier run, with the default solver and the switch as
-first drawn, every Newton iteration cost about 8 ms, and the pedestal's 36
-runs of 17 transients each took 1,421 s of the stage's run time, of which the
-30 mismatch samples took 1,166 s. The SG13G2 netlist is small and its
-benches take seconds.
+its netlist in the run above holds 1,446 resistors around 47 device
+instances. The switch of 298 fingers before it held 9,125 resistors, and
+there, with the default solver and the switch as first drawn, every Newton
+iteration cost about 8 ms, and the pedestal's 36 runs of 17 transients each
+took 1,421 s of the stage's run time, of which the 30 mismatch samples took
+1,166 s; its `thd` took 71 s and its `ktc` 438 s at `tt`. The SG13G2 netlist
+is small and its benches take seconds.
 
 The transient decks now take ngspice's KLU solver, and the `ron` deck keeps
 the default solver: its DC sweep on the same netlist needed gmin stepping at
