@@ -124,10 +124,10 @@ The figures in this first table are the review's own, from its probe decks, and 
        Its 19.49 fF to ``phi`` and 14.95 fF to ``phib`` kept moving ``out`` after the gates opened, by about −2.7 mV at the ends of the range and −7 mV in the middle, so a curve trimmed to zero on the schematic would miss 3 mV after extraction.
      - Serious
      - ``-verify`` simulates each candidate on a schematic with the finger table's series resistance on both sides of each device group and the strips' and wiring capacitance scaled to its geometry, and the committed sizing is drawn, extracted and signed off.
-     - The committed sizings' verified figures beside the extracted ones (``make size`` or ``tclsh bin/una size KIT -requote -verify 1``, then ``make signoff KIT=...``).
+     - The committed sizings' figures on their schematics under ``-verify`` beside the extracted ones (``make size`` or ``tclsh bin/una size KIT -requote -verify 1``, then ``make signoff KIT=...``).
        SG13G2: THD −53.8 against −53.95 dBc at ``ss_hot``, droop 0.356 against 0.356 mV at ``ff_hot``, feedthrough −57.5 against −57.40 dB, pedestal 0.194 against 0.219 mV at ``ff_cold``, peak Ron 1120 against 1126 ohm.
        SKY130: pedestal 2.19 against 2.79 mV at ``ff_hot``, THD −55.1 against −53.58 dBc at ``ss_hot``, feedthrough −45.7 against −45.75 dB, peak Ron 495 against 462 ohm at ``sf``.
-       A SKY130 switch of W 140/200 um, which ``make size`` proposed with the committed switch's wiring terms, read 2.71 mV and −54.0 dBc verified but 7.18 mV and −47.65 dBc extracted, and that gap is open as ``unagate:verify:sky130:layout_gap``.
+       A SKY130 switch of W 140/200 um, which ``make size`` proposed with the committed switch's wiring terms, read 2.71 mV and −54.0 dBc on its schematic but 7.18 mV and −47.65 dBc extracted, and that gap is open as ``unagate:verify:sky130:layout_gap``.
        The tests ``size-verify-*`` in ``tests/size.test`` stand in for the benches and hold the choice: a candidate that misses on its benches is dropped for the next, one that misses by prediction and meets its benches is kept, and the compromise is the one that misses least over every row, in either order.
    * - T2, one proof figure would hide ``charge_sign_swap``
      - The committed SKY130 pedestal at 1.70 V was +18.2 mV simulated against +2.69 mV predicted, outside the 1 % of the channel charge over 1 pF that the proof allows.
@@ -585,7 +585,7 @@ THD at ``ss_hot`` is set by the on-resistance in track and wants a wider switch,
      - 1180 ohm
 
 Reaching −60 dBc at ``ss_hot`` takes 0.82 mV or more of droop at ``ff_hot`` against 0.5 mV, and the gates that keep the droop row's 25 % margin stay at −53.9 dBc or worse.
-The five candidates verified keep the droop row and miss THD, and the committed one misses least over every row: −53.8 dBc at ``ss_hot`` and 0.356 mV at ``ff_hot`` on its schematic, −53.95 dBc and 0.356 mV extracted.
+The five candidates that ran keep the droop row and miss THD, and the committed one misses least over every row: −53.8 dBc at ``ss_hot`` and 0.356 mV at ``ff_hot`` on its schematic, −53.95 dBc and 0.356 mV extracted.
 Its droop at ``ff_hot`` is 6.75 nA into 0.95 pF in the prediction's terms: 2.67 nA from the main pMOS, 1.72 nA from the nMOS dummies, 1.53 nA from the pMOS dummies and 0.82 nA from the main nMOS.
 The pMOS off current per 2 um finger at the hold bias falls from 0.45 nA at Lp 0.13 um to a floor of 0.27 nA from 0.25 um up, so the out-side diffusion rather than the channel sets it from there.
 The dummies, which are on in hold, carry half of the droop, and the nMOS dummies' leakage per finger grows with L (0.28 nA at 0.13 um, 1.06 nA at 0.25 um), which points to a current through the gate oxide, since it grows with the gate's area.
@@ -647,7 +647,7 @@ No attempt meets THD or, with a pedestal inside the row, feedthrough, so both st
 ``make size KIT=sky130`` ran three times as the drawn switch changed.
 With the wiring terms of the switch in 2 um fingers it proposed W 100/200 um, drawn in 10 um fingers, whose terms are three times the earlier ones per finger from ``out`` to the clocks.
 With those terms it proposed W 140/200 um, and with that switch's terms W 100/200 um again.
-The two are close on their schematics, but W 140/200 um drawn and extracted read 7.18 mV and −47.65 dBc, against 2.71 mV and −54.0 dBc verified (``unagate:verify:sky130:layout_gap``), so the committed sizing is W 100/200 um, and ``tclsh bin/una size sky130 -requote -verify 1`` wrote its predictions and verified figures as drawn.
+The two are close on their schematics, but W 140/200 um drawn and extracted read 7.18 mV and −47.65 dBc, against 2.71 mV and −54.0 dBc on its schematic (``unagate:verify:sky130:layout_gap``), so the committed sizing is W 100/200 um, and ``tclsh bin/una size sky130 -requote -verify 1`` wrote its predictions and its figures on its benches as drawn.
 
 Low-threshold devices
 ~~~~~~~~~~~~~~~~~~~~~

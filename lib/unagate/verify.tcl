@@ -55,7 +55,7 @@ proc una::size::verify::decks {} {
 # The candidates in ENTRIES ({area scores sizing figures}, best first) held
 # to their benches until one meets every row, at most COUNT of them, each
 # after ROUNDS of trim (by default the namespace's). Returns
-# a dict: found, and the entry chosen and every verified one as dicts of
+# a dict: found, and the entry chosen and every one simulated as dicts of
 # sizing, predicted, simulated, scores (simulated where a bench ran) and
 # reason (why a candidate was dropped before its benches finished).
 proc una::size::verify {root entries limits count folder {rounds {}}} {
@@ -79,14 +79,14 @@ proc una::size::verify {root entries limits count folder {rounds {}}} {
             return [dict create found 1 chosen $result verified $verified]
         }
     }
-    # Every row of a verified candidate is measured, so the compromise is
+    # Every row of a simulated candidate is measured, so the compromise is
     # the one whose rows miss least in all, and the smaller on a tie.
     set usable [lmap result $verified {
         if {[dict get $result reason] ne ""} continue
         list [badness [dict values [dict get $result scores]]] [dict get $result area] $result
     }]
     if {[llength $usable] == 0} {
-        error "una::size -verify: no candidate of the [llength $verified] verified could be simulated: [join [lmap result $verified {dict get $result reason}] {; }]"
+        error "una::size -verify: none of the [llength $verified] candidates could be simulated: [join [lmap result $verified {dict get $result reason}] {; }]"
     }
     set chosen [lindex [lsort -real -index 0 [lsort -real -index 1 $usable]] 0 2]
     return [dict create found 0 chosen $chosen verified $verified]
@@ -430,7 +430,7 @@ proc una::size::verify::delay {sizing in out} {
     return $text
 }
 
-# Predicted and simulated figures of a verified candidate, row by row at the
+# Predicted and simulated figures of a candidate on its benches, row by row at the
 # corners simulated, for the predictions file
 proc una::size::verify::report {result limits} {
     variable benches

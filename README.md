@@ -217,7 +217,7 @@ two rounds (case T3). THD then runs at every corner too, since its held
 samples follow the trimmed pedestal curve, and every other row at the two
 corners where its prediction is worst. The skew row has no bench until the clock generator is
 drawn and stays predicted. `design/TAG/tgth.predict.md` gains the predicted
-and simulated figures of every candidate verified, and when none meets every
+and simulated figures of every candidate that ran, and when none meets every
 row the one that misses least on its benches is written. The runs go through
 `una::run::batch` on the machine's cores (`UNA_JOBS` caps them). `-verify`
 runs only in `make size`, and CI reads the committed sizing (case T5).

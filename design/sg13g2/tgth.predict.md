@@ -25,7 +25,7 @@ The gate edges searched were 100, 141, 200 ps. The skew row bounds the edge at 2
 | feedthrough | -50 | 6.0 dB | 0.76 |
 | edge_skew | 20 | x 1.25 | 0.05 |
 
-## Verified on the benches
+## On the benches
 
 Each candidate ran on its schematic with the finger table's series resistance and the strips' and wiring capacitance scaled to it, its dummy ratios trimmed on simulated pedestal curves and its driver sized again after each trim. The skew row has no bench yet and stays predicted.
 

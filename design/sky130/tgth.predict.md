@@ -23,7 +23,7 @@ No sizing met every row with its margin, and this is the best compromise on its 
 | feedthrough | -50 | 6.0 dB | 3.33 |
 | edge_skew | 20 | x 1.25 | 0.44 |
 
-## Verified on the benches
+## On the benches
 
 The committed sizing ran on its schematic with the finger table's series resistance and the strips' and wiring capacitance scaled to it, with its dummy ratios as drawn. The skew row has no bench yet and stays predicted.
 
