@@ -571,13 +571,13 @@ test size-edge-default "a sizing written before the edge was searched takes the 
     una::util::decimal [dict get [una::predict::check [dict remove [una::predict::check $starting] edge]] edge]
 } -result 100
 
-# the edge's bounds, by hand: THD 2 x 1.8 V x 10^(-66/20) / (0.8 V x 2 pi x
+# the edge's bounds from their formulas: THD 2 x 1.8 V x 10^(-66/20) / (0.8 V x 2 pi x
 # 1.09375 MHz) = 328 ps; skew 2 x 20 ps / 1.25 over the 20.0 % that the
 # driver's strength ratio moves at sf (tt 4.461, sf 5.353, from the tables
 # at L 0.15 um and 1 um)
 test size-edges-sky130 "the SKY130 edge bounds and the edges searched" -body {
     una::kit sky130
-    set edges [una::size::edges $char [limits] {}]
+    set edges [una::size::edges $char [limits]]
     list [format %.0f [dict get $edges thd_ps]] [format %.0f [dict get $edges skew_ps]] [dict get $edges edges]
 } -output {*} -match glob -result {328 160 {100 141 160}}
 

@@ -395,7 +395,7 @@ proc una::predict::resistance {sizing fitN fitP countN countP series vin vdd} {
 
 # Gate edge at the switch in s. The sizing gives it in ps, and the clock
 # generator must make it, so the driver is sized to reach it.
-proc una::predict::edge {sizing root corner} {
+proc una::predict::edge {sizing} {
     return [expr {[dict get $sizing edge] * 1e-12}]
 }
 
@@ -449,7 +449,7 @@ proc una::predict::skew {sizing root corner} {
 # EDGE is the gate edge in s, by default the sizing's.
 proc una::predict::context {sizing root corner wiring {edge {}}} {
     if {$edge eq ""} {
-        set edge [edge $sizing $root [dict get $corner name]]
+        set edge [edge $sizing]
     }
     set kit [una::kit::current]
     set name [dict get $corner name]

@@ -190,8 +190,7 @@ proc una::proof::cells {sizing case} {
     set nmos [una::kit::device [una::kit::get nmos]]
     set pmos [una::kit::device [una::kit::get pmos]]
     set fingers [una::netlist::fingers $sizing]
-    set row [una::predict::finger [una::util::path char] [dict get $sizing style] [dict get $sizing finger]]
-    set series [dict get $row r_series_ohm]
+    set series [una::size::verify::series $sizing]
     set text "\n.subckt tgth_switch in out phi phib vdd vss\n"
     set gateN phi
     set gateP phib

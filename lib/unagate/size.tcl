@@ -122,9 +122,7 @@ proc una::size {block args} {
         set verified {}
         if {$count ne ""} {
             set entry [list 0.0 [size::scores $figures $limits] $sizing $figures]
-            set folder [una::util::path build/size/[una::kit::get tag]/verify-[pid]]
-            set verified [una::size::verify $root [list $entry] $limits 1 $folder 0]
-            dict set verified trimmed 0
+            set verified [una::size::verify $root [list $entry] $limits 1 [size::folder] 0]
             set met [dict get $verified found]
         }
         set path [file join [una::util::path [dict get $options -into]] [una::kit::get tag] tgth.predict.md]
@@ -132,7 +130,7 @@ proc una::size {block args} {
     }
 
     # Search
-    set edges [size::edges $root $limits $problem]
+    set edges [size::edges $root $limits]
     set candidates [size::cheap $root $topologies $styles $limits]
     set feasible [size::pick $root $candidates $limits [dict get $edges edges] [expr {$count eq "" ? 1 : $count}]]
 
@@ -153,9 +151,6 @@ proc una::size {block args} {
     lassign [lindex $evaluated 0] area scores chosen figures
     set verified {}
     if {$count ne ""} {
-        # A folder of its own, since the attempts of each topology can run
-        # side by side
-        set folder [una::util::path build/size/[una::kit::get tag]/verify-[pid]]
         # The short list is ranked without the pedestal row, since the trim
         # on simulated curves sets the dummy ratios that the candidate
         # keeps, in place of those that the model solves.
@@ -163,7 +158,7 @@ proc una::size {block args} {
             lassign $entry area scores sizing figures
             list $area [dict remove $scores pedestal] $sizing $figures
         }] 1]
-        set verified [una::size::verify $root $shortlist $limits $count $folder]
+        set verified [una::size::verify $root $shortlist $limits $count [size::folder]]
         set found [dict get $verified found]
         if {!$found && !$best} {
             error "una::size: no candidate of the [llength [dict get $verified verified]] held to their benches meets every row there with the margins"
@@ -182,7 +177,7 @@ proc una::size {block args} {
 # sampling instant moves by about the edge over VDD per volt of input, which
 # puts a second harmonic of A w edge / (2 VDD) on a sine of amplitude A.
 # Split: the far share is characterised up to the fixtures' slowest slew.
-proc una::size::edges {root limits problem} {
+proc una::size::edges {root limits} {
     variable ratio
     set kit [una::kit::current]
     set lmin [dict get $kit lmin]
@@ -485,8 +480,7 @@ proc una::size::complete {root sizing limits edges} {
             foreach name [una::kit::corners] {
                 lappend terms {*}[una::predict::terms $sizing $root [una::predict::corner $name]]
             }
-            lassign [una::predict::minimax $terms] kdn kdp
-            set ratios [list [expr {min(round($kdn * 100.0) / 100.0, 0.95)}] [expr {min(round($kdp * 100.0) / 100.0, 0.95)}]]
+            set ratios [ratios {*}[una::predict::minimax $terms]]
             if {$ratios eq [list [dict get $sizing kdn] [dict get $sizing kdp]]} {
                 break
             }
@@ -502,6 +496,17 @@ proc una::size::complete {root sizing limits edges} {
         }
     }
     return [lrange $kept 1 2]
+}
+
+# Dummy ratios as the sizing holds them: to the hundredth, and at most 0.95
+proc una::size::ratios {kdn kdp} {
+    return [lmap ratio [list $kdn $kdp] {expr {min(round($ratio * 100.0) / 100.0, 0.95)}}]
+}
+
+# The run folder of -verify, one for each process, so that the attempts of
+# each topology can run side by side
+proc una::size::folder {} {
+    return [una::util::path build/size/[una::kit::get tag]/verify-[pid]]
 }
 
 # The smallest driver that reaches the sizing's edge into the gate loads and
@@ -818,7 +823,7 @@ proc una::size::report {sizing figures limits command found {edges {}} {verified
     }
     if {$verified ne ""} {
         append report "\n## On the benches\n\n"
-        if {[dict exists $verified trimmed] && ![dict get $verified trimmed]} {
+        if {[dict get $verified rounds] == 0} {
             append report "The committed sizing ran on its schematic with the finger table's series resistance and the strips' and wiring capacitance scaled to it, with its dummy ratios as drawn. The skew row has no bench yet and stays predicted.\n"
         } else {
             append report "Each candidate ran on its schematic with the finger table's series resistance and the strips' and wiring capacitance scaled to it, its dummy ratios trimmed on simulated pedestal curves and its driver sized again after each trim. The skew row has no bench yet and stays predicted.\n"

@@ -55,9 +55,9 @@ proc una::size::verify::decks {} {
 # The candidates in ENTRIES ({area scores sizing figures}, best first) held
 # to their benches until one meets every row, at most COUNT of them, each
 # after ROUNDS of trim (by default the namespace's). Returns
-# a dict: found, and the entry chosen and every one simulated as dicts of
-# sizing, predicted, simulated, scores (simulated where a bench ran) and
-# reason (why a candidate was dropped before its benches finished).
+# a dict: found, rounds, and the entry chosen and every one simulated as
+# dicts of sizing, predicted, simulated, scores (simulated where a bench
+# ran) and reason (why a candidate was dropped before its benches finished).
 proc una::size::verify {root entries limits count folder {rounds {}}} {
     if {$rounds eq ""} {
         set rounds $verify::rounds
@@ -76,7 +76,7 @@ proc una::size::verify {root entries limits count folder {rounds {}}} {
             puts "  dropped: [dict get $result reason]"
         }
         if {[dict get $result reason] eq "" && [badness [dict values [dict get $result scores]]] == 0.0} {
-            return [dict create found 1 chosen $result verified $verified]
+            return [dict create found 1 rounds $rounds chosen $result verified $verified]
         }
     }
     # Every row of a simulated candidate is measured, so the compromise is
@@ -89,7 +89,7 @@ proc una::size::verify {root entries limits count folder {rounds {}}} {
         error "una::size -verify: none of the [llength $verified] candidates could be simulated: [join [lmap result $verified {dict get $result reason}] {; }]"
     }
     set chosen [lindex [lsort -real -index 0 [lsort -real -index 1 $usable]] 0 2]
-    return [dict create found 0 chosen $chosen verified $verified]
+    return [dict create found 0 rounds $rounds chosen $chosen verified $verified]
 }
 
 # One candidate: rounds of trim on simulated pedestal curves, each followed
@@ -189,13 +189,11 @@ proc una::size::verify::plan {predicted limits} {
 proc una::size::verify::scores {predicted simulated limits} {
     variable benches
     set result {}
+    set expected [una::size::scores $predicted $limits]
     dict for {name limit} $limits {
         set worst 0.0
         if {![dict exists $benches $name]} {
-            dict for {corner values} $predicted {
-                set worst [expr {max($worst, [una::size::score $limit [una::size::value $values $name $limit]])}]
-            }
-            dict set result $name $worst
+            dict set result $name [dict get $expected $name]
             continue
         }
         set found 0
@@ -247,8 +245,7 @@ proc una::size::verify::trim {base curvesN curvesP kdn kdp stepN stepP} {
     if {[llength $terms] == 0} {
         error "the trim has no pedestal point"
     }
-    lassign [una::predict::minimax $terms] kdn kdp
-    return [list [expr {min(round($kdn * 100.0) / 100.0, 0.95)}] [expr {min(round($kdp * 100.0) / 100.0, 0.95)}]]
+    return [una::size::ratios {*}[una::predict::minimax $terms]]
 }
 
 # Runs JOBS (key, sizing, bench and corner, four to an entry) on their
@@ -343,8 +340,7 @@ proc una::size::verify::cells {sizing} {
     set fingers [una::netlist::fingers $split]
     set nmos [una::kit::device [una::kit::get nmos]]
     set pmos [una::kit::device [una::kit::get pmos]]
-    set row [una::predict::finger [una::util::path char] [dict get $sizing style] [dict get $sizing finger]]
-    set series [dict get $row r_series_ohm]
+    set series [series $sizing]
     set text "\n.subckt tgth_switch in out phi phib vdd vss\n"
     switch -- [dict get $sizing topology] {
         plain {
@@ -385,6 +381,13 @@ proc una::size::verify::cells {sizing} {
     append text [una::wiring::capacitors $split 1]
     append text ".ends tgth_switch\n"
     return $text
+}
+
+# The finger table's series resistance of a pair in the sizing's style and
+# finger width
+proc una::size::verify::series {sizing} {
+    set row [una::predict::finger [una::util::path char] [dict get $sizing style] [dict get $sizing finger]]
+    return [dict get $row r_series_ohm]
 }
 
 # Main fingers of one gate from A to B, each device group through its

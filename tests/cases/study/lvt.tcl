@@ -197,7 +197,7 @@ proc lvt::main {arguments} {
     set problem [una::size::problem [dict create -vdd [una::util::decimal [una::kit::get vdd]] \
         -ch [una::util::decimal [una::kit::get hold]] -fclk 10meg -range [una::kit::range tt] -thd -60]]
     set limits [una::size::limits $problem]
-    set edges [dict get [una::size::edges $root $limits $problem] edges]
+    set edges [dict get [una::size::edges $root $limits] edges]
     set widthsN [widths nmos]
     set widthsP [widths pmos]
     set ladder [lmap wn $widthsN wp $widthsP {list $wn $wp}]
