@@ -502,8 +502,8 @@ The worst figures below come from ``make signoff KIT=sky130`` and ``make signoff
      - 72.95 uV at ``tt``
    * - ``ktc_spread``, a goal
      - none; sqrt(kT/C) is 64 uV
-     - 46.21 uV at ``tt``, one draw
-     - 68.43 uV at ``tt``, one draw
+     - 58.70 uV at ``tt``, one draw
+     - 67.72 uV at ``tt``, one draw
 
 The THD of the tracked output, sampled just before each hold edge, tells the two kits apart.
 On SKY130 the held samples carry 6 dB more distortion than the tracked ones at ``ss_hot`` and 19 dB more at ``ff_hot``, so the charge that the hold edge leaves sets the THD.
