@@ -5,14 +5,20 @@ TAG := $(if $(filter ihp-sg13g2,$(KIT)),sg13g2,$(KIT))
 UNA := tclsh bin/una
 SUDO := $(if $(filter 0,$(shell id -u)),,sudo)
 
-.PHONY: all views netlist layout decks rebuilt signoff char size proof wiring test deps clean
+.PHONY: all views netlist layout rules decks rebuilt signoff char size proof wiring test deps clean
 
 all: signoff
 
 # Sign-off's [[rebuilt]] entries hold the short grid, the finger pairs and
 # the decks, built here under build/, to the committed copies.
-signoff: views rebuilt
+signoff: views rules rebuilt
 	$(UNA) signoff $(KIT)
+
+# The own layout rules on the built cells: the hold capacitor's centroid and
+# the switch's guard rings
+rules: views
+	$(UNA) rule centroid $(KIT)
+	$(UNA) rule guard_ring $(KIT)
 
 rebuilt: deps
 	$(UNA) char $(KIT) -short -into build/char

@@ -1,11 +1,18 @@
 # Kit table, read by una::kit
 # The capacitor factors are cap_wcs and cap_bcs of the kit's cornerCAP.lib.
-# The MIM device of the benches follows capacitors_mod.lib, with 1.5 fF/um2
-# of area and 0.04 fF/um of perimeter.
+# The MIM device follows capacitors_mod.lib, with 1.5 fF/um2 of area and
+# 0.04 fF/um of perimeter. The hold capacitor tgth_cap is active x active
+# such units with ring rows of dummies round them.
 # The wiring of the drawn switch is not here: una::wiring fits it per finger
 # from the extraction into design/sg13g2/tgth.wiring.tcl.
 # The IHP models take w and l in metres and need the kit's .spiceinit, which
 # loads the PSP OSDI modules through $PDK_ROOT and $PDK.
+# The own layout rules (una::rule) read the GDS layers under rules. Device
+# diffusion and taps are both Activ: pSD marks p+, and Activ without pSD is
+# n+, so nplus is empty. pitch is the generator's Cont pitch along a ring
+# (0.16 um at 0.34 um), the largest that counts as no gap. The centroid rule
+# follows a unit's top plate from MIM through Vmim to TopMetal1, where out
+# is labelled.
 namespace eval una::kits::sg13g2 {
     variable table {
         name ihp-sg13g2
@@ -35,7 +42,7 @@ namespace eval una::kits::sg13g2 {
         reference {nmos 12 pmos 12}
         hold 1e-12
         capacitor {nominal 1.0 wcs 1.1 bcs 0.9}
-        mim {model cap_cmim area 1.5 growth 0 sidewall 0.04}
+        mim {model cap_cmim area 1.5 growth 0 sidewall 0.04 active 4 ring 1}
         passives {
             res {
                 nominal {lib ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ}
@@ -53,6 +60,13 @@ namespace eval una::kits::sg13g2 {
         lmin 0.13
         vdd 1.2
         margin 0.2
+        rules {
+            guard_ring {
+                poly 5/0 diffusion 1/0 tap 1/0 nwell 31/0
+                nplus {} pplus 14/0 contact 6/0 metal 8/0 pitch 0.34
+            }
+            centroid {mim 36/0 stack {129/0 126/0} labels {126/25 126/0}}
+        }
     }
 }
 
@@ -76,6 +90,14 @@ namespace eval kit {
     variable probes {}
     variable devices {}
     variable count 0
+
+    # hold capacitor: plate metals, the generator's spacing between units,
+    # the width of the out wiring (TM1.a) and of the bottom plate straps, and
+    # the extra height of the lane that out leaves by, which keeps TopMetal1
+    # 1.64 um (TM1.b) from the dummies' top plates on either side
+    variable capacitor {
+        bottom metal5 top metal6 gap_x 0.6 gap_y 0.6 bar 1.64 strap 2.0 lane 3.0
+    }
 }
 
 # The generator draws every finger with a gate pad at each end and no vias
@@ -116,6 +138,46 @@ proc kit::shapes {name} {
     return $shapes
 }
 
+# One MIM unit of the given side, in the edit cell at the box, with no
+# port labels of its own
+proc kit::mim_draw {side} {
+    sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] \
+        [dict create w $side l $side doports 0]]
+}
+
+# A dummy unit's top plate brought out past its side of the array and down
+# through TopVia1 onto a Metal5 tab of its own bottom plate, so that both lie
+# on vss. The via sits 1 um out from the MIM, and the TopMetal1 tab ends
+# 0.42 um past it (TV1.d), well clear of the 0.6 um to MIM (MIM.e). Magic's
+# via5 is the cut with its 0.1 um Metal5 border, 0.62 um a side.
+proc kit::tie {unit side} {
+    lassign [dict get $unit mim] x0 y0 x1 y1
+    lassign [dict get $unit extent] e0 f0 e1 f1
+    set xc [expr {($x0 + $x1) / 2.0}]
+    set yc [expr {($y0 + $y1) / 2.0}]
+    set half 1.0
+    switch -- $side {
+        w {set edge $x0; set sign -1; set axis x; set extent $e0}
+        e {set edge $x1; set sign 1; set axis x; set extent $e1}
+        s {set edge $y0; set sign -1; set axis y; set extent $f0}
+        n {set edge $y1; set sign 1; set axis y; set extent $f1}
+        default {error "kit::tie: side is w, e, s or n, not \"$side\""}
+    }
+    set near [expr {$edge + $sign * 1.0}]
+    set far [expr {$near + $sign * 0.42}]
+    set tab [expr {$far + $sign * 0.42}]
+    set pad [expr {$far + $sign * 0.1}]
+    if {$axis eq "x"} {
+        rect metal6 $xc [expr {$yc - $half}] $tab [expr {$yc + $half}]
+        rect metal5 $extent [expr {$yc - $half}] $pad [expr {$yc + $half}]
+        rect via5 [expr {$near - $sign * 0.1}] [expr {$yc - 0.31}] $pad [expr {$yc + 0.31}]
+    } else {
+        rect metal6 [expr {$xc - $half}] $yc [expr {$xc + $half}] $tab
+        rect metal5 [expr {$xc - $half}] $extent [expr {$xc + $half}] $pad
+        rect via5 [expr {$xc - 0.31}] [expr {$near - $sign * 0.1}] [expr {$xc + 0.31}] $pad
+    }
+}
+
 # Bounds of the rectangles that share an x span, left to right
 proc kit::columns {rectangles} {
     set columns {}
@@ -147,18 +209,6 @@ proc kit::touches {a b} {
     lassign $b bx0 by0 bx1 by1
     set eps 1e-6
     return [expr {$ax1 >= $bx0 - $eps && $ax0 <= $bx1 + $eps && $ay1 >= $by0 - $eps && $ay0 <= $by1 + $eps}]
-}
-
-# Runs a script with Magic in internal units, which the kit's via
-# procedures and raw box values need, and restores the units after it
-proc kit::internal {script} {
-    set saved [units]
-    units internal
-    try {
-        uplevel 1 $script
-    } finally {
-        units {*}$saved
-    }
 }
 
 # What the generator drew, in um about its own origin: the bounds of the

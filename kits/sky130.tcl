@@ -1,8 +1,11 @@
 # Kit table, read by una::kit
-# The capacitor factors are the MIM corners of the kit's models (2.0 fF/um2,
-# +0.23 and -0.22 fF/um2 in parameters_cap_high and _low). The benches' MIM
-# device follows models_capacitors.spice, which grows each side by 0.15 um
-# at nominal and has no sidewall term. A passive corner loads the kit's
+# The MIM device follows models_capacitors.spice, which grows each side by
+# 0.15 um at nominal and has no sidewall term. The hold capacitor tgth_cap
+# is active x active such units with ring rows of dummies round them. The
+# capacitor factors are that array's at the MIM corners of the kit's models,
+# where parameters_cap_high and _low move the area term by +0.23 and
+# -0.22 fF/um2 and the growth by +0.095 and -0.095 um: 16 units of 5.44 um
+# hold 2.23 x 5.685^2 and 1.78 x 5.495^2 fF each against 2.0 x 5.59^2. A passive corner loads the kit's
 # parameter files after the process section, whose nominal values they
 # replace. The kit's models take no drain and source areas of their own, so
 # each finger is given half of a shared strip (strip um wide) on either
@@ -11,6 +14,12 @@
 # The low-threshold devices are listed for studies only, and the block keeps
 # the ones that nmos and pmos name. The models of pfet_01v8_lvt start at
 # L 0.35 um, so that device is characterised from 0.35 um up.
+# The own layout rules (una::rule) read the GDS layers under rules. The
+# guard-ring rule takes li1 as the first metal, since licon joins tap to it
+# directly and metal1 lies above it through mcon; pitch is the generator's
+# contact pitch along a ring (0.17 um licon at 0.34 um), the largest that
+# counts as no gap. The centroid rule follows a unit's top plate from capm
+# through its via3 to metal4, where out is labelled.
 namespace eval una::kits::sky130 {
     variable table {
         name sky130
@@ -41,8 +50,8 @@ namespace eval una::kits::sky130 {
         short {lengths {0.17} fingers {5}}
         reference {nmos 50 pmos 100}
         hold 1e-12
-        capacitor {nominal 1.0 high 1.115 low 0.89}
-        mim {model sky130_fd_pr__cap_mim_m3_1 area 2.0 growth 0.15 sidewall 0}
+        capacitor {nominal 1.0 high 1.153 low 0.860}
+        mim {model sky130_fd_pr__cap_mim_m3_1 area 2.0 growth 0.15 sidewall 0 active 4 ring 1}
         passives {
             res {
                 nominal {}
@@ -60,6 +69,13 @@ namespace eval una::kits::sky130 {
         lmin 0.15
         vdd 1.8
         margin 0.1
+        rules {
+            guard_ring {
+                poly 66/20 diffusion 65/20 tap 65/44 nwell 64/20
+                nplus 93/44 pplus 94/20 contact 66/44 metal 67/20 pitch 0.34
+            }
+            centroid {mim 89/44 stack {70/44 71/20} labels {71/5 71/20}}
+        }
     }
 }
 
@@ -72,6 +88,13 @@ namespace eval kit {
     variable pad {nfet {0.16 0.39} pfet {0.205 0.435}}
     variable strap_height 0.45
     variable count 0
+
+    # hold capacitor: plate metals, the generator's spacing between units,
+    # the width of the out wiring and of the bottom plate straps, and the
+    # extra height of the lane that out leaves by
+    variable capacitor {
+        bottom m3 top m4 gap_x 1.2 gap_y 1.2 bar 1.0 strap 2.0 lane 1.0
+    }
 
     # a strip's stack as the generator draws it, from the contact's ends
     # inside the diffusion, and the minimum areas of its layers
@@ -233,6 +256,24 @@ proc kit::stack23 {x y} {
 proc kit::stack34 {x y} {
     rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# One MIM unit of the given side, in the edit cell at the box. The
+# generator brings each unit's bottom plate up to a metal4 strip at its
+# right, beside the top plate.
+proc kit::mim_draw {side} {
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge \
+        [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [dict create w $side l $side]]
+}
+
+# A dummy unit's top plate joined to its own bottom plate strip, so that
+# both lie on vss. The strip is always at the right, whatever the side.
+proc kit::tie {unit side} {
+    lassign [dict get $unit mim] x0 y0 x1 y1
+    lassign [dict get $unit extent] - - right
+    set quarter [expr {($y1 - $y0) / 4.0}]
+    set middle [expr {($y0 + $y1) / 2.0}]
+    rect m4 [expr {($x0 + $x1) / 2.0}] [expr {$middle - $quarter}] [expr {$right - 0.1}] [expr {$middle + $quarter}]
 }
 
 # Guard ring on the centre line of the box x0 y0 x1 y1, p+ in the

@@ -141,8 +141,16 @@ test kit-passives-unknown-corner "a corner whose capacitor corner the passives l
 } -returnCodes error -result {kit sky130: corner ss_hot has cap "hot", which the kit's passives do not give}
 
 test kit-mim-area "a hold capacitor device without area is refused" -body {
-    una::kit::mim sky130 {model cap area 0 growth 0 sidewall 0}
+    una::kit::mim sky130 {model cap area 0 growth 0 sidewall 0 active 4 ring 1}
 } -returnCodes error -result {kit sky130 mim area: 0 is out of range}
+
+test kit-mim-active "a hold capacitor array with no active unit is refused" -body {
+    una::kit::mim sky130 {model cap area 2 growth 0 sidewall 0 active 0 ring 1}
+} -returnCodes error -result {kit sky130 mim active: "0" is not a whole number of 1 or more}
+
+test kit-mim-ring "a hold capacitor array without its dummy ring is refused" -body {
+    una::kit::mim sky130 {model cap area 2 growth 0 sidewall 0 active 4}
+} -returnCodes error -result {kit sky130 mim has no ring}
 
 test kit-testbench-edge "a clock edge longer than half the period is refused" -body {
     una::kit::testbench sky130 {source 50 clock 10e6 edge 60e-9}

@@ -43,8 +43,13 @@ proc judge {} {
         set una::root $::realRoot
     }
 
-    # Scratch configuration, whose relative paths name the variant's views
-    file copy -force [file join $::realRoot signoff tgth_sky130.toml] [file join $::scratch signoff]
+    # Scratch configuration, whose relative paths name the variant's views,
+    # with the switch as its only cell
+    set text [una::util::contents [file join $::realRoot signoff tgth_sky130.toml]]
+    if {![regsub {\[\[cell\]\]\nname = "tgth_cap"\n[^\[]*} $text {} text]} {
+        error "signoff/tgth_sky130.toml lists no tgth_cap cell to leave out"
+    }
+    una::util::write [file join $::scratch signoff tgth_sky130.toml] $text
 
     # Sign-off run
     set log [file join $::scratch signoff.log]

@@ -2,7 +2,7 @@
 
 namespace eval una::bench {
     variable blocks {tg}
-    variable benches {ron settle pedestal droop feedthrough thd noise ktc}
+    variable benches {ron settle pedestal droop feedthrough thd noise ktc capacitance}
 }
 
 proc una::bench {block args} {
@@ -31,8 +31,8 @@ proc una::bench {block args} {
 }
 
 # What the templates take from the kit table: the input range margin, the
-# source resistance, the clock, the hold capacitor and the THD amplitude, which
-# spans the range at the nominal supply
+# source resistance, the clock and the THD amplitude, which spans the range
+# at the nominal supply. Every deck holds out with the tgth_cap cell.
 proc una::bench::values {block} {
     set kit [una::kit]
     set margin [una::kit::get margin]
@@ -53,7 +53,7 @@ proc una::bench::values {block} {
         @period@ [spice [expr {1.0 / [dict get $testbench clock]}]] \
         @edge@ [spice [edge]] \
         @amplitude@ [una::util::decimal [expr {[una::kit::get vdd] / 2.0 - $margin}]] \
-        @hold@ [capacitor [una::kit::get mim] [una::kit::get hold] [una::kit::get units]]]
+        @hold@ "xhold out vss tgth_cap"]
 }
 
 # The clock edge in s: the committed sizing's, which the clock generator
@@ -88,27 +88,6 @@ proc una::bench::deck {block name values} {
         error "una::bench: template \"$template\" holds the unknown placeholder $placeholder"
     }
     return $deck
-}
-
-# The kit's MIM device as a square of the hold capacitance at nominal, top
-# plate on out. Each side grows by the model's growth, and the sidewall
-# term runs round the drawn perimeter, both in um and fF.
-proc una::bench::capacitor {mim hold units} {
-    set area [dict get $mim area]
-    set growth [dict get $mim growth]
-    set sidewall [dict get $mim sidewall]
-    set target [expr {$hold * 1e15}]
-
-    # area (s + g)^2 + 4 sidewall s = target, solved for the side s
-    set a $area
-    set b [expr {2 * $area * $growth + 4 * $sidewall}]
-    set c [expr {$area * $growth * $growth - $target}]
-    set side [expr {(-$b + sqrt($b * $b - 4 * $a * $c)) / (2 * $a)}]
-    if {$side <= 0} {
-        error "una::bench: no [dict get $mim model] square gives [una::util::decimal $target] fF"
-    }
-    set side [format %.4f $side]
-    return "xhold out vss [dict get $mim model] w=$side$units l=$side$units"
 }
 
 # A value in SPICE's scale suffixes, as in 100n or 5meg

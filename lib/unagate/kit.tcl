@@ -166,7 +166,7 @@ proc una::kit::table {tag} {
 proc una::kit::mim {kit table} {
     set where "kit $kit mim"
     set mim {}
-    foreach key {model area growth sidewall} {
+    foreach key {model area growth sidewall active ring} {
         if {![dict exists $table $key]} {
             error "$where has no $key"
         }
@@ -182,6 +182,15 @@ proc una::kit::mim {kit table} {
             error "$where $key: [una::util::decimal $value] is out of range"
         }
         dict set mim $key $value
+    }
+
+    # The hold capacitor's array: active units per side, and rings of dummies
+    foreach key {active ring} {
+        set value [dict get $table $key]
+        if {![string is digit -strict $value] || $value < 1} {
+            error "$where $key: \"$value\" is not a whole number of 1 or more"
+        }
+        dict set mim $key [scan $value %d]
     }
     return $mim
 }

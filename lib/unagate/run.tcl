@@ -261,6 +261,14 @@ proc una::run::prepare {deck args} {
     }
     append header ".include \"$cells\"\n"
 
+    # A deck that holds out with tgth_cap on a cells file of the switch alone,
+    # such as a schematic of -verify or the proof or a known-answer fixture,
+    # takes the hold capacitor's schematic.
+    if {[regexp -nocase -line {^\s*x\S*\s.*\stgth_cap\s*$} $body]
+            && ![regexp -nocase -line {^\s*\.subckt\s+tgth_cap\s} [una::util::contents $cells]]} {
+        append header [una::netlist::capacitor]
+    }
+
     # Run folder files
     set init "set num_threads=1\nset rndseed=1\n"
     set kitinit [una::kit::get spiceinit]

@@ -15,10 +15,14 @@ for the plain gate, held to the benches on its schematic, since no sizing
 meets every row yet: THD binds on both kits and feedthrough on SKY130. On
 SG13G2 the cell
 is drawn with the kit's own transistor, guard ring and via generators.
-Sign-off measures the extracted cell of each kit with eight benches (`ron`,
-`settle`, `pedestal`, `droop`, `feedthrough`, `thd`, `noise` and `ktc`),
-which hold `out` with the kit's own MIM capacitor, and runs the proof, which
-holds the predictions of `una::predict` to the same benches.
+The second cell is `tgth_cap`, the 1 pF hold capacitor, a common-centroid
+array of the kit's MIM units with a ring of dummies. Sign-off measures the
+extracted cells of each kit with nine benches (`ron`, `settle`, `pedestal`,
+`droop`, `feedthrough`, `thd`, `noise`, `ktc` and `capacitance`), which hold
+`out` with the extracted `tgth_cap`, and runs the proof, which holds the
+predictions of `una::predict` to the same benches. Two layout rules of our
+own, in KLayout Python, check the drawn cells: the capacitor's centroid and
+the switch's guard rings.
 
 ## Tools
 
@@ -28,7 +32,7 @@ holds the predictions of `una::predict` to the same benches.
 | Magic 8.3 | layout through the kit's device generators, extraction of the cells and the finger pairs |
 | ngspice | every simulation |
 | netgen | LVS, called by `signoff` |
-| KLayout | the kit's DRC deck, called by `signoff` |
+| KLayout | the kit's DRC deck, called by `signoff`; its Python module (`$PYTHON_EXE`, else `python3`) runs our own rules in `rules/` |
 | tclsh 8.6 with tcllib | the package itself (`json`, `tcltest`, `math::optimize`, `math::linearalgebra`, `math::statistics`) |
 | python3 3.11 or later | reads TOML through `tomllib` |
 | GNU patch | plants the device deck's test bug in a copy, in `tests/char.test` |
@@ -50,13 +54,14 @@ make size     # the sizing of KIT, or its best compromise, held to its benches
 make decks    # the testbench decks of KIT, from benches/tg/
 make proof    # the predictions of KIT held to the benches, into doc/proof_TAG.md
 make wiring   # the wiring terms of KIT from a fresh extraction of its switch
+make rules    # our own layout rules on the built cells of KIT
 ```
 
 Each installs Debian's `tcllib` first when `tclsh` cannot load `json`,
 `tcltest` and `math::optimize`. `make views KIT=sky130` rebuilds only the netlist and the layout.
 
 `make` (the `signoff` target) writes the netlist and lays out the cells of
-KIT, then builds under `build/` everything that sign-off's `[[rebuilt]]`
+KIT, runs our own layout rules on them, then builds under `build/` everything that sign-off's `[[rebuilt]]`
 holds to the committed copies: the short characterisation grid, the finger
 pairs and the testbench decks. It then runs `signoff run` on
 `signoff/tgth_KIT.toml`, which measures every bench of the specification on
@@ -78,6 +83,8 @@ tclsh bin/una signoff sky130     # signoff run signoff/tgth_sky130.toml
 tclsh bin/una proof sky130 -netlist build/extracted/sky130/tgth_switch.spice
 tclsh bin/una wiring sky130 build/extracted/sky130/tgth_switch.spice
 tclsh bin/una floor sky130       # the least channel charge that meets the Ron row
+tclsh bin/una rule centroid sky130        # the rule on build/sky130/gds/tgth_cap.gds
+tclsh bin/una rule guard_ring ihp-sg13g2  # the rule on build/sg13g2/gds/tgth_switch.gds
 tclsh bin/una run DECK -corner ss_hot
 tclsh bin/una run DECK -corner "process ss vdd 1.62 temp -40" -params "vhold 0.2"
 ```
@@ -99,7 +106,7 @@ and folder in job order, and a failed job stops new ones from starting.
 In Tcl, `lappend auto_path lib` and `package require unagate` give
 `una::kit`, `una::char`, `una::fit`, `una::fingers`, `una::predict`,
 `una::size`, `una::floor`, `una::dft`, `una::netlist`, `una::bench`, `una::layout`,
-`una::signoff` and `una::run`.
+`una::rule`, `una::signoff` and `una::run`.
 
 ## Characterisation
 
@@ -316,11 +323,13 @@ whose row `signoff/pending` does not list. Its tests are in
 line of each deck names the command and the template. The kit table gives
 what every deck shares: the input range, 0.1 V (SKY130) or 0.2 V (SG13G2)
 inside each rail of the corner's own supply, the 50 ohm source, the 10 MHz
-clock with 100 ps edges, and the hold capacitor. The hold capacitor is the
-kit's MIM device (`sky130_fd_pr__cap_mim_m3_1` or `cap_cmim`), a square of
-1 pF at nominal with its top plate on `out`, so each corner's capacitor
-section applies to it. The decks drive `phi` and `phib` with aligned edges
-until the clock generator is drawn. CI types the decks out again under
+clock with the committed sizing's edges. Every deck holds `out` with the
+`tgth_cap` cell, which sign-off takes from the extraction, so each corner's
+capacitor section and the array's wiring apply to it. A cells file without
+`tgth_cap`, such as a schematic of `-verify` or the proof, or a known-answer
+fixture, gets the capacitor's schematic from `una::netlist` in the run's
+header. The decks drive `phi` and `phib` with aligned edges until the clock
+generator is drawn. CI types the decks out again under
 `build/cases/`, and sign-off's `[[rebuilt]]` holds them to the committed
 copies.
 
@@ -334,6 +343,7 @@ copies.
 | `thd` | a coherent sine of 7 cycles in 64 clock periods, from the bottom to the top of the nominal range around half the corner's supply, through the source; after two warm-up periods, 64 tracked samples at the start of each hold edge and 64 held samples 40 ns after it, written to `samples.txt` | `thd_samples`; the post script `benches/tg/thd.tcl` prints `thd_dbc` (harmonics 2 to 9, folded), `hd2_dbc`, `hd3_dbc`, `sndr_db`, and the same of the tracked samples as `thd_track_dbc` and so on |
 | `noise` | track, input at mid-range, `.noise` at `out` from 1 kHz to 100 GHz | `hold_noise_uvrms` |
 | `ktc` | the same `.noise` run, then a `trnoise` source of that rms and a 1.7 ns step in series with the input at mid-range, and 64 held samples | `ktc_uvrms`, the spread of the samples, and `ktc_source_uvrms` |
+| `capacitance` | `tgth_cap` alone, an AC source at 1 MHz from `out` to `vss` | `hold_pf`, the current over 2 pi f |
 
 A settle or droop run fails rather than report a figure that means nothing:
 `settle` when `out` has not settled by the end of a track phase, and `droop`
@@ -356,8 +366,8 @@ sqrt(kT/C) at 1 pF. `trnoise` does not repeat between runs, so `ktc` is a
 draw that sign-off records as a goal and that gates nothing. The `thd` and
 `ktc` decks need 66 clock periods of transient, so `thd` takes ngspice's KLU
 solver, under which ngspice runs no `.noise`, and `ktc` keeps the default.
-Sign-off runs the eight benches at every corner on the extracted switch, and
-`pedestal` once more with 30 fixed-seed mismatch samples at `tt`.
+Sign-off runs the benches at every corner on the extracted cells (`noise`
+and `ktc` at `tt` only), and `pedestal` once more with 30 fixed-seed mismatch samples at `tt`.
 
 ```
 make decks KIT=ihp-sg13g2
@@ -375,6 +385,7 @@ tclsh bin/una run tests/cases/sky130/pedestal.sp -corner ff_hot
 | `benches/tg/` | the templates of the track-and-hold's testbench decks |
 | `char/TAG/` | characterisation tables, fits and finger tables, generated |
 | `cells/` | one Magic Tcl file for each cell |
+| `rules/` | our own layout rules, one KLayout Python script each |
 | `design/KIT/` | the sizing, and the netlist generated from it |
 | `tests/` | tcltest files, bench decks and their known-answer fixtures, fault patches |
 | `signoff/` | sign-off configurations, the locked limits and the open list |

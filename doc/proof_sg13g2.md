@@ -10,85 +10,85 @@ Each prediction of una::predict for the committed sizing and its parts, held to 
 | committed | tt | wiring out to phib (fF) | 0.9136 | 0.9136 | 10 % of the terms | met |
 | nmos | tt | peak Ron up to 0.64 V (ohm) | 1183 | 1189 | 10 % | met |
 | pmos | tt | peak Ron from 0.64 V (ohm) | 1047 | 1060 | 10 % | met |
-| nmos | tt | pedestal at the low end, 0.20 V (mV), sign | -8.558 | -8.33 | same sign | met |
-| nmos | tt | pedestal at the low end, 0.20 V (mV) | -8.558 | -8.33 | 35 % | met |
-| nmos | tt | pedestal at the high end, 1.00 V (mV), sign | -4.149 | -4.148 | same sign | met |
-| nmos | tt | pedestal at the high end, 1.00 V (mV) | -4.149 | -4.148 | 35 % | met |
-| pmos | tt | pedestal at the low end, 0.20 V (mV), sign | 6.413 | 6.416 | same sign | met |
-| pmos | tt | pedestal at the low end, 0.20 V (mV) | 6.413 | 6.416 | 35 % | met |
-| pmos | tt | pedestal at the high end, 1.00 V (mV), sign | 9.218 | 9.225 | same sign | met |
-| pmos | tt | pedestal at the high end, 1.00 V (mV) | 9.218 | 9.225 | 35 % | met |
+| nmos | tt | pedestal at the low end, 0.20 V (mV), sign | -8.558 | -8.335 | same sign | met |
+| nmos | tt | pedestal at the low end, 0.20 V (mV) | -8.558 | -8.335 | 35 % | met |
+| nmos | tt | pedestal at the high end, 1.00 V (mV), sign | -4.149 | -4.15 | same sign | met |
+| nmos | tt | pedestal at the high end, 1.00 V (mV) | -4.149 | -4.15 | 35 % | met |
+| pmos | tt | pedestal at the low end, 0.20 V (mV), sign | 6.413 | 6.42 | same sign | met |
+| pmos | tt | pedestal at the low end, 0.20 V (mV) | 6.413 | 6.42 | 35 % | met |
+| pmos | tt | pedestal at the high end, 1.00 V (mV), sign | 9.218 | 9.23 | same sign | met |
+| pmos | tt | pedestal at the high end, 1.00 V (mV) | 9.218 | 9.23 | 35 % | met |
 | gate | tt | peak Ron (ohm) | 557.3 | 562.8 | 10 % | met |
-| gate | tt | pedestal at the low end, 0.20 V (mV), sign | -2.115 | -1.671 | same sign | met |
-| gate | tt | pedestal at the low end, 0.20 V (mV) | -2.115 | -1.671 | 35 % | met |
-| gate | tt | pedestal at the high end, 1.00 V (mV), sign | 5.064 | 4.95 | same sign | met |
-| gate | tt | pedestal at the high end, 1.00 V (mV) | 5.064 | 4.95 | 35 % | met |
-| gate | tt | pedestal worst point (mV), sign | 5.064 | 4.95 | same sign | met |
-| gate | tt | pedestal worst point (mV) | 5.064 | 4.95 | 35 % | met |
+| gate | tt | pedestal at the low end, 0.20 V (mV), sign | -2.115 | -1.672 | same sign | met |
+| gate | tt | pedestal at the low end, 0.20 V (mV) | -2.115 | -1.672 | 35 % | met |
+| gate | tt | pedestal at the high end, 1.00 V (mV), sign | 5.064 | 4.953 | same sign | met |
+| gate | tt | pedestal at the high end, 1.00 V (mV) | 5.064 | 4.953 | 35 % | met |
+| gate | tt | pedestal worst point (mV), sign | 5.064 | 4.953 | same sign | met |
+| gate | tt | pedestal worst point (mV) | 5.064 | 4.953 | 35 % | met |
 | gate | tt | pedestal worst point (V) | 1 | 1 | 0.1 V | met |
 | gate | tt | THD held (dBc) | -59.64 | -60.28 | 4 dB | met |
 | gate | tt | THD tracked (dBc) | -62.51 | -62.27 | 4 dB | met |
 | committed | tt | peak Ron (ohm) | 557.3 | 562.8 | 10 % | met |
-| committed | tt | pedestal at 0.20 V (mV) | -0.4922 | -0.02127 | 0.12 mV | missed |
-| committed | tt | pedestal at 0.30 V (mV) | -0.4245 | -0.05341 | 0.12 mV | missed |
-| committed | tt | pedestal at 0.40 V (mV) | -0.3395 | -0.08464 | 0.12 mV | missed |
-| committed | tt | pedestal at 0.50 V (mV) | -0.2638 | -0.1168 | 0.12 mV | missed |
-| committed | tt | pedestal at 0.60 V (mV) | -0.2136 | -0.1566 | 0.12 mV | met |
-| committed | tt | pedestal at 0.70 V (mV) | -0.1816 | -0.1925 | 0.12 mV | met |
+| committed | tt | pedestal at 0.20 V (mV) | -0.4922 | -0.02152 | 0.12 mV | missed |
+| committed | tt | pedestal at 0.30 V (mV) | -0.4245 | -0.05361 | 0.12 mV | missed |
+| committed | tt | pedestal at 0.40 V (mV) | -0.3395 | -0.08479 | 0.12 mV | missed |
+| committed | tt | pedestal at 0.50 V (mV) | -0.2638 | -0.1169 | 0.12 mV | missed |
+| committed | tt | pedestal at 0.60 V (mV) | -0.2136 | -0.1567 | 0.12 mV | met |
+| committed | tt | pedestal at 0.70 V (mV) | -0.1816 | -0.1926 | 0.12 mV | met |
 | committed | tt | pedestal at 0.80 V (mV) | -0.1482 | -0.1755 | 0.12 mV | met |
 | committed | tt | pedestal at 0.90 V (mV) | -0.08573 | -0.1284 | 0.12 mV | met |
-| committed | tt | pedestal at 1.00 V (mV) | -0.01434 | -0.0688 | 0.12 mV | met |
-| committed | tt | THD held (dBc) | -61.57 | -61.57 | 4 dB | met |
+| committed | tt | pedestal at 1.00 V (mV) | -0.01434 | -0.0687 | 0.12 mV | met |
+| committed | tt | THD held (dBc) | -61.57 | -61.58 | 4 dB | met |
 | committed | tt | THD tracked (dBc) | -62.35 | -62.11 | 4 dB | met |
-| dummies | tt | pedestal at the low end, 0.20 V (mV), sign | 1.866 | 1.86 | same sign | met |
-| dummies | tt | pedestal at the low end, 0.20 V (mV) | 1.866 | 1.86 | 35 % | met |
-| dummies | tt | pedestal at the high end, 1.00 V (mV), sign | -4.691 | -4.651 | same sign | met |
-| dummies | tt | pedestal at the high end, 1.00 V (mV) | -4.691 | -4.651 | 35 % | met |
+| dummies | tt | pedestal at the low end, 0.20 V (mV), sign | 1.866 | 1.861 | same sign | met |
+| dummies | tt | pedestal at the low end, 0.20 V (mV) | 1.866 | 1.861 | 35 % | met |
+| dummies | tt | pedestal at the high end, 1.00 V (mV), sign | -4.691 | -4.653 | same sign | met |
+| dummies | tt | pedestal at the high end, 1.00 V (mV) | -4.691 | -4.653 | 35 % | met |
 | committed | ss_hot | wiring in to out (fF) | 1.086 | 1.086 | 10 % of the terms | met |
 | committed | ss_hot | wiring out to phi (fF) | 1.162 | 1.162 | 10 % of the terms | met |
 | committed | ss_hot | wiring out to phib (fF) | 0.9136 | 0.9136 | 10 % of the terms | met |
 | nmos | ss_hot | peak Ron up to 0.58 V (ohm) | 2489 | 2479 | 10 % | met |
 | pmos | ss_hot | peak Ron from 0.58 V (ohm) | 1971 | 1984 | 10 % | met |
-| committed | ss_hot | droop up (mV) | 0.09288 | 0.09262 | x1.5 | met |
-| committed | ss_hot | droop down (mV) | 0.01954 | 0.01959 | x1.5 | met |
+| committed | ss_hot | droop up (mV) | 0.09288 | 0.09277 | x1.5 | met |
+| committed | ss_hot | droop down (mV) | 0.01954 | 0.01962 | x1.5 | met |
 | committed | ss_hot | peak Ron (ohm) | 1117 | 1120 | 10 % | met |
-| committed | ss_hot | pedestal at 0.20 V (mV) | -0.2384 | -0.01515 | 0.09 mV | missed |
-| committed | ss_hot | pedestal at 0.30 V (mV) | -0.2031 | -0.04943 | 0.09 mV | missed |
-| committed | ss_hot | pedestal at 0.40 V (mV) | -0.1723 | -0.08456 | 0.09 mV | met |
-| committed | ss_hot | pedestal at 0.50 V (mV) | -0.1601 | -0.1213 | 0.09 mV | met |
-| committed | ss_hot | pedestal at 0.60 V (mV) | -0.1652 | -0.157 | 0.09 mV | met |
-| committed | ss_hot | pedestal at 0.70 V (mV) | -0.1641 | -0.1656 | 0.09 mV | met |
-| committed | ss_hot | pedestal at 0.80 V (mV) | -0.1367 | -0.147 | 0.09 mV | met |
-| committed | ss_hot | pedestal at 0.88 V (mV) | -0.1027 | -0.1224 | 0.09 mV | met |
-| committed | ss_hot | THD held (dBc) | -53.92 | -53.85 | 4 dB | met |
-| committed | ss_hot | THD tracked (dBc) | -54.25 | -54 | 4 dB | met |
-| nmos | ss_hot | pedestal at the low end, 0.20 V (mV), sign | -6.165 | -6.061 | same sign | met |
-| nmos | ss_hot | pedestal at the low end, 0.20 V (mV) | -6.165 | -6.061 | 35 % | met |
-| nmos | ss_hot | pedestal at the high end, 0.88 V (mV), sign | -3.32 | -3.321 | same sign | met |
-| nmos | ss_hot | pedestal at the high end, 0.88 V (mV) | -3.32 | -3.321 | 35 % | met |
-| pmos | ss_hot | pedestal at the low end, 0.20 V (mV), sign | 5.133 | 5.144 | same sign | met |
-| pmos | ss_hot | pedestal at the low end, 0.20 V (mV) | 5.133 | 5.144 | 35 % | met |
-| pmos | ss_hot | pedestal at the high end, 0.88 V (mV), sign | 6.876 | 6.889 | same sign | met |
-| pmos | ss_hot | pedestal at the high end, 0.88 V (mV) | 6.876 | 6.889 | 35 % | met |
+| committed | ss_hot | pedestal at 0.20 V (mV) | -0.2384 | -0.01521 | 0.09 mV | missed |
+| committed | ss_hot | pedestal at 0.30 V (mV) | -0.2031 | -0.04956 | 0.09 mV | missed |
+| committed | ss_hot | pedestal at 0.40 V (mV) | -0.1723 | -0.08472 | 0.09 mV | met |
+| committed | ss_hot | pedestal at 0.50 V (mV) | -0.1601 | -0.1215 | 0.09 mV | met |
+| committed | ss_hot | pedestal at 0.60 V (mV) | -0.1652 | -0.1573 | 0.09 mV | met |
+| committed | ss_hot | pedestal at 0.70 V (mV) | -0.1641 | -0.1659 | 0.09 mV | met |
+| committed | ss_hot | pedestal at 0.80 V (mV) | -0.1367 | -0.1472 | 0.09 mV | met |
+| committed | ss_hot | pedestal at 0.88 V (mV) | -0.1027 | -0.1225 | 0.09 mV | met |
+| committed | ss_hot | THD held (dBc) | -53.92 | -53.86 | 4 dB | met |
+| committed | ss_hot | THD tracked (dBc) | -54.25 | -54.02 | 4 dB | met |
+| nmos | ss_hot | pedestal at the low end, 0.20 V (mV), sign | -6.165 | -6.071 | same sign | met |
+| nmos | ss_hot | pedestal at the low end, 0.20 V (mV) | -6.165 | -6.071 | 35 % | met |
+| nmos | ss_hot | pedestal at the high end, 0.88 V (mV), sign | -3.32 | -3.327 | same sign | met |
+| nmos | ss_hot | pedestal at the high end, 0.88 V (mV) | -3.32 | -3.327 | 35 % | met |
+| pmos | ss_hot | pedestal at the low end, 0.20 V (mV), sign | 5.133 | 5.153 | same sign | met |
+| pmos | ss_hot | pedestal at the low end, 0.20 V (mV) | 5.133 | 5.153 | 35 % | met |
+| pmos | ss_hot | pedestal at the high end, 0.88 V (mV), sign | 6.876 | 6.901 | same sign | met |
+| pmos | ss_hot | pedestal at the high end, 0.88 V (mV) | 6.876 | 6.901 | 35 % | met |
 | gate | ss_hot | peak Ron (ohm) | 1117 | 1121 | 10 % | met |
-| gate | ss_hot | pedestal at the low end, 0.20 V (mV), sign | -1.013 | -0.8027 | same sign | met |
-| gate | ss_hot | pedestal at the low end, 0.20 V (mV) | -1.013 | -0.8027 | 35 % | met |
-| gate | ss_hot | pedestal at the high end, 0.88 V (mV), sign | 3.553 | 3.504 | same sign | met |
-| gate | ss_hot | pedestal at the high end, 0.88 V (mV) | 3.553 | 3.504 | 35 % | met |
-| gate | ss_hot | pedestal worst point (mV), sign | 3.553 | 3.504 | same sign | met |
-| gate | ss_hot | pedestal worst point (mV) | 3.553 | 3.504 | 35 % | met |
+| gate | ss_hot | pedestal at the low end, 0.20 V (mV), sign | -1.013 | -0.8041 | same sign | met |
+| gate | ss_hot | pedestal at the low end, 0.20 V (mV) | -1.013 | -0.8041 | 35 % | met |
+| gate | ss_hot | pedestal at the high end, 0.88 V (mV), sign | 3.553 | 3.51 | same sign | met |
+| gate | ss_hot | pedestal at the high end, 0.88 V (mV) | 3.553 | 3.51 | 35 % | met |
+| gate | ss_hot | pedestal worst point (mV), sign | 3.553 | 3.51 | same sign | met |
+| gate | ss_hot | pedestal worst point (mV) | 3.553 | 3.51 | 35 % | met |
 | gate | ss_hot | pedestal worst point (V) | 0.88 | 0.88 | 0.1 V | met |
-| gate | ss_hot | THD held (dBc) | -53.79 | -53.81 | 4 dB | met |
-| gate | ss_hot | THD tracked (dBc) | -54.39 | -54.14 | 4 dB | met |
-| dummies | ss_hot | pedestal at the low end, 0.20 V (mV), sign | 0.9899 | 0.9703 | same sign | met |
-| dummies | ss_hot | pedestal at the low end, 0.20 V (mV) | 0.9899 | 0.9703 | 35 % | met |
-| dummies | ss_hot | pedestal at the high end, 0.88 V (mV), sign | -3.356 | -3.329 | same sign | met |
-| dummies | ss_hot | pedestal at the high end, 0.88 V (mV) | -3.356 | -3.329 | 35 % | met |
+| gate | ss_hot | THD held (dBc) | -53.79 | -53.83 | 4 dB | met |
+| gate | ss_hot | THD tracked (dBc) | -54.39 | -54.16 | 4 dB | met |
+| dummies | ss_hot | pedestal at the low end, 0.20 V (mV), sign | 0.9899 | 0.9719 | same sign | met |
+| dummies | ss_hot | pedestal at the low end, 0.20 V (mV) | 0.9899 | 0.9719 | 35 % | met |
+| dummies | ss_hot | pedestal at the high end, 0.88 V (mV), sign | -3.356 | -3.335 | same sign | met |
+| dummies | ss_hot | pedestal at the high end, 0.88 V (mV) | -3.356 | -3.335 | 35 % | met |
 | committed | ff_hot | wiring in to out (fF) | 1.086 | 1.086 | 10 % of the terms | met |
 | committed | ff_hot | wiring out to phi (fF) | 1.162 | 1.162 | 10 % of the terms | met |
 | committed | ff_hot | wiring out to phib (fF) | 0.9136 | 0.9136 | 10 % of the terms | met |
-| committed | ff_hot | droop up (mV) | 0.359 | 0.3555 | x1.5 | met |
-| committed | ff_hot | droop down (mV) | -0.09595 | -0.09386 | x1.5 | met |
+| committed | ff_hot | droop up (mV) | 0.359 | 0.3552 | x1.5 | met |
+| committed | ff_hot | droop down (mV) | -0.09595 | -0.0938 | x1.5 | met |
 
 - proof_sign_misses: 0
 - proof_misses: 6

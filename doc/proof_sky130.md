@@ -10,17 +10,17 @@ Each prediction of una::predict for the committed sizing and its parts, held to 
 | committed | tt | wiring out to phib (fF) | 7.875 | 7.875 | 10 % of the terms | met |
 | nmos | tt | peak Ron up to 1.06 V (ohm) | 1124 | 1236 | 10 % | met |
 | pmos | tt | peak Ron from 1.06 V (ohm) | 649.9 | 652.3 | 10 % | met |
-| nmos | tt | pedestal at the low end, 0.10 V (mV), sign | -99.89 | -95.42 | same sign | met |
-| nmos | tt | pedestal at the low end, 0.10 V (mV) | -99.89 | -95.42 | 35 % | met |
-| nmos | tt | pedestal at the high end, 1.70 V (mV), sign | -42.36 | -42.35 | same sign | met |
-| nmos | tt | pedestal at the high end, 1.70 V (mV) | -42.36 | -42.35 | 35 % | met |
+| nmos | tt | pedestal at the low end, 0.10 V (mV), sign | -99.89 | -95.43 | same sign | met |
+| nmos | tt | pedestal at the low end, 0.10 V (mV) | -99.89 | -95.43 | 35 % | met |
+| nmos | tt | pedestal at the high end, 1.70 V (mV), sign | -42.36 | -42.36 | same sign | met |
+| nmos | tt | pedestal at the high end, 1.70 V (mV) | -42.36 | -42.36 | 35 % | met |
 | pmos | tt | pedestal at the low end, 0.10 V (mV), sign | 23.68 | 24.25 | same sign | met |
 | pmos | tt | pedestal at the low end, 0.10 V (mV) | 23.68 | 24.25 | 35 % | met |
 | pmos | tt | pedestal at the high end, 1.70 V (mV), sign | 191 | 185.1 | same sign | met |
 | pmos | tt | pedestal at the high end, 1.70 V (mV) | 191 | 185.1 | 35 % | met |
 | gate | tt | peak Ron (ohm) | 417.8 | 427.8 | 10 % | met |
-| gate | tt | pedestal at the low end, 0.10 V (mV), sign | -73.73 | -68.67 | same sign | met |
-| gate | tt | pedestal at the low end, 0.10 V (mV) | -73.73 | -68.67 | 35 % | met |
+| gate | tt | pedestal at the low end, 0.10 V (mV), sign | -73.73 | -68.68 | same sign | met |
+| gate | tt | pedestal at the low end, 0.10 V (mV) | -73.73 | -68.68 | 35 % | met |
 | gate | tt | pedestal at the high end, 1.70 V (mV), sign | 144.3 | 137 | same sign | met |
 | gate | tt | pedestal at the high end, 1.70 V (mV) | 144.3 | 137 | 35 % | met |
 | gate | tt | pedestal worst point (mV), sign | 144.3 | 137 | same sign | met |
@@ -29,27 +29,27 @@ Each prediction of una::predict for the committed sizing and its parts, held to 
 | gate | tt | THD held (dBc) | -30.41 | -30.71 | 4 dB | met |
 | gate | tt | THD tracked (dBc) | -64.97 | -63.47 | 4 dB | met |
 | committed | tt | peak Ron (ohm) | 417.8 | 427.8 | 10 % | met |
-| committed | tt | pedestal at 0.10 V (mV) | -2.615 | 0.6243 | 4.36 mV | met |
-| committed | tt | pedestal at 0.20 V (mV) | -3.8 | 0.9078 | 4.36 mV | missed |
-| committed | tt | pedestal at 0.30 V (mV) | -4.456 | 0.8403 | 4.36 mV | missed |
-| committed | tt | pedestal at 0.40 V (mV) | -4.56 | 0.6821 | 4.36 mV | missed |
-| committed | tt | pedestal at 0.50 V (mV) | -4.126 | 0.6149 | 4.36 mV | missed |
-| committed | tt | pedestal at 0.60 V (mV) | -3.214 | 0.6753 | 4.36 mV | met |
-| committed | tt | pedestal at 0.70 V (mV) | -1.973 | 0.8453 | 4.36 mV | met |
+| committed | tt | pedestal at 0.10 V (mV) | -2.615 | 0.625 | 4.36 mV | met |
+| committed | tt | pedestal at 0.20 V (mV) | -3.8 | 0.908 | 4.36 mV | missed |
+| committed | tt | pedestal at 0.30 V (mV) | -4.456 | 0.8405 | 4.36 mV | missed |
+| committed | tt | pedestal at 0.40 V (mV) | -4.56 | 0.6822 | 4.36 mV | missed |
+| committed | tt | pedestal at 0.50 V (mV) | -4.126 | 0.615 | 4.36 mV | missed |
+| committed | tt | pedestal at 0.60 V (mV) | -3.214 | 0.6754 | 4.36 mV | met |
+| committed | tt | pedestal at 0.70 V (mV) | -1.973 | 0.8454 | 4.36 mV | met |
 | committed | tt | pedestal at 0.80 V (mV) | -0.7333 | 1 | 4.36 mV | met |
-| committed | tt | pedestal at 0.90 V (mV) | -0.08425 | 0.7021 | 4.36 mV | met |
+| committed | tt | pedestal at 0.90 V (mV) | -0.08425 | 0.7022 | 4.36 mV | met |
 | committed | tt | pedestal at 1.00 V (mV) | -0.4399 | -0.2085 | 4.36 mV | met |
 | committed | tt | pedestal at 1.10 V (mV) | -1.163 | -1.17 | 4.36 mV | met |
-| committed | tt | pedestal at 1.20 V (mV) | -1.168 | -1.682 | 4.36 mV | met |
+| committed | tt | pedestal at 1.20 V (mV) | -1.168 | -1.683 | 4.36 mV | met |
 | committed | tt | pedestal at 1.30 V (mV) | -0.09091 | -1.53 | 4.36 mV | met |
 | committed | tt | pedestal at 1.40 V (mV) | 1.653 | -1.075 | 4.36 mV | met |
-| committed | tt | pedestal at 1.50 V (mV) | 3.561 | -0.738 | 4.36 mV | met |
-| committed | tt | pedestal at 1.60 V (mV) | 5.27 | -0.6999 | 4.36 mV | missed |
-| committed | tt | pedestal at 1.70 V (mV) | 6.484 | -0.6802 | 4.36 mV | missed |
+| committed | tt | pedestal at 1.50 V (mV) | 3.561 | -0.7382 | 4.36 mV | met |
+| committed | tt | pedestal at 1.60 V (mV) | 5.27 | -0.7003 | 4.36 mV | missed |
+| committed | tt | pedestal at 1.70 V (mV) | 6.484 | -0.6807 | 4.36 mV | missed |
 | committed | tt | THD held (dBc) | -51.43 | -58.2 | 4 dB | missed |
-| committed | tt | THD tracked (dBc) | -63.92 | -62.53 | 4 dB | met |
-| dummies | tt | pedestal at the low end, 0.10 V (mV), sign | 65.49 | 65.27 | same sign | met |
-| dummies | tt | pedestal at the low end, 0.10 V (mV) | 65.49 | 65.27 | 35 % | met |
+| committed | tt | THD tracked (dBc) | -63.92 | -62.54 | 4 dB | met |
+| dummies | tt | pedestal at the low end, 0.10 V (mV), sign | 65.49 | 65.28 | same sign | met |
+| dummies | tt | pedestal at the low end, 0.10 V (mV) | 65.49 | 65.28 | 35 % | met |
 | dummies | tt | pedestal at the high end, 1.70 V (mV), sign | -100.7 | -100.7 | same sign | met |
 | dummies | tt | pedestal at the high end, 1.70 V (mV) | -100.7 | -100.7 | 35 % | met |
 | committed | ss_hot | wiring in to out (fF) | 6.265 | 6.265 | 10 % of the terms | met |
@@ -57,54 +57,54 @@ Each prediction of una::predict for the committed sizing and its parts, held to 
 | committed | ss_hot | wiring out to phib (fF) | 7.875 | 7.875 | 10 % of the terms | met |
 | nmos | ss_hot | peak Ron up to 0.90 V (ohm) | 914.1 | 923.2 | 10 % | met |
 | pmos | ss_hot | peak Ron from 0.90 V (ohm) | 798.8 | 796.2 | 10 % | met |
-| committed | ss_hot | droop up (mV) | -0.01042 | -0.01132 | x1.5 | met |
-| committed | ss_hot | droop down (mV) | -0.02192 | -0.02177 | x1.5 | met |
+| committed | ss_hot | droop up (mV) | -0.01016 | -0.01108 | x1.5 | met |
+| committed | ss_hot | droop down (mV) | -0.02144 | -0.02141 | x1.5 | met |
 | committed | ss_hot | peak Ron (ohm) | 426.3 | 427.5 | 10 % | met |
-| committed | ss_hot | pedestal at 0.10 V (mV) | -1.697 | 0.4567 | 4.00 mV | met |
-| committed | ss_hot | pedestal at 0.20 V (mV) | -2.24 | 0.6737 | 4.00 mV | met |
-| committed | ss_hot | pedestal at 0.30 V (mV) | -2.343 | 0.7071 | 4.00 mV | met |
-| committed | ss_hot | pedestal at 0.40 V (mV) | -2.062 | 0.7339 | 4.00 mV | met |
-| committed | ss_hot | pedestal at 0.50 V (mV) | -1.451 | 0.8346 | 4.00 mV | met |
-| committed | ss_hot | pedestal at 0.60 V (mV) | -0.7175 | 0.9569 | 4.00 mV | met |
-| committed | ss_hot | pedestal at 0.70 V (mV) | -0.2016 | 0.8189 | 4.00 mV | met |
-| committed | ss_hot | pedestal at 0.80 V (mV) | -0.2435 | 0.1593 | 4.00 mV | met |
-| committed | ss_hot | pedestal at 0.90 V (mV) | -0.8207 | -0.7294 | 4.00 mV | met |
-| committed | ss_hot | pedestal at 1.00 V (mV) | -1.319 | -1.481 | 4.00 mV | met |
-| committed | ss_hot | pedestal at 1.10 V (mV) | -1.228 | -1.796 | 4.00 mV | met |
-| committed | ss_hot | pedestal at 1.20 V (mV) | -0.513 | -1.649 | 4.00 mV | met |
-| committed | ss_hot | pedestal at 1.30 V (mV) | 0.6325 | -1.322 | 4.00 mV | met |
-| committed | ss_hot | pedestal at 1.40 V (mV) | 1.765 | -0.9859 | 4.00 mV | met |
-| committed | ss_hot | pedestal at 1.50 V (mV) | 2.736 | -0.4346 | 4.00 mV | met |
-| committed | ss_hot | pedestal at 1.52 V (mV) | 2.909 | -0.2554 | 4.00 mV | met |
-| committed | ss_hot | THD held (dBc) | -54.26 | -55.05 | 4 dB | met |
-| committed | ss_hot | THD tracked (dBc) | -62.15 | -61.24 | 4 dB | met |
-| nmos | ss_hot | pedestal at the low end, 0.10 V (mV), sign | -78.09 | -75.05 | same sign | met |
-| nmos | ss_hot | pedestal at the low end, 0.10 V (mV) | -78.09 | -75.05 | 35 % | met |
-| nmos | ss_hot | pedestal at the high end, 1.52 V (mV), sign | -33.1 | -32.89 | same sign | met |
-| nmos | ss_hot | pedestal at the high end, 1.52 V (mV) | -33.1 | -32.89 | 35 % | met |
-| pmos | ss_hot | pedestal at the low end, 0.10 V (mV), sign | 18.71 | 19.03 | same sign | met |
-| pmos | ss_hot | pedestal at the low end, 0.10 V (mV) | 18.71 | 19.03 | 35 % | met |
-| pmos | ss_hot | pedestal at the high end, 1.52 V (mV), sign | 158.5 | 155.8 | same sign | met |
-| pmos | ss_hot | pedestal at the high end, 1.52 V (mV) | 158.5 | 155.8 | 35 % | met |
+| committed | ss_hot | pedestal at 0.10 V (mV) | -1.586 | 0.4081 | 4.00 mV | met |
+| committed | ss_hot | pedestal at 0.20 V (mV) | -2.134 | 0.6251 | 4.00 mV | met |
+| committed | ss_hot | pedestal at 0.30 V (mV) | -2.251 | 0.6678 | 4.00 mV | met |
+| committed | ss_hot | pedestal at 0.40 V (mV) | -1.99 | 0.7045 | 4.00 mV | met |
+| committed | ss_hot | pedestal at 0.50 V (mV) | -1.404 | 0.8119 | 4.00 mV | met |
+| committed | ss_hot | pedestal at 0.60 V (mV) | -0.6948 | 0.9375 | 4.00 mV | met |
+| committed | ss_hot | pedestal at 0.70 V (mV) | -0.1951 | 0.8044 | 4.00 mV | met |
+| committed | ss_hot | pedestal at 0.80 V (mV) | -0.2371 | 0.1568 | 4.00 mV | met |
+| committed | ss_hot | pedestal at 0.90 V (mV) | -0.8006 | -0.7161 | 4.00 mV | met |
+| committed | ss_hot | pedestal at 1.00 V (mV) | -1.288 | -1.453 | 4.00 mV | met |
+| committed | ss_hot | pedestal at 1.10 V (mV) | -1.204 | -1.757 | 4.00 mV | met |
+| committed | ss_hot | pedestal at 1.20 V (mV) | -0.514 | -1.598 | 4.00 mV | met |
+| committed | ss_hot | pedestal at 1.30 V (mV) | 0.5898 | -1.25 | 4.00 mV | met |
+| committed | ss_hot | pedestal at 1.40 V (mV) | 1.671 | -0.8866 | 4.00 mV | met |
+| committed | ss_hot | pedestal at 1.50 V (mV) | 2.584 | -0.3147 | 4.00 mV | met |
+| committed | ss_hot | pedestal at 1.52 V (mV) | 2.745 | -0.1331 | 4.00 mV | met |
+| committed | ss_hot | THD held (dBc) | -54.46 | -55 | 4 dB | met |
+| committed | ss_hot | THD tracked (dBc) | -61.92 | -61.1 | 4 dB | met |
+| nmos | ss_hot | pedestal at the low end, 0.10 V (mV), sign | -75.66 | -73.47 | same sign | met |
+| nmos | ss_hot | pedestal at the low end, 0.10 V (mV) | -75.66 | -73.47 | 35 % | met |
+| nmos | ss_hot | pedestal at the high end, 1.52 V (mV), sign | -32.05 | -32.11 | same sign | met |
+| nmos | ss_hot | pedestal at the high end, 1.52 V (mV) | -32.05 | -32.11 | 35 % | met |
+| pmos | ss_hot | pedestal at the low end, 0.10 V (mV), sign | 18.12 | 18.58 | same sign | met |
+| pmos | ss_hot | pedestal at the low end, 0.10 V (mV) | 18.12 | 18.58 | 35 % | met |
+| pmos | ss_hot | pedestal at the high end, 1.52 V (mV), sign | 153.6 | 152.6 | same sign | met |
+| pmos | ss_hot | pedestal at the high end, 1.52 V (mV) | 153.6 | 152.6 | 35 % | met |
 | gate | ss_hot | peak Ron (ohm) | 426.3 | 427.5 | 10 % | met |
-| gate | ss_hot | pedestal at the low end, 0.10 V (mV), sign | -57.45 | -53.78 | same sign | met |
-| gate | ss_hot | pedestal at the low end, 0.10 V (mV) | -57.45 | -53.78 | 35 % | met |
-| gate | ss_hot | pedestal at the high end, 1.52 V (mV), sign | 121.9 | 118.1 | same sign | met |
-| gate | ss_hot | pedestal at the high end, 1.52 V (mV) | 121.9 | 118.1 | 35 % | met |
-| gate | ss_hot | pedestal worst point (mV), sign | 121.9 | 118.1 | same sign | met |
-| gate | ss_hot | pedestal worst point (mV) | 121.9 | 118.1 | 35 % | met |
+| gate | ss_hot | pedestal at the low end, 0.10 V (mV), sign | -55.72 | -52.68 | same sign | met |
+| gate | ss_hot | pedestal at the low end, 0.10 V (mV) | -55.72 | -52.68 | 35 % | met |
+| gate | ss_hot | pedestal at the high end, 1.52 V (mV), sign | 118.3 | 115.7 | same sign | met |
+| gate | ss_hot | pedestal at the high end, 1.52 V (mV) | 118.3 | 115.7 | 35 % | met |
+| gate | ss_hot | pedestal worst point (mV), sign | 118.3 | 115.7 | same sign | met |
+| gate | ss_hot | pedestal worst point (mV) | 118.3 | 115.7 | 35 % | met |
 | gate | ss_hot | pedestal worst point (V) | 1.52 | 1.52 | 0.1 V | met |
-| gate | ss_hot | THD held (dBc) | -31.73 | -31.9 | 4 dB | met |
-| gate | ss_hot | THD tracked (dBc) | -63.11 | -62.19 | 4 dB | met |
-| dummies | ss_hot | pedestal at the low end, 0.10 V (mV), sign | 51.25 | 50.86 | same sign | met |
-| dummies | ss_hot | pedestal at the low end, 0.10 V (mV) | 51.25 | 50.86 | 35 % | met |
-| dummies | ss_hot | pedestal at the high end, 1.52 V (mV), sign | -89.08 | -88.82 | same sign | met |
-| dummies | ss_hot | pedestal at the high end, 1.52 V (mV) | -89.08 | -88.82 | 35 % | met |
+| gate | ss_hot | THD held (dBc) | -31.95 | -32.05 | 4 dB | met |
+| gate | ss_hot | THD tracked (dBc) | -62.87 | -62.03 | 4 dB | met |
+| dummies | ss_hot | pedestal at the low end, 0.10 V (mV), sign | 49.94 | 49.88 | same sign | met |
+| dummies | ss_hot | pedestal at the low end, 0.10 V (mV) | 49.94 | 49.88 | 35 % | met |
+| dummies | ss_hot | pedestal at the high end, 1.52 V (mV), sign | -87.11 | -87.33 | same sign | met |
+| dummies | ss_hot | pedestal at the high end, 1.52 V (mV) | -87.11 | -87.33 | 35 % | met |
 | committed | ff_hot | wiring in to out (fF) | 6.265 | 6.265 | 10 % of the terms | met |
 | committed | ff_hot | wiring out to phi (fF) | 10.07 | 10.07 | 10 % of the terms | met |
 | committed | ff_hot | wiring out to phib (fF) | 7.875 | 7.875 | 10 % of the terms | met |
-| committed | ff_hot | droop up (mV) | -0.0122 | -0.01371 | x1.5 | met |
-| committed | ff_hot | droop down (mV) | -0.02566 | -0.02571 | x1.5 | met |
+| committed | ff_hot | droop up (mV) | -0.01251 | -0.01402 | x1.5 | met |
+| committed | ff_hot | droop down (mV) | -0.0262 | -0.02611 | x1.5 | met |
 
 - proof_sign_misses: 0
 - proof_misses: 7
