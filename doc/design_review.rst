@@ -178,7 +178,7 @@ Topology scan
 
 Before the block is laid out, the best candidate of each topology on each kit is simulated as a schematic (design-review finding R9).
 ``tclsh tests/cases/scan/run.tcl`` makes the schematic cells from the sizings in ``tests/cases/scan/TOPOLOGY/TAG/tgth.size.tcl`` (each written by ``tclsh bin/una size KIT -topology TOPOLOGY -best -into tests/cases/scan/TOPOLOGY`` before the repair of the off current in the characterisation, so that the SKY130 plain candidate keeps the L 0.17 um nMOS that the committed switch has replaced with 0.15 um) into ``tests/cases/TAG/scan/``, and runs on them the generated ``pedestal``, ``thd``, ``droop`` and ``feedthrough`` decks of ``tests/cases/TAG/``, which sign-off runs on the extracted switch, at ``tt``, ``ss_hot`` and ``ff_cold``.
-The decks use the testbench's 50 ohm source, ideal 100 ps clock edges and the kit's MIM device at 1 pF nominal, the cells carry the finger coupling of ``char/TAG/fingers.tsv`` as a capacitor, and the decks print the pedestal on the 0.1 V grid, the THD of 64 held samples, the droop both ways and the feedthrough at three input levels.
+In the run quoted below the decks used the testbench's 50 ohm source, ideal 100 ps clock edges and one kit MIM device of 1 pF nominal, which ``tgth_cap``'s schematic has since replaced, the cells carry the finger coupling of ``char/TAG/fingers.tsv`` as a capacitor, and the decks print the pedestal on the 0.1 V grid, the THD of 64 held samples, the droop both ways and the feedthrough at three input levels.
 The feedthrough is also run with the drawn switch's wiring, as ``una::wiring`` fits it per finger from the extraction of the committed switch and scales it to each candidate's finger count.
 The run below of all 90 decks took 598 s on two cores (``UNA_JOBS=2 tclsh tests/cases/scan/run.tcl``), after the proof's repairs of the characterisation and the model (design-review case T2).
 The generated decks drive only ``phi`` and ``phib``, so the bulk-switched gate ties its bodies to ``in`` while ``phi`` is high and to their rails while ``phib`` is high, and they switch on the main gate's own edges.
@@ -458,8 +458,8 @@ Between ``in`` and ``out`` ``signoff extract`` finds 6.27 fF of wiring on SKY130
 The predictions take all three from the wiring terms that ``una::wiring`` fits to this extraction (design-review case T4).
 
 Sign-off runs the ``settle``, ``pedestal``, ``droop``, ``feedthrough`` and ``thd`` benches beside ``ron`` on both extracted switches, at every corner, with the pedestal's 30 mismatch samples at ``tt``, and ``noise`` and ``ktc`` at ``tt``.
-Each bench holds ``out`` with the kit's MIM device at 1 pF nominal, so the capacitor corners apply, and drives the clocks with the committed sizing's edge.
-The worst figures below come from ``make signoff KIT=sky130`` and ``make signoff KIT=ihp-sg13g2`` (``signoff run signoff/tgth_KIT.toml``).
+Each bench holds ``out`` with the extracted ``tgth_cap`` (Hold capacitor, below), so the capacitor corners apply, and drives the clocks with the committed sizing's edge.
+The worst figures below come from ``make signoff KIT=sky130`` and ``make signoff KIT=ihp-sg13g2`` (``signoff run signoff/tgth_KIT.toml``) on the commit that drew the hold capacitor.
 
 .. list-table::
    :header-rows: 1
@@ -474,42 +474,48 @@ The worst figures below come from ``make signoff KIT=sky130`` and ``make signoff
      - 1125.8 ohm at ``ss_hot``
    * - ``settling``
      - 40 ns
-     - 1.43 ns at ``ss_hot``
-     - 4.15 ns at ``ss_hot``
+     - 1.50 ns at ``ss_hot``
+     - 4.24 ns at ``ss_hot``
    * - ``pedestal``
      - 3 mV
-     - 2.79 mV at ``ff_hot``
-     - 0.22 mV at ``ff_cold``
+     - 2.71 mV at ``ff_hot`` (3.02 mV with the capacitance that the extraction over-counts taken out)
+     - 0.21 mV at ``ff_cold``
    * - ``pedestal_mc``
      - 3 mV
-     - 1.82 mV in sample 10
+     - 1.76 mV in sample 18
      - 0.23 mV in sample 7
    * - ``droop``
      - 0.5 mV
-     - 0.024 mV at ``ff_hot``
-     - 0.356 mV at ``ff_hot``
+     - 0.023 mV at ``ff_hot``
+     - 0.346 mV at ``ff_hot``
    * - ``feedthrough``
      - −50 dB
-     - −45.75 dB at ``ff_hot`` (missed at every corner, −47.65 dB at best)
-     - −57.40 dB at ``ff_hot``
+     - −46.06 dB at ``ff_hot`` (missed at every corner, −48.09 dB at best)
+     - −57.64 dB at ``ff_hot``
    * - ``thd``
      - −60 dBc
-     - −53.58 dBc at ``ss_hot`` (missed at every corner, −57.15 dBc at best); tracked −59.56 dBc there
-     - −53.95 dBc at ``ss_hot`` (missed there only, −61.4 to −61.7 dBc at ``tt``, ``sf`` and ``fs``); tracked −54.10 dBc there
+     - −53.37 dBc at ``ss_hot`` (missed at every corner, −57.51 dBc at best); tracked −59.08 dBc there
+     - −53.77 dBc at ``ss_hot`` (missed there only, −61.2 to −61.7 dBc at ``tt``, ``sf`` and ``fs``); tracked −53.92 dBc there
    * - ``hold_noise``, a goal
      - none; sqrt(kT/C) is 64 uV
-     - 58.79 uV at ``tt``
-     - 72.95 uV at ``tt``
+     - 67.66 uV at ``tt``
+     - 75.32 uV at ``tt``
    * - ``ktc_spread``, a goal
      - none; sqrt(kT/C) is 64 uV
-     - 58.70 uV at ``tt``, one draw
-     - 67.72 uV at ``tt``, one draw
+     - 62.55 uV at ``tt``, one draw
+     - 64.51 uV at ``tt``, one draw
+   * - ``hold_capacitance``, recorded
+     - none; 1 pF nominal
+     - 1.067 pF at ``tt``, 0.927 to 1.220 pF
+     - 1.025 pF at ``tt``, 0.927 to 1.124 pF
 
 The THD of the tracked output, sampled just before each hold edge, tells the two kits apart.
 On SKY130 the held samples carry 6 dB more distortion than the tracked ones at ``ss_hot`` and 19 dB more at ``ff_hot``, so the charge that the hold edge leaves sets the THD.
 On SG13G2 the two are within 0.2 dB at ``ss_hot``, so the on-resistance in track sets it, and a wider or shorter switch is the remedy there, which the droop row forbids (Sizing on the benches, below).
-The output noise lies 14 % above sqrt(kT/C) at 1 pF on SG13G2 and 8 % below it on SKY130, both within the 35 % that the specification compares them with.
-These runs do not tell how much of the gap comes from the switch's own capacitance on ``out``, from its noise model's excess over a resistor's and from flicker noise above 1 kHz.
+The output noise lies 18 % above sqrt(kT/C) at 1 pF on SG13G2 and 5 % above it on SKY130, both within the 35 % that the specification compares them with.
+With the capacitor extracted as capacitance only it read 71.5 and 57.1 uV, so extracting the array's plate and strap resistance added about 4 and 11 uV.
+The likely cause is that this resistance parts the ``out`` pin from most of the capacitance above a few GHz, where ``.noise`` still integrates, but no run has separated it.
+These runs do not tell how much of the rest comes from the switch's own capacitance on ``out``, from its noise model's excess over a resistor's and from flicker noise above 1 kHz.
 
 The scan shows where the model is still wrong, and each such case is open in ``signoff/pending``:
 
@@ -660,6 +666,127 @@ No gate of the low-threshold pair meets every row, with or without the margins.
 The only gain is on-resistance, 40 to 630 ohm against 140 to 2100 ohm for the standard pair on the same grid.
 The low-threshold nMOS with the standard pMOS at L 0.25 um comes closest: its best gate (W 35/70 um) reads 688 ohm at ``ss_hot``, 1.14 mV of pedestal, −56.0 dBc, 0.13 mV of droop and −49.1 dB on its benches, so it misses peak Ron, THD and feedthrough.
 A plain gate of the low-threshold devices therefore does not meet the rows, and the block keeps the specified devices.
+
+Hold capacitor
+--------------
+
+``cells/tgth_cap.tcl`` draws the 1 pF hold capacitor on both kits through the kit's layout layer, as a square array of unit MIM capacitors from the kit's own generator (``sky130_fd_pr__cap_mim_m3_1``, ``cap_cmim``).
+The kit table's ``mim`` entry gives 4 x 4 active units and one ring of dummies round them, and ``una::netlist::unit`` solves the unit's side from the model's area and perimeter terms on a 0.01 um grid, refusing a grid that leaves the active total more than 1 % from 1 pF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit
+     - Unit
+     - One unit at nominal
+     - 16 active units
+     - Array
+     - Area
+   * - SKY130
+     - 5.44 um
+     - 2 fF/um2 x (5.44 + 0.15)^2 = 62.50 fF
+     - 999.9 fF
+     - 6 x 6, 52.8 x 42.0 um with the out lead
+     - 2219.7 um2
+   * - SG13G2
+     - 6.4 um
+     - 1.5 fF/um2 x 6.4^2 + 0.04 fF/um x 25.6 um = 62.46 fF
+     - 999.4 fF
+     - 6 x 6, 52.8 x 54.1 um with the out lead and ties
+     - 2857.6 um2
+
+The units sit at the generator's own spacing.
+The gap between the two middle rows is widened (1.0 um on SKY130, 3.0 um on SG13G2) into a lane by which ``out`` leaves the array on the top plates' metal between two dummies, which on SG13G2 needs TopMetal1's 1.64 um of width and spacing (TM1.a, TM1.b).
+Since the lane is the middle of the array, the units stay symmetric about its centre.
+``out`` runs down each active column and along the lane, and every bottom plate is joined to its neighbours by 2 um straps rather than a sheet, which on SG13G2 would pass the 30 um that Metal5 may run without slits.
+Each dummy's top plate goes to ``vss``: on SKY130 through the metal4 strip that the generator draws beside every unit for its bottom plate, on SG13G2 through a TopMetal1 tab past the array's edge and a TopVia1 down to a Metal5 tab of its own bottom plate.
+Both kits' cells pass DRC, LVS (36 devices, the 20 dummies shorted) and extraction with wire resistance in ``signoff run``.
+
+``rules/centroid.py`` finds the active units from the drawn metal, as the units whose MIM connects through its top contact to the metal where ``out`` is labelled, and fails when their centroid lies more than 0.01 um from the centre of all units or when a unit on the array's edge is active.
+Both built cells pass with an offset of 0.0000 um (``tclsh bin/una rule centroid KIT``).
+``rules/guard_ring.py`` holds every gate of ``tgth_switch`` inside a closed tap ring of the opposite type, contacted to the first metal (li1 on SKY130, Metal1 on SG13G2) along every side at no more than the generator's 0.34 um pitch.
+The generators leave each ring's corners without contacts, so a side may start and end up to two pitches from its corner.
+Both built switches pass, SKY130 with 16 nMOS and 31 pMOS gates, SG13G2 with 5 and 10 (``tclsh bin/una rule guard_ring KIT``).
+``make test`` runs both rules on both kits' cells through ``make signoff``, and ``tests/centroid.test`` and ``tests/guard_ring.test`` plant their faults in small GDS files.
+
+The ``capacitance`` bench reads the extracted cell with an AC current at 1 MHz, at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - SKY130
+     - SG13G2
+   * - ``tt``, ``sf``, ``fs``
+     - 1.0666 pF
+     - 1.0253 pF
+   * - ``ss_hot`` (capacitors high)
+     - 1.2198 pF
+     - 1.1240 pF
+   * - ``ff_cold``, ``ff_hot`` (capacitors low)
+     - 0.9266 pF
+     - 0.9268 and 0.9274 pF
+
+The same deck on the cells' schematic reads 0.9999 and 0.9994 pF at ``tt`` (``tests/bench.test``), the hand sums of the table above.
+On SG13G2 the extraction adds 23.1 fF from ``out`` to ``vss`` and 2.8 fF to the substrate, the wiring that TopMetal1 and its tabs make over Metal5.
+On SKY130 it adds 64.1 fF and 2.5 fF, of which 57.1 fF is metal4 over metal3 inside the units' capm, which the top plate shields.
+The kit's Magic rules for sky130A order the capm plane after every metal, so no overlap is ever shielded by it, while the SG13G2 rules put MIM between Metal5 and TopMetal1.
+The count agrees with what the rules give the 16 top plates (84.03 aF/um2 over 408 um2 and 70.52 aF/um along 323 um), and a scratch variant with top plates of half the width (the generator's ``ccov 50``) lost 20.5 fF where the same count gives 22.8 fF.
+The SKY130 benches therefore hold ``out`` with 1.067 pF at ``tt`` where the array holds about 1.010 pF.
+``UNA_JOBS=6 tclsh tests/cases/study/shield.tcl`` runs the binding rows on the extracted cells with and without the 57.1 fF.
+Without it, the pedestal at ``ff_hot`` reads 3.02 mV at 1.6 V, past the 3 mV that sign-off passes at 2.71 mV, because the main devices' share of their channel charge moves with the hold capacitance and the dummies' charge does not.
+Feedthrough reads −45.66 dB, THD −53.45 dBc and settling 1.46 ns, which keep their verdicts.
+This is open as ``unagate:extract:sky130:capm_shield``.
+
+The small units also spread more over the capacitor corners than one square did, since the model's side growth moves with the corner as well as its area term (+0.095 and −0.095 um a side on SKY130).
+The SKY130 capacitor factors of the kit table, which the predictions take, are the array's: 1.153 and 0.860, where 1.115 and 0.89 held for the area term alone.
+SG13G2's corners move the area term only, and its factors stay at 1.1 and 0.9.
+
+Before and after the drawn capacitor, the worst figures of each row on the extracted switch (``make signoff KIT=...``, the single MIM device on commit cdd0462 and ``tgth_cap`` with wire resistance on the commit that drew it):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - SKY130 before
+     - SKY130 after
+     - SG13G2 before
+     - SG13G2 after
+   * - ``ron_peak``
+     - 462.1 ohm, ``sf``
+     - 462.1 ohm, ``sf``
+     - 1125.8 ohm, ``ss_hot``
+     - 1125.8 ohm, ``ss_hot``
+   * - ``settling``
+     - 1.43 ns, ``ss_hot``
+     - 1.50 ns, ``ss_hot``
+     - 4.15 ns, ``ss_hot``
+     - 4.24 ns, ``ss_hot``
+   * - ``pedestal``
+     - 2.79 mV, ``ff_hot``
+     - 2.71 mV, ``ff_hot``
+     - 0.219 mV, ``ff_cold``
+     - 0.213 mV, ``ff_cold``
+   * - ``pedestal_mc``
+     - 1.82 mV, sample 10
+     - 1.76 mV, sample 18
+     - 0.231 mV, sample 7
+     - 0.226 mV, sample 7
+   * - ``droop``
+     - 0.0238 mV, ``ff_hot``
+     - 0.0231 mV, ``ff_hot``
+     - 0.356 mV, ``ff_hot``
+     - 0.346 mV, ``ff_hot``
+   * - ``feedthrough``
+     - −45.75 dB, ``ff_hot``
+     - −46.06 dB, ``ff_hot``
+     - −57.40 dB, ``ff_hot``
+     - −57.64 dB, ``ff_hot``
+   * - ``thd``
+     - −53.58 dBc, ``ss_hot``
+     - −53.37 dBc, ``ss_hot``
+     - −53.95 dBc, ``ss_hot``
+     - −53.77 dBc, ``ss_hot``
 
 Second review
 -------------

@@ -25,16 +25,33 @@ foreach cell {tgth_switch tgth_cap} {
 }
 set switch [una::util::contents [file join $root build extracted sky130 tgth_switch.spice]]
 set capacitor [una::util::contents [file join $root build extracted sky130 tgth_cap.spice]]
-if {![regexp -line {^(C\S+) out vss (\S+)$} $capacitor line name wiring]} {
-    error "the extracted tgth_cap has no capacitor from out to vss"
+
+# The wiring capacitors between the pieces of out and of vss, scaled
+# together so that their sum loses the shielded part
+proc between {a b} {
+    set nets [lsort [lmap node [list $a $b] {regsub {__.*} $node {}}]]
+    return [expr {$nets eq {out vss}}]
 }
-set less [expr {$wiring - $shielded}]
-if {$less < 0} {
-    error "the extracted tgth_cap holds [format %.1f [expr {$wiring * 1e15}]] fF from out to vss, under the [format %.1f [expr {$shielded * 1e15}]] fF that its top plates alone would make"
+set pattern {^(C\S+) (\S+) (\S+) (\S+)$}
+set wiring 0.0
+foreach {line name a b value} [regexp -all -inline -line $pattern $capacitor] {
+    if {[between $a $b]} {
+        set wiring [expr {$wiring + $value}]
+    }
+}
+if {$wiring <= $shielded} {
+    error "the extracted tgth_cap holds [format %.1f [expr {$wiring * 1e15}]] fF from out to vss, no more than the [format %.1f [expr {$shielded * 1e15}]] fF that its top plates alone would make"
+}
+set scale [expr {1.0 - $shielded / $wiring}]
+set lines {}
+foreach line [split $capacitor \n] {
+    if {[regexp $pattern $line -> name a b value] && [between $a $b]} {
+        set line "$name $a $b [expr {$value * $scale}]"
+    }
+    lappend lines $line
 }
 una::util::write [file join $folder as_extracted.spice] $switch$capacitor
-una::util::write [file join $folder shielded.spice] \
-    $switch[string map [list $line "$name out vss $less"] $capacitor]
+una::util::write [file join $folder shielded.spice] $switch[join $lines \n]
 puts "out to vss: [format %.2f [expr {$wiring * 1e15}]] fF extracted,\
     [format %.2f [expr {$shielded * 1e15}]] fF of it inside the capm"
 

@@ -375,6 +375,27 @@ tclsh bin/una bench sky130 -into build/cases -benches "settle droop"
 tclsh bin/una run tests/cases/sky130/pedestal.sp -corner ff_hot
 ```
 
+## Hold capacitor and layout rules
+
+`cells/tgth_cap.tcl` draws the hold capacitor on either kit as 4 x 4 active
+MIM units from the kit's own generator, with one ring of dummies whose
+plates are both on `vss`. The kit table's `mim` entry gives the counts, and
+`una::netlist::unit` solves the unit's side from the model so that the
+active units hold 1 pF at nominal within 1 %: 5.44 um on SKY130 and 6.4 um
+on SG13G2. `una::netlist` writes the same array as the `tgth_cap`
+subcircuit.
+
+Our own layout rules are KLayout Python scripts in `rules/`, which take
+their layers from the kit table's `rules` entry through `una::rule`:
+
+| Rule | Cell | Fails when |
+|---|---|---|
+| `centroid` | `tgth_cap` | the centroid of the units whose top plate reaches the `out` label lies more than 0.01 um from the centre of all units, or an edge unit is active |
+| `guard_ring` | `tgth_switch` | a gate lies outside a closed tap ring of the opposite type, or a ring's contacts to the first metal leave a gap over the generator's pitch |
+
+Each exits 1 on a fault and 2 on input it cannot read, and `make rules`
+runs both on the built cells before every sign-off.
+
 ## Layout
 
 | Path | Contents |
