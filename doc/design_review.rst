@@ -494,7 +494,7 @@ The worst figures below come from ``make signoff KIT=sky130`` and ``make signoff
      - −57.64 dB at ``ff_hot``
    * - ``thd``
      - −60 dBc
-     - −53.37 dBc at ``ss_hot`` (missed at every corner, −57.51 dBc at best); tracked −59.08 dBc there
+     - −53.37 dBc at ``ss_hot`` (missed at every corner, −57.36 dBc at best); tracked −59.12 dBc there
      - −53.77 dBc at ``ss_hot`` (missed there only, −61.2 to −61.7 dBc at ``tt``, ``sf`` and ``fs``); tracked −53.92 dBc there
    * - ``hold_noise``, a goal
      - none; sqrt(kT/C) is 64 uV
