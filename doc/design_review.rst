@@ -125,8 +125,8 @@ The figures in this first table are the review's own, from its probe decks, and 
      - Serious
      - ``-verify`` simulates each candidate on a schematic with the finger table's series resistance on both sides of each device group and the strips' and wiring capacitance scaled to its geometry, and the committed sizing is drawn, extracted and signed off.
      - The committed sizings' figures on their schematics under ``-verify`` beside the extracted ones (``make size`` or ``tclsh bin/una size KIT -requote -verify 1``, then ``make signoff KIT=...``).
-       SG13G2: THD −53.8 against −53.95 dBc at ``ss_hot``, droop 0.356 against 0.356 mV at ``ff_hot``, feedthrough −57.5 against −57.40 dB, pedestal 0.194 against 0.219 mV at ``ff_cold``, peak Ron 1120 against 1126 ohm.
-       SKY130: pedestal 2.19 against 2.79 mV at ``ff_hot``, THD −55.1 against −53.58 dBc at ``ss_hot``, feedthrough −45.7 against −45.75 dB, peak Ron 495 against 462 ohm at ``sf``.
+       SG13G2, with ``tgth_cap`` on both sides (``tclsh bin/una size ihp-sg13g2 -requote -verify 1 -into build/rq``, which leaves the committed record of ``make size`` as it is): THD −53.9 against −53.77 dBc at ``ss_hot``, droop 0.355 against 0.346 mV at ``ff_hot``, feedthrough −57.5 against −57.64 dB, pedestal 0.194 against 0.213 mV at ``ff_cold``, peak Ron 1120 against 1126 ohm.
+       SKY130, with ``tgth_cap`` on both sides: pedestal 2.13 against 2.71 mV at ``ff_hot``, THD −55.0 against −53.38 dBc at ``ss_hot``, feedthrough −45.5 against −46.06 dB, peak Ron 495 against 462 ohm at ``sf``.
        A SKY130 switch of W 140/200 um, which ``make size`` proposed with the committed switch's wiring terms, read 2.71 mV and −54.0 dBc on its schematic but 7.18 mV and −47.65 dBc extracted, and that gap is open as ``unagate:verify:sky130:layout_gap``.
        The tests ``size-verify-*`` in ``tests/size.test`` stand in for the benches and hold the choice: a candidate that misses on its benches is dropped for the next, one that misses by prediction and meets its benches is kept, and the compromise is the one that misses least over every row, in either order.
    * - T2, one proof figure would hide ``charge_sign_swap``
@@ -604,7 +604,7 @@ SKY130
 It is 0.074 pC in standard 10 um fingers at L 0.15/0.15 um (W 25.7/40.2 um) and 0.082 pC in staggered 2 um fingers (W 24.5/47.1 um).
 Over 1 pF that is 74 to 82 mV, which the dummies must cancel to 3 mV, or to 96 %.
 The far share of the channel charge at a 100 ps edge spreads by ±0.107 for the nMOS and ±0.055 for the pMOS around its middle over the range and the corners, so one fixed dummy ratio leaves 5.9 mV of the least charge, or 2.2 mV when each level's spread is weighted by its own charge.
-The measured split therefore does not put the pedestal out of reach, and the benches agree: the committed gate reads 2.19 mV on its schematic and 2.79 mV extracted, within the row.
+The measured split therefore does not put the pedestal out of reach, and the benches agree: the committed gate reads 2.13 mV on its schematic and 2.71 mV extracted, within the row, though 3.02 mV once the capacitance that the extraction over-counts is taken out (Hold capacitor, below).
 The least-charge gate's strips couple 0.76 fF from ``in`` to ``out`` in staggered fingers (10.1 fF in standard ones), under the 3.2 fF that −50 dB into 1 pF allows, but it needs the pMOS at L 0.15 um, which leaks far past the droop row at ``ff_hot`` (Characterisation, Off current and the operating point).
 With the pMOS at L 0.25 um, every plain gate that ``-verify`` ran with the drawn switch's wiring carries 5.5 fF or more from ``in`` to ``out``, and the committed one 6.27 fF extracted, so feedthrough and peak Ron pull the width apart, and THD follows the pedestal curve that the hold edge leaves.
 
@@ -620,10 +620,10 @@ The three attempts, each held to the benches with ``-verify``, give these best f
      - Feedthrough
      - Peak Ron
    * - plain gate, committed (W 100/200 um in 10 um fingers)
-     - ``tclsh bin/una size sky130 -requote -verify 1``
-     - 2.19 mV
-     - −55.1 dBc
-     - −45.7 dB
+     - ``tclsh bin/una size sky130 -requote -verify 1``, with ``tgth_cap``'s schematic
+     - 2.13 mV
+     - −55.0 dBc
+     - −45.5 dB
      - 495 ohm
    * - plain gate, five candidates
      - ``make size KIT=sky130``

@@ -2,45 +2,44 @@
 
 CI must end within 60 minutes on a two-core machine. The table below is one
 timed run of the commands that `make test` runs, one after the other, in a
-fresh clone of main (commit ab8cd34) with an empty HOME, held to two cores of
-an eight-core machine with `taskset -c 0,1` (so `nproc`, and with it the
+fresh clone of main (commit 0580a21, with the drawn hold
+capacitor and the two layout rules) with an empty HOME, held to two cores
+of an eight-core machine with `taskset -c 0,1` (so `nproc`, and with it the
 test, ngspice and sign-off workers, read 2), with nothing else running.
-`make signoff KIT=...` is timed in its three parts: `make views`, `make
-rebuilt` (the short characterisation grid, the finger pairs and the decks,
-which sign-off's `[[rebuilt]]` holds to the committed copies) and `tclsh
-bin/una signoff KIT`. The apt-get steps of `.ci/run` are left out. The test
-stage was reworked after this run (commit 16bb08a) and timed again alone,
-back to back with the commit before this issue's work (88de234), which is
-the second figure in its row.
+`make signoff KIT=...` is timed in its four parts: `make views`, `make
+rules` (our own layout rules on the built cells, which makes the views
+again first), `make rebuilt` (the short characterisation grid, the finger
+pairs and the decks, which sign-off's `[[rebuilt]]` holds to the committed
+copies) and `tclsh bin/una signoff KIT`. The apt-get steps of `.ci/run` are
+left out.
 
 | Stage | Command | Budget | Measured |
 |---|---|---|---|
-| unit tests, known-answer benches, rule tests | `tclsh tests/all.tcl` | 3 min | 206 s, then 194 s (198 s for 88de234) |
-| SKY130 netlist and layout | `make views KIT=sky130` | 3 min, with the line for SG13G2 | 1.2 s |
-| SKY130 short grid, finger pairs and decks | `make rebuilt KIT=sky130` | 4 min, with the line for SG13G2 | 48.2 s |
-| SKY130 sign-off with its faults and the proof | `tclsh bin/una signoff sky130` | 21 min | 150 s |
-| SG13G2 netlist and layout | `make views KIT=ihp-sg13g2` | in the 3 min above | 1.3 s |
+| unit tests, known-answer benches, rule tests | `tclsh tests/all.tcl` | 3 min | 163.3 s |
+| SKY130 netlist and layout | `make views KIT=sky130` | 3 min, with the lines for the rules and SG13G2 | 1.4 s |
+| SKY130 layout rules | `make rules KIT=sky130` | in the 3 min above | 1.9 s |
+| SKY130 short grid, finger pairs and decks | `make rebuilt KIT=sky130` | 4 min, with the line for SG13G2 | 43.6 s |
+| SKY130 sign-off with its faults and the proof | `tclsh bin/una signoff sky130` | 21 min | 140.5 s |
+| SG13G2 netlist and layout | `make views KIT=ihp-sg13g2` | in the 3 min above | 1.2 s |
+| SG13G2 layout rules | `make rules KIT=ihp-sg13g2` | in the 3 min above | 1.8 s |
 | SG13G2 short grid, finger pairs and decks | `make rebuilt KIT=ihp-sg13g2` | in the 4 min above | 32.0 s |
-| SG13G2 sign-off with its faults and the proof | `tclsh bin/una signoff ihp-sg13g2` | 18 min | 55.1 s |
+| SG13G2 sign-off with its faults and the proof | `tclsh bin/una signoff ihp-sg13g2` | 18 min | 56.2 s |
 
-The whole run took 494 s, about 8 minutes, and every stage but the tests
-stayed within its line. The SKY130 sign-off fell from 1219 s to 150 s,
-since the resized switch holds 47 fingers of 10 um where the earlier one
-held 298 of 2 um, and its extracted netlist 1,611 resistors where the
-earlier one held 9,125.
+The whole run took 442 s, about 7.5 minutes, and every stage stayed within
+its line. The hold capacitor added a cell to each kit's DRC, LVS and
+extraction and one bench, `capacitance`, which takes under a second; the
+two rules take under 2 s a kit, and their tests about 3.5 s each.
 
-The test stage stands over its line. On this machine on the day of the run
-the commit before this issue's work took 182 and 198 s in two runs of the
-same stage, against 175 s when it was first recorded, so the stage was over
-its line before this issue's tests were added. The rework ran the three
-second simulations of `size.test` and the three SKY130 capacitor corners of
-`bench.test` together on the two cores, and read the locked limits once in
-`size.test`, which took `size.test` from 36.8 s to 30.5 s and `bench.test`
-from 47.4 s to 40.7 s alone on two cores, more than the new tests of
-`-verify`, the floor, the gate edge and the study's fits add. Runs of the
-reworked stage took 183 to 194 s, so it needs more rework, open as
-`unagate:ci:test_stage`. Starting the files that run benches first, longest
-first, gave 198 s in one run and was not kept.
+The test stage had stood over its line: 206 s for ab8cd34 and 183 to 194 s
+after its rework (16bb08a), against 182 and 198 s for the commit before
+that work, all on this machine on an earlier day. On the day of the run
+above, the stage of a33c362, the last commit before the hold capacitor, and
+of this commit were timed back to back in the same way, twice each:
+162.6 and 159.4 s for a33c362, and 164.8 and 162.0 s for 0580a21. So the
+machine ran the same stage about 30 s faster on that day, the hold
+capacitor's and the rules' tests add about 3 s, and the stage stands
+within its line by about 15 s, less than the day-to-day spread of this
+machine.
 
 -verify is not part of CI. `make size KIT=ihp-sg13g2` took 74 s with
 `UNA_JOBS=2` and `make size KIT=sky130` about 6 minutes with `UNA_JOBS=5`,
@@ -49,26 +48,28 @@ each with other runs beside it on the eight cores.
 ## Benches on the extracted switch
 
 Each bench's run at `tt` in the same sign-off run, from its run folder's deck
-to the end of its log (file times, to the second), with other runs beside it
-on the two cores:
+to the end of its log or its post script's log (file times, to the second),
+with other runs beside it on the two cores:
 
 | Bench | SKY130 | SG13G2 |
 |---|---|---|
-| `ron` | 1 s | 2 s |
-| `settle` | 2 s | under 1 s |
+| `ron` | 1 s | 1 s |
+| `settle` | 2 s | 2 s |
 | `pedestal` | 2 s | under 1 s |
 | `droop` | 1 s | 1 s |
-| `feedthrough` | 1 s | 1 s |
+| `feedthrough` | under 1 s | under 1 s |
 | `thd` | 9 s | 3 s |
-| `noise` | under 1 s | under 1 s |
-| `ktc` | 32 s | 5 s |
+| `noise` | 1 s | under 1 s |
+| `ktc` | 31 s | 6 s |
+| `capacitance` | under 1 s | under 1 s |
 
 `ktc` runs at `tt` only, and on SKY130 it is the longest single run of the
 stage; the other benches share the second core with it.
 
 The SKY130 switch is extracted with its resistance (`parasitics = "rc"`), and
 its netlist in the run above holds 1,446 resistors around 47 device
-instances. The switch of 298 fingers before it held 9,125 resistors, and
+instances. The hold capacitor is extracted the same way, with 132 resistors
+around its 36 units. The switch of 298 fingers before it held 9,125 resistors, and
 there, with the default solver and the switch as first drawn, every Newton
 iteration cost about 8 ms, and the pedestal's 36 runs of 17 transients each
 took 1,421 s of the stage's run time, of which the 30 mismatch samples took

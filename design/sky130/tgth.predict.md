@@ -7,9 +7,9 @@ No sizing met every row with its margin, and this is the best compromise on its 
 | corner | peak Ron (ohm) at V | pedestal worst (mV) at V | ends (mV) | settling (ns) | THD (dBc) | droop up/down (mV) | feedthrough (dB) | skew (ps) | Ron Coff (ps) |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 418 at 1.04 | +6.48 at 1.7 | -2.61, +6.48 | 5.1 | -51.4 | +0.003 / -0.001 | -46.5 | 4.1 | 2.62 |
-| ss_hot | 426 at 0.90 | +2.91 at 1.5 | -1.70, +2.91 | 5.7 | -54.3 | -0.010 / -0.022 | -47.5 | 7.0 | 2.67 |
-| ff_cold | 264 at 1.18 | +12.07 at 1.9 | -3.14, +12.07 | 3.2 | -47.9 | +0.003 / -0.001 | -45.6 | 2.7 | 1.65 |
-| ff_hot | 147 at 0.70 | +9.27 at 1.9 | -0.80, +9.27 | 2.1 | -48.3 | -0.012 / -0.026 | -45.7 | 4.5 | 0.92 |
+| ss_hot | 426 at 0.90 | +2.75 at 1.5 | -1.59, +2.75 | 5.8 | -54.5 | -0.010 / -0.021 | -47.7 | 7.0 | 2.67 |
+| ff_cold | 264 at 1.18 | +12.60 at 1.9 | -3.46, +12.60 | 3.1 | -47.7 | +0.003 / -0.001 | -45.3 | 2.7 | 1.65 |
+| ff_hot | 147 at 0.70 | +9.88 at 1.9 | -1.03, +9.88 | 2.1 | -48.0 | -0.013 / -0.026 | -45.5 | 4.5 | 0.92 |
 | sf | 474 at 1.08 | +5.80 at 1.7 | -2.02, +5.80 | 5.7 | -51.0 | +0.003 / -0.001 | -46.4 | 3.8 | 2.97 |
 | fs | 374 at 1.00 | +6.97 at 1.7 | -3.12, +6.97 | 4.6 | -52.0 | +0.003 / -0.001 | -46.5 | 4.5 | 2.34 |
 
@@ -17,10 +17,10 @@ No sizing met every row with its margin, and this is the best compromise on its 
 |---|---|---|---|
 | ron_peak | 600 | x 1.25 | 0.99 |
 | settling | 40 | x 1.25 | 0.18 |
-| pedestal | 3 | x 1.25 | 5.03 |
-| thd | -60 | 6.0 dB | 8.06 |
-| droop | 0.5 | x 1.25 | 0.06 |
-| feedthrough | -50 | 6.0 dB | 3.33 |
+| pedestal | 3 | x 1.25 | 5.25 |
+| thd | -60 | 6.0 dB | 8.24 |
+| droop | 0.5 | x 1.25 | 0.07 |
+| feedthrough | -50 | 6.0 dB | 3.41 |
 | edge_skew | 20 | x 1.25 | 0.44 |
 
 ## On the benches
@@ -36,21 +36,21 @@ plain staggered L 0.15/0.25 W 100/200 in 10 um fingers, dummies 0.57/0.54, drive
 | ron_peak | sf | 474 | 495 | 600 | 1.03 |
 | ron_peak | ss_hot | 426 | 428 | 600 | 0.89 |
 | settling | sf | 5.7 | 1.77 | 40 | 0.06 |
-| settling | ss_hot | 5.68 | 2.05 | 40 | 0.06 |
+| settling | ss_hot | 5.81 | 2.09 | 40 | 0.07 |
 | pedestal | sf | 5.8 | 1.72 | 3 | 0.72 |
-| pedestal | ss_hot | 2.91 | 1.8 | 3 | 0.75 |
+| pedestal | ss_hot | 2.75 | 1.76 | 3 | 0.73 |
 | pedestal | tt | 6.48 | 1.68 | 3 | 0.70 |
-| pedestal | ff_cold | 12.1 | 1.65 | 3 | 0.69 |
-| pedestal | ff_hot | 9.27 | 2.19 | 3 | 0.91 |
+| pedestal | ff_cold | 12.6 | 1.98 | 3 | 0.82 |
+| pedestal | ff_hot | 9.88 | 2.13 | 3 | 0.89 |
 | pedestal | fs | 6.97 | 1.63 | 3 | 0.68 |
 | thd | sf | -51 | -57.4 | -60 | 2.68 |
-| thd | ss_hot | -54.3 | -55.1 | -60 | 3.53 |
+| thd | ss_hot | -54.5 | -55 | -60 | 3.55 |
 | thd | tt | -51.4 | -58.2 | -60 | 2.46 |
-| thd | ff_cold | -47.9 | -60.4 | -60 | 1.90 |
-| thd | ff_hot | -48.3 | -59.5 | -60 | 2.12 |
+| thd | ff_cold | -47.7 | -60.6 | -60 | 1.87 |
+| thd | ff_hot | -48 | -59.5 | -60 | 2.12 |
 | thd | fs | -52 | -58.6 | -60 | 2.35 |
-| droop | ss_hot | 0.0219 | 0.0218 | 0.5 | 0.05 |
-| droop | ff_hot | 0.0257 | 0.0257 | 0.5 | 0.06 |
-| feedthrough | ff_cold | -45.6 | -46.8 | -50 | 2.88 |
-| feedthrough | ff_hot | -45.7 | -45.7 | -50 | 3.28 |
+| droop | ss_hot | 0.0214 | 0.0214 | 0.5 | 0.05 |
+| droop | ff_hot | 0.0262 | 0.0261 | 0.5 | 0.07 |
+| feedthrough | ff_cold | -45.3 | -46.7 | -50 | 2.93 |
+| feedthrough | ff_hot | -45.5 | -45.5 | -50 | 3.34 |
 | edge_skew | every | 6.99 | no bench | 20 | 0.44 |
