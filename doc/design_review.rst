@@ -478,7 +478,7 @@ The worst figures below come from ``make signoff KIT=sky130`` and ``make signoff
      - 4.24 ns at ``ss_hot``
    * - ``pedestal``
      - 3 mV
-     - 2.71 mV at ``ff_hot`` (3.02 mV with the capacitance that the extraction over-counts taken out)
+     - 2.71 mV at ``ff_hot`` (3.19 mV at ``ff_cold`` with the capacitance that the extraction over-counts taken out)
      - 0.21 mV at ``ff_cold``
    * - ``pedestal_mc``
      - 3 mV
@@ -604,7 +604,7 @@ SKY130
 It is 0.074 pC in standard 10 um fingers at L 0.15/0.15 um (W 25.7/40.2 um) and 0.082 pC in staggered 2 um fingers (W 24.5/47.1 um).
 Over 1 pF that is 74 to 82 mV, which the dummies must cancel to 3 mV, or to 96 %.
 The far share of the channel charge at a 100 ps edge spreads by ±0.107 for the nMOS and ±0.055 for the pMOS around its middle over the range and the corners, so one fixed dummy ratio leaves 5.9 mV of the least charge, or 2.2 mV when each level's spread is weighted by its own charge.
-The measured split therefore does not put the pedestal out of reach, and the benches agree: the committed gate reads 2.13 mV on its schematic and 2.71 mV extracted, within the row, though 3.02 mV once the capacitance that the extraction over-counts is taken out (Hold capacitor, below).
+The measured split therefore does not put the pedestal out of reach, and the benches agree: the committed gate reads 2.13 mV on its schematic and 2.71 mV extracted, within the row, though 3.19 mV at ``ff_cold`` once the capacitance that the extraction over-counts is taken out (Hold capacitor, below).
 The least-charge gate's strips couple 0.76 fF from ``in`` to ``out`` in staggered fingers (10.1 fF in standard ones), under the 3.2 fF that −50 dB into 1 pF allows, but it needs the pMOS at L 0.15 um, which leaks far past the droop row at ``ff_hot`` (Characterisation, Off current and the operating point).
 With the pMOS at L 0.25 um, every plain gate that ``-verify`` ran with the drawn switch's wiring carries 5.5 fF or more from ``in`` to ``out``, and the committed one 6.27 fF extracted, so feedthrough and peak Ron pull the width apart, and THD follows the pedestal curve that the hold edge leaves.
 
@@ -733,10 +733,11 @@ On SKY130 it adds 64.1 fF and 2.5 fF, of which 57.1 fF is metal4 over metal3 ins
 The kit's Magic rules for sky130A order the capm plane after every metal, so no overlap is ever shielded by it, while the SG13G2 rules put MIM between Metal5 and TopMetal1.
 The count agrees with what the rules give the 16 top plates (84.03 aF/um2 over 408 um2 and 70.52 aF/um along 323 um), and a scratch variant with top plates of half the width (the generator's ``ccov 50``) lost 20.5 fF where the same count gives 22.8 fF.
 The SKY130 benches therefore hold ``out`` with 1.067 pF at ``tt`` where the array holds about 1.010 pF.
-``UNA_JOBS=6 tclsh tests/cases/study/shield.tcl`` runs the binding rows on the extracted cells with and without the 57.1 fF.
-Without it, the pedestal at ``ff_hot`` reads 3.02 mV at 1.6 V, past the 3 mV that sign-off passes at 2.71 mV, because the main devices' share of their channel charge moves with the hold capacitance and the dummies' charge does not.
-Feedthrough reads −45.66 dB, THD −53.45 dBc and settling 1.46 ns, which keep their verdicts.
-This is open as ``unagate:extract:sky130:capm_shield``.
+``UNA_JOBS=8 tclsh tests/cases/study/shield.tcl`` runs the pedestal at every corner and the other binding rows at their worst corners on the extracted cells, with and without the 57.1 fF.
+Without it, the pedestal reads 3.19 mV at 1.88 V at ``ff_cold`` and 3.02 mV at 1.6 V at ``ff_hot``, past the 3 mV that sign-off passes at 2.71 mV, because the main devices' share of their channel charge moves with the hold capacitance and the dummies' charge does not.
+The other corners stay under 1.64 mV, and feedthrough reads −45.66 dB, THD −53.45 dBc and settling 1.46 ns, which keep their verdicts.
+Eight neighbouring pairs of dummy ratios (0.55 to 0.57 for the nMOS, 0.52 to 0.54 for the pMOS), each drawn and extracted in a scratch copy, read 3.88 to 9.47 mV at their worst corner as extracted, since one step of 0.01 moves an end of the curve by 1.3 to 4 mV there, so the committed pair stays, and a trim on the sizing's 0.01 grid does not win the margin back.
+This is open as ``unagate:extract:sky130:capm_shield``, beside the gap between the schematic and the drawn switch (``unagate:verify:sky130:layout_gap``).
 
 The small units also spread more over the capacitor corners than one square did, since the model's side growth moves with the corner as well as its area term (+0.095 and −0.095 um a side on SKY130).
 The SKY130 capacitor factors of the kit table, which the predictions take, are the array's: 1.153 and 0.860, where 1.115 and 0.89 held for the area term alone.

@@ -55,9 +55,14 @@ una::util::write [file join $folder shielded.spice] $switch[join $lines \n]
 puts "out to vss: [format %.2f [expr {$wiring * 1e15}]] fF extracted,\
     [format %.2f [expr {$shielded * 1e15}]] fF of it inside the capm"
 
-# The binding rows at their worst corners, and the capacitance at tt
+# The pedestal at every corner, the other rows that bind at their worst
+# corners, and the capacitance at tt
+set runs {feedthrough ff_hot thd ss_hot settle ss_hot capacitance tt}
+foreach corner [una::kit::corners] {
+    lappend runs pedestal $corner
+}
 set jobs {}
-foreach {bench corner} {pedestal ff_hot feedthrough ff_hot thd ss_hot settle ss_hot capacitance tt} {
+foreach {bench corner} $runs {
     foreach cells {as_extracted shielded} {
         lappend jobs [list tests/cases/sky130/$bench.sp -corner $corner \
             -cells [file join $folder $cells.spice] -name shield_${bench}_$cells]
