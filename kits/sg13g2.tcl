@@ -7,7 +7,7 @@
 # from the extraction into design/sg13g2/tgth.wiring.tcl.
 # The IHP models take w and l in metres and need the kit's .spiceinit, which
 # loads the PSP OSDI modules through $PDK_ROOT and $PDK.
-# The own layout rules (una::rule) read the GDS layers under rules. Device
+# Our own layout rules (una::rule) read the GDS layers under rules. Device
 # diffusion and taps are both Activ: pSD marks p+, and Activ without pSD is
 # n+, so nplus is empty. pitch is the generator's Cont pitch along a ring
 # (0.16 um at 0.34 um), the largest that counts as no gap. The centroid rule

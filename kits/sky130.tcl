@@ -14,7 +14,7 @@
 # The low-threshold devices are listed for studies only, and the block keeps
 # the ones that nmos and pmos name. The models of pfet_01v8_lvt start at
 # L 0.35 um, so that device is characterised from 0.35 um up.
-# The own layout rules (una::rule) read the GDS layers under rules. The
+# Our own layout rules (una::rule) read the GDS layers under rules. The
 # guard-ring rule takes li1 as the first metal, since licon joins tap to it
 # directly and metal1 lies above it through mcon; pitch is the generator's
 # contact pitch along a ring (0.17 um licon at 0.34 um), the largest that
