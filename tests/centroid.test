@@ -105,9 +105,9 @@ plan edge_last sky130 [concat $dummies $active]
 
 # A 4 x 3 array whose second active unit is 4 um square, kept on the right
 # of its column, so the centroid lies off the centre by their areas
-set hand [grid 4 3 {{1 1} {2 1}}]
-lset hand 6 {15 7 4 4 out}
-plan hand sky130 $hand
+set uneven [grid 4 3 {{1 1} {2 1}}]
+lset uneven 6 {15 7 4 4 out}
+plan uneven sky130 $uneven
 
 exec [una::rule::python] [una::util::path tests/rules/centroid_plant.py] << $plans
 
@@ -155,13 +155,13 @@ fail: active unit at column 1 of 3, row 2 of 3 (x 2.5000 y 9.5000 um) is on the 
 fail: active unit at column 3 of 3, row 2 of 3 (x 16.5000 y 9.5000 um) is on the array edge"
 }
 
-test centroid-hand "the centroid matches a hand count of the planted units" -body {
+test centroid-second-count "the centroid and the array centre match a second count from the planted units' coordinates" -body {
     set area 0.0
     set moment_x 0.0
     set moment_y 0.0
     set xs {}
     set ys {}
-    foreach unit $hand {
+    foreach unit $uneven {
         lassign $unit x y width height net
         lappend xs $x [expr {$x + $width}]
         lappend ys $y [expr {$y + $height}]
@@ -173,7 +173,7 @@ test centroid-hand "the centroid matches a hand count of the planted units" -bod
     }
     set centre_x [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
     set centre_y [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2.0}]
-    catch {rule hand} output
+    catch {rule uneven} output
     regexp {\ncentroid x (\S+) y (\S+) um\narray centre x (\S+) y (\S+) um} $output -> x y array_x array_y
     list [near $x [expr {$moment_x / $area}]] [near $y [expr {$moment_y / $area}]] \
         [near $array_x $centre_x] [near $array_y $centre_y] [lindex [split $output \n] end]
