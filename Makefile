@@ -14,7 +14,7 @@ all: signoff
 signoff: views rules rebuilt
 	$(UNA) signoff $(KIT)
 
-# The own layout rules on the built cells: the hold capacitor's centroid and
+# Our own layout rules on the built cells: the hold capacitor's centroid and
 # the switch's guard rings
 rules: views
 	$(UNA) rule centroid $(KIT)

@@ -20,19 +20,19 @@ proc tgth_cap::draw {sizing} {
         error "tgth_cap draws one ring of dummies, and the kit table asks for $ring"
     }
 
-    # pitch from one unit drawn aside and measured
-    set probe [kit::mim $side 0 0]
-    lassign [dict get $probe extent] e0 f0 e1 f1
-    box values [kit::um $e0] [kit::um $f0] [kit::um $e1] [kit::um $f1]
-    erase
+    # pitch from the first unit's extent
+    set units [dict create 0,0 [kit::mim $side 0 0]]
+    lassign [dict get $units 0,0 extent] e0 f0 e1 f1
     set pitch_x [expr {$e1 - $e0 + $gap_x}]
     set pitch_y [expr {$f1 - $f0 + $gap_y}]
     set middle [expr {$count / 2}]
 
-    # units, the middle lane between rows middle-1 and middle
-    set units {}
+    # the other units, the middle lane between rows middle-1 and middle
     for {set row 0} {$row < $count} {incr row} {
         for {set column 0} {$column < $count} {incr column} {
+            if {[dict exists $units $column,$row]} {
+                continue
+            }
             set x [expr {$column * $pitch_x}]
             set y [expr {$row * $pitch_y + ($row >= $middle ? $lane : 0.0)}]
             dict set units $column,$row [kit::mim $side $x $y]

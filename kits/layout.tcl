@@ -82,8 +82,7 @@ proc kit::mim {side x y} {
         select clear
     }
 
-    set um {{value} {magic::i2u $value}}
-    return [dict create \
-        extent [lmap value [list [expr {$xo + $llx}] [expr {$yo + $lly}] [expr {$xo + $urx}] [expr {$yo + $ury}]] {apply $um $value}] \
-        mim [lmap value [list [expr {$xo + $mx0}] [expr {$yo + $my0}] [expr {$xo + $mx1}] [expr {$yo + $my1}]] {apply $um $value}]]
+    set extent [list [expr {$xo + $llx}] [expr {$yo + $lly}] [expr {$xo + $urx}] [expr {$yo + $ury}]]
+    set mim [list [expr {$xo + $mx0}] [expr {$yo + $my0}] [expr {$xo + $mx1}] [expr {$yo + $my1}]]
+    return [dict create extent [lmap value $extent {magic::i2u $value}] mim [lmap value $mim {magic::i2u $value}]]
 }

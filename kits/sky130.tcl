@@ -5,9 +5,9 @@
 # capacitor factors are that array's at the MIM corners of the kit's models,
 # where parameters_cap_high and _low move the area term by +0.23 and
 # -0.22 fF/um2 and the growth by +0.095 and -0.095 um: 16 units of 5.44 um
-# hold 2.23 x 5.685^2 and 1.78 x 5.495^2 fF each against 2.0 x 5.59^2. A passive corner loads the kit's
-# parameter files after the process section, whose nominal values they
-# replace. The kit's models take no drain and source areas of their own, so
+# hold 2.23 x 5.685^2 and 1.78 x 5.495^2 fF each against 2.0 x 5.59^2. A
+# passive corner loads the kit's parameter files after the process section,
+# whose nominal values they replace. The kit's models take no drain and source areas of their own, so
 # each finger is given half of a shared strip (strip um wide) on either
 # side. The wiring of the drawn switch is not here: una::wiring fits it per
 # finger from the extraction into design/sky130/tgth.wiring.tcl.

@@ -61,8 +61,8 @@ Each installs Debian's `tcllib` first when `tclsh` cannot load `json`,
 `tcltest` and `math::optimize`. `make views KIT=sky130` rebuilds only the netlist and the layout.
 
 `make` (the `signoff` target) writes the netlist and lays out the cells of
-KIT, runs our own layout rules on them, then builds under `build/` everything that sign-off's `[[rebuilt]]`
-holds to the committed copies: the short characterisation grid, the finger
+KIT, runs our own layout rules on them, then builds under `build/`
+everything that sign-off's `[[rebuilt]]` holds to the committed copies: the short characterisation grid, the finger
 pairs and the testbench decks. It then runs `signoff run` on
 `signoff/tgth_KIT.toml`, which measures every bench of the specification on
 the extracted switch and plants the configuration's faults. `make test` runs
