@@ -5,7 +5,7 @@ TAG := $(if $(filter ihp-sg13g2,$(KIT)),sg13g2,$(KIT))
 UNA := tclsh bin/una
 SUDO := $(if $(filter 0,$(shell id -u)),,sudo)
 
-.PHONY: all views netlist layout rules decks rebuilt signoff char size proof wiring test deps clean
+.PHONY: all views netlist layout rules decks rebuilt signoff char junction size proof wiring test deps clean
 
 all: signoff
 
@@ -37,18 +37,28 @@ netlist: deps
 layout: netlist
 	$(UNA) layout $(KIT)
 
-# Both devices over the kit's whole grid of L and finger width, and the
-# finger pairs of each style
+# Both devices over the kit's whole grid of L and finger width, the finger
+# pairs of each style and the pMOS's drain junction
 char: deps
 	$(UNA) char $(KIT)
 	$(UNA) fingers $(KIT)
+	$(UNA) junction $(KIT)
+
+# The pMOS's drain junction against reverse bias at every corner, one finger
+# of each width at the kit's minimum L
+junction: deps
+	$(UNA) junction $(KIT)
 
 # The sizing, or the best compromise when nothing meets every row, with the
 # five best candidates held to the generated benches on their schematics.
-# The topology scan puts the plain gate first on both kits. CI reads the
+# The topology scan puts the plain gate first on both kits. The gate whose
+# pMOS well is switched is searched the same way into build/size/well, and
+# prints its front beside the plain gate's; a sizing of it that met every
+# row would be copied into design/ by hand once it is drawn. CI reads the
 # committed sizing and never runs this.
 size: deps
 	$(UNA) size $(KIT) -topology plain -best -verify 5
+	$(UNA) size $(KIT) -topology well -best -verify 5 -into build/size/well
 
 # The proof outside sign-off: the predictions held to the benches on
 # schematic netlists at every corner of the proof, and the wiring terms to a

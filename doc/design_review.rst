@@ -97,8 +97,8 @@ The figures in this first table are the review's own, from its probe decks, and 
        The sizing ranks on worst-corner THD built from the 0.1 V pedestal curve, and the fault stays open until the row passes.
      - The scan, which runs the generated benches on its schematic cells, with its results on this page.
        The ``thd`` bench, which ``una::bench`` types out from ``benches/tg/thd.sp``, and its post script ``benches/tg/thd.tcl``, whose known answers are in ``tests/thd.test``, in sign-off on both kits.
-       The extracted SKY130 switch reads −53.58 dBc and the SG13G2 switch −53.95 dBc, both at ``ss_hot`` (``signoff run signoff/tgth_KIT.toml``).
-       The sizing in use is still the plain gate, with dummies of 0.57 and 0.54 of the main widths on SKY130, after three attempts (Sizing on the benches, below).
+       The extracted SKY130 switch reads −53.38 dBc and the SG13G2 switch −53.77 dBc, both at ``ss_hot`` with the extracted ``tgth_cap`` (``make signoff KIT=...``).
+       The sizing in use is still the plain gate on both kits, with dummies of 0.57 and 0.54 of the main widths on SKY130, after four attempts on each (Sizing on the benches, below).
        Open as ``unagate:size:sky130``, ``tgth_sky130:spec:thd``, ``tgth_sg13g2:spec:thd`` and ``unagate:faults:sky130:pmos_quarter_thd``.
    * - R10, margins below the proof tolerance
      - Sizing to 522 ohm with a 25 % proof tolerance lets the bench reach 652 ohm.
@@ -597,6 +597,132 @@ The pMOS off current per 2 um finger at the hold bias falls from 0.45 nA at Lp 0
 The dummies, which are on in hold, carry half of the droop, and the nMOS dummies' leakage per finger grows with L (0.28 nA at 0.13 um, 1.06 nA at 0.25 um), which points to a current through the gate oxide, since it grows with the gate's area.
 Dummies at a shorter L than their main devices would cut it, and the search does not try that yet (``unagate:size:sg13g2``).
 
+The fourth attempt moves the main pMOS into an n-well of its own, which follows ``in`` while the gate tracks and returns to ``vdd`` in hold, so that the pMOS loses its body effect where Ron peaks (topology ``well``; the README's Sizing section gives its switches, its windows and its terms, and the fourth review below the cases that shaped it).
+``make size KIT=ihp-sg13g2`` searches it after the plain gate and holds its five best candidates to their benches (``tclsh bin/una size ihp-sg13g2 -topology well -best -verify 5 -into build/size/well``), and ``tclsh tests/cases/study/well.tcl`` holds three wider gates to the same benches in the same way.
+Every candidate's dummies are trimmed on its simulated pedestal curves, which carry the well's return, and the ``bias`` bench runs at every corner on each.
+Worst figure and corner of each row on the benches, from those two runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - L n/p (um)
+     - W n/p (um), fingers
+     - THD at ``ss_hot``
+     - droop at ``ff_hot``
+     - peak Ron at ``ss_hot``
+     - pedestal
+     - feedthrough at ``ff_hot``
+     - forward bias at ``ff_cold``
+   * - 0.25/0.13
+     - 16/22, 2 um
+     - −57.9 dBc
+     - 0.639 mV
+     - 355 ohm
+     - 1.32 mV (``ss_hot``)
+     - −51.5 dB
+     - 0.256 V
+   * - 0.25/0.13
+     - 12/16, 2 um
+     - −58.6 dBc
+     - 0.487 mV
+     - 483 ohm
+     - 1.05 mV (``ff_cold``)
+     - −53.9 dB
+     - 0.240 V
+   * - 0.25/0.13
+     - 10/20, 2 um
+     - −58.5 dBc
+     - 0.507 mV
+     - 466 ohm
+     - 1.32 mV (``ff_cold``)
+     - −53.9 dB
+     - 0.250 V
+   * - 0.25/0.13
+     - 8/12, 2 um
+     - −58.4 dBc
+     - 0.364 mV
+     - 675 ohm
+     - 0.93 mV (``ss_hot``)
+     - −56.5 dB
+     - 0.236 V
+   * - 0.25/0.13
+     - 5/10, 5 um
+     - −57.7 dBc
+     - 0.276 mV
+     - 861 ohm
+     - 0.68 mV (``ss_hot``)
+     - −61.0 dB
+     - 0.226 V
+   * - 0.25/0.13
+     - 5/15, 5 um
+     - −57.5 dBc
+     - 0.358 mV
+     - 740 ohm
+     - 1.03 mV (``ff_cold``)
+     - −60.2 dB
+     - 0.217 V
+   * - 0.18/0.13
+     - 5/15, 5 um
+     - −57.5 dBc
+     - 0.309 mV
+     - 740 ohm
+     - 1.02 mV (``fs``)
+     - −62.0 dB
+     - 0.217 V
+   * - 0.13/0.13
+     - 5/20, 5 um
+     - −56.7 dBc
+     - 0.381 mV
+     - 743 ohm
+     - 1.81 mV (``fs``)
+     - −60.2 dB
+     - 0.229 V
+
+No candidate meets THD, with or without its margin, so the plain gate stays committed.
+The best THD at ``ss_hot`` is −58.6 dBc, 4.8 dB better than the committed gate on its schematic (−53.8 dBc), and the best within the droop row's margin is −58.4 dBc at W 8/12 um.
+Widening stops helping at about W 12/16 um: the tracked output goes on improving (−60.1, −62.7 and −65.3 dBc at W 8/12, 12/16 and 16/22 um), but the held samples' second harmonic grows (−64.0, −61.4 and −59.4 dBc), since the return's term follows the junction's charge from 0 to VDD − Vin, which is not linear in the input, and two dummy ratios cancel only the part of the curve that their own terms can follow.
+The largest forward bias is that of the return switch's well-side p+ on its own well at ``vdd``: between the track edge and the in switch's closing the switched well floats at ``vdd``, and the return switch's gate, rising at the track edge, lifts it by 0.16 to 0.26 V over the corners and candidates.
+The two windows never overlap, since the decks drive them apart.
+The figures on the predicted front, worst corner of each, are these (``make size KIT=ihp-sg13g2``, the well topology's front beside the plain gate's above):
+
+.. list-table::
+   :header-rows: 1
+
+   * - L n/p (um)
+     - W n/p (um), fingers
+     - THD
+     - droop at ``ff_hot``
+     - peak Ron at ``ss_hot``
+   * - 0.25/0.13
+     - 8/12, 2 um
+     - −58.6 dBc (``ss_hot``)
+     - 0.377 mV
+     - 660 ohm
+   * - 0.25/0.13
+     - 12/16, 2 um
+     - −58.0 dBc (``ff_cold``)
+     - 0.484 mV
+     - 475 ohm
+   * - 0.25/0.13
+     - 5/10, 5 um
+     - −57.9 dBc (``ss_hot``)
+     - 0.280 mV
+     - 832 ohm
+   * - 0.18/0.13
+     - 5/10, 5 um
+     - −56.6 dBc (``ss_hot``)
+     - 0.231 mV
+     - 890 ohm
+   * - 0.25/0.13
+     - 4/6, 2 um
+     - −54.3 dBc (``ss_hot``)
+     - 0.193 mV
+     - 1320 ohm
+
+The predictions follow the benches: THD at ``ss_hot`` within 1.0 dB, droop within 2 %, peak Ron within 4 %, and the pedestal within 0.8 mV, with settling predicted at about twice the simulated time since it keeps the plain gate's Ron.
+``tests/well.test`` holds the predicted peak Ron with the pMOS's body at its source within 10 % of the ``ron`` bench at ``tt`` and ``ss_hot`` on the W 8/12 um schematic, and the return's term within 35 % of a second simulation, the pedestal curve less that of the same deck with the well held at ``in`` through the hold: 3.63 mV predicted against 3.38 mV at 0.2 V and 0.82 against 0.90 mV at 1.0 V, at ``tt``.
+This fourth attempt stays in ``signoff/pending`` under ``unagate:size:sg13g2`` with its best figure, and the switch cell does not draw it.
+
 SKY130
 ~~~~~~
 
@@ -608,7 +734,7 @@ The measured split therefore does not put the pedestal out of reach, and the ben
 The least-charge gate's strips couple 0.76 fF from ``in`` to ``out`` in staggered fingers (10.1 fF in standard ones), under the 3.2 fF that −50 dB into 1 pF allows, but it needs the pMOS at L 0.15 um, which leaks far past the droop row at ``ff_hot`` (Characterisation, Off current and the operating point).
 With the pMOS at L 0.25 um, every plain gate that ``-verify`` ran with the drawn switch's wiring carries 5.5 fF or more from ``in`` to ``out``, and the committed one 6.27 fF extracted, so feedthrough and peak Ron pull the width apart, and THD follows the pedestal curve that the hold edge leaves.
 
-The three attempts, each held to the benches with ``-verify``, give these best figures of the rows that bind, each the worst corner of the best candidate for that row:
+The four attempts, each held to the benches with ``-verify``, give these best figures of the rows that bind, each the worst corner of the best candidate for that row:
 
 .. list-table::
    :header-rows: 1
@@ -643,12 +769,19 @@ The three attempts, each held to the benches with ``-verify``, give these best f
      - −51.1 dBc
      - −35.1 dB
      - met with the margin by two, and by the third at 486 ohm without it
+   * - pMOS well switched to ``in`` while tracking, two candidates in 10 um fingers
+     - ``tclsh bin/una size sky130 -topology well -best -verify 2 -into build/size/well``
+     - 8.74 mV (W 70/70 um)
+     - −41.5 dBc (W 70/70 um)
+     - −51.0 dB (W 70/70 um)
+     - met with the margin by W 40/100 um (413 ohm), and by W 70/70 um at 487 ohm without it
 
 The bulk-switched gate's bodies follow ``in`` through one finger of each type while ``phi`` is high and return to their rails in hold, and the trim drove its nMOS dummies to zero, since the body return's charge outweighs them.
+The gate with its pMOS well switched (the SG13G2 fourth attempt above) pays for its well's return on SKY130 with pedestal and THD, since its pMOS there is 70 to 100 um wide where SG13G2's best is 12 um, and its well-side junctions reach 0.35 V of forward bias at ``ff_cold`` (W 70/70 um) and 0.45 V (W 40/100 um), past the ``bias`` bench's 0.3 V.
 The T-switch opens its out-side gate on ``phi`` and ``phib`` and its in-side gate and clamp on the same clocks delayed by two inverters, and its droop runs were refused at every corner, the first reading lying more than 20 mV off.
 Its feedthrough carries the plain gate's wiring from ``in`` to ``out``, scaled by its fingers, where a drawn T-switch would keep most of it on the middle node, so that figure stands for the schematic only.
 These two attempts ran THD at two corners only, before it ran at every corner, and took the wiring terms of the earlier switch in 2 um fingers, whose scaling to other finger widths is open as ``unagate:wiring:finger_width``.
-No attempt meets THD or, with a pedestal inside the row, feedthrough, so both stay in ``signoff/pending`` with the committed figures and the attempts named (``tgth_sky130:spec:thd``, ``tgth_sky130:spec:feedthrough``, ``unagate:size:sky130``).
+No attempt of the four meets THD or, with a pedestal inside the row, feedthrough, so both stay in ``signoff/pending`` with the committed figures and the attempts named (``tgth_sky130:spec:thd``, ``tgth_sky130:spec:feedthrough``, ``unagate:size:sky130``).
 
 ``make size KIT=sky130`` ran three times as the drawn switch changed.
 With the wiring terms of the switch in 2 um fingers it proposed W 100/200 um, drawn in 10 um fingers, whose terms are three times the earlier ones per finger from ``out`` to the clocks.
@@ -831,3 +964,41 @@ and the track-edge junction current 51 µA at 0.719 V where a DC run at that bia
      - The plan let a row shown out of reach after three attempts stand at a release, which the requirements forbid.
      - No simulation needed.
      - Already handled. The README states that no release is cut while ``signoff/pending`` holds any row, out of reach or not, and no row of our configuration uses ``out_of_reach``.
+
+Fourth review
+-------------
+
+A review of the plan for the SG13G2 gate whose pMOS well follows ``in`` while it tracks found five more cases, U1 to U5 (Design review of the first release, Fourth review).
+The gate they shape is the fourth attempt on SG13G2 (Sizing on the benches, above), which no candidate wins, so it is netlisted, predicted and simulated on its schematic, and not drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 34 26
+
+   * - Case
+     - What fails
+     - What became of it
+     - Covered by
+   * - U1
+     - A return switch drawn in the switched well has its ``vdd``-side p+ forward-biased by VDD − Vin all through track.
+     - ``una::netlist`` and ``-verify`` put the return switch, one pMOS finger from ``vdd`` to the well, in a well of its own on ``vdd``, and the in switch's pMOS in the switched well, whose terminals then sit at ``in`` and at the well.
+       The ``bias`` bench lists the return switch's well-side p+ on its own well (``bias_well_vdd_v``), which reads the largest forward bias of every SG13G2 candidate at every corner, 0.16 to 0.26 V, when its gate's rise at the track edge lifts the floating well above ``vdd``.
+     - The ``bias`` bench's row under ``-verify``; the netlist cases in ``tests/netlist.test``.
+   * - U2
+     - A switched well drawn inside today's n+ ring shorts ``in`` to ``vdd`` in track, and a ring moved onto the well net passes a rule that checks type, closure and contacts only.
+     - ``rules/guard_ring.py`` follows each ring's tap through its contacts, metals and vias to a label, and fails a ring that reaches any net but its own rail: ``vss`` for a p+ ring, ``vdd`` for an n+ ring. Both committed switches pass. The switched well's own tap inside a p+ ring at ``vss`` and an outer n-well ring at ``vdd`` is not drawn, since the gate is not.
+     - ``tests/guard_ring.test``: planted rings on ``in``, on no label, on the other rail, with a via missing, on two labels, and a signal ring drawn first and last; the drawing stays open as ``unagate:views:topologies``.
+   * - U3
+     - An in switch that closes at the track edge forward-biases the ``out``-side p+ by up to 0.92 V on a full-range step, and both well switches on together run about 0.25 mA from ``vdd`` into the source.
+     - The decks drive two windows of their own: the in switch from ``wait`` after the track edge, twice the predicted time for ``out`` to come within 0.3 V of ``in``, to the hold edge; the return switch from the end of the in switch's falling edge to the track edge.
+       On every SG13G2 candidate the ``out``-side junction stays under 15 mV of forward bias and the windows never overlap, at every corner.
+       The clock generator is to make these windows (``unagate:sg13g2:block``).
+     - The ``bias`` bench's rows under ``-verify``, at every corner; its known answers in ``tests/bench.test``.
+   * - U4
+     - A return 1.2 ns before the hold edge gives back about two thirds of the THD gained.
+     - The return window opens once the in window has fallen, after the hold edge, in every deck. The dummies are trimmed on simulated curves that carry the return's term, and the prediction carries it from the junction tables (``una::char::junction``).
+     - ``tests/well.test``: the return's term within 35 % of a second simulation at both ends of the range; THD after extraction waits for a candidate that wins.
+   * - U5
+     - The skew row read only mid-range, where the loads balance.
+     - Not built yet: the skew bench comes with the clock generator.
+     - Open as ``unagate:bench:skew``, ``tgth_sky130:spec:edge_skew`` and ``tgth_sg13g2:spec:edge_skew``.

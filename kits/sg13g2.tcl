@@ -10,9 +10,11 @@
 # Our own layout rules (una::rule) read the GDS layers under rules. Device
 # diffusion and taps are both Activ: pSD marks p+, and Activ without pSD is
 # n+, so nplus is empty. pitch is the generator's Cont pitch along a ring
-# (0.16 um at 0.34 um), the largest that counts as no gap. The centroid rule
-# follows a unit's top plate from MIM through Vmim to TopMetal1, where out
-# is labelled.
+# (0.16 um at 0.34 um), the largest that counts as no gap. The guard-ring
+# rule follows each ring's net up stack, each via with the metal above it
+# from Via1 to TopMetal2, to a text on labels, where each text layer is
+# paired with its metal. The centroid rule follows a unit's top plate from
+# MIM through Vmim to TopMetal1, where out is labelled.
 namespace eval una::kits::sg13g2 {
     variable table {
         name ihp-sg13g2
@@ -63,7 +65,13 @@ namespace eval una::kits::sg13g2 {
         rules {
             guard_ring {
                 poly 5/0 diffusion 1/0 tap 1/0 nwell 31/0
-                nplus {} pplus 14/0 contact 6/0 metal 8/0 pitch 0.34
+                nplus {} pplus 14/0 contact 6/0 metal 8/0
+                stack {19/0 10/0 29/0 30/0 49/0 50/0 66/0 67/0 125/0 126/0 133/0 134/0}
+                labels {
+                    8/25 8/0 10/25 10/0 30/25 30/0 50/25 50/0 67/25 67/0
+                    126/25 126/0 134/25 134/0
+                }
+                pitch 0.34
             }
             centroid {mim 36/0 stack {129/0 126/0} labels {126/25 126/0}}
         }

@@ -18,8 +18,10 @@
 # guard-ring rule takes li1 as the first metal, since licon joins tap to it
 # directly and metal1 lies above it through mcon; pitch is the generator's
 # contact pitch along a ring (0.17 um licon at 0.34 um), the largest that
-# counts as no gap. The centroid rule follows a unit's top plate from capm
-# through its via3 to metal4, where out is labelled.
+# counts as no gap. It follows each ring's net up stack, each via with the
+# metal above it from mcon to met5, to a text on labels, where each label
+# layer is paired with its metal. The centroid rule follows a unit's top
+# plate from capm through its via3 to metal4, where out is labelled.
 namespace eval una::kits::sky130 {
     variable table {
         name sky130
@@ -72,7 +74,10 @@ namespace eval una::kits::sky130 {
         rules {
             guard_ring {
                 poly 66/20 diffusion 65/20 tap 65/44 nwell 64/20
-                nplus 93/44 pplus 94/20 contact 66/44 metal 67/20 pitch 0.34
+                nplus 93/44 pplus 94/20 contact 66/44 metal 67/20
+                stack {67/44 68/20 68/44 69/20 69/44 70/20 70/44 71/20 71/44 72/20}
+                labels {67/5 67/20 68/5 68/20 69/5 69/20 70/5 70/20 71/5 71/20 72/5 72/20}
+                pitch 0.34
             }
             centroid {mim 89/44 stack {70/44 71/20} labels {71/5 71/20}}
         }

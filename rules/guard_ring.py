@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-# Guard-ring rule: every gate sits in a closed, fully contacted tap ring of its own type
+# Guard-ring rule: every gate sits in a closed, fully contacted tap ring of its own type,
+# and every ring reaches its rail's label, vss for a p+ ring and vdd for an n+ ring
 
 import math
 import os
@@ -13,8 +14,20 @@ sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import gds
 
-KEYS = ("poly", "diffusion", "tap", "nwell", "nplus", "pplus", "contact", "metal", "pitch")
+LAYERS = ("poly", "diffusion", "tap", "nwell", "nplus", "pplus", "contact", "metal")
+KEYS = LAYERS + ("stack", "labels", "pitch")
 GRID = 0.005
+
+# rail of each ring type
+RAILS = {"p+": "vss", "n+": "vdd"}
+
+
+def layer_name(spec):
+    return f"{spec[0]}/{spec[1]}"
+
+
+def layer_list(text, key):
+    return [gds.layer(item.strip(), key) for item in text.split(",")] if text else []
 
 
 def settings(pairs):
@@ -23,11 +36,26 @@ def settings(pairs):
     # Only nplus may be empty: a kit without an n+ implant layer has n+
     # wherever pplus is not.
     layers = {}
-    for key in KEYS[:-1]:
+    for key in LAYERS:
         if key == "nplus" and values[key] == "":
             layers[key] = None
         else:
             layers[key] = gds.layer(values[key], key)
+
+    # stack goes up from the first metal as via and metal pairs, and each
+    # label layer is paired with the metal that its texts name
+    stack = layer_list(values["stack"], "stack")
+    labels = layer_list(values["labels"], "labels")
+    if len(stack) % 2 != 0:
+        raise gds.InputError("--set stack takes pairs of via and metal, from the first metal up")
+    if not labels:
+        raise gds.InputError("--set labels names no text layer")
+    if len(labels) % 2 != 0:
+        raise gds.InputError("--set labels takes pairs of text layer and metal layer")
+    metals = [layers["metal"]] + stack[1::2]
+    for metal in labels[1::2]:
+        if metal not in metals:
+            raise gds.InputError(f"--set labels: {layer_name(metal)} is neither metal nor a metal of stack")
 
     try:
         pitch = float(values["pitch"])
@@ -35,7 +63,7 @@ def settings(pairs):
         pitch = math.nan
     if not math.isfinite(pitch) or pitch <= 0:
         raise gds.InputError(f'--set pitch="{values["pitch"]}" is not a positive length in um')
-    return layers, pitch
+    return layers, stack, labels, pitch
 
 
 def region(layout, cell, layer):
@@ -47,6 +75,13 @@ def region(layout, cell, layer):
     return db.Region(cell.begin_shapes_rec(index)).merged()
 
 
+def texts(layout, cell, layer):
+    index = layout.find_layer(db.LayerInfo(*layer))
+    if index is None:
+        return db.Texts()
+    return db.Texts(cell.begin_shapes_rec(index))
+
+
 def within(inner, outer):
     return (inner - outer).is_empty()
 
@@ -56,7 +91,7 @@ def touches(first, second):
 
 
 class Check:
-    def __init__(self, layout, cell, layers, pitch):
+    def __init__(self, layout, cell, layers, stack, labels, pitch):
         self.dbu = layout.dbu
         self.pitch = round(pitch / self.dbu)
         self.tolerance = round(GRID / self.dbu)
@@ -69,6 +104,14 @@ class Check:
         self.nplus = shapes["nplus"] if layers["nplus"] else None
         self.contact = shapes["contact"]
         self.metal = shapes["metal"]
+
+        # metals above the first, each with the via below it, and the
+        # labels of every metal by its level from the first
+        self.stack = [(region(layout, cell, via), region(layout, cell, metal))
+                      for via, metal in zip(stack[::2], stack[1::2])]
+        levels = [layers["metal"]] + stack[1::2]
+        self.labels = [(texts(layout, cell, text), levels.index(metal))
+                       for text, metal in zip(labels[::2], labels[1::2])]
 
         # Where diffusion and tap share a layer (Activ on SG13G2), a tap is a
         # piece of it that no poly crosses. A tap that poly does cross drops
@@ -97,7 +140,7 @@ class Check:
                          for index in range(polygon.holes())]
                 self.rings.append({"kind": kind, "polygon": polygon, "holes": holes,
                                    "name": f"{kind} ring {self.box(polygon.bbox())}",
-                                   "gates": 0, "contacts": 0, "largest": 0, "bare": 0})
+                                   "gates": 0, "contacts": 0, "largest": 0, "bare": 0, "net": set()})
         self.rings.sort(key=lambda ring: (ring["kind"] == "n+", ring["polygon"].bbox().bottom,
                                           ring["polygon"].bbox().left))
 
@@ -216,13 +259,62 @@ class Check:
                     self.fail(f"{name}: contacts along its {side} side are {self.um(after - before)} um apart, "
                               f"from {axis} = {self.um(before)} to {self.um(after)}")
 
+    # Each ring's net is extracted by KLayout from its tap through the
+    # contacts and up the stack. Device diffusion, poly and the wells are left
+    # out, so a net cannot pass through a channel or a well.
+    def check_nets(self):
+        extractor = db.LayoutToNetlist("rings", self.dbu)
+
+        def conductor(shapes, key):
+            extractor.register(shapes, key)
+            found = extractor.layer_by_name(key)
+            extractor.connect(found)
+            return found
+
+        taps = {"p+": conductor(self.ptap, "ptap"), "n+": conductor(self.ntap, "ntap")}
+        contact = conductor(self.contact, "contact")
+        metals = [conductor(self.metal, "metal0")]
+        for tap in taps.values():
+            extractor.connect(tap, contact)
+        extractor.connect(contact, metals[0])
+        for level, (via, metal) in enumerate(self.stack, 1):
+            via = conductor(via, f"via{level}")
+            metals.append(conductor(metal, f"metal{level}"))
+            extractor.connect(metals[-2], via)
+            extractor.connect(via, metals[-1])
+        extractor.extract_netlist()
+
+        # labels by net
+        named = {}
+        for collection, level in self.labels:
+            for text in collection.each():
+                net = extractor.probe_net(metals[level], db.Point(text.x, text.y))
+                if net is not None:
+                    named.setdefault(net.cluster_id, set()).add(text.string)
+
+        circuit = extractor.netlist().top_circuit()
+        for net in circuit.each_net() if circuit else []:
+            for kind, tap in taps.items():
+                shapes = extractor.shapes_of_net(net, tap, True)
+                for ring in self.rings:
+                    if ring["kind"] == kind and touches(db.Region(ring["polygon"]), shapes):
+                        ring["net"] = named.get(net.cluster_id, set())
+
+        # A ring on the other rail would forward-bias the junctions of the
+        # devices inside it, so a p+ ring must be on vss and an n+ ring on vdd.
+        for ring in self.rings:
+            rail = RAILS[ring["kind"]]
+            if ring["net"] != {rail}:
+                alone = " alone" if rail in ring["net"] else ""
+                self.fail(f"{ring['name']} reaches {reached(ring['net'])}, not {rail}{alone}")
+
     def report(self, cell):
         lines = []
         for kind, tap in (("nMOS", "p+"), ("pMOS", "n+")):
             rings = sum(1 for ring in self.rings if ring["kind"] == tap)
             lines.append(f"{kind} gates: {self.counts[kind]}, {tap} tap rings: {rings}")
         for ring in self.rings:
-            lines.append(f"{ring['name']}: {count(ring['gates'], 'gate')}, "
+            lines.append(f"{ring['name']}: reaches {reached(ring['net'])}, {count(ring['gates'], 'gate')}, "
                          f"{count(ring['contacts'], 'contact')}, largest pitch {self.um(ring['largest'])} um, "
                          f"bare ends up to {self.um(ring['bare'])} um")
         if self.failures:
@@ -235,12 +327,16 @@ def count(number, noun):
     return f"{number} {noun}" + ("" if number == 1 else "s")
 
 
+def reached(labels):
+    return " and ".join(sorted(labels)) if labels else "no label"
+
+
 def main(argv):
     try:
         options = gds.options(argv)
-        layers, pitch = settings(options.pairs)
+        layers, stack, labels, pitch = settings(options.pairs)
         layout, cell = gds.read(options.gds, options.cell)
-        check = Check(layout, cell, layers, pitch)
+        check = Check(layout, cell, layers, stack, labels, pitch)
         if not check.gates:
             raise gds.InputError(f"cell {options.cell} in {options.gds} has no gate (poly over diffusion)")
     except gds.InputError as error:
@@ -249,6 +345,7 @@ def main(argv):
 
     check.check_gates()
     check.check_rings()
+    check.check_nets()
     print("\n".join(check.report(options.cell)))
     return 1 if check.failures else 0
 

@@ -96,7 +96,7 @@ test size-one-table-missing "removing one table of the grid gives its name" -set
 test size-unknown-topology "an unknown topology is refused" -body {
     una::kit sky130
     una::size tg {*}$problem -topology star
-} -returnCodes error -result {una::size: unknown topology "star": known topologies are plain, bulk, tswitch}
+} -returnCodes error -result {una::size: unknown topology "star": known topologies are plain, bulk, tswitch, well}
 
 test size-unknown-style "an unknown finger style is refused" -body {
     una::kit sky130

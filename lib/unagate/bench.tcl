@@ -2,7 +2,10 @@
 
 namespace eval una::bench {
     variable blocks {tg}
-    variable benches {ron settle pedestal droop feedthrough thd noise ktc capacitance}
+    variable benches {ron settle pedestal droop feedthrough thd noise ktc capacitance bias}
+
+    # Benches of the gate whose pMOS well is switched, and of no other
+    variable welled {bias}
 }
 
 proc una::bench {block args} {
@@ -12,12 +15,35 @@ proc una::bench {block args} {
     if {$block ni $blocks} {
         error "una::bench: unknown block \"$block\": known blocks are [join $blocks {, }]"
     }
-    set options [una::util::options una::bench $args [dict create -into tests/cases -benches $benches]]
-    set chosen [una::util::chosen una::bench -benches [dict get $options -benches] $benches bench benches]
+    variable bench::welled
+
+    set options [una::util::options una::bench $args [dict create -into tests/cases -benches {} -sizing {}]]
+    set sizing [dict get $options -sizing]
+    if {$sizing eq ""} {
+        set sizing [bench::sizing]
+    } else {
+        set sizing [una::netlist::check $sizing "una::bench -sizing"]
+    }
+    set topology [expr {$sizing eq "" ? "plain" : [dict get $sizing topology]}]
+    set own [lmap name $benches {
+        if {$name in $welled && $topology ne "well"} continue
+        set name
+    }]
+    # Without -benches, every bench of the sizing's topology
+    set chosen $own
+    if {[dict exists $args -benches]} {
+        set chosen [dict get $options -benches]
+    }
+    set chosen [una::util::chosen una::bench -benches $chosen $benches bench benches]
+    foreach name $chosen {
+        if {$name ni $own} {
+            error "una::bench: bench $name is for the gate with a switched well, and the sizing's topology is $topology"
+        }
+    }
 
     # Every deck is typed out before the first is written, so that a bad
     # template or kit value leaves no deck behind.
-    set values [bench::values $block]
+    set values [bench::values $block $sizing]
     set decks {}
     foreach name $chosen {
         dict set decks $name [bench::deck $block $name $values]
@@ -33,7 +59,7 @@ proc una::bench {block args} {
 # What the templates take from the kit table: the input range margin, the
 # source resistance, the clock and the THD amplitude, which spans the range
 # at the nominal supply. Every deck holds out with the tgth_cap cell.
-proc una::bench::values {block} {
+proc una::bench::values {block {sizing {}}} {
     set kit [una::kit]
     set margin [una::kit::get margin]
     set testbench [una::kit::get testbench]
@@ -46,28 +72,40 @@ proc una::bench::values {block} {
         }
     }
 
+    # A sizing whose pMOS well is switched gives the switch its well
+    # windows, which the decks drive as they drive phi and phib.
+    set edge [dict get $testbench edge]
+    if {$sizing ne "" && [dict exists $sizing edge]} {
+        set edge [expr {[dict get $sizing edge] * 1e-12}]
+    }
+    set well [expr {$sizing ne "" && [dict get $sizing topology] eq "well"}]
+    set ports [dict get $una::netlist::ports [expr {$well ? "well" : "plain"}]]
+    set wait 0
+    if {$well} {
+        set wait [spice [expr {[dict get $sizing wait] * 1e-9}]]
+    }
+
     return [dict create \
         @generator@ "una::bench $block (tclsh bin/una bench $kit)" \
+        @well@ $well \
+        @ports@ $ports \
+        @wait@ $wait \
         @margin@ [una::util::decimal $margin] \
         @source@ [spice [dict get $testbench source]] \
         @period@ [spice [expr {1.0 / [dict get $testbench clock]}]] \
-        @edge@ [spice [edge]] \
+        @edge@ [spice $edge] \
         @amplitude@ [una::util::decimal [expr {[una::kit::get vdd] / 2.0 - $margin}]] \
         @hold@ "xhold out vss tgth_cap"]
 }
 
-# The clock edge in s: the committed sizing's, which the clock generator
-# must make, or the testbench's in a project with no sizing yet
-proc una::bench::edge {} {
+# The committed sizing, checked, or none in a project with no sizing yet.
+# Its edge is the one that the clock generator must make.
+proc una::bench::sizing {} {
     set path [una::util::path design/[una::kit::get tag]/tgth.size.tcl]
     if {![file exists $path]} {
-        return [dict get [una::kit::get testbench] edge]
+        return {}
     }
-    set sizing [una::netlist::check [una::netlist::read $path] [una::util::relative $path]]
-    if {![dict exists $sizing edge]} {
-        return [dict get [una::kit::get testbench] edge]
-    }
-    return [expr {[dict get $sizing edge] * 1e-12}]
+    return [una::netlist::check [una::netlist::read $path] [una::util::relative $path]]
 }
 
 # One deck from its template. A placeholder that is left over means that the
@@ -83,11 +121,55 @@ proc una::bench::deck {block name values} {
         error "una::bench: template \"$template\" does not begin with a title line that names @generator@"
     }
     dict append values @generator@ " from $template"
-    set deck [string map $values $text]
+    set text [blocks $text [dict get $values @well@] $template]
+    set deck [string map [dict remove $values @well@] $text]
     if {[regexp {@[A-Za-z]+@} $deck placeholder]} {
         error "una::bench: template \"$template\" holds the unknown placeholder $placeholder"
     }
     return $deck
+}
+
+# The template's text with its well blocks kept, without their marker
+# lines, for a gate whose pMOS well is switched (WELL 1), or left out. A
+# block runs from a line "*@well" to a line "*@end".
+proc una::bench::blocks {text well template} {
+    set kept {}
+    set inside 0
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq "*@well"} {
+            if {$inside} {
+                error "una::bench: template \"$template\" opens a well block at line $number inside another"
+            }
+            set inside 1
+            continue
+        }
+        if {[string trim $line] eq "*@end"} {
+            if {!$inside} {
+                error "una::bench: template \"$template\" closes a well block at line $number that it did not open"
+            }
+            set inside 0
+            continue
+        }
+        if {!$inside || $well} {
+            lappend kept $line
+        }
+    }
+    if {$inside} {
+        error "una::bench: template \"$template\" leaves a well block open at its end"
+    }
+    return [join $kept \n]
+}
+
+# The clock edge in s: the committed sizing's, which the clock generator
+# must make, or the testbench's in a project with no sizing yet
+proc una::bench::edge {} {
+    set sizing [sizing]
+    if {$sizing eq "" || ![dict exists $sizing edge]} {
+        return [dict get [una::kit::get testbench] edge]
+    }
+    return [expr {[dict get $sizing edge] * 1e-12}]
 }
 
 # A value in SPICE's scale suffixes, as in 100n or 5meg

@@ -18,6 +18,12 @@ namespace eval una::char {
     # converge put 164 to 240 nA/um there.
     variable ioff_bound 1e-8
 
+    # Junction tables: the deck, the step of reverse bias (V) and the ac
+    # frequency (Hz)
+    variable junction_deck benches/char/junction.sp
+    variable junction_step 0.05
+    variable junction_frequency 1e6
+
     # Columns of a table, after vin
     variable columns {
         gds_pos gds_neg gds_weak_pos gds_weak_neg cgg_on cgg_off cov qch ioff_lo ioff_hi
@@ -27,7 +33,6 @@ namespace eval una::char {
 }
 
 proc una::char {args} {
-    set kit [una::kit::current]
     lassign [char::flag -short $args] short rest
     set options [una::util::options una::char $rest {-dev {} -L {} -corners {} -w {} -into char}]
     foreach option {-dev -L -corners} {
@@ -39,19 +44,7 @@ proc una::char {args} {
     una::kit::device $device
     set length [char::length [dict get $options -L]]
     set corners [char::corners [dict get $options -corners]]
-    if {[dict get $options -w] ne ""} {
-        if {$short} {
-            error "una::char: -short picks the short grid's finger widths, so it cannot go with -w"
-        }
-        set widths [list [una::util::number [dict get $options -w] "una::char -w"]]
-        if {[lindex $widths 0] <= 0} {
-            error "una::char -w: finger width [una::util::decimal [lindex $widths 0]] must be above 0"
-        }
-    } elseif {$short} {
-        set widths [dict get $kit short fingers]
-    } else {
-        set widths [dict get $kit fingers]
-    }
+    set widths [char::widths una::char $short [dict get $options -w]]
     set into [una::util::path [dict get $options -into]]
     return [char::run [list [char::plan $device $length $corners $widths $into]]]
 }
@@ -162,6 +155,25 @@ proc una::char::flag {flag arguments} {
         return [list 0 $arguments]
     }
     return [list 1 [lreplace $arguments $index $index]]
+}
+
+# Finger widths from -w, or the short grid's or the whole grid's
+proc una::char::widths {command short value} {
+    set kit [una::kit::current]
+    if {$value eq "" && $short} {
+        return [dict get $kit short fingers]
+    }
+    if {$value eq ""} {
+        return [dict get $kit fingers]
+    }
+    if {$short} {
+        error "$command: -short picks the short grid's finger widths, so it cannot go with -w"
+    }
+    set width [una::util::number $value "$command -w"]
+    if {$width <= 0} {
+        error "$command -w: finger width [una::util::decimal $width] must be above 0"
+    }
+    return [list $width]
 }
 
 # L in um, from the kit's minimum up
@@ -388,4 +400,188 @@ proc una::char::read_data {path} {
         error "[una::util::relative $path] holds no rows"
     }
     return $rows
+}
+
+# The pMOS's drain junction against reverse bias: one finger of each finger
+# width at the kit's minimum L, at every corner of the specification unless
+# -corners names others
+proc una::char::junction {args} {
+    variable junction_deck
+    variable junction_step
+    variable junction_frequency
+    set kit [una::kit::current]
+    lassign [flag -short $args] short rest
+    set options [una::util::options una::char::junction $rest \
+        [list -dev [dict get $kit pmos] -corners {} -w {} -into char]]
+    set device [dict get $options -dev]
+    set model [una::kit::device $device]
+    if {[dict get $kit devices $device type] ne "pmos"} {
+        error "una::char::junction: $device is an nMOS, and the deck holds a pMOS off with its body above the drain"
+    }
+    if {[dict get $options -corners] eq ""} {
+        set corners [dict values [dict get $kit corners]]
+    } else {
+        set corners [corners [dict get $options -corners]]
+    }
+    set widths [widths una::char::junction $short [dict get $options -w]]
+    set length [dict get $kit lmin]
+    set into [una::util::path [dict get $options -into]]
+
+    # Runs. The last step of a supply off the 0.05 V grid, such as 1.62 V,
+    # is the shorter one up to the supply.
+    set jobs {}
+    set tables {}
+    foreach corner $corners {
+        set vdd [dict get $corner vdd]
+        set points [expr {int(ceil($vdd / $junction_step - 1e-9)) + 1}]
+        foreach width $widths {
+            set instance [device $model $width $length 1]
+            set name junction_[dict get $kit tag]_${device}_[dict get $corner name]_[una::util::decimal $width]
+            set cells "* device cell for una::char::junction\n.subckt dut d g s b\nxm d g s b $instance\n.ends\n"
+            set folder [una::util::folder $name-cells [dict create cells.spice $cells]]
+            lappend jobs [list $junction_deck -corner [dict create process [dict get $corner process] \
+                vdd $vdd temp [dict get $corner temp]] -cells [file join $folder cells.spice] \
+                -params [list step $junction_step points $points freq $junction_frequency] -name $name]
+            lappend tables [dict create corner $corner width $width instance $instance points $points \
+                path [junction_path $into [dict get $kit tag] $device [dict get $corner name] $width]]
+        }
+    }
+    set results [una::run::batch $jobs]
+
+    # Every table is made before any is written, so a refused run leaves the
+    # committed tables as they were.
+    set texts [lmap result $results table $tables {
+        junction_text $result $device $model $length $table
+    }]
+    foreach table $tables text $texts {
+        una::util::write [dict get $table path] $text
+    }
+    return [lmap table $tables {dict get $table path}]
+}
+
+proc una::char::junction_path {into tag device corner width} {
+    return [file join $into $tag $device $corner junction_[una::util::decimal $width].tsv]
+}
+
+# The run's table.txt as a junction table, per um of finger width. A
+# capacitance that is not above 0, or that does not fall as the reverse bias
+# grows, is refused.
+proc una::char::junction_text {result device model length table} {
+    variable junction_step
+    variable junction_frequency
+    set kit [una::kit::current]
+    dict with table {}
+    set name [dict get $corner name]
+    set where "una::char::junction: $device at $name, W [una::util::decimal $width] um"
+    set rows [read_data [file join [dict get $result folder] table.txt]]
+    if {[llength $rows] != $points} {
+        error "$where: the deck wrote [llength $rows] points for $points"
+    }
+    foreach column {vr cj} {
+        if {![dict exists [lindex $rows 0] $column]} {
+            error "$where: the deck wrote no column $column"
+        }
+    }
+
+    # Checks
+    set previous {}
+    foreach row $rows {
+        set bias [dict get $row vr]
+        set capacitance [dict get $row cj]
+        if {!($capacitance > 0)} {
+            error "$where: the capacitance at [format %.4g $bias] V of reverse bias is [format %.4g $capacitance] F, not above 0"
+        }
+        if {$previous ne "" && !($capacitance < [lindex $previous 1])} {
+            error "$where: the capacitance at [format %.4g $bias] V of reverse bias, [format %.4g $capacitance] F, is not below the [format %.4g [lindex $previous 1]] F at [format %.4g [lindex $previous 0]] V"
+        }
+        set previous [list $bias $capacitance]
+    }
+
+    # Text
+    set command "una::kit [dict get $kit name]; una::char::junction -dev $device -corners $name -w [una::util::decimal $width]"
+    set text "# generated by una::char::junction ($command)\n"
+    set about [dict create kit [dict get $kit name] device $device model $model \
+        corner $name process [dict get $corner process] \
+        vdd [una::util::decimal [dict get $corner vdd]] temp [una::util::decimal [dict get $corner temp]] \
+        l [una::util::decimal $length] w [una::util::decimal $width] instance $instance \
+        step_v $junction_step freq_hz [una::util::decimal $junction_frequency]]
+    append text "# $about\n"
+    append text "vr\tcj_per_um\n"
+    foreach row $rows {
+        append text "[format %.6g [dict get $row vr]]\t[format %.6g [expr {[dict get $row cj] / $width}]]\n"
+    }
+    return $text
+}
+
+# One junction table under ROOT as lists of reverse bias (V) and capacitance
+# per um of finger width (F/um)
+proc una::char::junction_table {root device corner width} {
+    set width [una::util::number $width "una::char::junction_table width"]
+    set path [junction_path [una::util::path $root] [una::kit::get tag] $device $corner $width]
+    set where [una::util::relative $path]
+    if {![file isfile $path]} {
+        error "there is no junction table $where: run tclsh bin/una junction [una::kit::get name]"
+    }
+    set columns {}
+    set biases {}
+    set capacitances {}
+    set number 0
+    foreach line [split [una::util::contents $path] \n] {
+        incr number
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set values [split $line \t]
+        if {$columns eq ""} {
+            foreach column {vr cj_per_um} {
+                if {$column ni $values} {
+                    error "$where line $number: the header \"$line\" has no column $column"
+                }
+            }
+            set columns $values
+            continue
+        }
+        if {[llength $values] != [llength $columns]} {
+            error "$where line $number: \"$line\" has [llength $values] values for [llength $columns] columns"
+        }
+        set row {}
+        foreach column $columns value $values {
+            dict set row $column [una::util::number $value "$where line $number $column"]
+        }
+        set bias [dict get $row vr]
+        if {[llength $biases] == 0 && $bias != 0} {
+            error "$where line $number: the first vr is [una::util::decimal $bias], not 0"
+        }
+        if {[llength $biases] > 0 && $bias <= [lindex $biases end]} {
+            error "$where line $number: vr [una::util::decimal $bias] is not above the [una::util::decimal [lindex $biases end]] before it"
+        }
+        lappend biases $bias
+        lappend capacitances [dict get $row cj_per_um]
+    }
+    if {[llength $biases] < 2} {
+        error "$where holds [llength $biases] points, and a table needs at least two"
+    }
+    return [dict create path $path vr $biases cj_per_um $capacitances]
+}
+
+# Charge per um of finger width (C/um) that the junction takes as its reverse
+# bias goes from 0 to BIAS: trapezoids between the table's points, the last
+# one cut at BIAS by linear interpolation
+proc una::char::junction_charge {table bias} {
+    set bias [una::util::number $bias "una::char::junction_charge"]
+    set biases [dict get $table vr]
+    set capacitances [dict get $table cj_per_um]
+    if {$bias < 0 || $bias > [lindex $biases end]} {
+        error "una::char::junction_charge: reverse bias [una::util::decimal $bias] V lies outside the table, 0 to [una::util::decimal [lindex $biases end]] V"
+    }
+    set charge 0.0
+    for {set index 1} {$index < [llength $biases] && $bias > [lindex $biases $index-1]} {incr index} {
+        set low [lindex $biases $index-1]
+        set high [lindex $biases $index]
+        set bottom [lindex $capacitances $index-1]
+        set top [expr {min($bias, $high)}]
+        set reached [expr {$bottom + ([lindex $capacitances $index] - $bottom) * ($top - $low) / ($high - $low)}]
+        set charge [expr {$charge + ($bottom + $reached) / 2.0 * ($top - $low)}]
+    }
+    return $charge
 }

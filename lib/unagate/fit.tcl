@@ -281,7 +281,9 @@ proc una::fit::companion {path type} {
         if {$folder eq $device || [file tail $folder] in $studied} {
             continue
         }
-        set tables [lsort [glob -nocomplain -type f -directory $folder */*.tsv]]
+        # The junction tables hold no device line of their own kind.
+        set tables [lsort [lsearch -all -inline -not -glob \
+            [glob -nocomplain -type f -directory $folder */*.tsv] */junction_*.tsv]]
         if {[llength $tables] == 0} {
             continue
         }

@@ -5,6 +5,20 @@ namespace eval una::netlist {
     # style changes only the layout, and the driver and the gate edge belong
     # to the clock generator
     variable optional {style driver edge}
+
+    # Keys of the gate whose pMOS well is switched, and of no other: the
+    # width of each well switch in um, and the wait in ns after the track
+    # edge before the in switch ties the well to in
+    variable well {wwell wait}
+
+    # Ports of the switch cell by topology. The switched well takes its two
+    # windows from the clock generator: wi high and wib low while the in
+    # switch conducts, wrb low while the return switch does.
+    variable ports {
+        plain {in out phi phib vdd vss}
+        tswitch {in out phi phib vdd vss}
+        well {in out phi phib wi wib wrb vdd vss}
+    }
 }
 
 proc una::netlist {kit {source {}} {target {}}} {
@@ -106,9 +120,10 @@ proc una::netlist::check {sizing {where sizing}} {
             error "$where has no \"$key\""
         }
     }
+    variable well
     foreach key [dict keys $sizing] {
-        if {$key ni $keys && $key ni $optional} {
-            error "$where has unknown key \"$key\": known keys are [join [concat $keys $optional] {, }]"
+        if {$key ni $keys && $key ni $optional && $key ni $well} {
+            error "$where has unknown key \"$key\": known keys are [join [concat $keys $optional $well] {, }]"
         }
     }
 
@@ -117,11 +132,25 @@ proc una::netlist::check {sizing {where sizing}} {
         error "$where is for kit \"[dict get $sizing kit]\", but the kit is $kit"
     }
     set topology [dict get $sizing topology]
-    if {$topology ni {plain tswitch}} {
+    if {$topology ni {plain tswitch well}} {
         error "$where: topology $topology is not built yet"
     }
 
     set checked [dict create kit $kit topology $topology]
+    foreach key $well {
+        if {$topology eq "well" && ![dict exists $sizing $key]} {
+            error "$where has no \"$key\", which the gate with a switched well needs"
+        }
+        if {$topology ne "well" && [dict exists $sizing $key]} {
+            error "$where: \"$key\" belongs to the gate with a switched well, not to the $topology topology"
+        }
+        if {$topology eq "well"} {
+            dict set checked $key [una::util::number [dict get $sizing $key] "$where $key"]
+            if {[dict get $checked $key] <= 0} {
+                error "$where: $key [dict get $sizing $key] is not above zero"
+            }
+        }
+    }
     if {[dict exists $sizing style]} {
         if {[dict get $sizing style] ni {standard staggered}} {
             error "$where: unknown finger style \"[dict get $sizing style]\""
@@ -204,14 +233,22 @@ proc una::netlist::group {total finger length} {
 }
 
 proc una::netlist::subcircuit {sizing} {
+    variable ports
     set fingers [fingers $sizing]
     set nmos [una::kit::device [una::kit::get nmos]]
     set pmos [una::kit::device [una::kit::get pmos]]
+    set topology [dict get $sizing topology]
 
     # The T-switch has two gates in series, and its middle node is clamped to
     # vss in hold by one nMOS finger.
-    set text "\n.subckt tgth_switch in out phi phib vdd vss\n"
-    if {[dict get $sizing topology] eq "tswitch"} {
+    set text "\n.subckt tgth_switch [dict get $ports $topology]\n"
+    if {$topology eq "well"} {
+        append text [instances $fingers main_n XMN $nmos in phi out vss "main nMOS"]
+        append text [instances $fingers dummy_n XMND $nmos out phib out vss "nMOS dummies"]
+        append text [instances $fingers main_p XMP $pmos in phib out well "main pMOS, in the switched well"]
+        append text [instances $fingers dummy_p XMPD $pmos out phi out vdd "pMOS dummies, in a well on vdd"]
+        append text [switches $sizing $nmos $pmos]
+    } elseif {$topology eq "tswitch"} {
         append text [gate $fingers $nmos $pmos in mid XMN XMP "first gate"]
         append text [gate $fingers $nmos $pmos mid out XMN2_ XMP2_ "second gate"]
         set finger [dict get $fingers main_n w]
@@ -240,6 +277,22 @@ proc una::netlist::gate {fingers nmos pmos from to prefixN prefixP about} {
         }
         append text [instances $fingers $group $prefix $model $from $gate $to $body $name]
     }
+    return $text
+}
+
+# The well switches of the gate whose pMOS well is switched: the in switch,
+# an nMOS and a pMOS from in to the well, the pMOS in the switched well
+# itself; and the return switch, a pMOS from vdd to the well in a well of
+# its own on vdd (design review, fourth review, U1). Each is one finger of
+# wwell um at the kit's shortest L.
+proc una::netlist::switches {sizing nmos pmos} {
+    set width [dict get $sizing wwell]
+    set length [una::kit::get lmin]
+    set one [dict create nf 1 w [una::util::decimal $width] l [una::util::decimal $length]]
+    set fingers [dict create in_n $one in_p $one return_p $one]
+    set text [instances $fingers in_n XWIN $nmos in wi well vss "in switch, nMOS"]
+    append text [instances $fingers in_p XWIP $pmos in wib well well "in switch, pMOS in the switched well"]
+    append text [instances $fingers return_p XWR $pmos well wrb vdd vdd "return switch, pMOS in a well on vdd"]
     return $text
 }
 

@@ -5,9 +5,16 @@ package require math::optimize
 # code serves una::predict for one sizing and una::size for each candidate.
 
 namespace eval una::predict {
-    variable topologies {plain bulk tswitch}
+    variable topologies {plain bulk tswitch well}
     variable styles {standard staggered}
     variable keys {kit topology style ln lp wn wp finger kdn kdp driver edge}
+
+    # Keys of the gate whose pMOS well is switched, and of no other
+    variable well {wwell wait}
+
+    # The in switch ties the well to in once out lies within this many V of
+    # in after the track edge (design review, fourth review, U3)
+    variable approach 0.3
 
     # Testbench facts: source resistance, hold window of the droop bench,
     # feedthrough frequency, clock period, THD record and its input bin
@@ -40,6 +47,7 @@ proc una::predict {args} {
 # Sizing dict with every key, numbers parsed, and the kit's grid obeyed
 proc una::predict::check {sizing} {
     variable keys
+    variable well
     variable topologies
     variable styles
     if {[catch {dict size $sizing}]} {
@@ -49,14 +57,18 @@ proc una::predict::check {sizing} {
     if {[dict exists $sizing kit] && ![dict exists $sizing edge]} {
         dict set sizing edge [expr {[dict get [una::kit::get testbench] edge] * 1e12}]
     }
-    foreach key $keys {
+    set wanted $keys
+    if {[dict exists $sizing topology] && [dict get $sizing topology] eq "well"} {
+        lappend wanted {*}$well
+    }
+    foreach key $wanted {
         if {![dict exists $sizing $key]} {
             error "una::predict: sizing has no $key"
         }
     }
     foreach key [dict keys $sizing] {
-        if {$key ni $keys} {
-            error "una::predict: sizing has unknown key \"$key\": known keys are [join $keys {, }]"
+        if {$key ni $wanted} {
+            error "una::predict: sizing has unknown key \"$key\": known keys are [join $wanted {, }]"
         }
     }
     set kit [una::kit::current]
@@ -80,7 +92,10 @@ proc una::predict::check {sizing} {
     if {[grid_value [dict get $sizing finger] [dict get $kit fingers]] eq ""} {
         error "una::predict: finger [una::util::decimal [dict get $sizing finger]] is not in the kit's grid of finger widths"
     }
-    foreach key {wn wp driver edge} {
+    foreach key [lrange $wanted [llength $keys] end] {
+        dict set sizing $key [una::util::number [dict get $sizing $key] "una::predict $key"]
+    }
+    foreach key [concat {wn wp driver edge} [lrange $wanted [llength $keys] end]] {
         if {[dict get $sizing $key] <= 0} {
             error "una::predict: $key [una::util::decimal [dict get $sizing $key]] must be above 0"
         }
@@ -302,7 +317,14 @@ proc una::predict::at_corner {sizing root corner {wiring {}} {edge {}}} {
     foreach vin [list $low [expr {($low + $high) / 2.0}] $high] {
         set tracked [expr {max($tracked, [tracking $context $vin])}]
     }
-    set settle [expr {($peak + $source) * $tracked * log(1000.0) + $slew}]
+    # The switched well joins in only once the in switch closes, after the
+    # step has come within a few tenths of a volt, so a gate with a switched
+    # well settles through the plain gate's on-resistance.
+    set settlePeak $peak
+    if {[dict get $sizing topology] eq "well"} {
+        set settlePeak [lindex [ron [dict replace $sizing topology plain] $root $corner] 0]
+    }
+    set settle [expr {($settlePeak + $source) * $tracked * log(1000.0) + $slew}]
 
     # Droop from the off current at the hold bias, both ways, into the hold
     # node after the hold edge. The main devices carry the channel's off
@@ -333,7 +355,7 @@ proc una::predict::at_corner {sizing root corner {wiring {}} {edge {}}} {
     # Held and tracked THD from 64 predicted samples
     set thd [distortion $context $fitN $fitP $series $stages $terms]
 
-    return [dict create \
+    set figures [dict create \
         ron_peak_ohm $peak ron_peak_at_v $where ron_min_ohm $least ron_ratio [expr {$peak / $least}] \
         pedestal $pedestal terms $terms edge_s $slew \
         settle_ns [expr {$settle * 1e9}] \
@@ -345,6 +367,13 @@ proc una::predict::at_corner {sizing root corner {wiring {}} {edge {}}} {
         thd_track_dbc [dict get $thd thd_track_dbc] \
         skew_ps [expr {1e12 * [skew $sizing $root $name]}] \
         hold_f $hold]
+    if {[dict get $sizing topology] eq "well"} {
+        set wells [wells $sizing $root $corner]
+        dict set figures well_ff [expr {1e15 * [dict get $wells well_f]}]
+        dict set figures well_return_ns [expr {1e9 * [dict get $wells return_s]}]
+        dict set figures well_in_ns [expr {1e9 * [dict get $wells in_s]}]
+    }
+    return $figures
 }
 
 # Peak Ron, where it peaks and the least Ron over the ron bench's sweep
@@ -379,18 +408,83 @@ proc una::predict::ron {sizing root corner} {
 # On-resistance of one gate at VIN. The finger table's series resistance is
 # for a pair, so each finger carries twice it.
 proc una::predict::resistance {sizing fitN fitP countN countP series vin vdd} {
-    if {[dict get $sizing topology] eq "bulk"} {
-        set bodyN 0.0
-        set bodyP 0.0
-    } else {
-        set bodyN $vin
-        set bodyP [expr {$vdd - $vin}]
+    # The bulk-switched gate's bodies and the switched well follow in while
+    # the gate tracks.
+    switch -- [dict get $sizing topology] {
+        bulk {
+            set bodyN 0.0
+            set bodyP 0.0
+        }
+        well {
+            set bodyN $vin
+            set bodyP 0.0
+        }
+        default {
+            set bodyN $vin
+            set bodyP [expr {$vdd - $vin}]
+        }
     }
     set gn [conductance $fitN [expr {$vdd - $vin}] $bodyN]
     set gp [conductance $fitP $vin $bodyP]
     set rn [expr {(1.0 / $gn + $series) / $countN}]
     set rp [expr {(1.0 / $gp + $series) / $countP}]
     return [expr {1.0 / (1.0 / $rn + 1.0 / $rp)}]
+}
+
+# The well switches of a gate whose pMOS well is switched, at a corner: the
+# capacitance of the well (the main pMOS fingers' two junctions at zero bias
+# and their gate), and the time to 0.1 % through the return switch, a pMOS
+# finger of wwell um at the kit's shortest L from vdd, and through the in
+# switch, that nMOS and pMOS side by side from in, at the worst level of
+# the range. A width that the grid does not characterise has no fit, and
+# the error names it.
+proc una::predict::wells {sizing root corner} {
+    set kit [una::kit::current]
+    set name [dict get $corner name]
+    set vdd [dict get $corner vdd]
+    set finger [dict get $sizing finger]
+    set width [dict get $sizing wwell]
+    set lmin [dict get $kit lmin]
+    set countP [expr {[dict get $sizing wp] / $finger}]
+    set tableP [table $root [dict get $kit pmos] $name [dict get $sizing lp] $finger]
+    set junction [junction $root [dict get $kit pmos] $name $finger]
+    set cj [lindex [dict get $junction cj_per_um] 0]
+    set well [expr {$countP * (2.0 * $finger * $cj + [mean_gate $tableP])}]
+    set fitN [fit $root [dict get $kit nmos] $name $lmin $width]
+    set fitP [fit $root [dict get $kit pmos] $name $lmin $width]
+    set back [expr {1.0 / [conductance $fitP $vdd 0.0]}]
+    set in 0.0
+    foreach vin [sweep [dict get $corner low] [dict get $corner high] 0.02] {
+        set g [expr {[conductance $fitN [expr {$vdd - $vin}] $vin] + [conductance $fitP $vin 0.0]}]
+        set in [expr {max($in, 1.0 / $g)}]
+    }
+    return [dict create well_f $well return_s [expr {$back * $well * log(1000.0)}] \
+        in_s [expr {$in * $well * log(1000.0)}]]
+}
+
+# Wait in s after the track edge before the in switch may close: the gate
+# edge and the time that a full-range step takes to come within the
+# approach of in through the plain gate's peak Ron and the source into the
+# hold node as it tracks, at the corner where that is longest, doubled
+proc una::predict::wait {sizing root} {
+    variable approach
+    variable source
+    set plain [dict replace $sizing topology plain]
+    set longest 0.0
+    foreach name [una::kit::corners] {
+        set corner [corner $name]
+        set low [dict get $corner low]
+        set high [dict get $corner high]
+        set peak [lindex [ron $plain $root $corner] 0]
+        set context [context $plain $root $corner [una::wiring::scaled $plain]]
+        set tracked 0.0
+        foreach vin [list $low [expr {($low + $high) / 2.0}] $high] {
+            set tracked [expr {max($tracked, [tracking $context $vin])}]
+        }
+        set time [expr {($peak + $source) * $tracked * log(($high - $low) / $approach) + [edge $sizing]}]
+        set longest [expr {max($longest, $time)}]
+    }
+    return [expr {2.0 * $longest}]
 }
 
 # Gate edge at the switch in s. The sizing gives it in ps, and the clock
@@ -460,12 +554,55 @@ proc una::predict::context {sizing root corner wiring {edge {}}} {
     if {![dict exists $wiring strips] || [dict get $wiring strips]} {
         set wired [expr {$wired + $strips}]
     }
-    return [dict create sizing $sizing \
+    set context [dict create sizing $sizing \
         tableN [table $root [dict get $kit nmos] $name [dict get $sizing ln] $finger] \
         tableP [table $root [dict get $kit pmos] $name [dict get $sizing lp] $finger] \
         countN [expr {[dict get $sizing wn] / $finger}] countP [expr {[dict get $sizing wp] / $finger}] \
         vdd [dict get $corner vdd] slew $edge hold [dict get $corner hold] \
         wired $wired wiring $wiring strips $strips]
+
+    # The switched well's terms: the pMOS fit for its channel charge with
+    # the body at its source, and the junction of its out-side diffusion
+    if {[dict get $sizing topology] eq "well"} {
+        dict set context fitP [fit $root [dict get $kit pmos] $name [dict get $sizing lp] $finger]
+        dict set context junction [junction $root [dict get $kit pmos] $name $finger]
+    }
+    return $context
+}
+
+# The junction table of the pMOS's out-side diffusion at a corner and
+# finger width, read once
+proc una::predict::junction {root device corner width} {
+    variable cache
+    set key [list $root $device $corner $width]
+    if {![dict exists $cache junction $key]} {
+        dict set cache junction $key [una::char::junction_table $root $device $corner $width]
+    }
+    return [dict get $cache junction $key]
+}
+
+# Charge in C that the switched well puts into out as it returns from VIN
+# to vdd on the hold edge, through the junction of each main pMOS finger's
+# out-side diffusion, whose reverse bias rises from 0 to vdd - VIN
+proc una::predict::return_charge {context vin} {
+    dict with context {}
+    set finger [dict get $sizing finger]
+    set bias [expr {max($vdd - $vin, 0.0)}]
+    return [expr {$countP * $finger * [una::char::junction_charge $junction $bias]}]
+}
+
+# Far share in C of the channel that one pMOS finger holds at VIN with its
+# body at its source beyond what it holds with its body on vdd, as the tables
+# hold it: the channel's capacitance (the gate's on less its off capacitance)
+# times the rise of the fit's overdrive, half of it to the far side
+proc una::predict::body_charge {context vin} {
+    dict with context {}
+    set ut [una::fit::thermal [dict get $fitP temp]]
+    set args [list [dict get $fitP vt0] [dict get $fitP gamma] [dict get $fitP phi] [dict get $fitP n] $ut]
+    set free [una::fit::overdrive $vin 0.0 {*}$args]
+    set held [una::fit::overdrive $vin [expr {$vdd - $vin}] {*}$args]
+    set channel [expr {[at $tableP cgg_on $vin] - [at $tableP cgg_off $vin]}]
+    return [expr {0.5 * $channel * ($free - $held)}]
 }
 
 # Pedestal terms on the grid of one corner, without the other figures, for
@@ -521,7 +658,19 @@ proc una::predict::charge {context vin node group} {
     dict with context {}
     switch -- $group {
         n {return [expr {$countN * ([share $tableN $vin $slew $node $hold] - [at $tableN cov $vin] * $vdd)}]}
-        p {return [expr {$countP * ([share $tableP $vin $slew $node $hold] + [at $tableP cov $vin] * $vdd)}]}
+        p {
+            set far [share $tableP $vin $slew $node $hold]
+            if {[dict get $sizing topology] eq "well"} {
+                set far [expr {$far + [body_charge $context $vin]}]
+            }
+            return [expr {$countP * ($far + [at $tableP cov $vin] * $vdd)}]
+        }
+        return {
+            if {[dict get $sizing topology] ne "well"} {
+                return 0.0
+            }
+            return [return_charge $context $vin]
+        }
         dn {return [expr {[dict get $sizing kdn] * [dummy $context $vin n]}]}
         dp {return [expr {[dict get $sizing kdp] * [dummy $context $vin p]}]}
         clocks {return [expr {([dict get $wiring out_phib] - [dict get $wiring out_phi]) * $vdd}]}
@@ -558,7 +707,7 @@ proc una::predict::charges {context vin} {
     dict with context {}
     set node [held_capacitance $context $vin {n p dn dp}]
     set main 0.0
-    foreach group {n p clocks} {
+    foreach group {n p clocks return} {
         set main [expr {$main + [charge $context $vin $node $group]}]
     }
     set dummyN [dummy $context $vin n]

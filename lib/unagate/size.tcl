@@ -315,9 +315,12 @@ proc una::size::limits {problem} {
 }
 
 # How far a predicted value is from its bound with the margin, as a ratio:
-# 1 or less meets the row
+# 1 or less meets the row. A row of kind none meets only at 0 or below.
 proc una::size::score {limit value} {
     set max [dict get $limit max]
+    if {[dict get $limit kind] eq "none"} {
+        return [expr {$value > 0 ? Inf : 0.0}]
+    }
     if {[dict get $limit kind] eq "ratio"} {
         return [expr {abs($value) * [dict get $limit margin] / $max}]
     }
@@ -402,7 +405,7 @@ proc una::size::widths {root topology style ln lp finger limits} {
         set resistances {}
         foreach vin [una::predict::sweep [dict get $corner low] [dict get $corner high] 0.02] {
             set bodyN [expr {$topology eq "bulk" ? 0.0 : $vin}]
-            set bodyP [expr {$topology eq "bulk" ? 0.0 : $vdd - $vin}]
+            set bodyP [expr {$topology in {bulk well} ? 0.0 : $vdd - $vin}]
             lappend resistances [list \
                 [expr {1.0 / [una::predict::conductance $fitN [expr {$vdd - $vin}] $bodyN] + $series}] \
                 [expr {1.0 / [una::predict::conductance $fitP $vin $bodyP] + $series}]]
@@ -475,6 +478,9 @@ proc una::size::complete {root sizing limits edges} {
     set kept {}
     foreach edge $edges {
         dict set sizing edge $edge
+        if {[dict get $sizing topology] eq "well"} {
+            set sizing [wells $root $sizing]
+        }
         for {set round 0} {$round < $rounds} {incr round} {
             set terms {}
             foreach name [una::kit::corners] {
@@ -496,6 +502,29 @@ proc una::size::complete {root sizing limits edges} {
         }
     }
     return [lrange $kept 1 2]
+}
+
+# The well switches and the wait of a gate whose pMOS well is switched: the
+# narrowest finger of the kit's grid whose return switch brings the well
+# back to 0.1 % within the gate edge at every corner (design review, fourth
+# review, U4), or the widest, and the predicted wait rounded up to 0.5 ns
+proc una::size::wells {root sizing} {
+    set edge [expr {[dict get $sizing edge] * 1e-12}]
+    foreach width [lsort -real [una::kit::get fingers]] {
+        dict set sizing wwell [una::util::decimal $width]
+        set met 1
+        foreach name [una::kit::corners] {
+            if {[dict get [una::predict::wells $sizing $root [una::predict::corner $name]] return_s] > $edge} {
+                set met 0
+                break
+            }
+        }
+        if {$met} {
+            break
+        }
+    }
+    dict set sizing wait [expr {ceil([una::predict::wait $sizing $root] * 2e9) / 2.0}]
+    return $sizing
 }
 
 # Dummy ratios as the sizing holds them: to the hundredth, and at most 0.95
@@ -686,13 +715,18 @@ proc una::size::fronted {evaluated limits binding} {
 }
 
 proc una::size::brief {sizing} {
-    return [format "%s %s L %s/%s W %s/%s in %s um fingers, dummies %s/%s, driver %s um, edge %s ps" \
+    set text [format "%s %s L %s/%s W %s/%s in %s um fingers, dummies %s/%s, driver %s um, edge %s ps" \
         [dict get $sizing topology] [dict get $sizing style] \
         [una::util::decimal [dict get $sizing ln]] [una::util::decimal [dict get $sizing lp]] \
         [una::util::decimal [dict get $sizing wn]] [una::util::decimal [dict get $sizing wp]] \
         [una::util::decimal [dict get $sizing finger]] \
         [una::util::decimal [dict get $sizing kdn]] [una::util::decimal [dict get $sizing kdp]] \
         [una::util::decimal [dict get $sizing driver]] [una::util::decimal [dict get $sizing edge]]]
+    if {[dict exists $sizing wwell]} {
+        append text [format ", well switches %s um, wait %s ns" \
+            [una::util::decimal [dict get $sizing wwell]] [una::util::decimal [dict get $sizing wait]]]
+    }
+    return $text
 }
 
 # The worst figure of a row over the corners, and that corner
@@ -775,7 +809,11 @@ proc una::size::write {sizing figures limits command found into edges verified} 
     set terms [una::wiring::terms]
     append text "# Its wiring terms came from [dict get $terms extraction] through design/[una::kit::get tag]/tgth.wiring.tcl.\n"
     append text "set sizing \{\n"
-    foreach key $una::predict::keys {
+    set keys $una::predict::keys
+    if {[dict get $sizing topology] eq "well"} {
+        lappend keys {*}$una::predict::well
+    }
+    foreach key $keys {
         set value [dict get $sizing $key]
         if {$key ni {kit topology style}} {
             set value [una::util::decimal $value]

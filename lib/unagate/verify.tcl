@@ -10,6 +10,17 @@ namespace eval una::size::verify {
         thd thd
         droop droop
         feedthrough feedthrough
+        forward_bias bias
+        window_overlap bias
+    }
+
+    # Rows of the gate whose pMOS well is switched, which the plan asks
+    # before any such gate is built (design review, fourth review, U1 and
+    # U3): no junction of the switched well or of its switches more than
+    # 0.3 V forward, and no time when both well switches conduct
+    variable wells {
+        forward_bias {key forward_bias_v kind ratio margin 1.0 max 0.3}
+        window_overlap {key window_overlap_ns kind none margin 1.0 max 0}
     }
 
     # Corners simulated for each row: the ones where its prediction is
@@ -18,7 +29,7 @@ namespace eval una::size::verify {
     # follow the pedestal curve, which the trim moves away from the
     # prediction.
     variable corners 2
-    variable everywhere {pedestal thd}
+    variable everywhere {pedestal thd bias}
 
     # Rounds of trim, driver and simulation, and the step of each dummy
     # ratio that gives the pedestal's slope
@@ -36,7 +47,18 @@ namespace eval una::size::verify {
         pedestal {pedestal_points}
         thd {thd_samples}
         feedthrough {feedthrough_db}
+        bias {forward_bias_v window_overlap_ns}
     }
+}
+
+# The rows of a candidate: the specification's LIMITS, and for a gate whose
+# pMOS well is switched the well's own
+proc una::size::verify::rows {sizing limits} {
+    variable wells
+    if {[dict get $sizing topology] eq "well"} {
+        return [dict merge $limits $wells]
+    }
+    return $limits
 }
 
 # Every generated bench that -verify runs, or an error that names the first
@@ -45,6 +67,10 @@ proc una::size::verify::decks {} {
     variable benches
     set tag [una::kit::get tag]
     foreach bench [lsort -unique [dict values $benches]] {
+        # The well's benches are typed out for each candidate that needs them.
+        if {$bench in $una::bench::welled} {
+            continue
+        }
         set deck tests/cases/$tag/$bench.sp
         if {![file isfile [una::util::path $deck]]} {
             error "una::size -verify: there is no generated bench $deck: run tclsh bin/una bench [una::kit::get name]"
@@ -67,6 +93,7 @@ proc una::size::verify {root entries limits count folder {rounds {}}} {
         lassign $entry area scores sizing figures
         set index [expr {[llength $verified] + 1}]
         puts "una::size -verify: candidate $index of [expr {min($count, [llength $entries])}]: [brief $sizing]"
+        set limits [verify::rows $sizing $limits]
         set result [verify::candidate $root $sizing $limits [file join $folder candidate_$index] $rounds]
         dict set result area $area
         lappend verified $result
@@ -132,8 +159,13 @@ proc una::size::verify::candidate {root sizing limits folder rounds} {
     # Every row at the corners where its prediction is worst
     set predicted [una::predict::figures $sizing $root]
     set jobs {}
+    set keys {}
     foreach {row bench} [plan $predicted $limits] {
         foreach corner [dict get $row corners] {
+            if {[list $bench $corner] in $keys} {
+                continue
+            }
+            lappend keys [list $bench $corner]
             lappend jobs [list $bench $corner] $sizing $bench $corner
         }
     }
@@ -166,6 +198,9 @@ proc una::size::verify::plan {predicted limits} {
     variable everywhere
     set plan {}
     dict for {name bench} $benches {
+        if {![dict exists $limits $name]} {
+            continue
+        }
         if {$bench in $everywhere} {
             set chosen [una::kit::corners]
         } else {
@@ -189,7 +224,9 @@ proc una::size::verify::plan {predicted limits} {
 proc una::size::verify::scores {predicted simulated limits} {
     variable benches
     set result {}
-    set expected [una::size::scores $predicted $limits]
+    set expected [una::size::scores $predicted [dict filter $limits script {name limit} {
+        expr {![dict exists $benches $name]}
+    }]]
     dict for {name limit} $limits {
         set worst 0.0
         if {![dict exists $benches $name]} {
@@ -269,7 +306,7 @@ proc una::size::verify::simulate {jobs folder} {
             dict set cells $text $file
         }
         incr index
-        set job [list tests/cases/$tag/$bench.sp -corner $corner -cells [dict get $cells $text] \
+        set job [list [deck $sizing $bench $folder] -corner $corner -cells [dict get $cells $text] \
             -name verify_${tag}_[file tail [file dirname $folder]]_[file tail $folder]_$index]
         if {$bench in $clocked} {
             lappend job -params [list edge [expr {[dict get $sizing edge] * 1e-12}]]
@@ -310,6 +347,10 @@ proc una::size::verify::figure {bench corner run} {
         ron {return [dict create ron_peak [dict get $figures ron_peak_ohm]]}
         settle {return [dict create settling [dict get $figures settle_ns]]}
         feedthrough {return [dict create feedthrough [dict get $figures feedthrough_db]]}
+        bias {
+            return [dict create forward_bias [dict get $figures forward_bias_v] \
+                window_overlap [dict get $figures window_overlap_ns]]
+        }
         thd {return [dict create thd [dict get [una::bench::distortion [dict get $run folder]] thd_dbc]]}
         pedestal {
             set curve [una::proof::curve [dict get $run folder] pedestal_mv]
@@ -327,6 +368,29 @@ proc una::size::verify::figure {bench corner run} {
     error "una::size -verify: no reading for bench $bench"
 }
 
+# The generated deck of BENCH for SIZING: the committed one of the kit for
+# a gate with the plain gate's ports, and for a gate whose pMOS well is
+# switched one typed out under FOLDER with the sizing's well windows
+proc una::size::verify::deck {sizing bench folder} {
+    set tag [una::kit::get tag]
+    if {[dict get $sizing topology] ne "well"} {
+        return tests/cases/$tag/$bench.sp
+    }
+    set into [file join $folder decks_[string map {. _} [dict get $sizing wait]]_[string map {. _} [dict get $sizing edge]]]
+    set path [file join $into $tag $bench.sp]
+    if {![file isfile $path]} {
+        una::bench tg -sizing [netlisted $sizing] -into $into -benches $bench
+    }
+    return $path
+}
+
+# A candidate's sizing with the keys that una::netlist takes
+proc una::size::verify::netlisted {sizing} {
+    return [dict filter $sizing script {key value} {
+        expr {$key in $una::netlist::keys || $key in $una::netlist::optional || $key in $una::netlist::well}
+    }]
+}
+
 # The tgth_switch of a sizing with the layout's terms scaled to it: the
 # finger table's series resistance on each side of each device group, the
 # strips' coupling and the wiring capacitance
@@ -341,8 +405,9 @@ proc una::size::verify::cells {sizing} {
     set nmos [una::kit::device [una::kit::get nmos]]
     set pmos [una::kit::device [una::kit::get pmos]]
     set series [series $sizing]
-    set text "\n.subckt tgth_switch in out phi phib vdd vss\n"
-    switch -- [dict get $sizing topology] {
+    set topology [dict get $sizing topology]
+    set text "\n.subckt tgth_switch [dict get $una::netlist::ports [expr {$topology eq "well" ? "well" : "plain"}]]\n"
+    switch -- $topology {
         plain {
             append text [gate $fingers $series $nmos $pmos in out phi phib vss vdd {}]
             append text [una::netlist::dummies $fingers $nmos $pmos]
@@ -361,6 +426,14 @@ proc una::size::verify::cells {sizing} {
             append text [una::netlist::instances $one main_n XBPI $nmos in phi pbody vss "pMOS body to in"]
             append text [una::netlist::instances $one main_p XBPJ $pmos in phib pbody vdd "pMOS body to in"]
             append text [una::netlist::instances $one main_p XBPR $pmos pbody phi vdd vdd "pMOS body to vdd"]
+        }
+        well {
+            # The main pMOS sits in the switched well, which the in switch
+            # ties to in and the return switch to vdd; the pMOS dummies sit
+            # in a well on vdd.
+            append text [gate $fingers $series $nmos $pmos in out phi phib vss well {}]
+            append text [una::netlist::dummies $fingers $nmos $pmos]
+            append text [una::netlist::switches $sizing $nmos $pmos]
         }
         tswitch {
             # The out-side gate opens on phi and phib, the in-side gate and
@@ -439,6 +512,7 @@ proc una::size::verify::report {result limits} {
     variable benches
     set predicted [dict get $result predicted]
     set simulated [dict get $result simulated]
+    set limits [rows [dict get $result sizing] $limits]
     set text "| row | corner | predicted | simulated | bound | share of the bound with margin |\n|---|---|---|---|---|---|\n"
     dict for {name limit} $limits {
         if {![dict exists $benches $name]} {
@@ -452,7 +526,11 @@ proc una::size::verify::report {result limits} {
                 continue
             }
             set value [dict get $values $name]
-            set guess [una::size::value [dict get $predicted $corner] $name $limit]
+            if {$name eq "pedestal" || [dict exists $predicted $corner [dict get $limit key]]} {
+                set guess [una::size::value [dict get $predicted $corner] $name $limit]
+            } else {
+                set guess "not predicted"
+            }
             if {$name eq "pedestal"} {
                 set guess [expr {abs($guess)}]
             }

@@ -12,6 +12,7 @@ CONTACT = 0.17
 WIDTH = 0.29
 IMPLANT = 0.125
 GRID = 0.005
+RAILS = {"p": "vss", "n": "vdd"}
 
 
 def dbu(value):
@@ -56,7 +57,22 @@ def device(kind, x, y):
     return {"shapes": shapes, "implant": implant, "covers": shapes["diffusion"].sized(dbu(IMPLANT))}
 
 
-def ring(kind, hole, well=True, drop=(), nudge=0.0, tap_slit=False, metal_slit=False, contacts=True):
+# A pad on metal LEVEL of the stack (0 for the first metal) with a via below
+# it at each step up but GAP, and a label for each of NETS
+def pad(x, y, nets, level=1, gap=None):
+    shapes = {}
+    for step in range(1, level + 1):
+        if step != gap:
+            shapes[f"via{step}"] = square(x, y)
+        shapes[f"metal{step}"] = box(x - 0.3, y - WIDTH / 2, x + 0.3, y + WIDTH / 2)
+    labels = [(net, level, x + 0.2 * (index - (len(nets) - 1) / 2), y) for index, net in enumerate(nets)]
+    return shapes, labels
+
+
+# The ring is tied at the middle of its outer side, bottom for p and top for
+# n, to its rail unless NETS names other labels or none.
+def ring(kind, hole, well=True, drop=(), nudge=0.0, tap_slit=False, metal_slit=False, contacts=True,
+         nets=None, level=1, gap=None):
     x0, y0, x1, y1 = hole
     tap = frame(hole)
     metal = frame(hole)
@@ -81,22 +97,38 @@ def ring(kind, hole, well=True, drop=(), nudge=0.0, tap_slit=False, metal_slit=F
         shapes["metal"] = metal - box(x0 - WIDTH, middle_y, x0, middle_y + GRID)
     if kind == "n" and well:
         shapes["nwell"] = box(x0 - WIDTH, y0 - WIDTH, x1 + WIDTH, y1 + WIDTH).sized(dbu(0.4))
+
+    # tie
+    middle_x = round((x0 + x1) / 2 / GRID) * GRID
+    side_y = y0 - WIDTH / 2 if kind == "p" else y1 + WIDTH / 2
+    tie, labels = pad(middle_x, side_y, (RAILS[kind],) if nets is None else nets, level, gap)
+    shapes.update(tie)
+
     implant = "nplus" if kind == "n" else "pplus"
     covers = box(x0 - WIDTH, y0 - WIDTH, x1 + WIDTH, y1 + WIDTH).sized(dbu(IMPLANT)) \
         - box(x0, y0, x1, y1).sized(dbu(-IMPLANT))
-    return {"shapes": shapes, "implant": implant, "covers": covers}
+    return {"shapes": shapes, "implant": implant, "covers": covers, "labels": labels}
+
+
+# a labelled pad on the stack's first metal, tied to nothing
+def label(x, y, net):
+    shapes, labels = pad(x, y, (net,))
+    return {"shapes": shapes, "labels": labels}
 
 
 def around(x, y):
     return (x - 1.2, y - 1.1, x + 1.2, y + 1.1)
 
 
-def cases():
+# DEPTH is the number of vias in the kit's stack.
+def cases(depth):
     nmos = device("n", 0, 0)
     pmos = device("p", 0, 4)
+    nmos_ring = ring("p", around(0, 0))
     pmos_ring = ring("n", around(0, 4))
-    good = [nmos, ring("p", around(0, 0)), pmos, pmos_ring]
+    good = [nmos, nmos_ring, pmos, pmos_ring]
     stray = device("n", 4, 0)
+    signal = [device("p", 4, 4), ring("n", around(4, 4), nets=("in",))]
     return {
         "pass": good,
         "tap_slit": [nmos, ring("p", around(0, 0), tap_slit=True), pmos, pmos_ring],
@@ -113,6 +145,14 @@ def cases():
         "stray_first": [stray] + good,
         "stray_last": good + [stray],
         "no_gate": [ring("p", around(0, 0))],
+        "net_signal": [nmos, nmos_ring, pmos, ring("n", around(0, 4), nets=("in",))],
+        "net_none": [nmos, ring("p", around(0, 0), nets=()), label(0, -2, "vss"), pmos, pmos_ring],
+        "net_stack": [nmos, ring("p", around(0, 0), level=0), pmos, ring("n", around(0, 4), level=depth)],
+        "net_broken": [nmos, ring("p", around(0, 0), level=depth, gap=(depth + 1) // 2), pmos, pmos_ring],
+        "net_swapped": [nmos, ring("p", around(0, 0), nets=("vdd",)), pmos, ring("n", around(0, 4), nets=("vss",))],
+        "net_short": [nmos, nmos_ring, pmos, ring("n", around(0, 4), nets=("in", "vdd"))],
+        "net_first": signal + good,
+        "net_last": good + signal,
     }
 
 
@@ -134,20 +174,22 @@ def write(path, groups, layers):
 
     for group in groups:
         shapes = dict(group["shapes"])
-        if "diffusion" in shapes:
-            implant = group["covers"] - taps
-        else:
-            implant = group["covers"] - devices
-        shapes[group["implant"]] = shapes.get(group["implant"], db.Region()) + implant
+        if "covers" in group:
+            implant = group["covers"] - (taps if "diffusion" in shapes else devices)
+            shapes[group["implant"]] = shapes.get(group["implant"], db.Region()) + implant
         for key, region in shapes.items():
             if layers.get(key) is None:
                 continue
             cell.shapes(layout.layer(*layers[key])).insert(region)
+        for text, level, x, y in group.get("labels", []):
+            cell.shapes(layout.layer(*layers[f"text{level}"])).insert(db.Text(text, dbu(x), dbu(y)))
     layout.write(path)
 
 
 # SETTINGS holds the rule's keys of one kit as "poly=66/20 diffusion=65/20 ...",
-# and each case of that kit goes to FOLDER/TAG_CASE.gds in cell plant.
+# and each case of that kit goes to FOLDER/TAG_CASE.gds in cell plant. The
+# stack's levels are written as via1, metal1 and on, and each metal's label
+# layer as text0 (the first metal) and up.
 def main(argv):
     if len(argv) < 3 or len(argv) % 2 != 1:
         print("usage: ring_plant.py FOLDER TAG SETTINGS ?TAG SETTINGS ...?", file=sys.stderr)
@@ -156,11 +198,26 @@ def main(argv):
     os.makedirs(folder, exist_ok=True)
     for tag, text in zip(argv[1::2], argv[2::2]):
         layers = {}
+        labels = []
+        depth = 0
         for pair in text.split():
             key, _, value = pair.partition("=")
-            if key != "pitch" and value:
-                layers[key] = tuple(int(part) for part in value.split("/"))
-        for name, groups in cases().items():
+            if key == "pitch" or not value:
+                continue
+            specs = [tuple(int(part) for part in item.split("/")) for item in value.split(",")]
+            if key == "stack":
+                depth = len(specs) // 2
+                for step in range(depth):
+                    layers[f"via{step + 1}"], layers[f"metal{step + 1}"] = specs[2 * step:2 * step + 2]
+            elif key == "labels":
+                labels = specs
+            else:
+                layers[key] = specs[0]
+        levels = [layers["metal"]] + [layers[f"metal{step + 1}"] for step in range(depth)]
+        for spec, metal in zip(labels[::2], labels[1::2]):
+            layers[f"text{levels.index(metal)}"] = spec
+
+        for name, groups in cases(depth).items():
             write(os.path.join(folder, f"{tag}_{name}.gds"), groups, layers)
 
         # a good file cut short

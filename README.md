@@ -167,6 +167,33 @@ the crossings of the kit table (`ss_cold`, `tt_cold`, `ff_hot_low`) can be
 named too. CI rebuilds the short grid under `build/char`, and sign-off's
 `[[rebuilt]]` holds it to the committed tables.
 
+A gate that ties the main pMOS's n-well to the input in track and returns it
+to VDD at the hold edge couples charge into the held output through the
+junction between the pMOS's out-side diffusion and its well, so we
+characterise that junction too. `una::char::junction` runs
+`benches/char/junction.sp` on one finger of the kit's pMOS at the minimum L
+for each finger width and corner of the specification, with the diffusion
+areas that the switch's netlist gives it. The gate sits at the corner's VDD
+and the source and drain at 0 V, while the body is stepped from 0 to VDD in
+0.05 V steps (the last step is shorter when VDD is off that grid, as at
+1.62 V). At each step a 1 V ac source on the body at 1 MHz drives a current
+into the drain's 0 V source, whose imaginary part over 2 pi f is the
+junction's capacitance. The table `char/TAG/DEVICE/CORNER/junction_W.tsv`
+gives it per um of finger width (`cj_per_um`, F/um) against the reverse bias
+(`vr`). A run whose capacitance is not above 0 or does not fall with the
+reverse bias is refused with its corner and point, and then no table of the
+run is written. `una::char::junction_table` reads a table, and
+`una::char::junction_charge` integrates it from 0 to a reverse bias with
+trapezoids, giving the charge per um (C/um) that the junction takes as the
+well steps from the input to VDD. `tests/char.test` holds the tt tables of
+both kits to a hand calculation from each model card's junction parameters.
+
+```
+make junction KIT=ihp-sg13g2              # every corner and finger width (make char runs it too)
+tclsh bin/una junction sky130 -corners tt -w 10 -into build/char
+tclsh bin/una junction sky130 -short -into build/char
+```
+
 `una::fingers` draws a pair of nMOS fingers of each style in Magic at the
 kit's minimum L and every finger width, through the same layout layer as the
 switch cell, and writes `char/TAG/fingers.tsv`. Each pair is saved as .mag
@@ -185,7 +212,7 @@ third and each in strip over the bottom third, under their own buses.
 
 ## Sizing
 
-`una::size tg` searches the topologies (`plain`, `bulk`, `tswitch`), both
+`una::size tg` searches the topologies (`plain`, `bulk`, `tswitch`, `well`), both
 finger styles, Ln and Lp apart over the characterised grid of L, the finger
 width, Wn and Wp on a geometric grid around the kit's reference widths, the
 gate edge and the clock driver. Its bounds are the rows of the locked limits
@@ -229,8 +256,31 @@ row the one that misses least on its benches is written. The runs go through
 `una::run::batch` on the machine's cores (`UNA_JOBS` caps them). `-verify`
 runs only in `make size`, and CI reads the committed sizing (case T5).
 
+The `well` topology is the plain gate with its main pMOS in an n-well of its
+own, which an in switch (one nMOS and one pMOS finger of `wwell` um at the
+kit's shortest L, the pMOS in the switched well) ties to `in` from `wait` ns
+after the track edge to the hold edge, and a return switch (one pMOS finger
+in a well on `vdd`) ties to `vdd` from the hold edge, once the in switch is
+off, to the track edge (design review, fourth review, U1 to U4). Its pMOS
+dummies sit in a well on `vdd`. The sizing adds the two keys: `wwell` is the
+narrowest finger of the grid whose return switch brings the well to 0.1 %
+within the gate edge at every corner, and `wait` is twice the time that a
+full-range step takes to come within 0.3 V of `in` through the plain gate's
+peak Ron, rounded up to 0.5 ns. The prediction takes the pMOS with its body
+at its source for Ron and THD, adds the channel charge that the lower
+threshold gives to the pMOS's far share, and adds the return's term: the
+charge of the junction between the pMOS's out-side diffusion and its well as
+its reverse bias rises from 0 to VDD - Vin (`una::char::junction_charge` on
+the junction tables), over the hold node. Settling keeps the plain gate's
+Ron, since the well joins only after the wait. `-verify` types the decks of
+a well candidate out with its windows and runs the `bias` bench too, whose
+rows hold every junction of the switched well and of its switches under
+0.3 V of forward bias and the two windows apart. The switch cell draws only
+the plain gate, so `make size` searches the well topology into
+`build/size/well` beside the committed sizing.
+
 ```
-make size KIT=sky130                 # tclsh bin/una size sky130 -topology plain -best -verify 5
+make size KIT=sky130                 # tclsh bin/una size sky130 -topology plain -best -verify 5, then -topology well into build/size/well
 tclsh bin/una size sky130 -topology plain -best -into build/size
 tclsh bin/una size sky130 -requote   # design/sky130/tgth.predict.md of the committed sizing
 tclsh bin/una size sky130 -requote -verify 1   # the same, with the committed sizing on its benches as drawn
@@ -329,7 +379,12 @@ capacitor section and the array's wiring apply to it. A cells file without
 `tgth_cap`, such as a schematic of `-verify` or the proof, or a known-answer
 fixture, gets the capacitor's schematic from `una::netlist` in the run's
 header. The decks drive `phi` and `phib` with aligned edges until the clock
-generator is drawn. CI types the decks out again under
+generator is drawn. `una::bench tg -sizing SIZING` types the decks of any
+sizing: for a gate whose pMOS well is switched, each deck's lines between
+`*@well` and `*@end` drive the well windows `wi`, `wib` and `wrb` from the
+deck's own clock, the switch takes the ports `in out phi phib wi wib wrb vdd
+vss`, and the `bias` bench is typed too; for every other topology those
+lines are left out. CI types the decks out again under
 `build/cases/`, and sign-off's `[[rebuilt]]` holds them to the committed
 copies.
 
@@ -344,6 +399,7 @@ copies.
 | `noise` | track, input at mid-range, `.noise` at `out` from 1 kHz to 100 GHz | `hold_noise_uvrms` |
 | `ktc` | the same `.noise` run, then a `trnoise` source of that rms and a 1.7 ns step in series with the input at mid-range, and 64 held samples | `ktc_uvrms`, the spread of the samples, and `ktc_source_uvrms` |
 | `capacitance` | `tgth_cap` alone, an AC source at 1 MHz from `out` to `vss` | `hold_pf`, the current over 2 pi f |
+| `bias` | the switched-well gate only: the settle bench's full-range steps both ways through the track edge, with the well windows | `forward_bias_v` (the largest forward bias of the junctions below) and `forward_bias_junction` (1 to 5), `bias_out_well_v`, `bias_in_well_v`, `bias_well_vdd_v`, `bias_vss_well_v`, `bias_vss_in_v`, and `window_overlap_ns`, the time when the in window has moved a tenth of the supply from off while the return window has too |
 
 A settle or droop run fails rather than report a figure that means nothing:
 `settle` when `out` has not settled by the end of a track phase, and `droop`
@@ -391,7 +447,7 @@ their layers from the kit table's `rules` entry through `una::rule`:
 | Rule | Cell | Fails when |
 |---|---|---|
 | `centroid` | `tgth_cap` | the centroid of the units whose top plate reaches the `out` label lies more than 0.01 um from the centre of all units, or an edge unit is active |
-| `guard_ring` | `tgth_switch` | a gate lies outside a closed tap ring of the opposite type, or a ring's contacts to the first metal leave a gap over the generator's pitch |
+| `guard_ring` | `tgth_switch` | a gate lies outside a closed tap ring of the opposite type, a ring's contacts to the first metal leave a gap over the generator's pitch, or a ring's net, followed through its contacts, vias and metals, carries any label but its rail (`vss` for a p+ ring, `vdd` for an n+ ring) or none |
 
 Each exits 1 on a fault and 2 on input it cannot read, and `make rules`
 runs both on the built cells before every sign-off.
