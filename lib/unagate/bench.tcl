@@ -80,22 +80,23 @@ proc una::bench::values {block {sizing {}}} {
     }
     set well [expr {$sizing ne "" && [dict get $sizing topology] eq "well"}]
     set ports [dict get $una::netlist::ports [expr {$well ? "well" : "plain"}]]
-    set wait 0
-    if {$well} {
-        set wait [spice [expr {[dict get $sizing wait] * 1e-9}]]
-    }
-
-    return [dict create \
+    set values [dict create \
         @generator@ "una::bench $block (tclsh bin/una bench $kit)" \
         @well@ $well \
         @ports@ $ports \
-        @wait@ $wait \
         @margin@ [una::util::decimal $margin] \
         @source@ [spice [dict get $testbench source]] \
         @period@ [spice [expr {1.0 / [dict get $testbench clock]}]] \
         @edge@ [spice $edge] \
         @amplitude@ [una::util::decimal [expr {[una::kit::get vdd] / 2.0 - $margin}]] \
         @hold@ "xhold out vss tgth_cap"]
+
+    # Only a gate whose pMOS well is switched has a wait, so a template that
+    # names it outside a well block fails for any other.
+    if {$well} {
+        dict set values @wait@ [spice [expr {[dict get $sizing wait] * 1e-9}]]
+    }
+    return $values
 }
 
 # The committed sizing, checked, or none in a project with no sizing yet.

@@ -151,6 +151,19 @@ proc una::netlist::check {sizing {where sizing}} {
             }
         }
     }
+    if {$topology eq "well"} {
+        # The well switches are one finger each, which the characterisation
+        # covers only at the grid's widths, and the in switch must close
+        # before the hold edge.
+        set grid [una::kit::get fingers]
+        if {[lsearch -exact [lmap width $grid {expr {abs($width - [dict get $checked wwell]) < 1e-9}}] 1] < 0} {
+            error "$where: wwell [dict get $sizing wwell] is not in the kit's finger grid ([join [lmap width $grid {una::util::decimal $width}] {, }])"
+        }
+        set half [expr {0.5e9 / [dict get [una::kit::get testbench] clock]}]
+        if {[dict get $checked wait] >= $half} {
+            error "$where: wait [dict get $sizing wait] ns does not end inside the track phase of [una::util::decimal $half] ns"
+        }
+    }
     if {[dict exists $sizing style]} {
         if {[dict get $sizing style] ni {standard staggered}} {
             error "$where: unknown finger style \"[dict get $sizing style]\""

@@ -315,11 +315,16 @@ proc una::size::limits {problem} {
 }
 
 # How far a predicted value is from its bound with the margin, as a ratio:
-# 1 or less meets the row. A row of kind none meets only at 0 or below.
+# 1 or less meets the row. A row of kind none meets only at 0 or below, and
+# one of kind signed bounds the value itself, so that any value at or below
+# 0 meets it.
 proc una::size::score {limit value} {
     set max [dict get $limit max]
     if {[dict get $limit kind] eq "none"} {
         return [expr {$value > 0 ? Inf : 0.0}]
+    }
+    if {[dict get $limit kind] eq "signed"} {
+        return [expr {max($value, 0.0) * [dict get $limit margin] / $max}]
     }
     if {[dict get $limit kind] eq "ratio"} {
         return [expr {abs($value) * [dict get $limit margin] / $max}]

@@ -19,7 +19,7 @@ namespace eval una::size::verify {
     # U3): no junction of the switched well or of its switches more than
     # 0.3 V forward, and no time when both well switches conduct
     variable wells {
-        forward_bias {key forward_bias_v kind ratio margin 1.0 max 0.3}
+        forward_bias {key forward_bias_v kind signed margin 1.0 max 0.3}
         window_overlap {key window_overlap_ns kind none margin 1.0 max 0}
     }
 
@@ -93,8 +93,8 @@ proc una::size::verify {root entries limits count folder {rounds {}}} {
         lassign $entry area scores sizing figures
         set index [expr {[llength $verified] + 1}]
         puts "una::size -verify: candidate $index of [expr {min($count, [llength $entries])}]: [brief $sizing]"
-        set limits [verify::rows $sizing $limits]
-        set result [verify::candidate $root $sizing $limits [file join $folder candidate_$index] $rounds]
+        set rows [verify::rows $sizing $limits]
+        set result [verify::candidate $root $sizing $rows [file join $folder candidate_$index] $rounds]
         dict set result area $area
         lappend verified $result
         if {[dict get $result reason] eq ""} {
