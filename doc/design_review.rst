@@ -682,7 +682,7 @@ No candidate meets THD, with or without its margin, so the plain gate stays comm
 The best THD at ``ss_hot`` is −58.6 dBc, 4.8 dB better than the committed gate on its schematic (−53.8 dBc), and the best within the droop row's margin is −58.4 dBc at W 8/12 um.
 Widening stops helping at about W 12/16 um: the tracked output goes on improving (−60.1, −62.7 and −65.3 dBc at W 8/12, 12/16 and 16/22 um), but the held samples' second harmonic grows (−64.0, −61.4 and −59.4 dBc), since the return's term follows the junction's charge from 0 to VDD − Vin, which is not linear in the input, and two dummy ratios cancel only the part of the curve that their own terms can follow.
 The largest forward bias is that of the return switch's well-side p+ on its own well at ``vdd``: between the track edge and the in switch's closing the switched well floats at ``vdd``, and the return switch's gate, rising at the track edge, lifts it by 0.16 to 0.26 V over the corners and candidates.
-The two windows never overlap, since the decks drive them apart.
+The two windows never overlap, since the decks drive them apart: the return window comes on a fifth of a clock edge after the in window is off.
 The figures on the predicted front, worst corner of each, are these (``make size KIT=ihp-sg13g2``, the well topology's front beside the plain gate's above):
 
 .. list-table::
@@ -991,7 +991,7 @@ The gate they shape is the fourth attempt on SG13G2 (Sizing on the benches, abov
    * - U3
      - An in switch that closes at the track edge forward-biases the ``out``-side p+ by up to 0.92 V on a full-range step, and both well switches on together run about 0.25 mA from ``vdd`` into the source.
      - The decks drive two windows of their own: the in switch from ``wait`` after the track edge, twice the predicted time for ``out`` to come within 0.3 V of ``in``, to the hold edge; the return switch from the end of the in switch's falling edge to the track edge.
-       On every SG13G2 candidate the ``out``-side junction stays under 15 mV of forward bias and the windows never overlap, at every corner.
+       On every SG13G2 candidate the ``out``-side junction stays under 15 mV of forward bias and the windows stay apart at every corner, by 20 ps at the hold edges with 100 ps clock edges and by 40 ps with 200 ps ones.
        The clock generator is to make these windows (``unagate:sg13g2:block``).
      - The ``bias`` bench's rows under ``-verify``, at every corner; its known answers in ``tests/bench.test``.
    * - U4

@@ -399,7 +399,7 @@ copies.
 | `noise` | track, input at mid-range, `.noise` at `out` from 1 kHz to 100 GHz | `hold_noise_uvrms` |
 | `ktc` | the same `.noise` run, then a `trnoise` source of that rms and a 1.7 ns step in series with the input at mid-range, and 64 held samples | `ktc_uvrms`, the spread of the samples, and `ktc_source_uvrms` |
 | `capacitance` | `tgth_cap` alone, an AC source at 1 MHz from `out` to `vss` | `hold_pf`, the current over 2 pi f |
-| `bias` | the switched-well gate only: the settle bench's full-range steps both ways through the track edge, with the well windows | `forward_bias_v` (the largest forward bias of the junctions below) and `forward_bias_junction` (1 to 5), `bias_out_well_v`, `bias_in_well_v`, `bias_well_vdd_v`, `bias_vss_well_v`, `bias_vss_in_v`, and `window_overlap_ns`, the time when the in window has moved a tenth of the supply from off while the return window has too |
+| `bias` | the switched-well gate only: the settle bench's full-range steps both ways through the track edge, with the well windows | `forward_bias_v` (the largest forward bias of the junctions below) and `forward_bias_junction` (1 to 5), `bias_out_well_v`, `bias_in_well_v`, `bias_well_vdd_v`, `bias_vss_well_v`, `bias_vss_in_v`, `window_gap_ns`, the least time from one well window's going off to the other's coming on at the run's two hold and two track edges (a window is on once it has moved a tenth of the supply from off), and `window_overlap_ns`, that gap's overlap when it is negative and 0 otherwise |
 
 A settle or droop run fails rather than report a figure that means nothing:
 `settle` when `out` has not settled by the end of a track phase, and `droop`
@@ -410,8 +410,12 @@ plain circuits of ideal elements in `tests/cases/known/` in place of the
 switch: RC switches of unequal up and down resistance for `settle`, a
 current sink and leaks to either rail for `droop`, a late-opening switch
 that must fail `droop`, capacitive dividers whose worst level comes first or
-last for `feedthrough`, and a pedestal bump of either sign peaking between
-grid points. The post script's known answers are in `tests/thd.test`:
+last for `feedthrough`, a pedestal bump of either sign peaking between
+grid points, and for `bias` a switch whose well node steps to known forward
+biases, the out side's the largest once and the well's over `vdd` once, with
+the return window moved 500, 25 and 15 ps earlier (0.48 ns and 5 ps of
+overlap, and 5 ps to spare), and a switch without a well node, which must
+fail. The post script's known answers are in `tests/thd.test`:
 records with a second harmonic at -60 dBc and a third at -70 dBc or the
 reverse, and short, garbled, non-finite and non-coherent records and a
 missing file, which must fail. The same file runs the SG13G2 `thd` deck at
