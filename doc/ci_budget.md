@@ -41,9 +41,17 @@ capacitor's and the rules' tests add about 3 s, and the stage stands
 within its line by about 15 s, less than the day-to-day spread of this
 machine.
 
+The gate with a switched pMOS well added the junction tables' tests, the
+guard-ring rule's net cases, the well topology's netlist, deck and bias
+bench cases and `tests/well.test`. The stage of f31d5f6, timed once in
+the same way on 2026-12-26, took 169.7 s, within its line by about 10 s.
+
 -verify is not part of CI. `make size KIT=ihp-sg13g2` took 74 s with
 `UNA_JOBS=2` and `make size KIT=sky130` about 6 minutes with `UNA_JOBS=5`,
-each with other runs beside it on the eight cores.
+each with other runs beside it on the eight cores. Its second line, the
+gate with a switched pMOS well, took 44 s on SG13G2 with `UNA_JOBS=6` and
+no other run, and on SKY130 with `-verify 2` in place of 5 it took 2 min
+49 s with `UNA_JOBS=4` beside other runs.
 
 ## Benches on the extracted switch
 
