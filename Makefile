@@ -15,10 +15,11 @@ signoff: views rules rebuilt
 	$(UNA) signoff $(KIT)
 
 # Our own layout rules on the built cells: the hold capacitor's centroid and
-# the switch's guard rings
+# the guard rings of the switch and the clock generator
 rules: views
 	$(UNA) rule centroid $(KIT)
 	$(UNA) rule guard_ring $(KIT)
+	$(UNA) rule guard_ring $(KIT) build/$(TAG)/gds/tgth_clkgen.gds tgth_clkgen
 
 rebuilt: deps
 	$(UNA) char $(KIT) -short -into build/char

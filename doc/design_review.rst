@@ -800,6 +800,74 @@ The only gain is on-resistance, 40 to 630 ohm against 140 to 2100 ohm for the st
 The low-threshold nMOS with the standard pMOS at L 0.25 um comes closest: its best gate (W 35/70 um) reads 688 ohm at ``ss_hot``, 1.14 mV of pedestal, −56.0 dBc, 0.13 mV of droop and −49.1 dB on its benches, so it misses peak Ron, THD and feedthrough.
 A plain gate of the low-threshold devices therefore does not meet the rows, and the block keeps the specified devices.
 
+Clock generator
+---------------
+
+``cells/tgth_clkgen.tcl`` draws the clock generator on both kits, and every bench that sign-off runs drives ``clk`` with the testbench's 100 ps edge into it (README, Clock generator).
+Its two paths each hold one inverting and one non-inverting stage before their drivers, a pass gate that is always on for ``phi`` and an inverter for ``phib``, so that the process corners move both alike, and the kit table's ``clkgen`` entry sets the stages' shares of the driver and the pMOS to nMOS ratio.
+The entries were chosen on the committed switches' schematics with ``tclsh tests/cases/study/clkgen.tcl KIT DRIVER "KEY VALUE ..."``: the inverter's share moves both edges' gaps together, and the ratio moves the hold edge's against the track edge's.
+
+The gap between the two clocks' 50 % points follows the input, since each clock's load holds the channel of the devices that are on at that level (fourth review, U5).
+``una::predict::skew`` now takes the loads at the bottom, middle and top of the range, and still reads far too little: 2.1 ps at ``ss_hot`` where the bench reads 14.3 ps on SKY130 with the 48 um driver, and 1.5 against 13.9 ps on SG13G2 with the 3 um driver; the driver's model predicts edges of 28 to 42 ps where the bench reads 68 to 106 ps (``design/KIT/tgth.predict.md``).
+So ``tclsh bin/una size KIT -retrim -verify 1`` takes the driver from the ``skew`` bench, the smallest of the search's list whose worst corner meets the row with its margin, and then trims the dummies on the benches with that driver.
+On each kit's committed switch it read, worst corner over the list of drivers, as a share of the 16 ps that the margin leaves:
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit
+     - driver (um)
+     - skew share
+     - slower hold edge at ``tt``
+   * - SKY130
+     - 2, 3, 4, 6, 8
+     - 13.47, 13.85, 10.54, 5.37, 3.90
+     - 608, 457, 369, 238, 194 ps
+   * - SKY130
+     - 12, 16, 24, 32, 48
+     - 2.57, 2.02, 1.24, 1.08, 0.88
+     - 134, 105, 75, 61, 48 ps
+   * - SG13G2
+     - 2, 3
+     - 1.72, 0.86
+     - 65, 56 ps
+
+SG13G2 keeps its switch and meets every row that it met with the clock generator in the benches: ``tclsh bin/una size ihp-sg13g2 -retrim -verify 1`` chose the 3 um driver, a 56 ps edge and dummies of 0.56 and 0.53, and sign-off on the extracted cells reads 5.3 to 12.0 ps of skew, 0.269 mV of pedestal at ``ff_hot``, 0.350 mV of droop at ``ff_hot`` and −53.78 dBc at ``ss_hot`` (``make signoff KIT=ihp-sg13g2``).
+
+On SKY130 the clock generator costs the pedestal row, which the switch met with the benches' ideal 141 ps ramps (2.13 mV on its schematic, 2.71 mV extracted).
+A real driver's edges are not alike at every level: the 200 um pMOS loads ``phib`` with its channel at the top of the range and not at the bottom, so a driver slow enough for the 141 ps edge parts the two clocks by tens of picoseconds at one end and not at the other, which no dummy ratio can follow, and a driver fast enough to keep them together makes edges of about 50 ps, whose charge split the dummies do not cancel either.
+Three drivers, each with its dummies trimmed on the simulated curves of the switch's schematic with the clock generator (``tclsh bin/una size sky130 -retrim -verify 1 -driver 16``, the same with ``-driver 24 -into build/size/retrim24``, and without ``-driver`` for 48 um):
+
+.. list-table::
+   :header-rows: 1
+
+   * - driver
+     - edge at ``tt``
+     - dummies
+     - pedestal, worst corner
+     - skew, worst corner
+     - THD, worst corner
+   * - 16 um
+     - 105 ps
+     - 0.60/0.57
+     - 4.99 mV (``ff_hot``)
+     - 33.0 ps (``ss_hot``)
+     - −48.7 dBc (``ff_hot``)
+   * - 24 um
+     - 75 ps
+     - 0.61/0.57
+     - 5.79 mV (``ff_hot``)
+     - 20.1 ps (``ss_hot``)
+     - −47.0 dBc (``ff_hot``)
+   * - 48 um
+     - 48 ps
+     - 0.60/0.56
+     - 6.55 mV (``ff_hot``)
+     - 14.3 ps (``ss_hot``)
+     - −47.1 dBc (``ff_hot``)
+
+The 48 um driver drawn and extracted reads 4.48 to 8.56 mV of pedestal, 7.71 mV in its worst Monte Carlo sample, 15.8 to 26.7 ps of skew and −48.05 dBc at ``ss_hot`` (``make signoff KIT=sky130`` on that sizing); its extracted clock generator slows the edges by about a quarter, mostly through the supplies' resistance.
+
 Hold capacitor
 --------------
 

@@ -15,6 +15,10 @@
 # from Via1 to TopMetal2, to a text on labels, where each text layer is
 # paired with its metal. The centroid rule follows a unit's top plate from
 # MIM through Vmim to TopMetal1, where out is labelled.
+# The clock generator's stages (una::netlist::clkgen_devices) are shares
+# of the sizing's driver in fingers of finger um; inverter 0.7 and ratio 1.7
+# were chosen on the skew bench with the committed switch at every corner
+# (tests/cases/study/clkgen.tcl; design review, Clock generator).
 namespace eval una::kits::sg13g2 {
     variable table {
         name ihp-sg13g2
@@ -58,6 +62,7 @@ namespace eval una::kits::sg13g2 {
             }
         }
         testbench {source 50 clock 10e6 edge 100e-12}
+        clkgen {finger 1 input 0.5 pass 0.5 inverter 0.7 ratio 1.7}
         points 33
         lmin 0.13
         vdd 1.2

@@ -22,6 +22,10 @@
 # metal above it from mcon to met5, to a text on labels, where each label
 # layer is paired with its metal. The centroid rule follows a unit's top
 # plate from capm through its via3 to metal4, where out is labelled.
+# The clock generator's stages (una::netlist::clkgen_devices) are shares
+# of the sizing's driver in fingers of finger um; inverter 0.7 and ratio 2.5
+# were chosen on the skew bench with the committed switch at every corner
+# (tests/cases/study/clkgen.tcl; design review, Clock generator).
 namespace eval una::kits::sky130 {
     variable table {
         name sky130
@@ -67,6 +71,7 @@ namespace eval una::kits::sky130 {
             }
         }
         testbench {source 50 clock 10e6 edge 100e-12}
+        clkgen {finger 2 input 0.5 pass 0.5 inverter 0.7 ratio 2.5}
         points 33
         lmin 0.15
         vdd 1.8
@@ -221,14 +226,12 @@ proc kit::stagger {type w l nf x y ends} {
 }
 
 # Metal1 strap over the gate pads on one side, returning its centre line.
-# Even fingers have their pads at the bottom and odd ones at the top. The
-# strap runs over every gate, so a clock column may land anywhere along it.
+# Even fingers have their pads at the bottom and odd ones at the top, and a
+# single finger has one at each end. The strap runs over every gate, so a
+# clock column may land anywhere along it.
 proc kit::strap {type w l nf x y side} {
     variable pad
     variable strap_height
-    if {$side eq "top" && $nf < 2} {
-        error "a device of $nf finger has no gate pad at the top"
-    }
     set gates [gates $l $nf $x]
 
     set low [expr {$w / 2.0 + [lindex [dict get $pad $type] 0]}]

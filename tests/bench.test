@@ -18,7 +18,22 @@ file mkdir $scratch
 proc known_job {bench fixture corner} {
     set tag [una::kit::get tag]
     return [list [file join $::cases $tag $bench.sp] -corner $corner \
-        -cells [file join $::known $fixture.spice] -name known_${tag}_${fixture}_$corner]
+        -cells [clocked $fixture] -name known_${tag}_${fixture}_$corner]
+}
+
+# A fixture's cells file with the stand-in clock generator of
+# tests/cases/known/clkgen_ideal.spice, unless it stands in for the clock
+# generator itself
+proc clocked {fixture} {
+    set text [una::util::contents [file join $::known $fixture.spice]]
+    if {[regexp -nocase -line {^\s*\.subckt\s+tgth_clkgen\s} $text]} {
+        return [file join $::known $fixture.spice]
+    }
+    set path [file join $::scratch clocked $fixture.spice]
+    if {![file isfile $path]} {
+        una::util::write $path "$text\n[una::util::contents [file join $::known clkgen_ideal.spice]]"
+    }
+    return $path
 }
 
 proc known {bench fixture {corner tt}} {
@@ -146,7 +161,8 @@ foreach {sign name} {1 up -1 down} {
 una::kit ihp-sg13g2
 prefetch {settle settle_up_slow tt settle settle_down_slow tt droop droop_current tt
     droop droop_to_vss tt droop droop_to_vdd tt feedthrough feedthrough_bottom tt
-    feedthrough feedthrough_top tt}
+    feedthrough feedthrough_top tt skew skew_phi_first tt skew skew_phib_first tt
+    skew skew_worst_bottom tt skew skew_worst_top tt}
 set hold 1e-12
 set source 50.0
 set bottom 0.2
@@ -218,6 +234,69 @@ test bench-feedthrough-top "the worst feedthrough is the top level, the last of 
         feedthrough_db [coupling_db 30] 0.05 \
         feedthrough_at_v $top 1e-6
 } -result {}
+
+# Skew, around stand-in clock generators of ideal ramps. The deck's clk
+# crosses 50 % at 50 ns on the hold edge and at 100 ns on the track edge,
+# and each fixture places its ramps' midpoints against those times. phi
+# falls over 200 ps and phib rises over 300 ps at the hold edge, so their
+# 10 to 90 % times are 160 and 240 ps. The levels are 0.2, 0.6 and 1.0 V.
+test bench-skew-phi-first "phi 15 ps ahead of phib at the hold edge reads as +15 ps on the hold edge" -body {
+    misses [known skew skew_phi_first] \
+        edge_skew_ps 15 0.5 \
+        edge_skew_signed_ps 15 0.5 \
+        edge_skew_edge 1 0
+} -result {}
+
+test bench-skew-phib-first "phib 15 ps ahead of phi at the track edge reads as -15 ps on the track edge" -body {
+    misses [known skew skew_phib_first] \
+        edge_skew_ps 15 0.5 \
+        edge_skew_signed_ps -15 0.5 \
+        edge_skew_edge 2 0
+} -result {}
+
+test bench-skew-worst-bottom "a hold gap of 25, 15 and 5 ps over the levels is worst at the bottom, the first level" -body {
+    misses [known skew skew_worst_bottom] \
+        edge_skew_ps 25 0.5 \
+        edge_skew_signed_ps 25 0.5 \
+        edge_skew_at_v $bottom 1e-6 \
+        edge_skew_edge 1 0
+} -result {}
+
+test bench-skew-worst-top "a hold gap of -5, -15 and -25 ps over the levels is worst at the top, the last level" -body {
+    misses [known skew skew_worst_top] \
+        edge_skew_ps 25 0.5 \
+        edge_skew_signed_ps -25 0.5 \
+        edge_skew_at_v $top 1e-6 \
+        edge_skew_edge 1 0
+} -result {}
+
+test bench-skew-edge-times "the hold edge's 10 to 90 % times are the ramps' own 160 and 240 ps" -body {
+    lmap fixture {skew_phi_first skew_phib_first skew_worst_bottom skew_worst_top} {
+        misses [known skew $fixture] phi_fall_ps 160 1 phib_rise_ps 240 1
+    }
+} -result {{} {} {} {}}
+
+# The skew row's 20 ps with its margin of 1.25 puts the bound at 16 ps
+set skewLimit [dict get [una::size::limits [una::size::problem \
+    {-vdd 1.2 -ch 1p -fclk 10meg -range {0.2 1.0} -thd -60}]] edge_skew]
+
+proc skew_score {value} {
+    una::size::score $::skewLimit $value
+}
+
+test bench-skew-row "a skew read at 25 ps misses the 20 ps row and one read at 15 ps meets it" -body {
+    list [dict get $skewLimit max] [dict get $skewLimit margin] \
+        [expr {[skew_score [dict get [known skew skew_worst_bottom] edge_skew_ps]] > 1.0}] \
+        [expr {[skew_score [dict get [known skew skew_phi_first] edge_skew_ps]] <= 1.0}]
+} -result {20.0 1.25 1 1}
+
+test bench-skew-row-edge "a skew of exactly 16 ps meets the row" -body {
+    expr {[skew_score 16] <= 1.0}
+} -result 1
+
+test bench-skew-phi-stuck "a phi that never falls fails the run on its measure and gives no figure" -body {
+    known skew skew_phi_stuck
+} -returnCodes error -match glob -result {ngspice failed on tests/cases/sg13g2/skew.sp: Error: measure  phi_hold *}
 
 # The hold capacitor of the decks, as a second simulation: the capacitance
 # deck's AC current into the schematic of tgth_cap, which the runner adds to
@@ -317,7 +396,7 @@ test bench-title "each deck's title names una::bench, its command and its templa
         lappend titles [lindex [split [una::util::contents [file join $::cases sky130 $name.sp]] \n] 0]
     }
     llength [lsearch -all -glob $titles "*generated by una::bench tg (tclsh bin/una bench sky130) from benches/tg/*.sp"]
-} -result 9
+} -result 10
 
 test bench-thd-amplitude "the thd deck's sine spans the range at the nominal supply, 0.8 V on SKY130 and 0.4 V on SG13G2" -body {
     lmap tag {sky130 sg13g2} {
@@ -329,7 +408,7 @@ test bench-thd-amplitude "the thd deck's sine spans the range at the nominal sup
 test bench-unknown-bench "an unknown bench name is refused and no deck is written" -body {
     set folder [file join $scratch unknown]
     list [catch {una::bench tg -into $folder -benches {settle nosuch}} message] $message [decks $folder]
-} -result {1 {una::bench: unknown bench "nosuch": known benches are ron, settle, pedestal, droop, feedthrough, thd, noise, ktc, capacitance, bias} {}}
+} -result {1 {una::bench: unknown bench "nosuch": known benches are ron, settle, pedestal, droop, feedthrough, thd, noise, ktc, capacitance, skew, bias} {}}
 
 test bench-unknown-block "an unknown block is refused" -body {
     una::bench sh -into [file join $scratch block]
@@ -355,7 +434,7 @@ test bench-range-edge "a range of zero width at ss_hot is refused, and one of 20
     list $refused $message $written
 } -cleanup {
     set una::kit::state $saved
-} -result {1 {una::bench: the input range 0.81 to 0.81 V lies outside the ss_hot supply of 1.62 V} 9}
+} -result {1 {una::bench: the input range 0.81 to 0.81 V lies outside the ss_hot supply of 1.62 V} 10}
 
 test bench-spice-suffixes "values are typed with SPICE's scale suffixes" -body {
     lmap value {1e-7 1e-10 50 5e6 0.5 2.5e-14} {una::bench::spice $value}
@@ -435,13 +514,15 @@ proc edge_in_deck {project} {
     }
 }
 
-test bench-edge-sizing "the decks take the 141 ps edge of the committed sizing" -body {
+# The decks drive clk into the clock generator, which makes the switch's
+# edges, so clk keeps the testbench's edge whatever the sizing asks for.
+test bench-edge-sizing "the decks take the testbench's 100 ps edge on clk, not the committed sizing's 141 ps" -body {
     set project [scratch_project edgesized {} {}]
     file mkdir [file join $project design sky130]
     una::util::write [file join $project design sky130 tgth.size.tcl] \
         "set sizing {kit sky130 topology plain style staggered ln 0.15 lp 0.25 wn 140 wp 200 finger 10 kdn 0.57 kdp 0.55 driver 8 edge 141}\n"
     edge_in_deck $project
-} -result 141p
+} -result 100p
 
 test bench-edge-testbench "with no sizing, the decks take the testbench's 100 ps edge" -body {
     edge_in_deck [scratch_project edgebare {} {}]
@@ -528,7 +609,7 @@ proc deck_summary {written} {
 
 test bench-plain-decks "a plain sizing's decks drive the six ports and no well window" -body {
     deck_summary [una::bench tg -into [file join $scratch plainsized] -sizing $plainSizing]
-} -result {{ron settle pedestal droop feedthrough thd noise ktc capacitance} {{{xdut in out phi phib vdd vss tgth_switch} 0 0}}}
+} -result {{ron settle pedestal droop feedthrough thd noise ktc capacitance skew} {{{xdut in out phi phib vdd vss tgth_switch} 0 0}}}
 
 test bench-well-decks "a well sizing's decks drive the nine ports, wi, wib and wrb, with the sizing's wait" -body {
     set written [una::bench tg -into [file join $scratch wellsized] -sizing $wellSizing]
@@ -539,7 +620,14 @@ test bench-well-decks "a well sizing's decks drive the nine ports, wi, wib and w
         }
     }
     list {*}[deck_summary $written] [lsort -unique $waits]
-} -result {{ron settle pedestal droop feedthrough thd noise ktc capacitance bias} {{{xdut in out phi phib wi wib wrb vdd vss tgth_switch} 3 0}} 5n}
+} -result {{ron settle pedestal droop feedthrough thd noise ktc capacitance skew bias} {{{xdut in out phi phib wi wib wrb vdd vss tgth_switch} 3 0}} 5n}
+
+# The skew deck loads the clocks with the whole switch, so a well sizing's
+# windows must be driven there as in the other decks.
+test bench-skew-well-windows "the skew deck of a well sizing drives wi, wib and wrb" -body {
+    set written [una::bench tg -into [file join $scratch skewwell] -sizing $wellSizing -benches skew]
+    regexp -all -line {^v(wi|wib|wrb) } [una::util::contents [lindex $written 0]]
+} -result 3
 
 foreach {name topology sizing} [list committed plain {} tswitch tswitch [dict merge $plainSizing {topology tswitch}]] {
     test bench-bias-$name "the bias bench of the $name sizing, $topology, is refused and no deck is written" -body {
@@ -560,7 +648,7 @@ test bench-bias-well "the bias bench of a well sizing is typed alone when it is 
 test bench-benches-empty "an empty -benches is refused and no deck is written" -body {
     set folder [file join $scratch nobench]
     list [catch {una::bench tg -into $folder -benches {}} message] $message [file exists $folder]
-} -result {1 {una::bench: -benches names no bench: known benches are ron, settle, pedestal, droop, feedthrough, thd, noise, ktc, capacitance, bias} 0}
+} -result {1 {una::bench: -benches names no bench: known benches are ron, settle, pedestal, droop, feedthrough, thd, noise, ktc, capacitance, skew, bias} 0}
 
 foreach {name about sizing pattern} [list \
         no-wait "a well sizing without wait" [dict remove $wellSizing wait] {una::bench -sizing has no "wait"*} \
@@ -599,7 +687,7 @@ test bench-committed-unchanged "the decks typed for both kits' committed sizings
     list $counts $changed
 } -cleanup {
     una::kit sky130
-} -result {{9 9} {}}
+} -result {{10 10} {}}
 
 # The bias bench, typed for a well sizing of SG13G2, around stand-ins whose
 # well node is a source. At tt the range is 0.2 to 1.0 V and vdd is 1.2 V.
@@ -624,7 +712,7 @@ proc bias_shifted {name shift} {
 }
 
 proc bias_job {deck fixture args} {
-    list $deck -corner tt -cells [file join $::known $fixture.spice] \
+    list $deck -corner tt -cells [clocked $fixture] \
         -name known_sg13g2_[file rootname [file tail $deck]]_$fixture {*}$args
 }
 

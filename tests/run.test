@@ -135,6 +135,52 @@ test run-sg13g2-device "an SG13G2 device runs, so the OSDI modules and PDK were 
     expr {$current > 1 && $current < 10000}
 } -result 1
 
+# Clock generator in the header. With clk held high, phi is high and phib
+# low through the committed sizing's generator, while the cells file's own
+# generator holds them at 0.3 and 0.9 V.
+set clkgenDeck [file join $scratch clkgen.sp]
+una::util::write $clkgenDeck {run fixture: clk held high through tgth_clkgen
+xclk clk phi phib vdd vss tgth_clkgen
+vsupply vdd 0 {vdd}
+vground vss 0 0
+vclk clk 0 {vdd}
+
+.control
+op
+let phi_v = v(phi)
+let phib_v = v(phib)
+echo "phi_v = $&phi_v"
+echo "phib_v = $&phib_v"
+.endc
+
+.end
+}
+set clkgenCells [file join $scratch clkgen.spice]
+una::util::write $clkgenCells {* run fixture cells: a clock generator of two sources
+.subckt tgth_clkgen clk phi phib vdd vss
+vphi phi vss 0.3
+vphib phib vss 0.9
+.ends tgth_clkgen
+}
+
+proc clkgen_subcircuits {text} {
+    regexp -all -line -nocase {^\s*\.subckt\s+tgth_clkgen\s} $text
+}
+
+test run-clkgen-committed "a deck clocked through tgth_clkgen on cells without it gets the committed sizing's generator in its header" -body {
+    set figures [una::run::deck $clkgenDeck -cells $cells -name run_clkgen_committed]
+    set text [una::util::contents [file join $una::run::last clkgen.sp]]
+    set at [string first [una::netlist::clkgen [una::netlist::sizing]] $text]
+    list [clkgen_subcircuits $text] [expr {$at > 0 && $at < [string first "\nxclk " $text]}] \
+        [misses $figures phi_v 1.2 0.01 phib_v 0 0.01]
+} -result {1 1 {}}
+
+test run-clkgen-own "a deck whose cells file holds its own tgth_clkgen gets no second one" -body {
+    set figures [una::run::deck $clkgenDeck -cells $clkgenCells -name run_clkgen_own]
+    set text [una::util::contents [file join $una::run::last clkgen.sp]]
+    list [clkgen_subcircuits $text] [regexp -all -line {^XC} $text] [misses $figures phi_v 0.3 1e-9 phib_v 0.9 1e-9]
+} -result {0 0 {}}
+
 test run-vdd-override "a vdd parameter takes the place of the corner's" -body {
     misses [fixture figures -corner tt -params {vdd 1.5 load 1e-3}] supply_v 1.5 1e-9 load_v 1 1e-9
 } -result {}

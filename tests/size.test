@@ -400,6 +400,7 @@ proc bench_stand_in {jobs folder} {
             thd {dict set result $key [dict create thd [dict get $figures thd]]}
             droop {dict set result $key [dict create droop [dict get $figures droop]]}
             feedthrough {dict set result $key [dict create feedthrough -70.0]}
+            skew {dict set result $key [dict create edge_skew 5.0 edge_fall_ps 60.0 edge_rise_ps 60.0]}
         }
     }
     return $result
@@ -527,7 +528,7 @@ foreach {name values} {first {-60 -70} last {-70 -60}} {
         foreach corner {tt ss_hot} value $values {
             dict set simulated $corner thd $value
         }
-        foreach row {ron_peak settling pedestal droop feedthrough} {
+        foreach row {ron_peak settling pedestal droop feedthrough edge_skew} {
             dict set simulated tt $row 0.0
         }
         set scores [una::size::verify::scores [corners thd_dbc {-80 -80 -80 -80 -80 -80}] $simulated [limits]]
@@ -550,6 +551,78 @@ test size-verify-word "-verify with a word is refused" -body {
     una::kit sky130
     una::size tg {*}$problem -verify five
 } -returnCodes error -result {una::size -verify: "five" is not a count of candidates of 1 or more}
+
+# -retrim and its driver
+test size-retrim-count "-retrim with -verify 2 is refused" -body {
+    una::kit sky130
+    una::size tg {*}$problem -retrim -verify 2
+} -returnCodes error -result {una::size: -retrim trims the committed sizing alone on its benches, so it takes -verify 1 and no -requote}
+
+test size-retrim-no-verify "-retrim without -verify is refused" -body {
+    una::kit sky130
+    una::size tg {*}$problem -retrim
+} -returnCodes error -result {una::size: -retrim trims the committed sizing alone on its benches, so it takes -verify 1 and no -requote}
+
+test size-driver-no-retrim "-driver without -retrim is refused" -body {
+    una::kit sky130
+    una::size tg {*}$problem -driver 8
+} -returnCodes error -result {una::size: -driver sets the clock driver of -retrim, and the search sizes its own}
+
+test size-driver-zero "-driver 0 is refused" -body {
+    una::kit sky130
+    una::size tg {*}$problem -retrim -verify 1 -driver 0
+} -returnCodes error -result {una::size -driver: 0 um is not above zero}
+
+test size-driver-garbled "-driver with a word is refused" -body {
+    una::kit sky130
+    una::size tg {*}$problem -retrim -verify 1 -driver wide
+} -returnCodes error -match glob -result {*una::size -driver*wide*}
+
+# The skew bench stood in for by a gap of 100 ps over the driver in um at
+# every corner, and edges of skewFall and skewRise ps
+set skewFall 60.0
+set skewRise 70.0
+proc skew_stand_in {jobs folder} {
+    set result {}
+    foreach {key sizing bench corner} $jobs {
+        set gap [expr {100.0 / [dict get $sizing driver]}]
+        dict set result $key [dict create edge_skew $gap edge_fall_ps $::skewFall edge_rise_ps $::skewRise]
+    }
+    return $result
+}
+
+proc clocked_with_stand_in {args} {
+    rename una::size::verify::simulate una::size::verify::simulated
+    rename skew_stand_in una::size::verify::simulate
+    try {
+        return [una::size::verify::clocked $::char [una::predict::check $::starting] [limits] \
+            [file join $::scratch clocked] {*}$args]
+    } finally {
+        rename una::size::verify::simulate skew_stand_in
+        rename una::size::verify::simulated una::size::verify::simulate
+    }
+}
+
+# 16 ps is the row's 20 ps over its margin: 6 um gives 16.7 ps, just past
+# it, and 8 um 12.5 ps.
+test size-retrim-driver-just-past "the driver is the first whose skew meets the row with its margin, past one just outside it" -body {
+    una::kit sky130
+    set sizing [clocked_with_stand_in]
+    list [dict get $sizing driver] [dict get $sizing edge]
+} -result {8 70}
+
+test size-retrim-edge-fall "the sizing's edge is the slower of the two, here phi's fall" -body {
+    una::kit sky130
+    set ::skewFall 80.0
+    dict get [clocked_with_stand_in] edge
+} -cleanup {
+    set ::skewFall 60.0
+} -result 80
+
+test size-retrim-driver-given "a given driver is kept whatever its skew" -body {
+    una::kit sky130
+    dict get [clocked_with_stand_in 3] driver
+} -result 3
 
 test size-verify-requote-count "-requote with -verify 2 is refused, since it holds the committed sizing alone" -body {
     una::kit sky130

@@ -21,7 +21,7 @@ proc draw {changes} {
     foreach file {kits/sky130.tcl kits/sg13g2.tcl kits/layout.tcl cells/tgth_switch.tcl} {
         file copy [file join $::realRoot $file] [file join $::scratch $file]
     }
-    set sizing {kit sky130 topology plain ln 0.17 lp 0.17 wn 50 wp 100 finger 5 kdn 0.45 kdp 0.45}
+    set sizing {kit sky130 topology plain ln 0.17 lp 0.17 wn 50 wp 100 finger 5 kdn 0.45 kdp 0.45 driver 8}
     set sizing [dict merge $sizing $changes]
     una::util::write [file join $::scratch design sky130 tgth.size.tcl] [list set sizing $sizing]\n
 
@@ -46,8 +46,10 @@ proc judge {} {
     # Scratch configuration, whose relative paths name the variant's views,
     # with the switch as its only cell
     set text [una::util::contents [file join $::realRoot signoff tgth_sky130.toml]]
-    if {![regsub {\[\[cell\]\]\nname = "tgth_cap"\n[^\[]*} $text {} text]} {
-        error "signoff/tgth_sky130.toml lists no tgth_cap cell to leave out"
+    foreach cell {tgth_cap tgth_clkgen} {
+        if {![regsub "\\\[\\\[cell\\\]\\\]\nname = \"$cell\"\n\[^\\\[\]*" $text {} text]} {
+            error "signoff/tgth_sky130.toml lists no $cell cell to leave out"
+        }
     }
     una::util::write [file join $::scratch signoff tgth_sky130.toml] $text
 

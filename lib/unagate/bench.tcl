@@ -2,7 +2,7 @@
 
 namespace eval una::bench {
     variable blocks {tg}
-    variable benches {ron settle pedestal droop feedthrough thd noise ktc capacitance bias}
+    variable benches {ron settle pedestal droop feedthrough thd noise ktc capacitance skew bias}
 
     # Benches of the gate whose pMOS well is switched, and of no other
     variable welled {bias}
@@ -72,12 +72,11 @@ proc una::bench::values {block {sizing {}}} {
         }
     }
 
-    # A sizing whose pMOS well is switched gives the switch its well
-    # windows, which the decks drive as they drive phi and phib.
+    # The decks drive clk with the testbench's edge into the clock
+    # generator, which makes the switch's own edges. A sizing whose pMOS
+    # well is switched gives the switch its well windows, which the decks
+    # drive from clk's timing.
     set edge [dict get $testbench edge]
-    if {$sizing ne "" && [dict exists $sizing edge]} {
-        set edge [expr {[dict get $sizing edge] * 1e-12}]
-    }
     set well [expr {$sizing ne "" && [dict get $sizing topology] eq "well"}]
     set ports [dict get $una::netlist::ports [expr {$well ? "well" : "plain"}]]
     set values [dict create \

@@ -493,22 +493,38 @@ proc una::predict::edge {sizing} {
     return [expr {[dict get $sizing edge] * 1e-12}]
 }
 
-# The edge that the driver gives into its load, 10 to 90 %
+# The edge that the driver gives into its load, 10 to 90 %, at the level of
+# the range where the heavier clock is heaviest
 proc una::predict::driven {sizing root corner} {
-    lassign [loads $sizing $root $corner] phi phib resistance
-    return [expr {2.2 * $resistance * max($phi, $phib)}]
+    set slowest 0.0
+    foreach level [levels $corner] {
+        lassign [loads $sizing $root $corner $level] phi phib resistance
+        set slowest [expr {max($slowest, 2.2 * $resistance * max($phi, $phib))}]
+    }
+    return $slowest
 }
 
-# Gate loads on phi and phib, and the driver's resistance. The driver is an
-# inverter whose nMOS is DRIVER um wide at the kit's shortest L, with a pMOS
-# twice as wide.
-proc una::predict::loads {sizing root corner} {
+# The bottom, middle and top of a corner's range, where the skew bench holds
+# the input
+proc una::predict::levels {corner} {
+    lassign [una::kit::range $corner] low high
+    return [list $low [expr {($low + $high) / 2.0}] $high]
+}
+
+# Gate loads on phi and phib with the input at LEVEL, and the driver's
+# resistance. Each device's gate moves between on and off through the edge,
+# so it loads its clock with the mean of its gate capacitance on and off at
+# that level: the channel that a device holds at one end of the range and
+# not at the other moves its clock's load with the input (design review,
+# fourth review, U5). The driver is an inverter whose nMOS is DRIVER um wide
+# at the kit's shortest L.
+proc una::predict::loads {sizing root corner level} {
     set kit [una::kit::current]
     set finger [dict get $sizing finger]
     set tableN [table $root [dict get $kit nmos] $corner [dict get $sizing ln] $finger]
     set tableP [table $root [dict get $kit pmos] $corner [dict get $sizing lp] $finger]
-    set gateN [mean_gate $tableN]
-    set gateP [mean_gate $tableP]
+    set gateN [expr {([at $tableN cgg_on $level] + [at $tableN cgg_off $level]) / 2.0}]
+    set gateP [expr {([at $tableP cgg_on $level] + [at $tableP cgg_off $level]) / 2.0}]
     set countN [expr {[dict get $sizing wn] / $finger}]
     set countP [expr {[dict get $sizing wp] / $finger}]
     set stages [expr {[dict get $sizing topology] eq "tswitch" ? 2 : 1}]
@@ -523,17 +539,15 @@ proc una::predict::loads {sizing root corner} {
     return [list $phi $phib $resistance]
 }
 
-proc una::predict::mean_gate {columns} {
-    set sum 0.0
-    foreach on [dict get $columns cgg_on] off [dict get $columns cgg_off] {
-        set sum [expr {$sum + ($on + $off) / 2.0}]
-    }
-    return [expr {$sum / [llength [dict get $columns cgg_on]]}]
-}
-
+# The largest gap between the two clocks' 50 % points over the levels: the
+# driver's resistance into the difference of the two loads
 proc una::predict::skew {sizing root corner} {
-    lassign [loads $sizing $root $corner] phi phib resistance
-    return [expr {0.69 * $resistance * abs($phi - $phib)}]
+    set largest 0.0
+    foreach level [levels $corner] {
+        lassign [loads $sizing $root $corner $level] phi phib resistance
+        set largest [expr {max($largest, 0.69 * $resistance * abs($phi - $phib))}]
+    }
+    return $largest
 }
 
 # What the hold node's figures need at a corner: the tables, the finger

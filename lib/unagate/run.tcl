@@ -269,6 +269,13 @@ proc una::run::prepare {deck args} {
         append header [una::netlist::capacitor]
     }
 
+    # Likewise a deck that clocks the switch through tgth_clkgen takes the
+    # clock generator's schematic of the committed sizing.
+    if {[regexp -nocase -line {^\s*x\S*\s.*\stgth_clkgen\s*$} $body]
+            && ![regexp -nocase -line {^\s*\.subckt\s+tgth_clkgen\s} [una::util::contents $cells]]} {
+        append header [una::netlist::clkgen [una::netlist::sizing]]
+    }
+
     # Run folder files
     set init "set num_threads=1\nset rndseed=1\n"
     set kitinit [una::kit::get spiceinit]

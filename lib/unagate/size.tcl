@@ -12,9 +12,9 @@ namespace eval una::size {
     }
 
     # Widths tried, as factors of the kit's reference widths, and the
-    # clock drivers tried, as nMOS widths in um
+    # clock drivers tried, as nMOS widths in um, about a factor of 1.4 apart
     variable factors {0.125 0.177 0.25 0.354 0.5 0.707 1.0 1.41 2.0 2.83 4.0}
-    variable drivers {2 4 8 16 32 64}
+    variable drivers {2 3 4 6 8 12 16 24 32 48 64}
 
     # Candidates fully predicted when nothing meets every cheap row
     variable kept 24
@@ -62,8 +62,9 @@ proc una::size {block args} {
     set kit [una::kit::current]
     lassign [una::char::flag -best $args] best rest
     lassign [una::char::flag -requote $rest] requote rest
+    lassign [una::char::flag -retrim $rest] retrim rest
     set options [una::util::options una::size $rest \
-        {-vdd {} -ch {} -fclk {} -range {} -thd {} -topology {} -style {} -root char -into design -verify {}}]
+        {-vdd {} -ch {} -fclk {} -range {} -thd {} -topology {} -style {} -root char -into design -verify {} -driver {}}]
     foreach option {-vdd -ch -fclk -range -thd} {
         if {[dict get $options $option] eq ""} {
             error "una::size: option $option is missing"
@@ -81,6 +82,19 @@ proc una::size {block args} {
         }
         size::verify::decks
     }
+    if {$retrim && ($requote || $count ne "1")} {
+        error "una::size: -retrim trims the committed sizing alone on its benches, so it takes -verify 1 and no -requote"
+    }
+    set driver [dict get $options -driver]
+    if {$driver ne ""} {
+        if {!$retrim} {
+            error "una::size: -driver sets the clock driver of -retrim, and the search sizes its own"
+        }
+        set driver [una::util::number $driver "una::size -driver"]
+        if {$driver <= 0} {
+            error "una::size -driver: [una::util::decimal $driver] um is not above zero"
+        }
+    }
 
     # A topology whose prediction still misses its bench is searched only
     # when asked for by name.
@@ -94,7 +108,7 @@ proc una::size {block args} {
         foreach topology $una::predict::topologies {
             if {![dict exists $size::untrusted $topology]} {
                 lappend topologies $topology
-            } elseif {!$requote} {
+            } elseif {!$requote && !$retrim} {
                 puts "una::size: leaves out the $topology topology, whose prediction misses its bench: [dict get $size::untrusted $topology]"
             }
         }
@@ -127,6 +141,26 @@ proc una::size {block args} {
         }
         set path [file join [una::util::path [dict get $options -into]] [una::kit::get tag] tgth.predict.md]
         return [list [una::util::write $path [size::report $sizing $figures $limits $command $met {} $verified]]]
+    }
+
+    # With -retrim the committed geometry stays, and what the clock
+    # generator changes is sized again on the benches: the driver, the
+    # smallest whose skew bench meets the skew row with its margin at every
+    # corner or the one that -driver gives, the gate edge that it gives, and
+    # the dummy ratios, trimmed on simulated pedestal curves with that
+    # driver. The sizing and its predictions are written, and the layout
+    # follows the sizing.
+    if {$retrim} {
+        set command "una::size tg [join [lmap {option value} $rest {list $option $value}] { }] -retrim"
+        set sizing [una::predict::check [una::netlist::sizing]]
+        set sizing [size::verify::clocked $root $sizing $limits [file join [size::folder] driver] $driver]
+        set figures [una::predict::figures $sizing $root]
+        set entry [list 0.0 [size::scores $figures $limits] $sizing $figures]
+        set verified [una::size::verify $root [list $entry] $limits 1 [size::folder] {} 0]
+        set found [dict get $verified found]
+        set chosen [dict get $verified chosen sizing]
+        return [size::write $chosen [dict get $verified chosen predicted] $limits $command $found \
+            [una::util::path [dict get $options -into]] {} $verified]
     }
 
     # Search
@@ -867,9 +901,9 @@ proc una::size::report {sizing figures limits command found {edges {}} {verified
     if {$verified ne ""} {
         append report "\n## On the benches\n\n"
         if {[dict get $verified rounds] == 0} {
-            append report "The committed sizing ran on its schematic with the finger table's series resistance and the strips' and wiring capacitance scaled to it, with its dummy ratios as drawn. The skew row has no bench yet and stays predicted.\n"
+            append report "The committed sizing ran on its schematic with the finger table's series resistance and the strips' and wiring capacitance scaled to it, with its dummy ratios as drawn, clocked through the clock generator's schematic of its driver.\n"
         } else {
-            append report "Each candidate ran on its schematic with the finger table's series resistance and the strips' and wiring capacitance scaled to it, its dummy ratios trimmed on simulated pedestal curves and its driver sized again after each trim. The skew row has no bench yet and stays predicted.\n"
+            append report "Each candidate ran on its schematic with the finger table's series resistance and the strips' and wiring capacitance scaled to it, its dummy ratios trimmed on simulated pedestal curves and its driver sized again after each trim, clocked through the clock generator's schematic of its driver.\n"
         }
         set index 0
         foreach result [dict get $verified verified] {

@@ -1,8 +1,8 @@
 # una::size -verify: the short list held to the generated benches
 
 namespace eval una::size::verify {
-    # Bench of each row and the figure it reads. The skew row has no bench
-    # until the clock generator is drawn, so it stays predicted.
+    # Bench of each row and the figure it reads. Every bench clocks the
+    # candidate through its clock generator's schematic.
     variable benches {
         ron_peak ron
         settling settle
@@ -10,6 +10,7 @@ namespace eval una::size::verify {
         thd thd
         droop droop
         feedthrough feedthrough
+        edge_skew skew
         forward_bias bias
         window_overlap bias
     }
@@ -29,16 +30,12 @@ namespace eval una::size::verify {
     # follow the pedestal curve, which the trim moves away from the
     # prediction.
     variable corners 2
-    variable everywhere {pedestal thd bias}
+    variable everywhere {pedestal thd skew bias}
 
     # Rounds of trim, driver and simulation, and the step of each dummy
     # ratio that gives the pedestal's slope
     variable rounds 2
     variable delta 0.1
-
-    # Benches whose clock edges the candidate's edge sets. The ron and
-    # feedthrough benches hold the clocks still.
-    variable clocked {settle pedestal thd droop}
 
     # Figures each bench must print
     variable required {
@@ -47,6 +44,7 @@ namespace eval una::size::verify {
         pedestal {pedestal_points}
         thd {thd_samples}
         feedthrough {feedthrough_db}
+        skew {edge_skew_ps phi_fall_ps phib_rise_ps}
         bias {forward_bias_v window_overlap_ns}
     }
 }
@@ -84,7 +82,7 @@ proc una::size::verify::decks {} {
 # a dict: found, rounds, and the entry chosen and every one simulated as
 # dicts of sizing, predicted, simulated, scores (simulated where a bench
 # ran) and reason (why a candidate was dropped before its benches finished).
-proc una::size::verify {root entries limits count folder {rounds {}}} {
+proc una::size::verify {root entries limits count folder {rounds {}} {resize 1}} {
     if {$rounds eq ""} {
         set rounds $verify::rounds
     }
@@ -94,7 +92,7 @@ proc una::size::verify {root entries limits count folder {rounds {}}} {
         set index [expr {[llength $verified] + 1}]
         puts "una::size -verify: candidate $index of [expr {min($count, [llength $entries])}]: [brief $sizing]"
         set rows [verify::rows $sizing $limits]
-        set result [verify::candidate $root $sizing $rows [file join $folder candidate_$index] $rounds]
+        set result [verify::candidate $root $sizing $rows [file join $folder candidate_$index] $rounds $resize]
         dict set result area $area
         lappend verified $result
         if {[dict get $result reason] eq ""} {
@@ -120,8 +118,9 @@ proc una::size::verify {root entries limits count folder {rounds {}}} {
 }
 
 # One candidate: rounds of trim on simulated pedestal curves, each followed
-# by the driver for the new gate loads, then every row on its benches
-proc una::size::verify::candidate {root sizing limits folder rounds} {
+# by the driver for the new gate loads unless RESIZE is 0, then every row on
+# its benches
+proc una::size::verify::candidate {root sizing limits folder rounds {resize 1}} {
     variable delta
     set all [una::kit::corners]
     for {set round 1} {$round <= $rounds} {incr round} {
@@ -153,7 +152,9 @@ proc una::size::verify::candidate {root sizing limits folder rounds} {
         puts "  round $round: dummies [una::util::decimal $kdn]/[una::util::decimal $kdp] on simulated curves"
         dict set sizing kdn $kdn
         dict set sizing kdp $kdp
-        set sizing [una::size::driver $root $sizing $limits]
+        if {$resize} {
+            set sizing [una::size::driver $root $sizing $limits]
+        }
     }
 
     # Every row at the corners where its prediction is worst
@@ -179,6 +180,41 @@ proc una::size::verify::candidate {root sizing limits folder rounds} {
     }
     return [dict create sizing $sizing predicted $predicted simulated $simulated \
         scores [scores $predicted $simulated $limits] reason {}]
+}
+
+# The sizing with the smallest driver of una::size's list whose skew bench
+# meets the skew row with its margin at every corner, or the largest, or
+# with DRIVER when one is given, and with the gate edge that it gives at tt:
+# the slower of phi's fall and phib's rise at the hold edge, over the three
+# levels, to the ps
+proc una::size::verify::clocked {root sizing limits folder {given {}}} {
+    set limit [dict get $limits edge_skew]
+    set corners [una::kit::corners]
+    set drivers $una::size::drivers
+    if {$given ne ""} {
+        set drivers [list $given]
+    }
+    foreach driver $drivers {
+        dict set sizing driver $driver
+        set jobs {}
+        foreach corner $corners {
+            lappend jobs [list skew $corner] $sizing skew $corner
+        }
+        set runs [simulate $jobs [file join $folder driver_$driver]]
+        set worst 0.0
+        dict for {key run} $runs {
+            set worst [expr {max($worst, [una::size::score $limit [dict get $run edge_skew]])}]
+        }
+        set tt [dict get $runs [list skew tt]]
+        set edge [expr {round(max([dict get $tt edge_fall_ps], [dict get $tt edge_rise_ps]))}]
+        puts [format "una::size -retrim: driver %s um: skew %.2f of its bound with the margin, edge %d ps at tt" \
+            [una::util::decimal $driver] $worst $edge]
+        dict set sizing edge $edge
+        if {$worst <= 1.0} {
+            break
+        }
+    }
+    return $sizing
 }
 
 # The ratio step for the slope, downwards where upwards would leave the
@@ -290,7 +326,6 @@ proc una::size::verify::trim {base curvesN curvesP kdn kdp stepN stepP} {
 # for the pedestal bench its curve as levels and values in mV.
 proc una::size::verify::simulate {jobs folder} {
     variable required
-    variable clocked
     set tag [una::kit::get tag]
     set folder [una::util::path $folder]
     set cells {}
@@ -308,9 +343,6 @@ proc una::size::verify::simulate {jobs folder} {
         incr index
         set job [list [deck $sizing $bench $folder] -corner $corner -cells [dict get $cells $text] \
             -name verify_${tag}_[file tail [file dirname $folder]]_[file tail $folder]_$index]
-        if {$bench in $clocked} {
-            lappend job -params [list edge [expr {[dict get $sizing edge] * 1e-12}]]
-        }
         if {$bench eq "droop"} {
             lappend droops $key $job
         } else {
@@ -347,6 +379,10 @@ proc una::size::verify::figure {bench corner run} {
         ron {return [dict create ron_peak [dict get $figures ron_peak_ohm]]}
         settle {return [dict create settling [dict get $figures settle_ns]]}
         feedthrough {return [dict create feedthrough [dict get $figures feedthrough_db]]}
+        skew {
+            return [dict create edge_skew [dict get $figures edge_skew_ps] \
+                edge_fall_ps [dict get $figures phi_fall_ps] edge_rise_ps [dict get $figures phib_rise_ps]]
+        }
         bias {
             return [dict create forward_bias [dict get $figures forward_bias_v] \
                 window_overlap [dict get $figures window_overlap_ns]]
@@ -453,6 +489,9 @@ proc una::size::verify::cells {sizing} {
     }
     append text [una::wiring::capacitors $split 1]
     append text ".ends tgth_switch\n"
+
+    # The candidate's own clock generator, whose driver the search sized
+    append text [una::netlist::clkgen $sizing]
     return $text
 }
 
@@ -541,6 +580,17 @@ proc una::size::verify::report {result limits} {
             }
             append text "| $name | $corner | [una::size::shown $guess] | [una::size::shown $value] | [una::util::decimal [dict get $limit max]] | $share |\n"
         }
+    }
+
+    # The clock edges at tt, simulated beside predicted, which shows how far
+    # the driver's model is off
+    if {[dict exists $simulated tt edge_fall_ps]} {
+        set sizing [dict get $result sizing]
+        set root [una::util::path char]
+        append text [format "\nAt tt the skew bench reads phi falling in %.1f ps and phib rising in %.1f ps (10 to 90 %%, the slower level), where the driver's model predicts %.1f ps; it reads %.1f ps of skew, where the model predicts %.1f ps.\n" \
+            [dict get $simulated tt edge_fall_ps] [dict get $simulated tt edge_rise_ps] \
+            [expr {1e12 * [una::predict::driven $sizing $root tt]}] \
+            [dict get $simulated tt edge_skew] [expr {1e12 * [una::predict::skew $sizing $root tt]}]]
     }
     return $text
 }

@@ -378,8 +378,10 @@ clock with the committed sizing's edges. Every deck holds `out` with the
 capacitor section and the array's wiring apply to it. A cells file without
 `tgth_cap`, such as a schematic of `-verify` or the proof, or a known-answer
 fixture, gets the capacitor's schematic from `una::netlist` in the run's
-header. The decks drive `phi` and `phib` with aligned edges until the clock
-generator is drawn. `una::bench tg -sizing SIZING` types the decks of any
+header. Every deck drives `clk` with the testbench's 100 ps edge into
+`tgth_clkgen`, which makes `phi` and `phib`; a cells file without it gets
+the committed sizing's clock generator schematic in the run's header, as it
+gets the capacitor's. `una::bench tg -sizing SIZING` types the decks of any
 sizing: for a gate whose pMOS well is switched, each deck's lines between
 `*@well` and `*@end` drive the well windows `wi`, `wib` and `wrb` from the
 deck's own clock, the switch takes the ports `in out phi phib wi wib wrb vdd
@@ -399,6 +401,7 @@ copies.
 | `noise` | track, input at mid-range, `.noise` at `out` from 1 kHz to 100 GHz | `hold_noise_uvrms` |
 | `ktc` | the same `.noise` run, then a `trnoise` source of that rms and a 1.7 ns step in series with the input at mid-range, and 64 held samples | `ktc_uvrms`, the spread of the samples, and `ktc_source_uvrms` |
 | `capacitance` | `tgth_cap` alone, an AC source at 1 MHz from `out` to `vss` | `hold_pf`, the current over 2 pi f |
+| `skew` | `clk` into `tgth_clkgen` loaded by `tgth_switch` and `tgth_cap`, DC input at the bottom, middle and top of the range, one hold and one track edge at each | `edge_skew_ps` (the largest magnitude of `phib`'s 50 % point less `phi`'s over both edges and the three levels), `edge_skew_signed_ps`, `edge_skew_at_v`, `edge_skew_edge` (1 the hold edge, 2 the track edge), and the hold edge's 10 to 90 % times `phi_fall_ps` and `phib_rise_ps`, the largest over the levels |
 | `bias` | the switched-well gate only: the settle bench's full-range steps both ways through the track edge, with the well windows | `forward_bias_v` (the largest forward bias of the junctions below) and `forward_bias_junction` (1 to 5), `bias_out_well_v`, `bias_in_well_v`, `bias_well_vdd_v`, `bias_vss_well_v`, `bias_vss_in_v`, `window_gap_ns`, the least time from one well window's going off to the other's coming on at the run's two hold and two track edges (a window is on once it has moved a tenth of the supply from off), and `window_overlap_ns`, that gap's overlap when it is negative and 0 otherwise |
 
 A settle or droop run fails rather than report a figure that means nothing:
@@ -435,6 +438,34 @@ tclsh bin/una bench sky130 -into build/cases -benches "settle droop"
 tclsh bin/una run tests/cases/sky130/pedestal.sp -corner ff_hot
 ```
 
+## Clock generator
+
+`cells/tgth_clkgen.tcl` draws the clock generator `tgth_clkgen` on either
+kit, and `una::netlist` writes its schematic beside `tgth_switch`. It turns
+`clk`, high to track, into `phi` and `phib`: an input inverter drives `c`,
+and `phi`'s driver takes `c` through a pass gate that is always on, where
+`phib`'s driver takes it through an inverter, so that each path holds one
+inverting and one non-inverting stage before its driver and the two stay
+aligned over the process corners, which one more inverter on one side would
+not do. The drivers' nMOS are the sizing's `driver` wide, and the kit
+table's `clkgen` entry gives the other stages as shares of it, the pMOS to
+nMOS width ratio and the finger width; every device sits at the kit's
+shortest L, nMOS and pMOS each in their own guard ring.
+
+The `skew` bench holds the gap between the two clocks' 50 % points at the
+switch to the specification's 20 ps. The channel that each clock sees
+follows the input, so the gap moves with the level: on SKY130 the earlier
+sizing's 8 um driver left 62 ps of skew at its worst corner on the switch's
+schematic, and only 48 um brought it within the row's margin (design review,
+Clock generator).
+`tclsh bin/una size KIT -retrim -verify 1` keeps the committed geometry,
+takes the smallest driver of the search's list whose `skew` bench meets the
+row with its margin at every corner, sets the sizing's edge to the slower of
+the two hold edges that it gives at `tt`, trims the dummies on the benches
+with that driver, and writes the sizing. `tclsh tests/cases/study/clkgen.tcl
+KIT DRIVER "KEY VALUE ..."` runs the `skew` bench on the committed switch
+with another driver or clkgen entry, as the entries were chosen.
+
 ## Hold capacitor and layout rules
 
 `cells/tgth_cap.tcl` draws the hold capacitor on either kit as 4 x 4 active
@@ -451,7 +482,7 @@ their layers from the kit table's `rules` entry through `una::rule`:
 | Rule | Cell | Fails when |
 |---|---|---|
 | `centroid` | `tgth_cap` | the centroid of the units whose top plate reaches the `out` label lies more than 0.01 um from the centre of all units, or an edge unit is active |
-| `guard_ring` | `tgth_switch` | a gate lies outside a closed tap ring of the opposite type, a ring's contacts to the first metal leave a gap over the generator's pitch, or a ring's net, followed through its contacts, vias and metals, carries any label but its rail (`vss` for a p+ ring, `vdd` for an n+ ring) or none |
+| `guard_ring` | `tgth_switch`, `tgth_clkgen` | a gate lies outside a closed tap ring of the opposite type, a ring's contacts to the first metal leave a gap over the generator's pitch, or a ring's net, followed through its contacts, vias and metals, carries any label but its rail (`vss` for a p+ ring, `vdd` for an n+ ring) or none |
 
 Each exits 1 on a fault and 2 on input it cannot read, and `make rules`
 runs both on the built cells before every sign-off.
