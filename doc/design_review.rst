@@ -730,7 +730,7 @@ SKY130
 It is 0.074 pC in standard 10 um fingers at L 0.15/0.15 um (W 25.7/40.2 um) and 0.082 pC in staggered 2 um fingers (W 24.5/47.1 um).
 Over 1 pF that is 74 to 82 mV, which the dummies must cancel to 3 mV, or to 96 %.
 The far share of the channel charge at a 100 ps edge spreads by ±0.107 for the nMOS and ±0.055 for the pMOS around its middle over the range and the corners, so one fixed dummy ratio leaves 5.9 mV of the least charge, or 2.2 mV when each level's spread is weighted by its own charge.
-The measured split therefore does not put the pedestal out of reach, and the benches agree: the committed gate reads 2.13 mV on its schematic and 2.71 mV extracted, within the row, though 3.19 mV at ``ff_cold`` once the capacitance that the extraction over-counts is taken out (Hold capacitor, below).
+The measured split therefore does not put the pedestal out of reach, and the benches agree: the committed gate read 2.13 mV on its schematic and 2.71 mV extracted with the benches' ideal 141 ps ramps, within the row, though 3.19 mV at ``ff_cold`` once the capacitance that the extraction over-counts is taken out (Hold capacitor, below); with the drawn clock generator it misses the row (Clock generator, below).
 The least-charge gate's strips couple 0.76 fF from ``in`` to ``out`` in staggered fingers (10.1 fF in standard ones), under the 3.2 fF that −50 dB into 1 pF allows, but it needs the pMOS at L 0.15 um, which leaks far past the droop row at ``ff_hot`` (Characterisation, Off current and the operating point).
 With the pMOS at L 0.25 um, every plain gate that ``-verify`` ran with the drawn switch's wiring carries 5.5 fF or more from ``in`` to ``out``, and the committed one 6.27 fF extracted, so feedthrough and peak Ron pull the width apart, and THD follows the pedestal curve that the hold edge leaves.
 
@@ -854,7 +854,7 @@ Three drivers, each with its dummies trimmed on the simulated curves of the swit
      - 33.0 ps (``ss_hot``)
      - −48.7 dBc (``ff_hot``)
    * - 24 um
-     - 75 ps
+     - 76 ps
      - 0.61/0.57
      - 5.79 mV (``ff_hot``)
      - 20.1 ps (``ss_hot``)
@@ -866,7 +866,10 @@ Three drivers, each with its dummies trimmed on the simulated curves of the swit
      - 14.3 ps (``ss_hot``)
      - −47.1 dBc (``ff_hot``)
 
-The 48 um driver drawn and extracted reads 4.48 to 8.56 mV of pedestal, 7.71 mV in its worst Monte Carlo sample, 15.8 to 26.7 ps of skew and −48.05 dBc at ``ss_hot`` (``make signoff KIT=sky130`` on that sizing); its extracted clock generator slows the edges by about a quarter, mostly through the supplies' resistance.
+The 48 um driver drawn and extracted reads 4.48 to 8.56 mV of pedestal, 7.71 mV in its worst Monte Carlo sample, 15.8 to 26.7 ps of skew and −48.05 dBc at ``ss_hot`` (``make signoff KIT=sky130`` on that sizing). With the 8 um driver, a scratch extraction of the cell read its edges about a quarter slower than its schematic's, two thirds of that from the supplies' resistance.
+SKY130 keeps the 16 um driver, which leaves the least pedestal of the three, and the pedestal, its Monte Carlo and the skew row stay open in ``signoff/pending`` with these attempts.
+Drawn and extracted with the 16 um driver, SKY130 reads 5.36 to 6.94 mV of pedestal (``fs``), 7.14 mV in its worst Monte Carlo sample, 17.6 to 40.1 ps of skew (``ss_hot``), −46.68 dBc at ``ss_hot`` and −46.11 dB at ``ff_hot``, and keeps peak Ron (462 ohm at ``sf``), settling (1.88 ns), droop (0.023 mV) and the range, where the ideal ramps had given 2.71 mV, 1.76 mV, −53.37 dBc and −46.06 dB (``make signoff KIT=sky130``).
+Since the skew row misses without it, the planted ``clkgen_path_mismatch`` cannot be caught on SKY130 and stays listed; on SG13G2 sign-off catches it.
 
 Hold capacitor
 --------------
@@ -999,7 +1002,7 @@ They run through the project's one deck runner, from the project root, as ``tcls
 A corner outside the specification is given as a list, such as ``-corner "process ss vdd 1.62 temp -40"`` for slow and cold.
 The clocks and the body switches in these decks are ideal, and no well or bipolar device is modelled.
 ``tests/review.test``, which CI runs, holds every figure quoted below to the digits given here, and compares each kind of figure with a second simulation:
-the review's Ron deck gives 484.98 ohm at ``ss_hot`` where the ``ron`` bench gives 484.43 ohm on the schematic (its netlist giving each finger its drain and source areas),
+the review's Ron deck gives 484.98 ohm at ``ss_hot`` where the ``ron`` bench gives 484.45 ohm on the schematic (its netlist giving each finger its drain and source areas, clocked through the committed clock generator),
 the fingered pedestal deck +50.0 mV where single wide devices give +49.8 mV (``ff_cold``, 1.7 V),
 the transient droop +2.60 mV where the operating-point leakage gives +2.89 mV over the same 50 ns (``ff_hot``, 1.88 V in),
 and the track-edge junction current 51 µA at 0.719 V where a DC run at that bias gives 62 µA (``c1_junction_dc.sp -corner tt -params "bias 0.718954"``).

@@ -103,7 +103,7 @@ test review-second-runs "the second simulations' figures" -body {
     set microamps [dict create edge [expr {1000 * [dict get $edge junction_n_out_ma_up_r200]}] \
         static [expr {1000 * [dict get $static junction_n_out_ma_dc]}]]
     concat [misses [review c2_ron.sp ss_hot] ron_peak_ohm_rails 484.98 2] \
-        [misses [bench_ron ss_hot] ron_peak_ohm 484.43 2] \
+        [misses [bench_ron ss_hot] ron_peak_ohm 484.45 2] \
         [misses [review c3_pedestal_single.sp ff_cold] pedestal_mv_single 49.8 1] \
         [misses [review c3_leak.sp ff_hot] leak_droop_mv 2.89 2] \
         [misses $edge forward_n_out_v_up_r200 0.719 3] \

@@ -539,6 +539,15 @@ proc una::predict::loads {sizing root corner level} {
     return [list $phi $phib $resistance]
 }
 
+# Mean gate capacitance of one finger over the table's sweep, on and off
+proc una::predict::mean_gate {columns} {
+    set sum 0.0
+    foreach on [dict get $columns cgg_on] off [dict get $columns cgg_off] {
+        set sum [expr {$sum + ($on + $off) / 2.0}]
+    }
+    return [expr {$sum / [llength [dict get $columns cgg_on]]}]
+}
+
 # The largest gap between the two clocks' 50 % points over the levels: the
 # driver's resistance into the difference of the two loads
 proc una::predict::skew {sizing root corner} {
