@@ -868,7 +868,7 @@ Three drivers, each with its dummies trimmed on the simulated curves of the swit
 
 The 48 um driver drawn and extracted reads 4.48 to 8.56 mV of pedestal, 7.71 mV in its worst Monte Carlo sample, 15.8 to 26.7 ps of skew and −48.05 dBc at ``ss_hot`` (``make signoff KIT=sky130`` on that sizing). With the 8 um driver, a scratch extraction of the cell read its edges about a quarter slower than its schematic's, two thirds of that from the supplies' resistance.
 SKY130 keeps the 16 um driver, which leaves the least pedestal of the three, and the pedestal, its Monte Carlo and the skew row stay open in ``signoff/pending`` with these attempts.
-Drawn and extracted with the 16 um driver, SKY130 reads 5.36 to 6.94 mV of pedestal (``fs``), 7.14 mV in its worst Monte Carlo sample, 17.6 to 40.1 ps of skew (``ss_hot``), −46.68 dBc at ``ss_hot`` and −46.11 dB at ``ff_hot``, and keeps peak Ron (462 ohm at ``sf``), settling (1.88 ns), droop (0.023 mV) and the range, where the ideal ramps had given 2.71 mV, 1.76 mV, −53.37 dBc and −46.06 dB (``make signoff KIT=sky130``).
+Drawn and extracted with the 16 um driver, SKY130 reads 5.36 to 6.94 mV of pedestal (``fs``), 7.14 mV in its worst Monte Carlo sample, 17.5 to 40.4 ps of skew (``ss_hot``), −46.68 dBc at ``ss_hot`` and −46.11 dB at ``ff_hot``, and keeps peak Ron (462 ohm at ``sf``), settling (1.88 ns), droop (0.023 mV) and the range, where the ideal ramps had given 2.71 mV, 1.76 mV, −53.37 dBc and −46.06 dB (``make signoff KIT=sky130``).
 Since the skew row misses without it, the planted ``clkgen_path_mismatch`` cannot be caught on SKY130 and stays listed; on SG13G2 sign-off catches it.
 
 Hold capacitor

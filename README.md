@@ -68,9 +68,9 @@ pairs and the testbench decks. It then runs `signoff run` on
 the extracted switch and plants the configuration's faults. `make test` runs
 the tests and then this same target for each kit, so `make` alone ends with
 the verdict that CI's SKY130 stage ends with. In the timed two-core run of
-the CI budget record (CI budget, in `doc/`), the SKY130 sign-off with its
-short grid took about 3 minutes and `make test` about 7.5 minutes; the
-SG13G2 sign-off took about 1.5 minutes.
+the CI budget record (CI budget, in `doc/`), with the clock generator in
+every bench, the SKY130 sign-off took about 14 minutes, the SG13G2 sign-off
+about 3 minutes and `make test` about 21 minutes.
 The command-line tool is `bin/una`:
 
 ```

@@ -2,10 +2,9 @@
 
 CI must end within 60 minutes on a two-core machine. The table below is one
 timed run of the commands that `make test` runs, one after the other, in a
-fresh clone of main (commit 0580a21, with the drawn hold
-capacitor and the two layout rules) with an empty HOME, held to two cores
-of an eight-core machine with `taskset -c 0,1` (so `nproc`, and with it the
-test, ngspice and sign-off workers, read 2), with nothing else running.
+fresh clone of main with an empty HOME, held to two cores of an eight-core
+machine with `taskset` (so `nproc`, and with it the test, ngspice and
+sign-off workers, read 2).
 `make signoff KIT=...` is timed in its four parts: `make views`, `make
 rules` (our own layout rules on the built cells, which makes the views
 again first), `make rebuilt` (the short characterisation grid, the finger
@@ -15,17 +14,51 @@ left out.
 
 | Stage | Command | Budget | Measured |
 |---|---|---|---|
-| unit tests, known-answer benches, rule tests | `tclsh tests/all.tcl` | 3 min | 163.3 s |
-| SKY130 netlist and layout | `make views KIT=sky130` | 3 min, with the lines for the rules and SG13G2 | 1.4 s |
-| SKY130 layout rules | `make rules KIT=sky130` | in the 3 min above | 1.9 s |
-| SKY130 short grid, finger pairs and decks | `make rebuilt KIT=sky130` | 4 min, with the line for SG13G2 | 43.6 s |
-| SKY130 sign-off with its faults and the proof | `tclsh bin/una signoff sky130` | 21 min | 140.5 s |
-| SG13G2 netlist and layout | `make views KIT=ihp-sg13g2` | in the 3 min above | 1.2 s |
-| SG13G2 layout rules | `make rules KIT=ihp-sg13g2` | in the 3 min above | 1.8 s |
-| SG13G2 short grid, finger pairs and decks | `make rebuilt KIT=ihp-sg13g2` | in the 4 min above | 32.0 s |
-| SG13G2 sign-off with its faults and the proof | `tclsh bin/una signoff ihp-sg13g2` | 18 min | 56.2 s |
+| unit tests, known-answer benches, rule tests | `tclsh tests/all.tcl` | 3 min | 197.3 s |
+| SKY130 netlist and layout | `make views KIT=sky130` | 3 min, with the lines for the rules and SG13G2 | 1.9 s |
+| SKY130 layout rules | `make rules KIT=sky130` | in the 3 min above | 2.7 s |
+| SKY130 short grid, finger pairs and decks | `make rebuilt KIT=sky130` | 4 min, with the line for SG13G2 | 44.4 s |
+| SKY130 sign-off with its faults and the proof | `tclsh bin/una signoff sky130` | 21 min | 826.9 s |
+| SG13G2 netlist and layout | `make views KIT=ihp-sg13g2` | in the 3 min above | 1.5 s |
+| SG13G2 layout rules | `make rules KIT=ihp-sg13g2` | in the 3 min above | 2.4 s |
+| SG13G2 short grid, finger pairs and decks | `make rebuilt KIT=ihp-sg13g2` | in the 4 min above | 32.2 s |
+| SG13G2 sign-off with its faults and the proof | `tclsh bin/una signoff ihp-sg13g2` | 18 min | 168.0 s |
 
-The whole run took 442 s, about 7.5 minutes, and every stage stayed within
+These stages were timed one after the other in a fresh clone of 7678dc0
+(the drawn clock generator in every bench, the skew bench and the gate
+with a switched well) on cores 2 and 3, while `.ci/run` ran in another
+fresh clone of the same commit on cores 0 and 1 with an empty HOME and
+passed in 21 min 27 s, apt-get steps included. The stages add up to
+1277 s, about 21 minutes. The test stage stands 17 s over its line
+(`unagate:ci:test_stage`), and every other stage within its own.
+
+The clock generator is what moved the sign-off stages: SKY130's went from
+140.5 s to 826.9 s and SG13G2's from 56.2 s to 168.0 s. Every bench now
+simulates the extracted clock generator, whose SKY130 extraction holds
+5166 resistors at the 16 um driver (257 on SG13G2), and under the
+`ngbehavior=hsa` that sign-off sets for SKY130 the ron bench's DC sweep at
+`ff_cold` takes gmin stepping at every one of its 90 points with the clock
+generator in the deck, where a run without that setting took it at 3, which
+made that one run take about 8 minutes on eight loaded cores at the 48 um
+driver.
+
+The run before the clock generator, for comparison (commit 0580a21, with
+the drawn hold capacitor and the two layout rules, on cores 0 and 1 with
+nothing else running):
+
+| Stage | Measured |
+|---|---|
+| `tclsh tests/all.tcl` | 163.3 s |
+| `make views KIT=sky130` | 1.4 s |
+| `make rules KIT=sky130` | 1.9 s |
+| `make rebuilt KIT=sky130` | 43.6 s |
+| `tclsh bin/una signoff sky130` | 140.5 s |
+| `make views KIT=ihp-sg13g2` | 1.2 s |
+| `make rules KIT=ihp-sg13g2` | 1.8 s |
+| `make rebuilt KIT=ihp-sg13g2` | 32.0 s |
+| `tclsh bin/una signoff ihp-sg13g2` | 56.2 s |
+
+That run took 442 s, about 7.5 minutes, and every stage stayed within
 its line. The hold capacitor added a cell to each kit's DRC, LVS and
 extraction and one bench, `capacitance`, which takes under a second; the
 two rules take under 2 s a kit, and their tests about 3.5 s each.
