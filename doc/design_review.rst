@@ -832,7 +832,7 @@ On each kit's committed switch it read, worst corner over the list of drivers, a
      - 1.72, 0.86
      - 65, 56 ps
 
-SG13G2 keeps its switch and meets every row that it met with the clock generator in the benches: ``tclsh bin/una size ihp-sg13g2 -retrim -verify 1`` chose the 3 um driver, a 56 ps edge and dummies of 0.56 and 0.53, and sign-off on the extracted cells reads 5.3 to 12.0 ps of skew, 0.269 mV of pedestal at ``ff_hot``, 0.350 mV of droop at ``ff_hot`` and −53.78 dBc at ``ss_hot`` (``make signoff KIT=ihp-sg13g2``).
+SG13G2 keeps its switch and meets every row that it met with the clock generator in the benches: ``tclsh bin/una size ihp-sg13g2 -retrim -verify 1`` chose the 3 um driver, a 56 ps edge and dummies of 0.56 and 0.53, and sign-off on the extracted cells reads 5.3 to 12.1 ps of skew, 0.267 mV of pedestal at ``ff_hot``, 0.241 mV in the worst Monte Carlo sample, 0.350 mV of droop at ``ff_hot`` and −53.74 dBc at ``ss_hot``, and catches ``clkgen_path_mismatch`` (``make signoff KIT=ihp-sg13g2``).
 
 On SKY130 the clock generator costs the pedestal row, which the switch met with the benches' ideal 141 ps ramps (2.13 mV on its schematic, 2.71 mV extracted).
 A real driver's edges are not alike at every level: the 200 um pMOS loads ``phib`` with its channel at the top of the range and not at the bottom, so a driver slow enough for the 141 ps edge parts the two clocks by tens of picoseconds at one end and not at the other, which no dummy ratio can follow, and a driver fast enough to keep them together makes edges of about 50 ps, whose charge split the dummies do not cancel either.

@@ -59,8 +59,8 @@ proc una::netlist {kit {source {}} {target {}}} {
 # track, is the driver's output from c through a pass gate that is always on
 # (a), and phib is the other driver's output from c through an inverter
 # (b), so that each path holds one stage that inverts and one that does not
-# before its driver, whose delays match at every corner where a second
-# inverter on one side would not. The drivers' nMOS are the sizing's driver
+# before its driver, and the corners move both paths' delays alike, which a
+# second inverter on one side would not. The drivers' nMOS are the sizing's driver
 # wide; the kit table's clkgen entry gives the other stages as shares of it,
 # the pMOS to nMOS width ratio and the finger width, and every device sits at
 # the kit's shortest L.

@@ -445,8 +445,8 @@ kit, and `una::netlist` writes its schematic beside `tgth_switch`. It turns
 `clk`, high to track, into `phi` and `phib`: an input inverter drives `c`,
 and `phi`'s driver takes `c` through a pass gate that is always on, where
 `phib`'s driver takes it through an inverter, so that each path holds one
-inverting and one non-inverting stage before its driver and the two stay
-aligned over the process corners, which one more inverter on one side would
+inverting and one non-inverting stage before its driver and the process
+corners move the two paths alike, which one more inverter on one side would
 not do. The drivers' nMOS are the sizing's `driver` wide, and the kit
 table's `clkgen` entry gives the other stages as shares of it, the pMOS to
 nMOS width ratio and the finger width; every device sits at the kit's
