@@ -599,7 +599,7 @@ Dummies at a shorter L than their main devices would cut it, and the search does
 
 The fourth attempt moves the main pMOS into an n-well of its own, which follows ``in`` while the gate tracks and returns to ``vdd`` in hold, so that the pMOS loses its body effect where Ron peaks (topology ``well``; the README's Sizing section gives its switches, its windows and its terms, and the fourth review below the cases that shaped it).
 ``make size KIT=ihp-sg13g2`` searches it after the plain gate and holds its five best candidates to their benches (``tclsh bin/una size ihp-sg13g2 -topology well -best -verify 5 -into build/size/well``), and ``tclsh tests/cases/study/well.tcl`` holds three wider gates to the same benches in the same way.
-Every candidate's dummies are trimmed on its simulated pedestal curves, which carry the well's return, and the ``bias`` bench runs at every corner on each.
+Every candidate's dummies are trimmed on its simulated pedestal curves, which carry the well's return, and the ``bias`` bench runs at every corner on each. Both runs came before the clock generator was drawn, so their benches drove ``phi`` and ``phib`` with ideal ramps of each candidate's edge.
 Worst figure and corner of each row on the benches, from those two runs:
 
 .. list-table::
@@ -720,7 +720,7 @@ The figures on the predicted front, worst corner of each, are these (``make size
      - 1320 ohm
 
 The predictions follow the benches: THD at ``ss_hot`` within 1.0 dB, droop within 2 %, peak Ron within 4 %, and the pedestal within 0.8 mV, with settling predicted at about twice the simulated time since it keeps the plain gate's Ron.
-``tests/well.test`` holds the predicted peak Ron with the pMOS's body at its source within 10 % of the ``ron`` bench at ``tt`` and ``ss_hot`` on the W 8/12 um schematic, and the return's term within 35 % of a second simulation, the pedestal curve less that of the same deck with the well held at ``in`` through the hold: 3.63 mV predicted against 3.38 mV at 0.2 V and 0.82 against 0.90 mV at 1.0 V, at ``tt``.
+``tests/well.test`` holds the predicted peak Ron with the pMOS's body at its source within 10 % of the ``ron`` bench at ``tt`` and ``ss_hot`` on the W 8/12 um schematic, and the return's term within 35 % of a second simulation, the pedestal curve less that of the same deck with the well held at ``in`` through the hold: 3.63 mV predicted against 3.66 mV at 0.2 V and 0.82 against 0.94 mV at 1.0 V, at ``tt``, with the decks clocked through the committed clock generator (3.38 and 0.90 mV with the earlier ideal clock ramps).
 This fourth attempt stays in ``signoff/pending`` under ``unagate:size:sg13g2`` with its best figure, and the switch cell does not draw it.
 
 SKY130
