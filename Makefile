@@ -55,8 +55,8 @@ junction: deps
 # The topology scan puts the plain gate first on both kits. The gate whose
 # pMOS well is switched is searched the same way into build/size/well, and
 # prints its front beside the plain gate's; a sizing of it that met every
-# row would be copied into design/ by hand once it is drawn. CI reads the
-# committed sizing and never runs this.
+# row would take the plain gate's place in design/ once the switch cell draws
+# it. CI reads the committed sizing and never runs this.
 size: deps
 	$(UNA) size $(KIT) -topology plain -best -verify 5
 	$(UNA) size $(KIT) -topology well -best -verify 5 -into build/size/well

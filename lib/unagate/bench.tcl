@@ -77,8 +77,9 @@ proc una::bench::values {block {sizing {}}} {
     # well is switched gives the switch its well windows, which the decks
     # drive from clk's timing.
     set edge [dict get $testbench edge]
-    set well [expr {$sizing ne "" && [dict get $sizing topology] eq "well"}]
-    set ports [dict get $una::netlist::ports [expr {$well ? "well" : "plain"}]]
+    set topology [expr {$sizing eq "" ? "plain" : [dict get $sizing topology]}]
+    set well [expr {$topology eq "well"}]
+    set ports [dict get $una::netlist::ports $topology]
     set values [dict create \
         @generator@ "una::bench $block (tclsh bin/una bench $kit)" \
         @well@ $well \
@@ -98,8 +99,7 @@ proc una::bench::values {block {sizing {}}} {
     return $values
 }
 
-# The committed sizing, checked, or none in a project with no sizing yet.
-# Its edge is the one that the clock generator must make.
+# The committed sizing, checked, or none in a project with no sizing yet
 proc una::bench::sizing {} {
     set path [una::util::path design/[una::kit::get tag]/tgth.size.tcl]
     if {![file exists $path]} {
@@ -160,16 +160,6 @@ proc una::bench::blocks {text well template} {
         error "una::bench: template \"$template\" leaves a well block open at its end"
     }
     return [join $kept \n]
-}
-
-# The clock edge in s: the committed sizing's, which the clock generator
-# must make, or the testbench's in a project with no sizing yet
-proc una::bench::edge {} {
-    set sizing [sizing]
-    if {$sizing eq "" || ![dict exists $sizing edge]} {
-        return [dict get [una::kit::get testbench] edge]
-    }
-    return [expr {[dict get $sizing edge] * 1e-12}]
 }
 
 # A value in SPICE's scale suffixes, as in 100n or 5meg

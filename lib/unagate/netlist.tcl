@@ -11,11 +11,13 @@ namespace eval una::netlist {
     # edge before the in switch ties the well to in
     variable well {wwell wait}
 
-    # Ports of the switch cell by topology. The switched well takes its two
-    # windows from the clock generator: wi high and wib low while the in
-    # switch conducts, wrb low while the return switch does.
+    # Ports of the switch cell by topology. The switched well takes two
+    # windows more, which the benches drive until the clock generator makes
+    # them: wi high and wib low while the in switch conducts, wrb low while
+    # the return switch does.
     variable ports {
         plain {in out phi phib vdd vss}
+        bulk {in out phi phib vdd vss}
         tswitch {in out phi phib vdd vss}
         well {in out phi phib wi wib wrb vdd vss}
     }
@@ -60,10 +62,10 @@ proc una::netlist {kit {source {}} {target {}}} {
 # (a), and phib is the other driver's output from c through an inverter
 # (b), so that each path holds one stage that inverts and one that does not
 # before its driver, and the corners move both paths' delays alike, which a
-# second inverter on one side would not. The drivers' nMOS are the sizing's driver
-# wide; the kit table's clkgen entry gives the other stages as shares of it,
-# the pMOS to nMOS width ratio and the finger width, and every device sits at
-# the kit's shortest L.
+# second inverter on one side would not. The drivers' nMOS are the sizing's
+# driver wide; the kit table's clkgen entry gives the other stages as shares
+# of it, the pMOS to nMOS width ratio and the finger width, and every device
+# sits at the kit's shortest L.
 proc una::netlist::clkgen_devices {sizing} {
     set kit [una::kit::current]
     if {![dict exists $kit clkgen]} {
@@ -86,16 +88,15 @@ proc una::netlist::clkgen_devices {sizing} {
     set ratio [dict get $table ratio]
     set length [dict get $kit lmin]
     set devices {}
-    foreach {name share n p} {
+    dict set table driver 1.0
+    foreach {name stage n p} {
         input input {c clk vss vss} {c clk vdd vdd}
         pass pass {c vdd a vss} {c vss a vdd}
         inverter inverter {b c vss vss} {b c vdd vdd}
-        phi 1.0 {phi a vss vss} {phi a vdd vdd}
-        phib 1.0 {phib b vss vss} {phib b vdd vdd}
+        phi driver {phi a vss vss} {phi a vdd vdd}
+        phib driver {phib b vss vss} {phib b vdd vdd}
     } {
-        if {$share ne "1.0"} {
-            set share [dict get $table $share]
-        }
+        set share [dict get $table $stage]
         foreach {type nets scale} [list nmos $n 1.0 pmos $p $ratio] {
             set width [expr {$driver * $share * $scale}]
             set count [expr {max(1, int(round($width / $finger)))}]

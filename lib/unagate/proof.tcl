@@ -269,15 +269,14 @@ proc una::proof::simulate {sizing corner benches header folder} {
 proc una::proof::predicted {sizing root corner} {
     set facts [una::predict::corner $corner]
 
-    # The benches drive the gates with the sizing's edge themselves, as no
-    # clock generator is drawn yet.
-    set edge [una::bench::edge]
-    set committed [una::predict::at_corner $sizing $root $facts {} $edge]
+    # The benches clock the gates through the clock generator, whose edge
+    # -retrim wrote into the sizing, so the predictions take the sizing's.
+    set committed [una::predict::at_corner $sizing $root $facts]
 
     # The parts carry no wiring, as their schematics carry none.
     set none {in_out 0.0 out_phi 0.0 out_phib 0.0 strips 0}
-    set bare [una::predict::at_corner [dict merge $sizing {kdn 0.0 kdp 0.0}] $root $facts $none $edge]
-    set context [una::predict::context $sizing $root $facts $none $edge]
+    set bare [una::predict::at_corner [dict merge $sizing {kdn 0.0 kdp 0.0}] $root $facts $none]
+    set context [una::predict::context $sizing $root $facts $none]
     set result {}
 
     # Devices on out, and those that switch at the hold edge

@@ -101,7 +101,7 @@ proc una::size::verify {root entries limits count folder {rounds {}} {resize 1}}
             puts "  dropped: [dict get $result reason]"
         }
         if {[dict get $result reason] eq "" && [badness [dict values [dict get $result scores]]] == 0.0} {
-            return [dict create found 1 rounds $rounds chosen $result verified $verified]
+            return [dict create found 1 rounds $rounds resize $resize chosen $result verified $verified]
         }
     }
     # Every row of a simulated candidate is measured, so the compromise is
@@ -114,7 +114,7 @@ proc una::size::verify {root entries limits count folder {rounds {}} {resize 1}}
         error "una::size -verify: none of the [llength $verified] candidates could be simulated: [join [lmap result $verified {dict get $result reason}] {; }]"
     }
     set chosen [lindex [lsort -real -index 0 [lsort -real -index 1 $usable]] 0 2]
-    return [dict create found 0 rounds $rounds chosen $chosen verified $verified]
+    return [dict create found 0 rounds $rounds resize $resize chosen $chosen verified $verified]
 }
 
 # One candidate: rounds of trim on simulated pedestal curves, each followed
@@ -406,13 +406,14 @@ proc una::size::verify::figure {bench corner run} {
 
 # The generated deck of BENCH for SIZING: the committed one of the kit for
 # a gate with the plain gate's ports, and for a gate whose pMOS well is
-# switched one typed out under FOLDER with the sizing's well windows
+# switched one typed out under FOLDER with the sizing's wait, which is all
+# that its decks take from the sizing
 proc una::size::verify::deck {sizing bench folder} {
     set tag [una::kit::get tag]
     if {[dict get $sizing topology] ne "well"} {
         return tests/cases/$tag/$bench.sp
     }
-    set into [file join $folder decks_[string map {. _} [dict get $sizing wait]]_[string map {. _} [dict get $sizing edge]]]
+    set into [file join $folder decks_[string map {. _} [dict get $sizing wait]]]
     set path [file join $into $tag $bench.sp]
     if {![file isfile $path]} {
         una::bench tg -sizing [netlisted $sizing] -into $into -benches $bench
@@ -442,7 +443,7 @@ proc una::size::verify::cells {sizing} {
     set pmos [una::kit::device [una::kit::get pmos]]
     set series [series $sizing]
     set topology [dict get $sizing topology]
-    set text "\n.subckt tgth_switch [dict get $una::netlist::ports [expr {$topology eq "well" ? "well" : "plain"}]]\n"
+    set text "\n.subckt tgth_switch [dict get $una::netlist::ports $topology]\n"
     switch -- $topology {
         plain {
             append text [gate $fingers $series $nmos $pmos in out phi phib vss vdd {}]
