@@ -1022,7 +1022,7 @@ and the track-edge junction current 51 µA at 0.719 V where a DC run at that bia
    * - 2
      - Crossings run only the shortest bench, which cannot see a pedestal, droop or body-step miss.
      - At slow and cold, ``c2_ron.sp`` gives a 34.1 kohm peak for the plain gate and 1.20 kohm for the bulk-switched one, so at this sizing ``ron`` does catch the bulk-switched gate. ``c2_body_return.sp`` at the same corner shows the other half: bodies returned to the rails leave +9.4 mV on ``out`` after 1 ns and +2.7 mV after 50 ns (39 ns time constant).
-     - Not built yet. Crossings will run the bench of every binding row, and the topology scan includes slow and cold, open as ``unagate:review:crossings_all_benches``. The committed SKY130 block misses the peak Ron row at several crossings and stops tracking at 1.62 V and −40 °C, open as ``unagate:crossings:sky130``.
+     - Not built yet. Crossings will run the bench of every binding row, and the topology scan includes slow and cold, open as ``unagate:review:crossings_all_benches``. What the committed SKY130 block misses at the crossings is open as ``unagate:crossings:sky130``.
    * - 3
      - The plan stopped the input range at 1.7 V (1.0 V on SG13G2) when VDD is 10 % high, so the top 0.18 V (0.12 V) was never tested.
      - ``c3_pedestal.sp -corner ff_cold`` gives a plain-gate pedestal of +50.0 mV at 1.7 V and +65.1 mV at 1.88 V (+11.1 and +13.8 mV with dummies), and ``c3_droop.sp -corner ff_hot`` a droop of +0.055 mV with 1.7 V in and +2.60 mV with 1.88 V in, five times the 0.5 mV limit.
